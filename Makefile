@@ -1,0 +1,43 @@
+# -----------------------------------------------------------------------------
+# Makefile    Benches, tests and sign-off of holdwell-pair
+# -----------------------------------------------------------------------------
+
+CONFIG  := signoff/holdwell.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+SIM      = signoff sim $(CONFIG)
+RUNS     = build/signoff/holdwell.sim.$(1)/spec/$(1)/$(CORNER)
+
+.PHONY: check test signoff sfdr80 function sfdr10 offset noise review clean
+
+# ---- test command ------------------------------------------------------------------
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# ---- main job: 80 MS/s spectrum at one corner --------------------------------------
+sfdr80:
+	$(SIM) sfdr80 --corner $(CORNER)
+	$(PYTHON) -m holdwell.post spectrum --samples 128 --cycles 31 \
+	    --record $(call RUNS,sfdr80)/held.txt --plot doc/sfdr80_$(CORNER).png
+
+# ---- single benches ------------------------------------------------------------------
+function sfdr10 offset noise:
+	$(SIM) $@ --corner $(CORNER)
+
+# ---- review benches, results recorded in doc/blocks.rst -------------------------------
+review:
+	$(SIM) clkgen --corner ss_hot
+	$(SIM) clkgen --corner ff_cold
+	$(SIM) tg_resistance --corner ss_hot
+	$(SIM) tg_resistance --corner ss_cold
+	$(SIM) path_bottom --corner ss_hot
+	$(SIM) path_bottom --corner ff_cold
+	$(SIM) pedestal --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+* -----------------------------------------------------------------------------
+* fixture.inc    Source, clock, bias and load around holdwell
+* -----------------------------------------------------------------------------
+* The deck sets period, fin, swing (differential peak to peak), speed_level and
+* release, then includes this file. Clock edges are at delay + k period.
+* Decks run their transient from power-up (tran ... uic) with reset asserted,
+* because ngspice does not find the DC solution of the clock generator, whose
+* hold latch is forced through a loop of gates. Reset sets every latch long
+* before it is released.
+
+.include $ROOT/circuits/holdwell.spice
+
+.param edge     = 100p
+.param delay    = 2n
+.param common   = 0.8
+
+* ---- supply and bias -----------------------------------------------------------
+vdd     vdd   0 {vdd}
+ibias   ibias 0 20u
+vspeed  speed_src 0 {speed_level}
+rspeed  speed_src speed 1k
+
+* ---- differential input, 50 ohm a side -----------------------------------------
+vsigp   sigp 0 sin({common} {swing/4} {fin} 0 0 0)
+vsign   sign 0 sin({common} {-swing/4} {fin} 0 0 0)
+rsigp   sigp vinp 50
+rsign   sign vinn 50
+
+* ---- clock and reset -------------------------------------------------------------
+* rst_n is released in the middle of a clock-high phase, the case where a
+* release on the wrong edge would hand the first sample to path B.
+vclk    clk_src 0 pulse(0 {vdd} {delay} {edge} {edge} {period/2-edge} {period})
+rclk    clk_src clk 50
+vrst    rst_src 0 pwl(0 0 {release} 0 {release+edge} {vdd})
+rrst    rst_src rst_n 50
+
+* ---- device under test and SAR stand-in -------------------------------------------
+xdut    vinp vinn voutp voutn clk rst_n speed ibias path vdd 0 holdwell
+xloadp  voutp 0 cap_cmim w=25.8u l=25.8u
+xloadn  voutn 0 cap_cmim w=25.8u l=25.8u
+
+.option method=gear reltol=1e-4

@@ -1,0 +1,190 @@
+===========================
+holdwell-pair design review
+===========================
+
+holdwell-pair is a dual-sampled (ping-pong) open-loop differential
+track-and-hold on IHP SG13G2, and its plan was reviewed before design work by
+reviewers who had no part in it and were given only the requirements and the
+plan. They worked concrete cases through the plan at the worst corners and
+reported only faults that they could show, each with its failing case. The
+fixes for DR-1 to DR-10 are written into the architecture, and none of the
+covering benches has been run yet. The last column names what will cover
+each finding.
+
+1. Findings
+===========
+
+The findings of the review are listed below. No requirement was eased by any
+fix.
+
+.. list-table:: Design review findings
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With M7 open in track, Caux still holds the sample from two periods
+       back (about -vd[n] near fs/4), and closing M7 between M0 opening and
+       the TGs opening steps each top plate by 0.3 to 0.7 V. This does not
+       settle in a 70 ps gap at ff_cold, leaves about 50 mV of nonlinear
+       error, and pulls the floating bottom plates to -0.45 to -0.65 V at
+       ss_hot, where the junctions forward-bias.
+     - fatal
+     - M7, a small transmission gate, stays closed through tracking and opens
+       after the TGs (the architecture, section 3.1, step 4).
+     - ``path_bottom`` prints the lowest bottom-plate voltage from pre-sample
+       to hold at ss_hot and ff_cold. ``sfdr_80`` at every corner, because
+       the slow ``function`` tone hardly moves Caux.
+   * - DR-2
+     - Path B's TGs closing one or two gaps after the rising edge step its top
+       plates by up to 0.8 V per side through the 50 ohm source, and the
+       input pins dip 0.3 to 0.4 V for 100 to 170 ps while path A still
+       conducts. Path A keeps 0.15 to 0.25 of what remains when its TGs open,
+       which is 6 to 35 mV and nonlinear through Ron.
+     - fatal
+     - A path returns to track only after the other path's TGs are open.
+       Step 7 of one path is interlocked with step 3 of the other (the
+       architecture, sections 3.1 and 3.2).
+     - ``clkgen`` prints the gap between one path's TGs opening and the
+       other's closing at ss_hot and ff_cold, which must be positive.
+       ``sfdr_80``.
+   * - DR-3
+     - From M3/M4 opening to M0 opening, M0 carries the whole differential
+       tracking current, and a 2 um M0 adds 0.25 to 0.9 ns of R_M0 Ch/2 to
+       each path's delay at ss. The kit's per-instance draws make this about
+       1 % different between paths, which is 3 to 15 ps sigma of skew and an
+       image of -51 to -62 dBc at 3 sigma against the -66 dBc stretch row.
+     - serious
+     - M0 of about 20 um from repeated instances, keeping R_M0 Ch/2 under
+       50 ps at ss_hot. The steering gate is placed last before M0's driver,
+       and the skew budget is 2 ps plus 3 x 2 ps sigma.
+     - Per-path delay from separate sine fits in ``sfdr80`` and in each
+       ``offset`` seed. ``model_image``.
+   * - DR-4
+     - At 0.8 V common mode and a 3.0 V supply the TG's PMOS barely conducts,
+       so the resistance bow roughly triples from tt to ss_hot, and the TG
+       also charges Ct (0.15 to 0.25 pF) and 2 Caux. A TG sized for a 10 ohm
+       bow at tt with Ch alone gives HD3 near -60 dBc at ss_hot.
+     - serious
+     - The TG is sized at ss_hot and ss_cold for a bow under about 6 ohm with
+       Cload = Ch + 2 Caux + Ct. The model's tracking term uses the measured
+       time constant at each input level.
+     - ``tg_resistance`` over 0.3 to 1.3 V at ss_hot and ss_cold.
+       ``sfdr_80`` at every corner. ``model_sfdr``.
+   * - DR-5
+     - After the sampling instant the top plate is a 0.2 to 0.3 pF node
+       behind 50 ohm, so the TG charge splits unevenly and the half-size
+       dummy over-corrects by a level-dependent amount. With Caux just above
+       Cg up to a third of the differential charge stays in the sample (odd
+       part -54 to -64 dBc), and a transmission-gate mux whose PMOS conducts
+       only above 1.1 V adds a one-sided charge with HD3 near -67 dBc.
+     - serious
+     - Caux is set from a residue target of 2 to 5 Cg with Cg kept small, an
+       NMOS-only mux is allowed, and both terms are added to the spur budget.
+     - ``pedestal`` prints held minus input against DC level, and its fit
+       feeds the model. ``sfdr_80`` and ``sfdr_10``.
+   * - DR-6
+     - The kit draws each instance's length with 3 nm sigma regardless of
+       width (0.94 % of the effective length), which makes the charge
+       mismatch of a switch about 1 % of its charge. With the larger TG and mux of DR-4
+       and DR-7 the inter-path offset reaches about 2.3 mV at 3 sigma against
+       the 2 mV limit.
+     - serious
+     - Caux of at least 2 Cg, switches above about 5 um built from repeated
+       instances with separate draws, and an offset budget of 1.0 mV at
+       3 sigma.
+     - ``offset``, 30 seeds at tt, on the extracted core once it is drawn.
+   * - DR-7
+     - In hold the mux and M3/M4 are in series with the follower gate, and
+       their noise within the follower bandwidth adds kT gm R / CL per side.
+       A 5 um mux and a 10 um M3 give gm R of about 2.4 at ss_hot and a total
+       of about 216 uV against 200 uV. In a hold-state operating point the
+       floating top plates settle near mid-supply and the current source
+       leaves saturation.
+     - serious
+     - Each side is budgeted as kT/CL x [gamma (1 + gm_cs/gm) + gm R_series]
+       with gm R_series under 0.5 at ss_hot. The hold deck ties each top
+       plate to its held level through a 1 Gohm bench resistor and integrates
+       from 10 kHz.
+     - ``noise`` at ss_hot, in both modes.
+   * - DR-8
+     - With the follower bulk planted at vdd the gain falls to about 0.8 and
+       HD3 stays near -73 dBc. The sine fit absorbs the gain, the shared
+       buffer cancels the offset difference and headroom holds, so no row
+       fails and the faults check itself fails.
+     - serious
+     - Planted faults are slips that a short row sees. One of path B's Ch
+       units is left out (``function`` and the model's per-path gain), and
+       the speed pin's ratio switch is inverted (``power_10`` and
+       ``function``).
+     - The faults check, with each patch in tests/faults/ naming the row that
+       must fail. A layout fault is added once the core is drawn.
+   * - DR-9
+     - The select flip-flop toggles on falling clock edges, so a reset
+       released while clk is high meets a falling edge first and path B takes
+       the first sampling edge with a stale sample.
+     - minor
+     - The reset release is taken on a clk edge inside the clock generator.
+       Benches label samples by the ``path`` output and drop the first two
+       held samples, which still carry k^n of the reset-time value.
+     - ``function`` fails if the first labelled sample after reset is not
+       from path A.
+   * - DR-10
+     - Each planted fault reruns its row at every corner, which adds 30 to
+       40 CPU-minutes to the 100 of the plan.
+     - minor
+     - Faults are aimed at short benches, and the budget is 140 CPU-minutes,
+       about 20 minutes on 8 cores.
+     - The README records the run time of each bench.
+
+2. Second review
+================
+
+A second review of the fixed plan and its benches worked the two cases below,
+in which a faulty design would pass the rows as planned.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - If the mux were switched straight by the path select, which changes
+       half a period early, the buffer would follow the live input before
+       each sampling edge, yet a single read at the end of each period still
+       gives clean, evenly spaced points of a sine. ``function``, SFDR,
+       ``offset``, power and the DC pedestal print all pass while the output
+       moves by up to 24 mV/ns at 3.75 MHz during conversion.
+     - serious
+     - The plan keeps the mux on the path's own phases (the architecture,
+       section 3.1, steps 5 and 6). The function bench is changed so that a
+       mux driven by the path select fails.
+     - ``function`` reads the output at three quarters of each hold period as
+       well as at its end, and ``held_error_mv`` includes the difference, at
+       every corner. This is fixed in the function bench.
+   * - SR-2
+     - The specification sets both SFDR limits and the offset limit on the
+       extracted core, but the plan judges them on the schematic of the
+       ``holdwell`` cell, and its 20 CPU-minutes for the drawn core cannot
+       hold about 40 CPU-minutes of SFDR at four corners and about 30 of
+       offset seeds. A TG NMOS gate wire in path B with 2 fF more coupling to
+       one bottom plate than the other falls about 1.7 V while the TG still
+       conducts after M0 opens, which leaves about 3.4 mV of inter-path
+       offset against 2 mV while the schematic row passes.
+     - serious
+     - ``sfdr_80``, ``sfdr_10`` and ``offset`` are judged with the extracted
+       ``holdwell_core`` in place of its schematic inside ``holdwell``, as
+       the specification requires. The CPU budget of the architecture,
+       section 4, is recounted with those runs.
+     - The three rows stay pending until they run with the extracted
+       ``holdwell_core`` inside ``holdwell``. The layout is not drawn yet.
+       The case is still open and listed in signoff/pending, and the CPU
+       budget must be recounted once those runs exist.
