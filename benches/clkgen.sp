@@ -12,11 +12,6 @@
 
 .option method=gear reltol=1e-4
 
-* Each node gets 1 Tohm to ground. At ss_cold the nodes between off
-* transistors carry so little current that the operating point fails
-* without it, and the added 3 pA per node is far below any figure here.
-.option rshunt=1e12
-
 * -----------------------------------------------------------------------------
 * Supplies and stimulus
 * -----------------------------------------------------------------------------
@@ -112,6 +107,8 @@ let edge_back   = 0
 let delay_a     = 0
 let delay_b     = 0
 let hold_late   = 0
+let tg_skew     = 0
+let aux_skew    = 0
 let mux_late    = 0
 
 * states during reset
@@ -225,6 +222,26 @@ while k lt samples
   let missing = missing + (event lt 0)
   let tgb_open = event
 
+  * true and complement gates of path x cross mid-supply together
+  let event = -1
+  meas tran event when v(tg_{$x})=$&mid fall=1 from=$&window_start to=$&window_end > /dev/null
+  let missing = missing + (event lt 0)
+  let tg_mid = event
+  let event = -1
+  meas tran event when v(tgb_{$x})=$&mid rise=1 from=$&window_start to=$&window_end > /dev/null
+  let missing = missing + (event lt 0)
+  let skew_now = abs(event - tg_mid)
+  let tg_skew = (tg_skew gt skew_now)*tg_skew + (tg_skew le skew_now)*skew_now
+  let event = -1
+  meas tran event when v(aux_{$x})=$&mid fall=1 from=$&window_start to=$&window_end > /dev/null
+  let missing = missing + (event lt 0)
+  let aux_mid = event
+  let event = -1
+  meas tran event when v(auxb_{$x})=$&mid rise=1 from=$&window_start to=$&window_end > /dev/null
+  let missing = missing + (event lt 0)
+  let skew_now = abs(event - aux_mid)
+  let aux_skew = (aux_skew gt skew_now)*aux_skew + (aux_skew le skew_now)*skew_now
+
   * sequence of path x
   let tg_off_start = (tg_start lt tgb_start)*tg_start + (tg_start ge tgb_start)*tgb_start
   let tg_off_end = (tg_end gt tgb_end)*tg_end + (tg_end le tgb_end)*tgb_end
@@ -323,6 +340,16 @@ while k lt samples
     let missing = missing + (event lt 0)
     let hold_after = event - clk_mid
     let hold_late = (hold_late gt hold_after)*hold_late + (hold_late le hold_after)*hold_after
+
+    let event = -1
+    meas tran event when v(tg_{$y})=$&mid rise=1 from=$&window_start to=$&window_end > /dev/null
+    let missing = missing + (event lt 0)
+    let tg_mid = event
+    let event = -1
+    meas tran event when v(tgb_{$y})=$&mid fall=1 from=$&window_start to=$&window_end > /dev/null
+    let missing = missing + (event lt 0)
+    let skew_now = abs(event - tg_mid)
+    let tg_skew = (tg_skew gt skew_now)*tg_skew + (tg_skew le skew_now)*skew_now
 
     let mux_gap = mux_start - mux_back_end
     let gap_mux_mux = (gap_mux_mux lt mux_gap)*gap_mux_mux + (gap_mux_mux ge mux_gap)*mux_gap
@@ -427,6 +454,8 @@ let nonoverlap_ps = (nonoverlap_ps lt gap_bot_mux_ps)*nonoverlap_ps + (nonoverla
 let nonoverlap_ps = (nonoverlap_ps lt gap_mux_mux_ps)*nonoverlap_ps + (nonoverlap_ps ge gap_mux_mux_ps)*gap_mux_mux_ps
 let delay_cut_ps = (delay_a + delay_b)/(samples - 2)*1e12
 let skew_ps = (delay_a - delay_b)/(half - 1)*1e12
+let tg_skew_ps = tg_skew*1e12
+let aux_skew_ps = aux_skew*1e12
 let high_min_ps = hold_late*1e12
 let mux_on_ps = mux_late*1e12
 let edge_cut_ps = edge_cut*1e12
@@ -455,6 +484,8 @@ else
   echo "gap_mux_mux_ps = $&gap_mux_mux_ps"
   echo "delay_cut_ps = $&delay_cut_ps"
   echo "skew_ps = $&skew_ps"
+  echo "tg_skew_ps = $&tg_skew_ps"
+  echo "aux_skew_ps = $&aux_skew_ps"
   echo "high_min_ps = $&high_min_ps"
   echo "mux_on_ps = $&mux_on_ps"
   echo "edge_cut_ps = $&edge_cut_ps"

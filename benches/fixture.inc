@@ -4,9 +4,8 @@
 * The deck sets period, fin, swing (differential peak to peak), speed_level and
 * release, then includes this file. Clock edges are at delay + k period.
 * Decks run their transient from power-up (tran ... uic) with reset asserted,
-* because ngspice does not find the DC solution of the clock generator, whose
-* hold latch is forced through a loop of gates. Reset sets every latch long
-* before it is released.
+* because ngspice finds no DC solution for the whole cell. Reset sets every
+* latch and flip-flop long before it is released.
 
 .include $ROOT/circuits/holdwell.spice
 

@@ -24,16 +24,25 @@
 .param cut_wn2=2u    cut_wp2=8u      $ fast rise, so cut falls sharply
 .param cut_wn3=8u    cut_wp3=10u     $ M0 gate, 36 fF, falls in about 50 ps
 
+* The tg chain has two stages and the tgb chain three, both from tgon. Their
+* ratios are set so that tg and tgb cross mid-supply within a few tens of ps
+* in both directions, because a TG whose PMOS opens late samples at an
+* instant that depends on the input level.
 .param tg_wn1=7u     tg_wp1=16u      $ fanout about 4 into the last stage
-.param tg_wn2=24u    tg_wp2=64u      $ TG NMOS and dummy PMOS gates, 190 fF
+.param tg_wn2=24u    tg_wp2=72u      $ TG NMOS and dummy PMOS gates, 190 fF
 
-.param tgb_wn1=5u    tgb_wp1=10u     $ fanout about 4 into the last stage
-.param tgb_wn2=14u   tgb_wp2=40u     $ TG PMOS and dummy NMOS gates, 125 fF
+.param tgb_wn0=6u    tgb_wp0=12u     $ matching stage
+.param tgb_wn1=7u    tgb_wp1=20u     $ strong rise for the return edge
+.param tgb_wn2=24u   tgb_wp2=44u     $ TG PMOS and dummy NMOS gates, 125 fF
 
-.param aux_wn1=1u    aux_wp1=2u      $ 4u M7 gates need no taper
-.param aux_wn2=1u    aux_wp2=2u      $ M7 NMOS 7 fF, PMOS 3 fF
+* aux and auxb are matched in the same way, with two and three stages.
+.param aux_wn1=0.8u  aux_wp1=1.6u    $ slowed to match the auxb chain
+.param aux_wn2=1u    aux_wp2=2u      $ M7 NMOS gate, 7 fF
+.param auxb_wn0=2u   auxb_wp0=4u     $ matching stage
+.param auxb_wn1=1.5u auxb_wp1=3u
+.param auxb_wn2=1u   auxb_wp2=2u     $ M7 PMOS gate, 3 fF
 
-.param bot_wn1=1.5u  bot_wp1=3u      $ fanout about 4 into the last stage
+.param bot_wn1=1.5u  bot_wp1=3u      $ fanout about 3 into the last stage
 .param bot_wn2=4u    bot_wp2=11u     $ M3 and M4 gates, 36 fF
 
 .param mux_wn1=1u    mux_wp1=2u      $ skewed for the turn-off edge
@@ -49,8 +58,9 @@
 * -----------------------------------------------------------------------------
 
 xclk1     clk        clk_n      vdd vss holdwell_inverter wn=2u wp=4u   $ small load on the 50 ohm clock line
-xclk2     clk_n      clk_buf    vdd vss holdwell_inverter wn=4u wp=8u   $ both steering NANDs and the flip-flop clock
+xclk2     clk_n      clk_buf    vdd vss holdwell_inverter wn=4u wp=8u   $ both steering NANDs and one inverter
 xclk3     clk_buf    clk_ff     vdd vss holdwell_inverter wn=1u wp=2u   $ two flip-flop clock inputs
+xclk4     clk_n      clk_arm    vdd vss holdwell_inverter wn=1u wp=2u   $ one flip-flop clock input
 
 xrst1     rst_n      rst_b      vdd vss holdwell_inverter wn=1u wp=2u   $ minimum, static
 xrst2     rst_b      rst_buf    vdd vss holdwell_inverter wn=1u wp=2u
@@ -71,15 +81,17 @@ xen_b     sel_n run_n en_b vdd vss holdwell_nor2
 * Hold latch
 * -----------------------------------------------------------------------------
 
-* Both holds stay forced low after run rises, until path A's first tgoff.
-* Released with set and clear both low, the latch resolves on its own and
-* sends a path to hold without a sampling edge. In steady operation one
-* tgoff is always high, so the force does not return until reset.
-xany      tgon_a tgon_b tgoff_any vdd vss holdwell_nand2
-xforce    run tgoff_any force vdd vss holdwell_nand2
+* Released together with set and clear both low, the latch would resolve on
+* its own and send a path to hold without a sampling edge. So holdA is
+* released at the first sampling edge, which path A takes, and holdB one gap
+* later, once holdA is high. The forces come from clk and run only, because
+* a force taken from the tgoff signals closes a loop that the DC solver
+* cannot settle.
+xarm      vdd clk_arm run_late armed force_a vdd vss holdwell_dff
+xforce_b  force_a    force_b    force_b_n   vdd vss holdwell_delay length={gap_aux}
 
-xhold_a   tgoff_b force hold_b hold_a vdd vss holdwell_nor3
-xhold_b   tgoff_a force hold_a hold_b vdd vss holdwell_nor3
+xhold_a   tgoff_b force_a hold_b hold_a vdd vss holdwell_nor3
+xhold_b   tgoff_a force_b hold_a hold_b vdd vss holdwell_nor3
 
 xholdn_a  hold_a     hold_n_a   vdd vss holdwell_inverter wn=1u wp=2u
 xholdn_b  hold_b     hold_n_b   vdd vss holdwell_inverter wn=1u wp=2u
@@ -106,7 +118,8 @@ cwire_cut_a   cut_a   vss 5f    $ wire estimate
 xgap1_a   cutoff_a   tgoff_a    tgon_a      vdd vss holdwell_delay length={gap_tg} wn=3u wp=6u
 xtg1_a    tgon_a     tg1_a      vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
 xtg2_a    tg1_a      tg_a       vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2} ng=4
-xtgb1_a   tgoff_a    tgb1_a     vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
+xtgb0_a   tgon_a     tgb0_a     vdd vss holdwell_inverter wn={tgb_wn0} wp={tgb_wp0}
+xtgb1_a   tgb0_a     tgb1_a     vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
 xtgb2_a   tgb1_a     tgb_a      vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2} ng=4
 cwire_tg_a    tg_a    vss 10f   $ wire estimate
 cwire_tgb_a   tgb_a   vss 10f   $ wire estimate
@@ -115,8 +128,9 @@ cwire_tgb_a   tgb_a   vss 10f   $ wire estimate
 xgap2_a   tgoff_a    auxoff_a   auxon_a     vdd vss holdwell_delay length={gap_aux}
 xaux1_a   auxon_a    aux1_a     vdd vss holdwell_inverter wn={aux_wn1} wp={aux_wp1}
 xaux2_a   aux1_a     aux_a      vdd vss holdwell_inverter wn={aux_wn2} wp={aux_wp2}
-xauxb1_a  auxoff_a   auxb1_a    vdd vss holdwell_inverter wn={aux_wn1} wp={aux_wp1}
-xauxb2_a  auxb1_a    auxb_a     vdd vss holdwell_inverter wn={aux_wn2} wp={aux_wp2}
+xauxb0_a  auxon_a    auxb0_a    vdd vss holdwell_inverter wn={auxb_wn0} wp={auxb_wp0}
+xauxb1_a  auxb0_a    auxb1_a    vdd vss holdwell_inverter wn={auxb_wn1} wp={auxb_wp1}
+xauxb2_a  auxb1_a    auxb_a     vdd vss holdwell_inverter wn={auxb_wn2} wp={auxb_wp2}
 cwire_aux_a   aux_a   vss 3f    $ wire estimate
 cwire_auxb_a  auxb_a  vss 3f    $ wire estimate
 
@@ -155,7 +169,8 @@ cwire_cut_b   cut_b   vss 5f    $ wire estimate
 xgap1_b   cutoff_b   tgoff_b    tgon_b      vdd vss holdwell_delay length={gap_tg} wn=3u wp=6u
 xtg1_b    tgon_b     tg1_b      vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
 xtg2_b    tg1_b      tg_b       vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2} ng=4
-xtgb1_b   tgoff_b    tgb1_b     vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
+xtgb0_b   tgon_b     tgb0_b     vdd vss holdwell_inverter wn={tgb_wn0} wp={tgb_wp0}
+xtgb1_b   tgb0_b     tgb1_b     vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
 xtgb2_b   tgb1_b     tgb_b      vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2} ng=4
 cwire_tg_b    tg_b    vss 10f   $ wire estimate
 cwire_tgb_b   tgb_b   vss 10f   $ wire estimate
@@ -164,8 +179,9 @@ cwire_tgb_b   tgb_b   vss 10f   $ wire estimate
 xgap2_b   tgoff_b    auxoff_b   auxon_b     vdd vss holdwell_delay length={gap_aux}
 xaux1_b   auxon_b    aux1_b     vdd vss holdwell_inverter wn={aux_wn1} wp={aux_wp1}
 xaux2_b   aux1_b     aux_b      vdd vss holdwell_inverter wn={aux_wn2} wp={aux_wp2}
-xauxb1_b  auxoff_b   auxb1_b    vdd vss holdwell_inverter wn={aux_wn1} wp={aux_wp1}
-xauxb2_b  auxb1_b    auxb_b     vdd vss holdwell_inverter wn={aux_wn2} wp={aux_wp2}
+xauxb0_b  auxon_b    auxb0_b    vdd vss holdwell_inverter wn={auxb_wn0} wp={auxb_wp0}
+xauxb1_b  auxb0_b    auxb1_b    vdd vss holdwell_inverter wn={auxb_wn1} wp={auxb_wp1}
+xauxb2_b  auxb1_b    auxb_b     vdd vss holdwell_inverter wn={auxb_wn2} wp={auxb_wp2}
 cwire_aux_b   aux_b   vss 3f    $ wire estimate
 cwire_auxb_b  auxb_b  vss 3f    $ wire estimate
 

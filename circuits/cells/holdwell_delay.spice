@@ -2,8 +2,8 @@
 * holdwell_delay.spice    Non-overlap gap delay with complement output
 * -----------------------------------------------------------------------------
 
-* Two long-channel stages set the gap. The complement yb leads y by one small
-* inverter, so drivers fed from both stay close to aligned.
+* Two long-channel stages set the gap. The complement yb leads y by one
+* short-channel inverter.
 
 .subckt holdwell_delay a y yb vdd vss length=0.8u wn=1u wp=2u
 xn1 slow1 a     vss vss sg13_hv_nmos w=0.6u l={length}   $ narrow and long, the delay grows

@@ -1,5 +1,5 @@
 =====================================================
-No DC solution with the forced hold latch
+No DC solution for the whole cell
 =====================================================
 
 Seen
@@ -7,19 +7,19 @@ Seen
    fed from both paths' ``tgoff`` signals, every bench of the whole
    ``holdwell`` cell stopped at its operating point at tt with "Transient op
    failed, timestep too small" and NaN on every node. Gmin and source stepping
-   both failed. The clock generator alone still converged, and so did the
-   whole cell with the latch forced by ``run`` alone.
+   both failed.
 
 Cause
-   The force signal depends on the latch outputs through the cut-off and gap
-   chains, so the DC problem holds a loop of about a dozen gates. Newton's
-   method does not settle it from the default starting point, although the
-   logic state in reset is fully determined.
+   The force depended on the latch outputs through the cut-off and gap
+   chains, so the DC problem held a loop of about a dozen gates that Newton's
+   method did not settle from the default starting point.
 
 Fix
-   The force is kept, because releasing the latch with set and clear both low
-   would let it resolve on its own. Benches of the whole cell start their
-   transient from power-up (``tran ... uic``) with reset asserted for 28 ns,
-   which sets every latch and flip-flop before release. The ``noise`` and
-   ``tg_resistance`` benches do not contain the clock generator and keep their
-   operating point.
+   The clock generator now takes both forces from clk and run alone (see its
+   own document), which removed the loop, and the clock generator's own bench
+   converges at every corner. The whole cell still does not converge at its
+   operating point at tt in either speed mode (scratch runs of the function
+   stimulus), so benches of the whole cell start their transient from
+   power-up (``tran ... uic``) with reset asserted for 28 ns, which sets every
+   latch and flip-flop before release. The ``noise`` and ``tg_resistance``
+   benches do not contain the clock generator and keep their operating point.
