@@ -15,7 +15,10 @@
 
 * ---- supply and bias -----------------------------------------------------------
 vdd     vdd   0 {vdd}
-ibias   ibias 0 20u
+* The mirror gates start at vdd from power-up and hold about 5 pF, which
+* 20 uA alone would take some 200 ns to pull down at ss_cold. The bench draws
+* 200 uA for the first 15 ns to bring the bias up before reset is released.
+ibias   ibias 0 pwl(0 200u 15n 200u 16n 20u)
 vspeed  speed_src 0 {speed_level}
 rspeed  speed_src speed 1k
 

@@ -1,4 +1,8 @@
+holdwell noise testbench
+
+* -----------------------------------------------------------------------------
 * noise.sp    Held-output noise estimate from .noise and kT/C
+* -----------------------------------------------------------------------------
 
 * ---- method ----------------------------------------------------------------------
 * ngspice has no periodic noise analysis, so the held noise is an estimate.

@@ -1,4 +1,8 @@
+holdwell path_bottom testbench
+
+* -----------------------------------------------------------------------------
 * path_bottom.sp    Lowest bottom-plate voltage while the plates float
+* -----------------------------------------------------------------------------
 
 * ---- stimulus --------------------------------------------------------------------
 * Full-scale tone near fs/4, where the held sample swings most from one period
@@ -8,18 +12,18 @@
 .param fin         = 19.375meg
 .param swing       = 2.0
 .param speed_level = {vdd}
-.param release     = 30n
+.param release     = 90n
 
 .include $ROOT/benches/fixture.inc
 
 .control
 set num_threads=1
 save v(xdut.xcore.xpatha.botp) v(xdut.xcore.xpatha.botn) v(xdut.xcore.xpathb.botp) v(xdut.xcore.xpathb.botn)
-tran 50p 440n uic
-meas tran ap min v(xdut.xcore.xpatha.botp) from=40n to=440n
-meas tran an min v(xdut.xcore.xpatha.botn) from=40n to=440n
-meas tran bp min v(xdut.xcore.xpathb.botp) from=40n to=440n
-meas tran bn min v(xdut.xcore.xpathb.botn) from=40n to=440n
+tran 50p 500n uic
+meas tran ap min v(xdut.xcore.xpatha.botp) from=100n to=500n
+meas tran an min v(xdut.xcore.xpatha.botn) from=100n to=500n
+meas tran bp min v(xdut.xcore.xpathb.botp) from=100n to=500n
+meas tran bn min v(xdut.xcore.xpathb.botn) from=100n to=500n
 let lowest = min(min(ap, an), min(bp, bn))
 echo "bottom_min_v = $&lowest"
 .endc

@@ -1,4 +1,8 @@
+holdwell pedestal testbench
+
+* -----------------------------------------------------------------------------
 * pedestal.sp    Held top plates against DC input level
+* -----------------------------------------------------------------------------
 
 * ---- stimulus --------------------------------------------------------------------
 * A slow tone stands in for a DC level: it moves under 0.1 mV within one
@@ -9,7 +13,7 @@
 .param fin         = 0.3125meg
 .param swing       = 2.0
 .param speed_level = {vdd}
-.param release     = 30n
+.param release     = 90n
 
 .include $ROOT/benches/fixture.inc
 
@@ -19,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(rst_n) v(path) v(vinp) v(vinn) v(xdut.topap) v(xdut.topan)
-tran 50p 1700n uic
+tran 50p 1760n uic
 linearize
 wrdata pedestal.txt v(clk) v(rst_n) v(path) v(vinp) v(vinn) v(xdut.topap) v(xdut.topan)
 .endc

@@ -1,4 +1,8 @@
+holdwell sfdr10 testbench
+
+* -----------------------------------------------------------------------------
 * sfdr10.sp    Spectrum and power at 10 MS/s, low-power mode
+* -----------------------------------------------------------------------------
 
 * ---- stimulus --------------------------------------------------------------------
 * 25 cycles in 64 samples at 3.90625 MHz, speed low.

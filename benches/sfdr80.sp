@@ -1,4 +1,8 @@
+holdwell sfdr80 testbench
+
+* -----------------------------------------------------------------------------
 * sfdr80.sp    Spectrum and power at 80 MS/s
+* -----------------------------------------------------------------------------
 
 * ---- stimulus --------------------------------------------------------------------
 * 31 cycles in 128 samples at 19.375 MHz. Power is averaged over the 128 whole
@@ -7,7 +11,7 @@
 .param fin         = 19.375meg
 .param swing       = 2.0
 .param speed_level = {vdd}
-.param release     = 30n
+.param release     = 90n
 
 .include $ROOT/benches/fixture.inc
 
@@ -17,8 +21,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(rst_n) v(path) v(voutp) v(voutn) v(vdd) i(vdd)
-tran 50p 1670n uic
-meas tran supply_current avg i(vdd) from=64.5n to=1664.5n
+tran 50p 1732n uic
+meas tran supply_current avg i(vdd) from=127n to=1727n
 let power_mw = -1000 * supply_current * v(vdd)[0]
 echo "power_mw = $&power_mw"
 linearize v(clk) v(rst_n) v(path) v(voutp) v(voutn)

@@ -1,4 +1,8 @@
+holdwell tg_resistance testbench
+
+* -----------------------------------------------------------------------------
 * tg_resistance.sp    Input switch resistance over the input range
+* -----------------------------------------------------------------------------
 
 * ---- method ----------------------------------------------------------------------
 * Path A of the core in track, with 10 mV forced across its positive input

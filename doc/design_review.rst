@@ -7,9 +7,11 @@ track-and-hold on IHP SG13G2, and its plan was reviewed before design work by
 reviewers who had no part in it and were given only the requirements and the
 plan. They worked concrete cases through the plan at the worst corners and
 reported only faults that they could show, each with its failing case. The
-fixes for DR-1 to DR-10 are written into the architecture, and none of the
-covering benches has been run yet. The last column names what will cover
-each finding.
+fixes for DR-1 to DR-10 are written into the architecture. The last column
+names the bench or run that covers each finding. Results of the review
+benches are in the document of review bench results, and the figures of the
+rows are in the README. The model, the planted faults and the drawn core do
+not exist yet, so the entries that name them are still open.
 
 1. Findings
 ===========
@@ -166,7 +168,10 @@ in which a faulty design would pass the rows as planned.
      - serious
      - The plan keeps the mux on the path's own phases (the architecture,
        section 3.1, steps 5 and 6). The function bench is changed so that a
-       mux driven by the path select fails.
+       mux driven by the path select would fail: the output then moves during
+       the last quarter of each period, and the reading at three quarters
+       differs from the end reading by far more than 2 mV. No planted fault
+       of this kind has been run.
      - ``function`` reads the output at three quarters of each hold period as
        well as at its end, and ``held_error_mv`` includes the difference, at
        every corner. This is fixed in the function bench.

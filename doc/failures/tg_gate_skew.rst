@@ -18,6 +18,10 @@ Cause
    sample, which shows as odd-order distortion.
 
 Fix
-   The clock generator drives ``tg`` and ``tgb`` from matched chains whose
-   last edges cross within a few tens of picoseconds at every corner. The
-   ``clkgen`` bench prints the skew between them.
+   The clock generator drives ``tg`` and ``tgb`` from ``tgon`` through two
+   and three matched stages, so that they cross mid-supply within 25 ps at
+   every corner (``tg_skew_ps`` of the ``clkgen`` bench, schematic: 16 ps at
+   tt, 25 ps at ss_hot). SFDR at 19.375 MHz and tt rose from 62.9 dB to
+   71.4 dB (``sfdr80``, tt, schematic, before and after the revision of the
+   clock generator that made this change, which also changed the hold
+   latch force).
