@@ -5,7 +5,11 @@ holdwell-pair review benches
 The review of the plan asked to see four quantities that no row of the
 specification holds. Each has a short bench, run by ``make review`` through
 ``signoff sim``, and its last results are given here with the corner and the
-netlist that made them. None of them gates CI.
+netlist that made them. None of them gates CI. The ``path_bottom`` and
+``pedestal`` runs below were made with the earlier bench fixture, which
+released reset at 30 ns and drew no start-up current from ibias, so the
+follower bias may still have been settling during their first samples. They
+have not been run again with the present fixture.
 
 1. Input switch resistance
 ==========================

@@ -40,20 +40,20 @@ The top cell `holdwell` has the ports below, in this order.
 
 ## 3. Results
 
-The table gives the figure of each row of the specification from the last runs, each on the schematic netlist, with the bench and corner that made it. Rows not met at every corner, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The table gives the figure of each row of the specification from the last whole `signoff run` (CI's command on a clean clone), each on the schematic netlist, with the bench and corner that made it. The missed figure is in bold. Rows not met at every corner, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function: held-sample error | at most 2 mV | 0.41 | 1.53 | 0.44 | 0.40 | function |
-| sfdr_80: SFDR at 80 MS/s, 19.375 MHz | at least 60 dB | 71.4 | **58.8** | 61.6 | 70.7 | sfdr80 |
-| sfdr_10: SFDR at 10 MS/s, 3.906 MHz | at least 62 dB | 78.9 | 71.5 | 73.0 | 79.4 | sfdr10 |
-| offset: inter-path offset, abs(mean) + 3 sigma, 30 seeds | at most 2 mV | 1.08 | | | | offset |
+| function_tt, function: held-sample error | at most 2 mV | 0.22 | 0.46 | 0.44 | 0.42 | function |
+| sfdr_80: SFDR at 80 MS/s, 19.375 MHz | at least 60 dB | 71.8 | **58.8** | 61.6 | 70.8 | sfdr80 |
+| sfdr_10: SFDR at 10 MS/s, 3.906 MHz | at least 62 dB | 78.8 | 71.5 | 73.0 | 79.5 | sfdr10 |
+| offset: inter-path offset, abs(mean) + 3 sigma, 30 seeds | at most 2 mV | 1.07 | | | | offset |
 | noise: held-output noise, estimate | at most 200 uV | | 196.1 | | | noise |
-| power_80 | at most 7.5 mW | 5.96 | | | | sfdr80 |
+| power_80 | at most 7.5 mW | 5.94 | | | | sfdr80 |
 | power_10 | at most 1.0 mW | 0.81 | | | | sfdr10 |
 | model_sfdr, model_sndr, model_image | | not built | | | | model |
 
-Every figure comes from the schematic netlist with estimated wire loads. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. The spectrum of the sfdr80 run at tt is below.
+Every figure comes from the schematic netlist with estimated wire loads. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. The spectrum of the same run's sfdr80 bench at tt is below.
 
 ![Spectrum of the 80 MS/s bench at tt, schematic](doc/sfdr80_tt.png)
 
@@ -73,21 +73,21 @@ The test command runs the pytest cases of the measurement code and then `signoff
 
 ## 5. Run times
 
-Each bench's run time at tt on one core, measured with `signoff sim` on the schematic, is given below. A whole `signoff run` runs four corners and 30 mismatch seeds on up to 8 cores.
+Each bench's run time on one core is given below, for the row benches from the whole `signoff run` with eight runs sharing the machine, and for the review benches from single `signoff sim` runs. A whole `signoff run` runs four corners and 30 mismatch seeds on up to 8 cores.
 
 | Bench | Simulated time | Run time |
 |---|---|---|
-| function | 932 ns | about 7.5 min |
-| sfdr80 | 1732 ns | about 14 min |
-| sfdr10 | 6910 ns | about 17.5 min |
-| offset | 332 ns | about 2.5 min a seed |
-| noise | .noise, two modes | 2 s |
+| function | 932 ns | 8 to 9 min |
+| sfdr80 | 1732 ns | 15 to 18 min |
+| sfdr10 | 6910 ns | 19 to 21 min |
+| offset | 332 ns | 2.5 to 3.5 min a seed |
+| noise | .noise, two modes | 1 s |
 | clkgen | 5 periods | 1 to 2 min |
 | tg_resistance | DC sweep | 1 s |
 | path_bottom | 500 ns | about 4 min |
 | pedestal | 1760 ns | about 14 min |
 
-A whole `signoff run` took 29 min on 8 cores.
+The whole `.ci/run` took 35 min on 8 cores, nearly all of it in `signoff run`.
 
 ## 6. Documents
 
