@@ -19,6 +19,6 @@ xlow4 slow ibias vdd vdd sg13_hv_pmos w=16u l=1u
 xlow5 slow ibias vdd vdd sg13_hv_pmos w=16u l=1u
 xlow6 slow ibias vdd vdd sg13_hv_pmos w=16u l=1u
 xlow7 slow ibias vdd vdd sg13_hv_pmos w=16u l=1u
-xsw slow speed ibias vdd sg13_hv_pmos w=10u l=0.4u    $ on while speed is low; 10u keeps its drop under 50 mV at 20 uA
+xsw slow speed ibias vdd sg13_hv_pmos w=10u l=0.4u    $ on while speed is low; 10u for a small drop at 20 uA
 
 .ends holdwell_bias

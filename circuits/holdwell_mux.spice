@@ -7,7 +7,7 @@
 .subckt holdwell_mux topap topan topbp topbn mux_a mux_b gp gn vss
 
 * ---- path A --------------------------------------------------------------------
-xmap1 topap mux_a gp vss sg13_hv_nmos w=5u l=0.45u    $ 2 x 5u: Ron near 150 ohm in series with the follower gate
+xmap1 topap mux_a gp vss sg13_hv_nmos w=5u l=0.45u    $ 2 x 5u: Ron near 200 ohm at tt in series with the follower gate
 xmap2 topap mux_a gp vss sg13_hv_nmos w=5u l=0.45u
 xman1 topan mux_a gn vss sg13_hv_nmos w=5u l=0.45u
 xman2 topan mux_a gn vss sg13_hv_nmos w=5u l=0.45u

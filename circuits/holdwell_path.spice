@@ -9,13 +9,13 @@
 
 * ---- input transmission gates, positive side --------------------------------
 * NMOS carries the signal at 0.8 V common mode, where the PMOS barely conducts
-xtgnp1 inp tg topp vss sg13_hv_nmos w=8u l=0.45u      $ 6 x 8u: Ron bow under 6 ohm with 2 pF load at ss
+xtgnp1 inp tg topp vss sg13_hv_nmos w=8u l=0.45u      $ 6 x 8u: Ron bow 3.8 ohm at tt, 11.7 ohm at ss_hot
 xtgnp2 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp3 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp4 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp5 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp6 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
-xtgpp1 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u      $ 3 x 8u: flattens Ron above 1 V input
+xtgpp1 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u      $ 3 x 8u: lowers Ron above 1 V input at tt
 xtgpp2 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u
 xtgpp3 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u
 
@@ -60,14 +60,14 @@ xchn3 topn botn cap_cmim w=12.86u l=12.86u
 xchn4 topn botn cap_cmim w=12.86u l=12.86u
 
 * ---- bottom-plate switches M3, M4 -------------------------------------------
-xm3a botp bot vss vss sg13_hv_nmos w=5u l=0.45u       $ 2 x 5u: under 100 ohm in series with the follower gate
+xm3a botp bot vss vss sg13_hv_nmos w=5u l=0.45u       $ 2 x 5u: about 140 ohm at tt in series with the follower gate
 xm3b botp bot vss vss sg13_hv_nmos w=5u l=0.45u
 xm4a botn bot vss vss sg13_hv_nmos w=5u l=0.45u
 xm4b botn bot vss vss sg13_hv_nmos w=5u l=0.45u
 
 * ---- cut-off switch M0 -------------------------------------------------------
-* Its falling gate edge is the sampling instant. 20u keeps R_M0 Ch / 2 under
-* 50 ps at ss_hot, so its mismatch adds well under 1 ps of skew.
+* Its falling gate edge is the sampling instant. 20u keeps R_M0 Ch / 2 near
+* 50 ps at ss_hot by estimate, so its mismatch adds well under 1 ps of skew.
 xm0a botp cut botn vss sg13_hv_nmos w=5u l=0.45u
 xm0b botp cut botn vss sg13_hv_nmos w=5u l=0.45u
 xm0c botp cut botn vss sg13_hv_nmos w=5u l=0.45u
@@ -76,9 +76,9 @@ xm0d botp cut botn vss sg13_hv_nmos w=5u l=0.45u
 * ---- auxiliary capacitor and steering switch M7 -----------------------------
 * M7 is split into two equal gates, one beside each top plate, so that its own
 * channel charge reaches both top plates alike.
-xm7np topp aux auxp vss sg13_hv_nmos w=4u l=0.45u     $ with the PMOS, 0.5 ns off Caux's tracking lag
+xm7np topp aux auxp vss sg13_hv_nmos w=4u l=0.45u     $ with the PMOS, a few hundred ohm, keeps Caux's tracking lag short
 xm7pp topp auxb auxp vdd sg13_hv_pmos w=4u l=0.4u
-xcaux1 auxp auxn cap_cmim w=12.86u l=12.86u           $ 2 units, 500 fF: about 3 Cg
+xcaux1 auxp auxn cap_cmim w=12.86u l=12.86u           $ 2 units, 500 fF: about 3 Cg as estimated, not measured
 xcaux2 auxp auxn cap_cmim w=12.86u l=12.86u
 xm7nn topn aux auxn vss sg13_hv_nmos w=4u l=0.45u
 xm7pn topn auxb auxn vdd sg13_hv_pmos w=4u l=0.4u

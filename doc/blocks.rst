@@ -61,8 +61,8 @@ lowest voltage of the four bottom plates from 40 ns to 440 ns.
 
 Both are below the -0.3 V that the plan allowed, and both occur about 1.3 ns
 after the path's sampling edge, while the cut-off and input switches open. At
-tt the same window reaches -0.15 V (scratch run with the same clock
-generator). The charge of the cut-off switch M0 lands on the floating bottom
+tt the same window reaches -0.15 V (scratch run with an earlier revision of
+the clock generator). The charge of the cut-off switch M0 lands on the floating bottom
 plates together with the kick of its gate edge. It stays open with the
 corners.
 
