@@ -7,7 +7,7 @@
 * because ngspice finds no DC solution for the whole cell. Reset sets every
 * latch and flip-flop long before it is released.
 
-.include $ROOT/circuits/holdwell.spice
+.include $ROOT/benches/blocks.inc
 
 .param edge     = 100p
 .param delay    = 2n

@@ -17,6 +17,8 @@ holdwell noise testbench
 * parasitic that never reaches the hold capacitors. Both speed modes are run and
 * the larger total is reported, with the buffer gain taken as 1.
 
+.include $ROOT/benches/blocks.inc
+
 .param held_level = 0.9
 .param on  = {vdd}
 .param off = 0

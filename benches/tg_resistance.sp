@@ -10,6 +10,8 @@ holdwell tg_resistance testbench
 * resistance from the straight line through its ends, which sets the tracking
 * third harmonic.
 
+.include $ROOT/benches/blocks.inc
+
 .param on  = {vdd}
 .param off = 0
 
