@@ -116,6 +116,10 @@ class Spectrum:
 def analyse(values, cycles):
     values = np.asarray(values, dtype=float)
     check_plan(len(values), cycles)
+    bad = np.flatnonzero(~np.isfinite(values))
+    if len(bad):
+        raise SpectrumError(
+            f"{len(bad)} samples are not finite, the first at index {bad[0]}")
     power = power_spectrum(values)
     check_tone(power, cycles)
 

@@ -150,6 +150,14 @@ def test_clean_record_drops_reset_samples(case):
     assert spectrum.sfdr_db > 90
 
 
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -np.inf])
+def test_non_finite_sample_rejected(bad):
+    values = np.sin(2 * np.pi * 21 * np.arange(128) / 128)
+    values[40] = bad
+    with pytest.raises(SpectrumError, match="1 samples are not finite, the first at index 40"):
+        analyse(values, 21)
+
+
 def test_noncoherent_record_rejected(case):
     with pytest.raises(SpectrumError, match="not coherent"):
         spectrum_of(case, "noncoherent", 13)
