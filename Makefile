@@ -7,17 +7,29 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 RUNS     = build/signoff/holdwell.sim.$(1)/spec/$(1)/$(CORNER)
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+GDS      = build/gds/holdwell_core.gds
 
-.PHONY: check test signoff sfdr80 function sfdr10 offset noise review clean
+.PHONY: check test signoff layout plot sfdr80 function sfdr10 offset noise review clean
 
 # ---- test command ------------------------------------------------------------------
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
+
+# ---- drawn core ----------------------------------------------------------------------
+# Always rebuilt, because a planted fault patches the script in a copied tree.
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -rd output=$(GDS) -r layout/holdwell_core.py
+
+plot: layout
+	$(KLAYOUT) -rd gds=$(GDS) -rd png=doc/holdwell_core.png -r layout/plot.py
 
 # ---- main job: 80 MS/s spectrum at one corner --------------------------------------
 sfdr80:

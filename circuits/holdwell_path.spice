@@ -84,11 +84,5 @@ xm7nn topn aux auxn vss sg13_hv_nmos w=4u l=0.45u
 xm7pn topn auxb auxn vdd sg13_hv_pmos w=4u l=0.4u
 
 * ---- estimated wire loads -----------------------------------------------------
-cwtp topp vss 20f                                     $ top plate wiring and mux lead
-cwtn topn vss 20f
-cwbp botp vss 15f                                     $ Metal5 plate to substrate plus M0 and M3 leads
-cwbn botn vss 15f
-cwap auxp vss 5f
-cwan auxn vss 5f
 
 .ends holdwell_path
