@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 CONFIG  := signoff/holdwell.toml
+CORE    := signoff/core.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
@@ -11,16 +12,23 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS      = build/gds/holdwell_core.gds
 
-.PHONY: check test signoff layout plot sfdr80 function sfdr10 offset noise review clean
+.PHONY: check test signoff matching layout plot sfdr80 function sfdr10 offset noise review clean
 
 # ---- test command ------------------------------------------------------------------
-check: test layout signoff
+check: test layout signoff matching
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first fails, so one CI run shows every verdict.
 signoff:
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CORE) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
+
+matching:
+	$(PYTHON) -m holdwell.extracted build/signoff/core/netlists/holdwell_core.spice
 
 # ---- drawn core ----------------------------------------------------------------------
 # Always rebuilt, because a planted fault patches the script in a copied tree.
@@ -32,14 +40,18 @@ plot: layout
 	$(KLAYOUT) -rd gds=$(GDS) -rd png=doc/holdwell_core.png -r layout/plot.py
 
 # ---- main job: 80 MS/s spectrum at one corner --------------------------------------
-sfdr80:
+sfdr80: layout
 	$(SIM) sfdr80 --corner $(CORNER)
 	$(PYTHON) -m holdwell.post spectrum --samples 128 --cycles 31 \
 	    --record $(call RUNS,sfdr80)/held.txt --plot doc/sfdr80_$(CORNER).png
 
 # ---- single benches ------------------------------------------------------------------
-function sfdr10 offset noise:
+function sfdr10 noise: layout
 	$(SIM) $@ --corner $(CORNER)
+
+# nominal devices only; the 30 mismatch seeds run in make signoff
+offset: layout
+	signoff sim $(CORE) offset --corner tt --samples 0
 
 # ---- review benches, results recorded in doc/blocks.rst -------------------------------
 review:

@@ -41,4 +41,5 @@ xdut    vinp vinn voutp voutn clk rst_n speed ibias path vdd 0 holdwell
 xloadp  voutp 0 cap_cmim w=25.8u l=25.8u
 xloadn  voutn 0 cap_cmim w=25.8u l=25.8u
 
-.option method=gear reltol=1e-4
+* KLU is set here, in the transient decks only, because it breaks .noise.
+.option method=trap reltol=1e-4 klu

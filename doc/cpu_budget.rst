@@ -1,0 +1,124 @@
+=====================================
+holdwell-pair simulation CPU budget
+=====================================
+
+1. Budget
+=========
+
+One whole CI run must stay within 220 CPU-minutes (user plus system time of
+``.ci/run``), because CI allows 120 minutes and may run on a machine with only
+two cores. A whole-cell transient is dominated by the PSP device evaluations at
+the clock edges, so its cost follows the number of MOS devices and the number
+of time points, not ``tstep``. The levers below were each tried on the benches
+they touch and kept only where the A/B run moved no row's figure by more than
+a tenth of that row's margin (0.3 dB of SFDR, 0.09 mV of offset, and for the
+function row a tenth of its margin at the corner compared).
+
+2. Integration method and matrix solver
+=======================================
+
+Every transient deck takes its options from the bench fixture. KLU is set
+there and never in the ``[spice]`` options of a configuration, because KLU
+breaks ``.noise``, and the noise deck does not include the fixture. Trap
+integration replaced gear once it ran clean at all four corners.
+
+The table below compares the three settings on the same netlist (the schematic
+core without wire loads, lean clock generator not yet in), each run alone with
+``signoff sim`` on a machine shared with about seven other simulations.
+
+.. list-table:: Integration A/B, schematic netlist
+   :header-rows: 1
+   :widths: 26 10 20 22 22
+
+   * - Bench, corner
+     - Figure
+     - gear, Sparse
+     - gear, KLU
+     - trap, KLU
+   * - function (64 samples), tt
+     - held_error_mv
+     - 0.342 (437 s)
+     - 0.346 (384 s)
+     - 0.329 (285 s)
+   * - sfdr80, tt
+     - sfdr_db
+     -
+     - 70.94 (740 s)
+     - 70.82 (552 s)
+   * - sfdr80, ss_hot
+     - sfdr_db
+     -
+     - 58.93 (707 s)
+     - 58.94 (523 s)
+
+The largest move is 0.12 dB of SFDR at tt, against 0.3 dB allowed.
+
+3. Shorter benches
+==================
+
+The offset bench now releases reset at 30 ns, just after the bias start-up
+current ends, and keeps two held samples of each path after the two dropped
+ones (116 ns in place of 332 ns). The A/B used three fixed mismatch seeds of
+the offset deck on the extracted core, run by hand from the deck that
+``signoff sim`` wrote, with the kit's mismatch model sections and the seed
+changed.
+
+.. list-table:: Offset A/B, path_offset_mv, extracted core, tt
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Seed
+     - 332 ns, 16 samples, gear
+     - 116 ns, 4 samples, gear
+     - 116 ns, 4 samples, trap and KLU
+   * - 1
+     - 0.3417
+     - 0.3391
+     - 0.3345
+   * - 2
+     - -0.6477
+     - -0.6592
+     - -0.6515
+   * - 3
+     - 0.4570
+     - 0.4363
+     - 0.4352
+   * - CPU time a seed
+     - 137 s
+     - 55 s
+     - 39 s
+
+The largest move is 0.022 mV against 0.09 mV allowed.
+
+A function bench of 32 samples of a 7.5 MHz tone (3 cycles, 528 ns in place
+of 932 ns) was tried and is not kept. The faster tone doubles the tracking
+error and the step between samples, and at ss_cold the figure moved by more
+than a tenth of the margin, so the bench keeps 64 samples at 3.75 MHz.
+
+.. list-table:: Function A/B, held_error_mv, schematic netlist
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - Corner
+     - 64 samples at 3.75 MHz, gear, Sparse
+     - 32 samples at 7.5 MHz, trap, KLU
+     - Move allowed
+   * - tt
+     - 0.342 (437 s)
+     - 0.370 (165 s)
+     - 0.166
+   * - ss_hot
+     - 0.532 (399 s)
+     - 0.660 (142 s)
+     - 0.147
+   * - ss_cold
+     - 0.445 (414 s)
+     - 0.604 (146 s)
+     - 0.155
+   * - ff_cold
+     - 0.691 (428 s)
+     - 0.658 (160 s)
+     - 0.131
+
+The trap and KLU runs above ran clean at all four corners, which is the
+condition for keeping trap.
