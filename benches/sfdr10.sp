@@ -14,6 +14,10 @@ holdwell sfdr10 testbench
 
 .include $ROOT/benches/fixture.inc
 
+* Gear stays here: trap moved SFDR by 0.4 to 0.6 dB against gear and saved
+* only a tenth of the run time.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

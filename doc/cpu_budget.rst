@@ -20,7 +20,8 @@ function row a tenth of its margin at the corner compared).
 Every transient deck takes its options from the bench fixture. KLU is set
 there and never in the ``[spice]`` options of a configuration, because KLU
 breaks ``.noise``, and the noise deck does not include the fixture. Trap
-integration replaced gear once it ran clean at all four corners.
+integration replaced gear where it ran clean at all four corners and moved
+no figure by more than allowed.
 
 The table below compares the three settings on the same netlist (the schematic
 core without wire loads, lean clock generator not yet in), each run alone with
@@ -50,8 +51,21 @@ core without wire loads, lean clock generator not yet in), each run alone with
      -
      - 58.93 (707 s)
      - 58.94 (523 s)
+   * - sfdr10, tt
+     - sfdr_db
+     -
+     - 79.39 (814 s)
+     - 79.76 (720 s)
+   * - sfdr10, ss_hot
+     - sfdr_db
+     -
+     - 71.58 (786 s)
+     - 72.14 (702 s)
 
-The largest move is 0.12 dB of SFDR at tt, against 0.3 dB allowed.
+Trap moved the sfdr80 figure by at most 0.12 dB, against 0.3 dB allowed, and
+is kept for every deck that includes the fixture. It moved the sfdr10 figure
+by 0.37 dB at tt and 0.56 dB at ss_hot for a saving of only 11 %, so the
+sfdr10 deck sets gear after the fixture and keeps KLU.
 
 3. Shorter benches
 ==================
