@@ -71,7 +71,7 @@ xpath_p  cm path   cm well sg13_hv_pmos w=4u  l=0.4u
 .control
 set num_threads=1
 save v(clk) v(path) i(vdd)
-+ v(xdut.hold_a) v(xdut.hold_b) v(xdut.auxoff_a) v(xdut.auxoff_b)
++ v(xdut.hold_n_a) v(xdut.hold_n_b) v(xdut.tgoff_a) v(xdut.tgoff_b)
 + v(cut_a) v(tg_a) v(tgb_a) v(aux_a) v(auxb_a) v(bot_a) v(mux_a)
 + v(cut_b) v(tg_b) v(tgb_b) v(aux_b) v(auxb_b) v(bot_b) v(mux_b)
 
@@ -277,7 +277,7 @@ while k lt samples
 
   * the hold latch must take over before clk falls and ends the sample pulse
   let event = -1
-  meas tran event when v(xdut.hold_{$x})=$&mid rise=1 from=$&window_start to=$&window_end > /dev/null
+  meas tran event when v(xdut.hold_n_{$x})=$&mid fall=1 from=$&window_start to=$&window_end > /dev/null
   let missing = missing + (event lt 0)
   let hold_after = event - clk_mid
   let hold_late = (hold_late gt hold_after)*hold_late + (hold_late le hold_after)*hold_after
@@ -334,9 +334,9 @@ while k lt samples
     let gap_tg = (gap_tg lt interlock[1])*gap_tg + (gap_tg ge interlock[1])*interlock[1]
     let gap_tgb = (gap_tgb lt interlock[2])*gap_tgb + (gap_tgb ge interlock[2])*interlock[2]
 
-    * and path y's mux stays off only if its auxoff falls before clk does
+    * and path y's mux stays off only if its tgoff falls before clk does
     let event = -1
-    meas tran event when v(xdut.auxoff_{$y})=$&mid fall=1 from=$&window_start to=$&window_end > /dev/null
+    meas tran event when v(xdut.tgoff_{$y})=$&mid fall=1 from=$&window_start to=$&window_end > /dev/null
     let missing = missing + (event lt 0)
     let hold_after = event - clk_mid
     let hold_late = (hold_late gt hold_after)*hold_late + (hold_late le hold_after)*hold_after

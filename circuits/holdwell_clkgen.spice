@@ -6,9 +6,8 @@
 .include cells/holdwell_nand2.spice
 .include cells/holdwell_nand3.spice
 .include cells/holdwell_nor2.spice
-.include cells/holdwell_nor3.spice
-.include cells/holdwell_dff.spice
-.include cells/holdwell_delay.spice
+.include cells/holdwell_latch_nor.spice
+.include cells/holdwell_latch_nand.spice
 
 .subckt holdwell_clkgen clk rst_n path cut_a tg_a tgb_a aux_a auxb_a bot_a mux_a
 + cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b vdd vss
@@ -49,9 +48,10 @@
 .param mux_wn2=2u    mux_wp2=6u      $ fast rise, so mux falls at once
 .param mux_wn3=6u    mux_wp3=10u     $ mux NMOS gate, 36 fF
 
-* Long-channel gap stages, balanced so that the four edge-to-edge gaps of
-* the sequence come out about equal.
-.param gap_tg=0.6u   gap_aux=1u   gap_bot=0.6u   gap_mux=0.6u
+* Each gap is one long-channel inverter of 0.6u and 1.2u, whose length sets
+* the delay. The lengths are balanced so that the four edge-to-edge gaps of
+* the sequence come out about equal at ss_hot and ff_cold.
+.param gap_tg=0.9u   gap_aux=1.3u   gap_bot=1.2u   gap_mux=1.5u
 
 * -----------------------------------------------------------------------------
 * Clock and reset
@@ -59,45 +59,42 @@
 
 xclk1     clk        clk_n      vdd vss holdwell_inverter wn=2u wp=4u   $ small load on the 50 ohm clock line
 xclk2     clk_n      clk_buf    vdd vss holdwell_inverter wn=4u wp=8u   $ both steering NANDs and one inverter
-xclk3     clk_buf    clk_ff     vdd vss holdwell_inverter wn=1u wp=2u   $ two flip-flop clock inputs
-xclk4     clk_n      clk_arm    vdd vss holdwell_inverter wn=1u wp=2u   $ one flip-flop clock input
+xclk3     clk_buf    clk_ff     vdd vss holdwell_inverter wn=1u wp=2u   $ four latch gates and one inverter
+xclk4     clk_ff     clk_late   vdd vss holdwell_inverter wn=1u wp=2u   $ four latch gates
 
-xrst1     rst_n      rst_b      vdd vss holdwell_inverter wn=1u wp=2u   $ minimum, static
-xrst2     rst_b      rst_buf    vdd vss holdwell_inverter wn=1u wp=2u
+xrst      rst_n      rst_b      vdd vss holdwell_inverter wn=1u wp=2u   $ minimum, static
 
-* run synchroniser
-xrun      vdd clk_ff rst_buf run run_b vdd vss holdwell_dff
-xrun1     run        run_n      vdd vss holdwell_inverter wn=1u wp=2u
-xrun2     run_n      run_late   vdd vss holdwell_inverter wn=1u wp=2u
+* run synchroniser, a flip-flop on the falling clk edge
+xrelease  rst_b      clk_late   clk_ff    rst_b  released vdd vss holdwell_latch_nor
+xrun      released   clk_ff     clk_late  rst_n  run_n    vdd vss holdwell_latch_nand
 
 * path select
-* The select clear follows run through two inverters, so it is released only
-* after the edge where run rises has locked the flip-flop's input.
-xsel      sel_n clk_ff run_late sel sel_n vdd vss holdwell_dff
-xen_a     sel   run_n en_a vdd vss holdwell_nor2
-xen_b     sel_n run_n en_b vdd vss holdwell_nor2
+* The select latch copies the hold latch while clk is low, so the path that
+* did not sample last takes the next edge, and path A takes the first.
+xsel      hold_n_a   clk_ff     clk_late  run_n  en_b     vdd vss holdwell_latch_nor
+xen_a     en_b       run_n      en_a      vdd vss holdwell_nor2
 
 * -----------------------------------------------------------------------------
 * Hold latch
 * -----------------------------------------------------------------------------
 
-* Released together with set and clear both low, the latch would resolve on
-* its own and send a path to hold without a sampling edge. So holdA is
-* released at the first sampling edge, which path A takes, and holdB one gap
-* later, once holdA is high. The forces come from clk and run only, because
-* a force taken from the tgoff signals closes a loop that the DC solver
-* cannot settle.
-xarm      vdd clk_arm run_late armed force_a vdd vss holdwell_dff
-xforce_b  force_a    force_b    force_b_n   vdd vss holdwell_delay length={gap_aux}
+* Released together with set and clear both high, the latch would resolve on
+* its own and send a path to hold without a sampling edge. So hold_n_a is
+* released at the first sampling edge, which path A takes, and hold_n_b one
+* gap later, once hold_n_a is low. The forces come from clk and run only,
+* because a force taken from the tgon signals closes a loop that the DC
+* solver cannot settle.
+* The long-channel NOR of xarm delays the first release until the select
+* latch has closed on the same clk edge, or the select would change while
+* clk is high and both paths would sample.
+xarm      run_n      clk_late   clk_ff    run_n  armed    vdd vss holdwell_latch_nor length=0.9u
+xforce1   armed      armed_n    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_aux} lengthp={gap_aux}
+xforce2   armed_n    armed_late vdd vss holdwell_inverter wn=1u wp=2u
 
-xhold_a   tgoff_b force_a hold_b hold_a vdd vss holdwell_nor3
-xhold_b   tgoff_a force_b hold_a hold_b vdd vss holdwell_nor3
+xhold_a   tgon_b     armed      hold_n_b   hold_n_a  vdd vss holdwell_nand3 wn=2u wp=1u
+xhold_b   tgon_a     armed_late hold_n_a   hold_n_b  vdd vss holdwell_nand3 wn=2u wp=1u
 
-xholdn_a  hold_a     hold_n_a   vdd vss holdwell_inverter wn=1u wp=2u
-xholdn_b  hold_b     hold_n_b   vdd vss holdwell_inverter wn=1u wp=2u
-
-xpath1    hold_b     path_n     vdd vss holdwell_inverter wn=1u wp=2u
-xpath2    path_n     path       vdd vss holdwell_inverter wn=2u wp=4u   $ a few logic gates outside
+xpath     hold_n_b   path       vdd vss holdwell_inverter wn=2u wp=4u   $ a few logic gates outside
 cwire_path  path   vss 5f   $ wire estimate
 
 * -----------------------------------------------------------------------------
@@ -115,7 +112,9 @@ xcut3_a   cut2_a     cut_a      vdd vss holdwell_inverter wn={cut_wn3} wp={cut_w
 cwire_cut_a   cut_a   vss 5f    $ wire estimate
 
 * tg and tgb
-xgap1_a   cutoff_a   tgoff_a    tgon_a      vdd vss holdwell_delay length={gap_tg} wn=3u wp=6u
+xgap1_a   cutoff_a   slow1_a    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_tg} lengthp={gap_tg}
+xtgoff_a  slow1_a    tgoff_a    vdd vss holdwell_inverter wn=2u wp=4u
+xtgon_a   tgoff_a    tgon_a     vdd vss holdwell_inverter wn=2u wp=4u   $ slow edge into both chains, so tg and tgb cross together
 xtg1_a    tgon_a     tg1_a      vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
 xtg2_a    tg1_a      tg_a       vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2} ng=4
 xtgb0_a   tgon_a     tgb0_a     vdd vss holdwell_inverter wn={tgb_wn0} wp={tgb_wp0}
@@ -125,7 +124,8 @@ cwire_tg_a    tg_a    vss 10f   $ wire estimate
 cwire_tgb_a   tgb_a   vss 10f   $ wire estimate
 
 * aux and auxb
-xgap2_a   tgoff_a    auxoff_a   auxon_a     vdd vss holdwell_delay length={gap_aux}
+xgap2_a   tgon_a     slow2_a    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_aux} lengthp={gap_aux}
+xauxon_a  slow2_a    auxon_a    vdd vss holdwell_inverter wn=1u wp=2u
 xaux1_a   auxon_a    aux1_a     vdd vss holdwell_inverter wn={aux_wn1} wp={aux_wp1}
 xaux2_a   aux1_a     aux_a      vdd vss holdwell_inverter wn={aux_wn2} wp={aux_wp2}
 xauxb0_a  auxon_a    auxb0_a    vdd vss holdwell_inverter wn={auxb_wn0} wp={auxb_wp0}
@@ -135,17 +135,17 @@ cwire_aux_a   aux_a   vss 3f    $ wire estimate
 cwire_auxb_a  auxb_a  vss 3f    $ wire estimate
 
 * bot
-* The bottom plates close one gap after M7 opens, so the bot NAND takes
-* auxoff through one more gap.
-xgap3_a   auxoff_a   auxlate_a  auxlate_n_a vdd vss holdwell_delay length={gap_bot}
-xboton_a  en_a       auxlate_n_a boton_a    vdd vss holdwell_nand2
+xgap3_a   slow2_a    slow3_a    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_bot} lengthp={gap_bot}
+xboton_a  en_a       slow3_a    boton_a     vdd vss holdwell_nand2
 xbot1_a   boton_a    bot1_a     vdd vss holdwell_inverter wn={bot_wn1} wp={bot_wp1}
 xbot2_a   bot1_a     bot_a      vdd vss holdwell_inverter wn={bot_wn2} wp={bot_wp2} ng=2
 cwire_bot_a   bot_a   vss 5f    $ wire estimate
 
 * mux
-xgap4_a   boton_a    botlate_a  botlate_n_a vdd vss holdwell_delay length={gap_mux}
-xmuxoff_a sample_n_b auxoff_a   botlate_a   muxoff_a vdd vss holdwell_nand3
+* tgoff keeps the mux off once the path returns to track, after the other
+* path's clock pulse has ended.
+xgap4_a   slow3_a    slow4_a    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_mux} lengthp={gap_mux}
+xmuxoff_a sample_n_b tgoff_a    slow4_a     muxoff_a vdd vss holdwell_nand3
 xmux1_a   muxoff_a   mux1_a     vdd vss holdwell_inverter wn={mux_wn1} wp={mux_wp1}
 xmux2_a   mux1_a     mux2_a     vdd vss holdwell_inverter wn={mux_wn2} wp={mux_wp2}
 xmux3_a   mux2_a     mux_a      vdd vss holdwell_inverter wn={mux_wn3} wp={mux_wp3} ng=2
@@ -166,7 +166,9 @@ xcut3_b   cut2_b     cut_b      vdd vss holdwell_inverter wn={cut_wn3} wp={cut_w
 cwire_cut_b   cut_b   vss 5f    $ wire estimate
 
 * tg and tgb
-xgap1_b   cutoff_b   tgoff_b    tgon_b      vdd vss holdwell_delay length={gap_tg} wn=3u wp=6u
+xgap1_b   cutoff_b   slow1_b    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_tg} lengthp={gap_tg}
+xtgoff_b  slow1_b    tgoff_b    vdd vss holdwell_inverter wn=2u wp=4u
+xtgon_b   tgoff_b    tgon_b     vdd vss holdwell_inverter wn=2u wp=4u   $ slow edge into both chains, so tg and tgb cross together
 xtg1_b    tgon_b     tg1_b      vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
 xtg2_b    tg1_b      tg_b       vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2} ng=4
 xtgb0_b   tgon_b     tgb0_b     vdd vss holdwell_inverter wn={tgb_wn0} wp={tgb_wp0}
@@ -176,7 +178,8 @@ cwire_tg_b    tg_b    vss 10f   $ wire estimate
 cwire_tgb_b   tgb_b   vss 10f   $ wire estimate
 
 * aux and auxb
-xgap2_b   tgoff_b    auxoff_b   auxon_b     vdd vss holdwell_delay length={gap_aux}
+xgap2_b   tgon_b     slow2_b    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_aux} lengthp={gap_aux}
+xauxon_b  slow2_b    auxon_b    vdd vss holdwell_inverter wn=1u wp=2u
 xaux1_b   auxon_b    aux1_b     vdd vss holdwell_inverter wn={aux_wn1} wp={aux_wp1}
 xaux2_b   aux1_b     aux_b      vdd vss holdwell_inverter wn={aux_wn2} wp={aux_wp2}
 xauxb0_b  auxon_b    auxb0_b    vdd vss holdwell_inverter wn={auxb_wn0} wp={auxb_wp0}
@@ -186,15 +189,15 @@ cwire_aux_b   aux_b   vss 3f    $ wire estimate
 cwire_auxb_b  auxb_b  vss 3f    $ wire estimate
 
 * bot
-xgap3_b   auxoff_b   auxlate_b  auxlate_n_b vdd vss holdwell_delay length={gap_bot}
-xboton_b  en_b       auxlate_n_b boton_b    vdd vss holdwell_nand2
+xgap3_b   slow2_b    slow3_b    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_bot} lengthp={gap_bot}
+xboton_b  en_b       slow3_b    boton_b     vdd vss holdwell_nand2
 xbot1_b   boton_b    bot1_b     vdd vss holdwell_inverter wn={bot_wn1} wp={bot_wp1}
 xbot2_b   bot1_b     bot_b      vdd vss holdwell_inverter wn={bot_wn2} wp={bot_wp2} ng=2
 cwire_bot_b   bot_b   vss 5f    $ wire estimate
 
 * mux
-xgap4_b   boton_b    botlate_b  botlate_n_b vdd vss holdwell_delay length={gap_mux}
-xmuxoff_b sample_n_a auxoff_b   botlate_b   muxoff_b vdd vss holdwell_nand3
+xgap4_b   slow3_b    slow4_b    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_mux} lengthp={gap_mux}
+xmuxoff_b sample_n_a tgoff_b    slow4_b     muxoff_b vdd vss holdwell_nand3
 xmux1_b   muxoff_b   mux1_b     vdd vss holdwell_inverter wn={mux_wn1} wp={mux_wp1}
 xmux2_b   mux1_b     mux2_b     vdd vss holdwell_inverter wn={mux_wn2} wp={mux_wp2}
 xmux3_b   mux2_b     mux_b      vdd vss holdwell_inverter wn={mux_wn3} wp={mux_wp3} ng=2
