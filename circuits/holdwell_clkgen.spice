@@ -114,7 +114,7 @@ cwire_cut_a   cut_a   vss 5f    $ wire estimate
 * tg and tgb
 xgap1_a   cutoff_a   slow1_a    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_tg} lengthp={gap_tg}
 xtgoff_a  slow1_a    tgoff_a    vdd vss holdwell_inverter wn=2u wp=4u
-xtgon_a   tgoff_a    tgon_a     vdd vss holdwell_inverter wn=2u wp=4u   $ slow edge into both chains, so tg and tgb cross together
+xtgon_a   tgoff_a    tgon_a     vdd vss holdwell_inverter wn=3u wp=6u   $ 2u/4u matched tg and tgb closer but cost 2.6 dB of SFDR at tt
 xtg1_a    tgon_a     tg1_a      vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
 xtg2_a    tg1_a      tg_a       vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2} ng=4
 xtgb0_a   tgon_a     tgb0_a     vdd vss holdwell_inverter wn={tgb_wn0} wp={tgb_wp0}
@@ -168,7 +168,7 @@ cwire_cut_b   cut_b   vss 5f    $ wire estimate
 * tg and tgb
 xgap1_b   cutoff_b   slow1_b    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_tg} lengthp={gap_tg}
 xtgoff_b  slow1_b    tgoff_b    vdd vss holdwell_inverter wn=2u wp=4u
-xtgon_b   tgoff_b    tgon_b     vdd vss holdwell_inverter wn=2u wp=4u   $ slow edge into both chains, so tg and tgb cross together
+xtgon_b   tgoff_b    tgon_b     vdd vss holdwell_inverter wn=3u wp=6u   $ 2u/4u matched tg and tgb closer but cost 2.6 dB of SFDR at tt
 xtg1_b    tgon_b     tg1_b      vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
 xtg2_b    tg1_b      tg_b       vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2} ng=4
 xtgb0_b   tgon_b     tgb0_b     vdd vss holdwell_inverter wn={tgb_wn0} wp={tgb_wp0}
