@@ -27,7 +27,7 @@ vrst  rst_source 0 pwl(0 0 {release} 0 {release+200p} {vdd})
 rrst  rst_source rst_n 1k
 
 xdut clk rst_n path cut_a tg_a tgb_a aux_a auxb_a bot_a mux_a
-+ cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b pre vdd 0 holdwell_clkgen
++ cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b vdd 0 holdwell_clkgen
 
 * -----------------------------------------------------------------------------
 * Switch gate loads
@@ -68,13 +68,9 @@ xmux_b   cm mux_b  cm 0    sg13_hv_nmos w=20u l=0.45u
 xpath_n  cm path   cm 0    sg13_hv_nmos w=2u  l=0.45u
 xpath_p  cm path   cm well sg13_hv_pmos w=4u  l=0.4u
 
-* precharge NMOS of gp and gn, source at vss
-xpre_p   0  pre    0  0    sg13_hv_nmos w=2u  l=0.45u
-xpre_n   0  pre    0  0    sg13_hv_nmos w=2u  l=0.45u
-
 .control
 set num_threads=1
-save v(clk) v(path) v(pre) i(vdd)
+save v(clk) v(path) i(vdd)
 + v(xdut.hold_n_a) v(xdut.hold_n_b) v(xdut.tgoff_a) v(xdut.tgoff_b)
 + v(cut_a) v(tg_a) v(tgb_a) v(aux_a) v(auxb_a) v(bot_a) v(mux_a)
 + v(cut_b) v(tg_b) v(tgb_b) v(aux_b) v(auxb_b) v(bot_b) v(mux_b)
@@ -114,9 +110,6 @@ let hold_late   = 0
 let tg_skew     = 0
 let aux_skew    = 0
 let mux_late    = 0
-let gap_mux_pre = 1
-let gap_pre_mux = 1
-let edge_pre    = 0
 
 * states during reset
 let probe = release - 1n
@@ -138,13 +131,6 @@ foreach side a b
       let reset_ok = 0
     end
   end
-end
-
-let level = -100
-meas tran level find v(pre) at=$&probe > /dev/null
-let errors = errors + (level lt -10)
-if level gt lo
-  let reset_ok = 0
 end
 
 * first sampling edge after release
@@ -289,31 +275,6 @@ while k lt samples
   let edge_bot = (edge_bot gt edges2)*edge_bot + (edge_bot le edges2)*edges2
   let edge_mux = (edge_mux gt edges[6])*edge_mux + (edge_mux le edges[6])*edges[6]
 
-  * gate precharge pulse, ended before mux x closes
-  let event = -1
-  meas tran event when v(pre)=$&lo rise=1 from=$&window_start to=$&window_end > /dev/null
-  let missing = missing + (event lt 0)
-  let pre_start = event
-  let event = -1
-  meas tran event when v(pre)=$&hi rise=1 from=$&window_start to=$&window_end > /dev/null
-  let missing = missing + (event lt 0)
-  let pre_rise_end = event
-  let event = -1
-  meas tran event when v(pre)=$&hi fall=1 from=$&window_start to=$&window_end > /dev/null
-  let missing = missing + (event lt 0)
-  let pre_fall_start = event
-  let event = -1
-  meas tran event when v(pre)=$&lo fall=1 from=$&window_start to=$&window_end > /dev/null
-  let missing = missing + (event lt 0)
-  let pre_end = event
-  let pre_gap = mux_start - pre_end
-  let gap_pre_mux = (gap_pre_mux lt pre_gap)*gap_pre_mux + (gap_pre_mux ge pre_gap)*pre_gap
-  let edges3 = vector(2)
-  let edges3[0] = pre_rise_end - pre_start
-  let edges3[1] = pre_end - pre_fall_start
-  let edge_pre = (edge_pre gt edges3[0])*edge_pre + (edge_pre le edges3[0])*edges3[0]
-  let edge_pre = (edge_pre gt edges3[1])*edge_pre + (edge_pre le edges3[1])*edges3[1]
-
   * the hold latch must take over before clk falls and ends the sample pulse
   let event = -1
   meas tran event when v(xdut.hold_n_{$x})=$&mid fall=1 from=$&window_start to=$&window_end > /dev/null
@@ -392,8 +353,6 @@ while k lt samples
 
     let mux_gap = mux_start - mux_back_end
     let gap_mux_mux = (gap_mux_mux lt mux_gap)*gap_mux_mux + (gap_mux_mux ge mux_gap)*mux_gap
-    let pre_gap = pre_start - mux_back_end
-    let gap_mux_pre = (gap_mux_pre lt pre_gap)*gap_mux_pre + (gap_mux_pre ge pre_gap)*pre_gap
 
     let back = vector(6)
     let back[0] = cut_back_end - cut_back_start
@@ -461,18 +420,6 @@ if counted lt 0 or event lt 0
 end
 let glitches = glitches + (event ne counted)
 
-* pre pulses once for every sample
-let event = -1
-meas tran event when v(pre)=$&mid rise=$&samples from=$&release > /dev/null
-let counted = event
-let event = -1
-meas tran event when v(pre)=$&mid rise=last from=$&release > /dev/null
-if counted lt 0 or event lt 0
-  echo "ERROR: pre switched fewer times than expected"
-  let errors = errors + 1
-end
-let glitches = glitches + (event ne counted)
-
 * -----------------------------------------------------------------------------
 * Power
 * -----------------------------------------------------------------------------
@@ -519,9 +466,6 @@ let edge_aux_ps = edge_aux*1e12
 let edge_auxb_ps = edge_auxb*1e12
 let edge_bot_ps = edge_bot*1e12
 let edge_mux_ps = edge_mux*1e12
-let gap_mux_pre_ps = gap_mux_pre*1e12
-let gap_pre_mux_ps = gap_pre_mux*1e12
-let edge_pre_ps = edge_pre*1e12
 
 if errors gt 0
   echo "ERROR: $&errors measurements found no event, figures withheld"
@@ -552,9 +496,6 @@ else
   echo "edge_auxb_ps = $&edge_auxb_ps"
   echo "edge_bot_ps = $&edge_bot_ps"
   echo "edge_mux_ps = $&edge_mux_ps"
-  echo "gap_mux_pre_ps = $&gap_mux_pre_ps"
-  echo "gap_pre_mux_ps = $&gap_pre_mux_ps"
-  echo "edge_pre_ps = $&edge_pre_ps"
   echo "power_mw = $&power_mw"
 end
 .endc

@@ -10,7 +10,7 @@
 .include cells/holdwell_latch_nand.spice
 
 .subckt holdwell_clkgen clk rst_n path cut_a tg_a tgb_a aux_a auxb_a bot_a mux_a
-+ cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b pre vdd vss
++ cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b vdd vss
 
 * -----------------------------------------------------------------------------
 * Driver sizes
@@ -51,7 +51,7 @@
 * Each gap is one long-channel inverter of 0.6u and 1.2u, whose length sets
 * the delay. The lengths are balanced so that the four edge-to-edge gaps of
 * the sequence come out about equal at ss_hot and ff_cold.
-.param gap_tg=0.9u   gap_aux=1.3u   gap_bot=1.1u   gap_mux=1.5u
+.param gap_tg=0.9u   gap_aux=1.3u   gap_bot=1.2u   gap_mux=1.5u
 
 * -----------------------------------------------------------------------------
 * Clock and reset
@@ -96,17 +96,6 @@ xhold_b   tgon_a     armed_late hold_n_a   hold_n_b  vdd vss holdwell_nand3 wn=2
 
 xpath     hold_n_b   path       vdd vss holdwell_inverter wn=2u wp=4u   $ a few logic gates outside
 cwire_path  path   vss 5f   $ wire estimate
-
-* -----------------------------------------------------------------------------
-* Buffer gate precharge
-* -----------------------------------------------------------------------------
-
-* pre is high from the sampling path's tgoff to its slow3 fall, so it starts
-* one gap after the other mux opens and ends one gap before this mux closes.
-xpre_a    tgoff_a    slow3_a    pre_n_a     vdd vss holdwell_nand2 wn=1u wp=1u   $ light load on the gap inverter
-xpre_b    tgoff_b    slow3_b    pre_n_b     vdd vss holdwell_nand2 wn=1u wp=1u
-xpre      pre_n_a    pre_n_b    pre         vdd vss holdwell_nand2 wn=2u wp=4u   $ two 2u precharge gates
-cwire_pre   pre    vss 10f  $ wire estimate, runs to both mux sides
 
 * -----------------------------------------------------------------------------
 * Path A

@@ -4,7 +4,7 @@
 * NMOS only: a PMOS half would conduct only above about 1.1 V here and add a
 * one-sided turn-on charge. Break-before-make comes from the clock generator.
 
-.subckt holdwell_mux topap topan topbp topbn mux_a mux_b pre gp gn vss
+.subckt holdwell_mux topap topan topbp topbn mux_a mux_b gp gn vss
 
 * ---- path A --------------------------------------------------------------------
 xmap1 topap mux_a gp vss sg13_hv_nmos w=5u l=0.45u    $ 2 x 5u: Ron near 200 ohm at tt in series with the follower gate
@@ -17,13 +17,6 @@ xmbp1 topbp mux_b gp vss sg13_hv_nmos w=5u l=0.45u
 xmbp2 topbp mux_b gp vss sg13_hv_nmos w=5u l=0.45u
 xmbn1 topbn mux_b gn vss sg13_hv_nmos w=5u l=0.45u
 xmbn2 topbn mux_b gn vss sg13_hv_nmos w=5u l=0.45u
-
-* ---- gate precharge -----------------------------------------------------------
-* Left floating between the two switches, the gates were pulled below vss by
-* the turn-off charge and the follower, and the next path shared charge with
-* whatever level remained. Pulling them to vss makes that charge fixed.
-xpp   gp    pre   vss   vss sg13_hv_nmos w=2u l=0.45u    $ about 1 kohm at ss_hot, settles the gate well inside the pulse
-xpn   gn    pre   vss   vss sg13_hv_nmos w=2u l=0.45u
 
 * ---- estimated wire loads -----------------------------------------------------
 cwgp gp vss 15f                                       $ run from both paths to the follower gate
