@@ -12,36 +12,48 @@ through its mux, while the other path tracks. The block is built from
 thick-oxide ``sg13_hv_nmos`` and ``sg13_hv_pmos`` devices only, and all its
 signals swing from vss to vdd.
 
-The clock input is buffered by two inverters. A flip-flop clocked on falling
-clk edges, with its input tied high and cleared while rst_n is low, gives
-``run``. The release is therefore taken on a clock edge inside the block,
-whatever the phase of rst_n. A toggle flip-flop on the same falling edges
-gives the path select, and it is held cleared while run is low. Its clear
-follows run through two inverters, so it cannot toggle on the edge at which
-run rises and path A takes the first sampling edge.
+The clock input is buffered by two inverters (clk_buf), and two more give
+clk_ff and clk_late, the complementary enables of the latches. Two latches in
+series, the first open while clk is high and the second while it is low, form
+a flip-flop on the falling clk edge, which gives ``run`` and is cleared while
+rst_n is low. The release is therefore taken on a clock edge inside the
+block, whatever the phase of rst_n.
+
+The path select has no flip-flop of its own. A select latch, open while clk
+is low, copies the hold state of path A, so en_b is asserted once path A has
+sampled and en_a once path B has. Both enables are low while run is low, and
+en_a rises with run, so path A takes the first sampling edge. The latch is
+closed while clk is high, so the enables change only on the falling edge,
+half a period before the edge they steer.
 
 For each path, a NAND of the buffered clock and the path enable steers the
 sampling edge, and a second NAND, which ORs in the hold state, feeds the cut
 driver chain. Both paths reach cut_a and cut_b through the same gates in the
 same order from the same rising clk edge, so the skew between paths comes
-from mismatch alone. A latch of two cross-coupled NOR3 gates keeps a path in
-hold after its clock pulse ends. holdA is set by tgoffA and cleared by
-tgoffB, and holdB the reverse. Both are forced low while run is low. The
-force on holdA is lifted at the first sampling edge by a rising-edge
-flip-flop (``armed``), and the force on holdB one gap later, once holdA is
-high. Both forces come from clk and run only, so they close no loop in the
-DC problem.
+from mismatch alone. A latch of two cross-coupled NAND3 gates keeps a path in
+hold after its clock pulse ends. A path enters hold once the other path's
+tgon is high and leaves it when the other path's tgon falls, that is when
+the other path's TGs open. Both paths are held out of hold while run is low.
+The force on path A is lifted at the first sampling edge by the ``armed``
+latch, and the force on path B one gap later. Both forces come from clk and
+run only, so they close no loop in the DC problem. The arm latch has a
+long-channel NOR output, so the first release comes only after the select
+latch has closed on the same edge.
 
-Each step of the sequence after cut is delayed by a gap cell
-(``holdwell_delay``). It contains two long-channel inverters followed by two
-short ones, and it also provides the complement. The four gap lengths are
-balanced so that the edge-to-edge gaps come out about equal. The true and
-complement gates of each transmission gate (tg and tgb, aux and auxb) are
-driven from the same node, through two stages for the true gate and three
-for the complement. The stages are sized so that both gates cross
-mid-supply within a few tens of picoseconds in both directions, because a
-TG whose PMOS opens late samples at an instant that depends on the input
-level.
+Each step of the sequence after cut is delayed by one long-channel inverter
+of 0.6u and 1.2u, whose output drives the next gate directly. The four gap
+lengths (0.9u, 1.3u, 1.2u and 1.5u) are balanced so that the edge-to-edge gaps
+come out about equal at ss_hot and ff_cold. The true and complement gates of
+each transmission gate (tg and tgb, aux and auxb) are driven from the same
+node, through two stages for the true gate and three for the complement.
+The tg and tgb edges are kept close to those of the earlier generator, with
+tgb crossing mid-supply about 18 ps after tg at tt, because a better match
+at mid-supply cost SFDR (section 6).
+
+Every latch is the eight-device cell of the table below. A transmission gate
+writes the storage node over a weak long-channel keeper inverter, and a
+NAND or NOR with the clear input forms the output. Every input of a latch
+comes from a full-strength gate output, which overrides the keeper.
 
 The cells below are placed, one subcircuit a file under ``circuits/cells``.
 
@@ -52,21 +64,49 @@ The cells below are placed, one subcircuit a file under ``circuits/cells``.
    * - Cell
      - Use
    * - ``holdwell_inverter``
-     - Buffers and driver chains, with widths, lengths and fingers as
-       parameters
+     - Buffers, gap stages and driver chains, with widths, lengths and
+       fingers as parameters
    * - ``holdwell_nand2``
      - Clock steering, hold OR, bot
    * - ``holdwell_nand3``
-     - Mux enable
+     - Mux enable, hold latch
    * - ``holdwell_nor2``
-     - Path enables
-   * - ``holdwell_nor3``
-     - Hold latch
-   * - ``holdwell_dff``
-     - Run synchroniser, path select and hold latch release (six-NAND
-       edge-triggered flip-flop with clear)
-   * - ``holdwell_delay``
-     - Non-overlap gap with complement output
+     - Enable of path A
+   * - ``holdwell_latch_nand``
+     - Second half of the run flip-flop (latch with clear, NAND output)
+   * - ``holdwell_latch_nor``
+     - First half of the run flip-flop, select latch and arm latch (latch
+       with clear, NOR output)
+
+The generator contains 200 MOS after flattening, against 320 in the earlier
+generator with its six-NAND flip-flops (32 devices each) and two-inverter
+gap cells (8 devices each). The count of each group is given below.
+
+.. list-table:: MOS count after flattening
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Group
+     - Earlier
+     - Now
+   * - Clock, reset, run and select
+     - 88
+     - 38
+   * - Hold latch, forces and path output
+     - 60
+     - 26
+   * - Steering and enables, both paths
+     - 36
+     - 36
+   * - Gap stages, both paths
+     - 64
+     - 28
+   * - Driver chains, both paths
+     - 72
+     - 72
+   * - Total
+     - 320
+     - 200
 
 2. Ports
 ========
@@ -122,7 +162,7 @@ and its ports are listed below in order. The suffix x stands for a or b.
 ------------
 
 The table below gives the sequence of one path around its own sampling edge.
-Each gap is one ``holdwell_delay`` plus the difference of the driver delays.
+Each gap is one gap stage plus the difference of the driver delays.
 
 .. list-table:: Sequence of path x
    :header-rows: 1
@@ -154,20 +194,21 @@ cut-to-tg gap then keeps its TGs closed until the other path's TGs are open,
 which ``gap_ps`` of section 4.2 confirms at every corner. During reset both
 paths track and both muxes are off.
 
-Note that the bot NAND takes auxoff through one more gap, so the bottom
-plates close one gap after M7 opens and not with it.
+Note that the bot NAND takes the output of the aux gap stage through one
+more gap stage, so the bottom plates close one gap after M7 opens and not
+with it.
 
 3.2 Timing requirements
 -----------------------
 
 The hold latch must take over from the clock pulse before clk falls, and the
-returning path's auxoff must fall before clk falls, or its mux would turn on
-again. The clk high time must therefore exceed ``high_min_ps`` of section
-4.2, which is 3.3 ns at ss_hot. At 80 MHz with a 50 % duty cycle it is
-6.25 ns. The select changes on the falling edge, half a period before the
+returning path's tgoff must fall before clk falls, because it keeps that
+path's mux off. The clk high time must therefore exceed ``high_min_ps`` of
+section 4.2, which is 2.5 ns at ss_hot. At 80 MHz with a 50 % duty cycle it
+is 6.25 ns. The select changes on the falling edge, half a period before the
 rising edge it steers, and the steering NAND sees the clock fall before the
-enable changes because the flip-flops take their clock one inverter after
-the steering NANDs.
+enable changes because the latches take their enables one and two inverters
+after the steering NANDs.
 
 3.3 Drivers and loads
 ---------------------
@@ -300,47 +341,47 @@ every run.
      - ff_cold
      - tt, 10 MS/s
    * - gap_ps
-     - 859
-     - 1182
-     - 909
-     - 633
-     - 858
+     - 826
+     - 1160
+     - 879
+     - 597
+     - 826
    * - nonoverlap_ps
-     - 370
-     - 526
-     - 354
+     - 378
+     - 552
+     - 359
      - 255
-     - 369
+     - 378
    * - skew_ps
-     - -0.01
-     - -0.13
+     - -0.04
      - -0.01
      - 0.00
-     - 0.23
+     - 0.00
+     - -0.03
    * - tg_skew_ps
-     - 16
-     - 25
      - 18
-     - 11
-     - 16
+     - 29
+     - 20
+     - 13
+     - 18
    * - aux_skew_ps
-     - 3
-     - 1
-     - 1
+     - 4
+     - 0
+     - 0
      - 5
-     - 3
+     - 4
    * - edge_cut_ps
      - 54
      - 69
      - 54
      - 44
-     - 55
+     - 54
    * - power_mw
-     - 1.94
-     - 1.49
-     - 1.45
-     - 2.51
-     - 0.243
+     - 1.76
+     - 1.34
+     - 1.31
+     - 2.29
+     - 0.220
 
 The sequence and timing figures of the same runs are given below.
 
@@ -355,65 +396,65 @@ The sequence and timing figures of the same runs are given below.
      - ff_cold
      - tt, 10 MS/s
    * - gap_tg_ps
-     - 859
-     - 1182
-     - 909
-     - 633
-     - 858
+     - 826
+     - 1160
+     - 879
+     - 597
+     - 826
    * - gap_tgb_ps
-     - 955
-     - 1306
-     - 999
-     - 704
-     - 955
+     - 922
+     - 1284
+     - 969
+     - 668
+     - 922
    * - gap_cut_tg_ps
-     - 483
-     - 673
-     - 509
-     - 347
-     - 483
+     - 425
+     - 591
+     - 429
+     - 301
+     - 424
    * - gap_tg_aux_ps
-     - 375
-     - 535
-     - 354
-     - 255
-     - 375
+     - 452
+     - 637
+     - 431
+     - 319
+     - 452
    * - gap_aux_bot_ps
-     - 437
-     - 601
-     - 459
-     - 314
-     - 437
+     - 434
+     - 611
+     - 371
+     - 278
+     - 434
    * - gap_bot_mux_ps
-     - 370
-     - 526
-     - 388
-     - 260
-     - 369
+     - 378
+     - 552
+     - 359
+     - 255
+     - 378
    * - gap_mux_mux_ps
-     - 1912
-     - 2662
-     - 1976
-     - 1372
-     - 1912
+     - 1949
+     - 2733
+     - 1869
+     - 1357
+     - 1949
    * - delay_cut_ps
-     - 420
-     - 567
-     - 453
-     - 316
-     - 419
+     - 412
+     - 559
+     - 445
+     - 309
+     - 412
    * - high_min_ps
-     - 2409
-     - 3310
-     - 2498
-     - 1760
-     - 2409
+     - 1805
+     - 2499
+     - 1880
+     - 1311
+     - 1805
    * - mux_on_ps
-     - 2537
-     - 3503
-     - 2642
-     - 1843
-     - 2538
+     - 2562
+     - 3559
+     - 2526
+     - 1819
+     - 2562
 
 The slowest 10-90 % edges at the switch gates in the same runs are given
 below.
@@ -430,16 +471,16 @@ below.
      - tt, 10 MS/s
    * - edge_back_ps
      - 112
-     - 151
+     - 150
      - 119
      - 83
      - 112
    * - edge_tg_ps
-     - 114
-     - 148
-     - 116
-     - 88
-     - 114
+     - 113
+     - 147
+     - 115
+     - 87
+     - 113
    * - edge_tgb_ps
      - 95
      - 127
@@ -448,24 +489,24 @@ below.
      - 95
    * - edge_aux_ps
      - 111
-     - 155
-     - 123
-     - 80
-     - 112
+     - 154
+     - 122
+     - 79
+     - 111
    * - edge_auxb_ps
-     - 67
+     - 68
      - 99
      - 79
      - 46
-     - 67
+     - 68
    * - edge_bot_ps
-     - 110
-     - 145
-     - 114
+     - 109
+     - 144
+     - 113
      - 83
      - 110
    * - edge_mux_ps
-     - 108
+     - 109
      - 145
      - 115
      - 81
@@ -474,30 +515,145 @@ below.
 4.3 Run time
 ------------
 
-Each run uses one ngspice thread. The wall times of the runs above are
-listed below.
+Each run uses one ngspice thread. The CPU times (user plus system) of the
+runs above are listed below. The earlier generator took 66.8 s at tt on the
+same machine in the same hour.
 
 .. list-table:: Run time of bench clkgen
    :header-rows: 1
    :widths: 40 30
 
    * - Run
-     - Time
+     - CPU time
    * - tt at 80 MS/s
-     - 70 s
+     - 40.5 s
    * - ss_hot at 80 MS/s
-     - 62 s
+     - 38.7 s
    * - ss_cold at 80 MS/s
-     - 101 s
+     - 44.6 s
    * - ff_cold at 80 MS/s
-     - 84 s
+     - 42.5 s
    * - tt at 10 MS/s
-     - 267 s
+     - 148.9 s
 
-At tt and ss_hot the operating point is found by source stepping, after
-gmin stepping fails. At ss_cold and ff_cold gmin stepping succeeds.
+The operating point converged at every corner, at ff_cold through gmin
+stepping.
 
-5. Design failures met
+4.4 Buffer gate testbench
+-------------------------
+
+The testbench ``benches/mux_gate.sp`` runs the whole cell and is run with
+``signoff sim signoff/holdwell.toml mux_gate --corner NAME``. Its input steps
+between the ends of the range 3 ns after every sampling edge, so path A
+always holds +1 V and path B -1 V differential, and each mux closes onto a
+full-scale step. The sharing coefficient is found at every mux closing from
+the differential top-plate and gate voltages just before the mux gate
+reaches 10 % of vdd and the gate voltage at the next clk edge, as
+k = (top before - gate after) / (top before - gate before), averaged over
+the steady samples of each path. The figures are listed below.
+
+.. list-table:: Figures of the mux_gate testbench
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - gate_min_v
+     - Lowest gp or gn voltage from the third sample on
+   * - k_a, k_b
+     - Mux sharing coefficient of path A and of path B
+   * - carry_a, carry_b
+     - Fraction of the value held at the previous edge that reaches the
+       next sample, k times the gate voltage before closing over that value
+
+The results on the schematic are given below, for this generator and for
+the earlier one (the netlist before the leaner generator).
+
+.. list-table:: Results of bench mux_gate, schematic
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+     - ss_hot, earlier
+     - ff_cold, earlier
+   * - gate_min_v
+     - -0.043
+     - -0.064
+     - -0.030
+     - -0.048
+   * - k_a
+     - 0.0367
+     - 0.0442
+     - 0.0367
+     - 0.0442
+   * - k_b
+     - 0.0367
+     - 0.0442
+     - 0.0367
+     - 0.0442
+   * - carry_a
+     - 0.0407
+     - 0.0478
+     - 0.0406
+     - 0.0478
+   * - carry_b
+     - 0.0407
+     - 0.0478
+     - 0.0406
+     - 0.0478
+
+The gates float for gap_mux_mux_ps between the two switches, which is 71 ps
+longer at ss_hot than with the earlier generator, and the lowest gate
+level is 13 mV lower there. carry is slightly above k because the floating
+gate drifts during the gap.
+
+5. Whole cell
+=============
+
+The leaner generator was judged on the whole cell against the netlist before
+it, with both runs made on the same machine in the same hour. Every figure
+below is from the schematic netlist at tt. The function figure of the new
+generator comes from a run of the netlist of the commit that set the TG
+predriver back to 3u/6u.
+
+.. list-table:: Whole cell with the earlier and the leaner generator, tt, schematic
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Earlier
+     - Leaner
+   * - MOS in the clock generator
+     - 320
+     - 200
+   * - MOS in the whole cell
+     - 446
+     - 326
+   * - function, held_error_mv
+     - 0.222
+     - 0.211
+   * - function, CPU time
+     - 7.06 min
+     - 4.58 min
+   * - sfdr80, sfdr_db
+     - 71.75
+     - 71.70
+   * - sfdr80, hd3_dbc
+     - -71.75
+     - -71.70
+   * - sfdr80, power_mw
+     - 5.94
+     - 5.78
+   * - sfdr80, CPU time
+     - 14.06 min
+     - 8.95 min
+
+The whole cell costs about 36 % less CPU time for the same record. SFDR
+moved by 0.05 dB.
+
+6. Design failures met
 ======================
 
 The failures below were met while the block was brought up, each with its
@@ -522,7 +678,7 @@ cause and fix.
      - The force depended on the latch outputs through the cut and gap
        chains, which closed a loop of about a dozen gates in the DC problem.
      - The forces now come from clk and run only. holdA is released at the
-       first sampling edge by the ``armed`` flip-flop, and holdB one gap
+       first sampling edge by ``armed`` (now a latch), and holdB one gap
        later, once holdA is high.
    * - With the first driver sizes, tg rose in 164 ps at tt.
      - The last stage was too small, and the gap cell's small output
@@ -540,13 +696,45 @@ cause and fix.
        true output, one loaded inverter later.
      - Both gates of each pair are driven from the complement output, through
        two stages for the true gate and three matched stages for the other.
+   * - In the leaner generator with single-inverter gaps of 0.9u, 1.3u, 1u
+       and 0.9u, the bot to mux gap was 280 ps at ss_hot, against 526 ps
+       before.
+     - Each gap inverter now drives the next logic gate directly, and the
+       output of the aux gap stage also feeds the bot gap stage, so the last
+       two gaps came out shorter than their lengths suggested.
+     - Lengths of 1.2u and 1.5u for the bot and mux gaps.
+   * - With a 2u/4u TG predriver, tg_skew_ps fell to 7 ps at tt, but SFDR at
+       19.375 MHz fell from 71.75 to 69.10 dB (sfdr80, tt, schematic).
+     - The residue of the TG opening depends on the edge shapes, and the
+       earlier shapes happen to give less HD3 than better-matched ones.
+     - The predriver is back to 3u/6u, which gives 71.70 dB.
+   * - Precharging the buffer gates to vss during the break-before-make gap
+       removed the carried fraction (-0.0007 at ss_hot, bench mux_gate) but
+       SFDR at 19.375 MHz fell from 71.70 to 67.12 dB (sfdr80, tt,
+       schematic).
+     - Each period the follower outputs fell by the whole held level and
+       rose again. In a scratch run of the same cell at 17.5 MHz, the
+       follower bias node at the end of the precharge moved by 45 mV with
+       the previous sample, and the outputs by 72 to 85 mV, so a nonlinear
+       memory of the previous sample replaced the linear one.
+     - The precharge was taken out again. It needs a follower bias that the
+       output swing does not move, which the buffer and bias blocks must
+       provide.
 
-6. Open items
+7. Open items
 =============
 
+- The buffer gates still float between the two mux switches for
+  gap_mux_mux_ps (2.7 ns at ss_hot). The lowest gate level in bench
+  mux_gate is -0.043 V at ss_hot and -0.064 V at ff_cold. The -0.32 V seen
+  with the sfdr80 tone at ss_hot was not measured again here.
 - Skew from mismatch is not simulated here, because this bench runs without
-  mismatch samples and only shows that the systematic skew is near 0.
+  mismatch samples and only shows that the systematic skew is near 0. The
+  same holds for k_a and k_b.
 - The wire capacitors are estimates until the layout exists.
-- The power at tt is 1.94 mW, near the top of the 1.5 to 2 mW share.
+- The power at tt is 1.76 mW, inside the 1.5 to 2 mW share.
 - The gaps are not scaled in the 10 MS/s mode, so the hold phase starts
-  about 2.5 ns after the edge at tt in both modes.
+  about 2.6 ns after the edge at tt in both modes.
+- The keepers of the latches hold their node for the whole 100 ns period of
+  the 10 MS/s mode in bench clkgen at tt only. The other corners were not
+  run at 10 MS/s.
