@@ -65,7 +65,7 @@ xclk4     clk_ff     clk_late   vdd vss holdwell_inverter wn=1u wp=2u   $ four l
 xrst      rst_n      rst_b      vdd vss holdwell_inverter wn=1u wp=2u   $ minimum, static
 
 * run synchroniser, a flip-flop on the falling clk edge
-xrelease  rst_b      clk_late   clk_ff    rst_b  released vdd vss holdwell_latch_nor
+xrelease  rst_b      clk_late   clk_ff    rst_b  released vdd vss holdwell_latch_nor   $ default sizes, off the sampling path
 xrun      released   clk_ff     clk_late  rst_n  run_n    vdd vss holdwell_latch_nand
 
 * path select
@@ -87,12 +87,12 @@ xen_a     en_b       run_n      en_a      vdd vss holdwell_nor2
 * The long-channel NOR of xarm delays the first release until the select
 * latch has closed on the same clk edge, or the select would change while
 * clk is high and both paths would sample.
-xarm      run_n      clk_late   clk_ff    run_n  armed    vdd vss holdwell_latch_nor length=0.9u
-xforce1   armed      armed_n    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_aux} lengthp={gap_aux}
+xarm      run_n      clk_late   clk_ff    run_n  armed    vdd vss holdwell_latch_nor length=0.9u   $ slow output, the select latch closes first
+xforce1   armed      armed_n    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_aux} lengthp={gap_aux}   $ one aux gap
 xforce2   armed_n    armed_late vdd vss holdwell_inverter wn=1u wp=2u
 
-xhold_a   tgon_b     armed      hold_n_b   hold_n_a  vdd vss holdwell_nand3 wn=2u wp=1u
-xhold_b   tgon_a     armed_late hold_n_a   hold_n_b  vdd vss holdwell_nand3 wn=2u wp=1u
+xhold_a   tgon_b     armed      hold_n_b   hold_n_a  vdd vss holdwell_nand3 wn=2u wp=1u   $ fast fall into hold, light load on tgon
+xhold_b   tgon_a     armed_late hold_n_a   hold_n_b  vdd vss holdwell_nand3 wn=2u wp=1u   $ fast fall into hold, light load on tgon
 
 xpath     hold_n_b   path       vdd vss holdwell_inverter wn=2u wp=4u   $ a few logic gates outside
 cwire_path  path   vss 5f   $ wire estimate

@@ -79,7 +79,7 @@ The cells below are placed, one subcircuit a file under ``circuits/cells``.
        with clear, NOR output)
 
 The generator contains 200 MOS after flattening, against 320 in the earlier
-generator with its six-NAND flip-flops (32 devices each) and two-inverter
+generator with its six-NAND flip-flops (32 devices each) and four-inverter
 gap cells (8 devices each). The count of each group is given below.
 
 .. list-table:: MOS count after flattening
@@ -95,10 +95,10 @@ gap cells (8 devices each). The count of each group is given below.
    * - Hold latch, forces and path output
      - 60
      - 26
-   * - Steering and enables, both paths
+   * - Steering, both paths
      - 36
      - 36
-   * - Gap stages, both paths
+   * - Gap stages and their output inverters, both paths
      - 64
      - 28
    * - Driver chains, both paths

@@ -7,11 +7,11 @@
 .subckt holdwell_latch_nand d enable enable_b clear_n q vdd vss wn=2u wp=2u
 
 * input gate, open while enable is high
-xnd   d       enable   store   vss sg13_hv_nmos w=1u   l=0.45u
+xnd   d       enable   store   vss sg13_hv_nmos w=1u   l=0.45u   $ minimum pair, strong against the keeper
 xpd   d       enable_b store   vdd sg13_hv_pmos w=1u   l=0.4u
 
 * q = NAND(store, clear_n)
-xna   q       store    stack   vss sg13_hv_nmos w={wn} l=0.45u
+xna   q       store    stack   vss sg13_hv_nmos w={wn} l=0.45u   $ default doubled for the stack
 xnb   stack   clear_n  vss     vss sg13_hv_nmos w={wn} l=0.45u
 xpa   q       store    vdd     vdd sg13_hv_pmos w={wp} l=0.4u
 xpb   q       clear_n  vdd     vdd sg13_hv_pmos w={wp} l=0.4u
