@@ -2,40 +2,60 @@
 * holdwell_buffer.spice    PMOS source followers driving the SAR DAC
 * -----------------------------------------------------------------------------
 * Each follower sits in its own n-well with bulk tied to source, so there is
-* no body effect on the gain. The current sources mirror the 16u reference
+* no body effect on the gain. The current sources mirror the 5u reference
 * unit in holdwell_bias, 30 to 1 at equal length.
 
 .subckt holdwell_buffer gp gn outp outn ibias vdd vss
 
 * ---- followers -------------------------------------------------------------------
-xfp1 vss gp outp outp sg13_hv_pmos w=10u l=0.4u       $ 6 x 10u: |Vgs| near 1.1 V at 600 uA
+xfp1 vss gp outp outp sg13_hv_pmos w=10u l=0.4u       $ 16 x 10u: gm well above the source's, |Vgs| near 1.0 V
 xfp2 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
 xfp3 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
 xfp4 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
 xfp5 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
 xfp6 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
+xfp7 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
+xfp8 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
+xfp9 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
+xfp10 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
+xfp11 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
+xfp12 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
+xfp13 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
+xfp14 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
+xfp15 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
+xfp16 vss gp outp outp sg13_hv_pmos w=10u l=0.4u
 xfn1 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
 xfn2 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
 xfn3 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
 xfn4 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
 xfn5 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
 xfn6 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
+xfn7 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
+xfn8 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
+xfn9 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
+xfn10 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
+xfn11 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
+xfn12 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
+xfn13 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
+xfn14 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
+xfn15 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
+xfn16 vss gn outn outn sg13_hv_pmos w=10u l=0.4u
 
 * ---- current sources -----------------------------------------------------------
-* Long channel for output resistance, wide for a saturation voltage near
-* 0.3 V, which leaves margin at 3.0 V with the output near 2.6 V.
-xcsp1 outp ibias vdd vdd sg13_hv_pmos w=80u l=1u      $ 6 x 80u = 30 reference units
-xcsp2 outp ibias vdd vdd sg13_hv_pmos w=80u l=1u
-xcsp3 outp ibias vdd vdd sg13_hv_pmos w=80u l=1u
-xcsp4 outp ibias vdd vdd sg13_hv_pmos w=80u l=1u
-xcsp5 outp ibias vdd vdd sg13_hv_pmos w=80u l=1u
-xcsp6 outp ibias vdd vdd sg13_hv_pmos w=80u l=1u
-xcsn1 outn ibias vdd vdd sg13_hv_pmos w=80u l=1u
-xcsn2 outn ibias vdd vdd sg13_hv_pmos w=80u l=1u
-xcsn3 outn ibias vdd vdd sg13_hv_pmos w=80u l=1u
-xcsn4 outn ibias vdd vdd sg13_hv_pmos w=80u l=1u
-xcsn5 outn ibias vdd vdd sg13_hv_pmos w=80u l=1u
-xcsn6 outn ibias vdd vdd sg13_hv_pmos w=80u l=1u
+* Long channel for output resistance. The width is a compromise: a wider
+* source has more headroom at 3.0 V but adds its gm to the held noise.
+xcsp1 outp ibias vdd vdd sg13_hv_pmos w=25u l=1u      $ 6 x 25u = 30 reference units
+xcsp2 outp ibias vdd vdd sg13_hv_pmos w=25u l=1u
+xcsp3 outp ibias vdd vdd sg13_hv_pmos w=25u l=1u
+xcsp4 outp ibias vdd vdd sg13_hv_pmos w=25u l=1u
+xcsp5 outp ibias vdd vdd sg13_hv_pmos w=25u l=1u
+xcsp6 outp ibias vdd vdd sg13_hv_pmos w=25u l=1u
+xcsn1 outn ibias vdd vdd sg13_hv_pmos w=25u l=1u
+xcsn2 outn ibias vdd vdd sg13_hv_pmos w=25u l=1u
+xcsn3 outn ibias vdd vdd sg13_hv_pmos w=25u l=1u
+xcsn4 outn ibias vdd vdd sg13_hv_pmos w=25u l=1u
+xcsn5 outn ibias vdd vdd sg13_hv_pmos w=25u l=1u
+xcsn6 outn ibias vdd vdd sg13_hv_pmos w=25u l=1u
 
 * ---- estimated wire loads -----------------------------------------------------
 cwop outp vss 20f                                     $ output run to the pin
