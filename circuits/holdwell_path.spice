@@ -9,20 +9,26 @@
 
 * ---- input transmission gates, positive side --------------------------------
 * NMOS carries the signal at 0.8 V common mode, where the PMOS barely conducts
-xtgnp1 inp tg topp vss sg13_hv_nmos w=8u l=0.45u      $ 6 x 8u: Ron bow 3.8 ohm at tt, 11.7 ohm at ss_hot
+xtgnp1 inp tg topp vss sg13_hv_nmos w=8u l=0.45u      $ 10 x 8u: Ron bow 7.3 ohm at ss_hot, 5.3 at ss_cold
 xtgnp2 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp3 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp4 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp5 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp6 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
-xtgpp1 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u      $ 3 x 8u: lowers Ron above 1 V input at tt
+xtgnp7 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
+xtgnp8 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
+xtgnp9 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
+xtgnp10 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
+xtgpp1 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u      $ 3 x 8u: lowers Ron above 1 V input at tt and ff
 xtgpp2 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u
 xtgpp3 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u
 
 * ---- half-size dummies, positive side ---------------------------------------
-xdmnp1 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u    $ half of 48u NMOS
+xdmnp1 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u    $ half of 80u NMOS
 xdmnp2 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u
 xdmnp3 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u
+xdmnp4 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u
+xdmnp5 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u
 xdmpp1 topp tg topp vdd sg13_hv_pmos w=4u l=0.4u      $ half of 24u PMOS
 xdmpp2 topp tg topp vdd sg13_hv_pmos w=4u l=0.4u
 xdmpp3 topp tg topp vdd sg13_hv_pmos w=4u l=0.4u
@@ -34,6 +40,10 @@ xtgnn3 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
 xtgnn4 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
 xtgnn5 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
 xtgnn6 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
+xtgnn7 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
+xtgnn8 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
+xtgnn9 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
+xtgnn10 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
 xtgpn1 inn tgb topn vdd sg13_hv_pmos w=8u l=0.4u
 xtgpn2 inn tgb topn vdd sg13_hv_pmos w=8u l=0.4u
 xtgpn3 inn tgb topn vdd sg13_hv_pmos w=8u l=0.4u
@@ -42,6 +52,8 @@ xtgpn3 inn tgb topn vdd sg13_hv_pmos w=8u l=0.4u
 xdmnn1 topn tgb topn vss sg13_hv_nmos w=8u l=0.45u
 xdmnn2 topn tgb topn vss sg13_hv_nmos w=8u l=0.45u
 xdmnn3 topn tgb topn vss sg13_hv_nmos w=8u l=0.45u
+xdmnn4 topn tgb topn vss sg13_hv_nmos w=8u l=0.45u
+xdmnn5 topn tgb topn vss sg13_hv_nmos w=8u l=0.45u
 xdmpn1 topn tg topn vdd sg13_hv_pmos w=4u l=0.4u
 xdmpn2 topn tg topn vdd sg13_hv_pmos w=4u l=0.4u
 xdmpn3 topn tg topn vdd sg13_hv_pmos w=4u l=0.4u
@@ -60,10 +72,18 @@ xchn3 topn botn cap_cmim w=12.86u l=12.86u
 xchn4 topn botn cap_cmim w=12.86u l=12.86u
 
 * ---- bottom-plate switches M3, M4 -------------------------------------------
-xm3a botp bot vss vss sg13_hv_nmos w=5u l=0.45u       $ 2 x 5u: about 140 ohm at tt in series with the follower gate
+xm3a botp bot vss vss sg13_hv_nmos w=5u l=0.45u       $ 6 x 5u: in series with the follower gate in hold, for noise
 xm3b botp bot vss vss sg13_hv_nmos w=5u l=0.45u
+xm3c botp bot vss vss sg13_hv_nmos w=5u l=0.45u
+xm3d botp bot vss vss sg13_hv_nmos w=5u l=0.45u
+xm3e botp bot vss vss sg13_hv_nmos w=5u l=0.45u
+xm3f botp bot vss vss sg13_hv_nmos w=5u l=0.45u
 xm4a botn bot vss vss sg13_hv_nmos w=5u l=0.45u
 xm4b botn bot vss vss sg13_hv_nmos w=5u l=0.45u
+xm4c botn bot vss vss sg13_hv_nmos w=5u l=0.45u
+xm4d botn bot vss vss sg13_hv_nmos w=5u l=0.45u
+xm4e botn bot vss vss sg13_hv_nmos w=5u l=0.45u
+xm4f botn bot vss vss sg13_hv_nmos w=5u l=0.45u
 
 * ---- cut-off switch M0 -------------------------------------------------------
 * Its falling gate edge is the sampling instant. 20u keeps R_M0 Ch / 2 near
@@ -75,14 +95,18 @@ xm0d botp cut botn vss sg13_hv_nmos w=5u l=0.45u
 
 * ---- auxiliary capacitor and steering switch M7 -----------------------------
 * M7 is split into two equal gates, one beside each top plate, so that its own
-* channel charge reaches both top plates alike.
-xm7np topp aux auxp vss sg13_hv_nmos w=4u l=0.45u     $ with the PMOS, a few hundred ohm, keeps Caux's tracking lag short
-xm7pp topp auxb auxp vdd sg13_hv_pmos w=4u l=0.4u
-xcaux1 auxp auxn cap_cmim w=12.86u l=12.86u           $ 2 units, 500 fF: about 3 Cg as estimated, not measured
-xcaux2 auxp auxn cap_cmim w=12.86u l=12.86u
-xm7nn topn aux auxn vss sg13_hv_nmos w=4u l=0.45u
-xm7pn topn auxb auxn vdd sg13_hv_pmos w=4u l=0.4u
-
-* ---- estimated wire loads -----------------------------------------------------
+* channel charge reaches both top plates alike. Caux of 250 fF is the balance
+* between the TG charge it absorbs and the lag it adds to the top plates, and
+* M7 is held to what the aux drivers can switch in about 400 ps.
+xm7np1 topp aux auxp vss sg13_hv_nmos w=4u l=0.45u    $ 2 x 4u each way
+xm7np2 topp aux auxp vss sg13_hv_nmos w=4u l=0.45u
+xm7pp1 topp auxb auxp vdd sg13_hv_pmos w=4u l=0.4u
+xm7pp2 topp auxb auxp vdd sg13_hv_pmos w=4u l=0.4u
+xcaux1 auxp auxn cap_cmim w=9.09u l=9.09u             $ 2 half units, 250 fF, a pair keeps the array's centroid
+xcaux2 auxp auxn cap_cmim w=9.09u l=9.09u
+xm7nn1 topn aux auxn vss sg13_hv_nmos w=4u l=0.45u
+xm7nn2 topn aux auxn vss sg13_hv_nmos w=4u l=0.45u
+xm7pn1 topn auxb auxn vdd sg13_hv_pmos w=4u l=0.4u
+xm7pn2 topn auxb auxn vdd sg13_hv_pmos w=4u l=0.4u
 
 .ends holdwell_path

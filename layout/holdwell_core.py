@@ -16,13 +16,13 @@ import pya
 
 DEVICES = {
     #  group       kind   w       l        count
-    "tg_n":      ("n",   "8u",   "0.45u",  6),
+    "tg_n":      ("n",   "8u",   "0.45u",  10),
     "tg_p":      ("p",   "8u",   "0.4u",   3),
-    "dummy_n":   ("n",   "8u",   "0.45u",  3),
+    "dummy_n":   ("n",   "8u",   "0.45u",  5),
     "dummy_p":   ("p",   "4u",   "0.4u",   3),
-    "m7_n":      ("n",   "4u",   "0.45u",  1),
-    "m7_p":      ("p",   "4u",   "0.4u",   1),
-    "m3":        ("n",   "5u",   "0.45u",  2),
+    "m7_n":      ("n",   "4u",   "0.45u",  2),
+    "m7_p":      ("p",   "4u",   "0.4u",   2),
+    "m3":        ("n",   "5u",   "0.45u",  6),
     "m0":        ("n",   "5u",   "0.45u",  4),
 }
 
@@ -35,13 +35,15 @@ GATES = {
 # =============================================================================
 # Capacitor array
 # =============================================================================
-# CA and CB are the Caux units. Row 1 is above the axis, row 2 below.
+# CA and CB are the Caux units, each half the area of a Ch unit and centred
+# on its site. Row 1 is above the axis, row 2 below.
 
 ARRAY = [
     "CA B- A+ B+ A- B- A+ B+ A- CB".split(),
     "CB A- B+ A+ B- A- B+ A+ B- CA".split(),
 ]
-UNIT  = "12.86u"
+UNIT      = "12.86u"
+UNIT_AUX  = "9.09u"
 
 GROUPS = {
     #  group   path  top     bottom
@@ -198,7 +200,7 @@ def bottom_row():
 def switch_row(tg, dummy, m7):
     half = (alternate(tg, "topp", "inp", DEVICES[tg][3], True)
             + [Device(dummy, "topp", "topp") for _ in range(DEVICES[dummy][3])]
-            + [Device(m7, "topp", "auxp")])
+            + [Device(m7, "topp", "auxp") for _ in range(DEVICES[m7][3])])
     return half + mirrored(half)
 
 
@@ -396,7 +398,7 @@ class Array:
         # lower MIM edge, row 0 the dummies above row 1
         return {0: ARRAY_INNER + PITCH_ARRAY, 1: ARRAY_INNER}[row]
 
-    def draw(self, canvas, cap):
+    def draw(self, canvas, cap, cap_aux):
         for sign, row, groups in ((1, 1, ARRAY[0]), (-1, 2, ARRAY[1])):
             canvas.sign = sign
             for column in range(self.columns):
@@ -406,10 +408,14 @@ class Array:
                     canvas.place(cap, self.unit_x(column), self.unit_y(dummy_row))
             for index, group in enumerate(groups):
                 x = self.unit_x(index + 1)
-                canvas.place(cap, x, ARRAY_INNER)
                 path, top, bottom = GROUPS[group]
                 side = 1 if path == "a" else -1
-                offset = (2.5, 8.0) if row == 1 else (5.0, 10.5)
+                if top.startswith("aux"):
+                    canvas.place(cap_aux, x + (self.unit - microns(UNIT_AUX)) / 2, ARRAY_INNER)
+                    offset = (3.5, 8.0) if row == 1 else (5.0, 9.5)
+                else:
+                    canvas.place(cap, x, ARRAY_INNER)
+                    offset = (2.5, 8.0) if row == 1 else (5.0, 10.5)
                 self.top_tap(canvas, x + offset[0], side * sign * TRACKS[top])
                 self.bottom_tap(canvas, x + offset[1], side * sign * TRACKS[bottom])
             self.dummies(canvas)
@@ -457,6 +463,7 @@ def build(output):
     block = Block()
     array = Array(block.risers["auxn"] + 6.0)
     cap = canvas.pcell("cmim", w=UNIT, l=UNIT)
+    cap_aux = canvas.pcell("cmim", w=UNIT_AUX, l=UNIT_AUX)
 
     for sign, path in ((1, "a"), (-1, "b")):
         canvas.sign = sign
@@ -468,7 +475,7 @@ def build(output):
             canvas.box("Metal4", start - 0.25, y - WIDTH_TRACK / 2, array.end, y + WIDTH_TRACK / 2)
     canvas.sign = 1
 
-    array.draw(canvas, cap)
+    array.draw(canvas, cap, cap_aux)
 
     # shield on the axis, tied to both substrate columns
     canvas.box("Metal4", COLUMN_LEFT, -SHIELD / 2, array.unit_x(array.columns - 1) + 8.0, SHIELD / 2)
