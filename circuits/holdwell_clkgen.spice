@@ -51,7 +51,7 @@
 * Each gap is one long-channel inverter of 0.6u and 1.2u, whose length sets
 * the delay. The lengths are balanced so that the four edge-to-edge gaps of
 * the sequence come out about equal at ss_hot and ff_cold.
-.param gap_tg=0.9u   gap_aux=1.3u   gap_bot=1.2u   gap_mux=1.5u
+.param gap_tg=1.1u   gap_aux=1.3u   gap_bot=1.2u   gap_mux=1.5u
 
 * -----------------------------------------------------------------------------
 * Clock and reset

@@ -712,14 +712,11 @@ cause and fix.
        removed the carried fraction (-0.0007 at ss_hot, bench mux_gate) but
        SFDR at 19.375 MHz fell from 71.70 to 67.12 dB (sfdr80, tt,
        schematic).
-     - Each period the follower outputs fell by the whole held level and
-       rose again. In a scratch run of the same cell at 17.5 MHz, the
-       follower bias node at the end of the precharge moved by 45 mV with
-       the previous sample, and the outputs by 72 to 85 mV, so a nonlinear
-       memory of the previous sample replaced the linear one.
-     - The precharge was taken out again. It needs a follower bias that the
-       output swing does not move, which the buffer and bias blocks must
-       provide.
+     - Not established. The follower outputs fell by the whole held level
+       every period, and at the end of the precharge they still depended on
+       the previous sample by 72 to 85 mV (scratch run at 17.5 MHz, tt).
+       Holding the follower bias at a fixed voltage did not recover HD3.
+     - The precharge was taken out again.
 
 7. Open items
 =============

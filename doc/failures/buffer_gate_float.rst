@@ -1,6 +1,6 @@
-==============================================
-Buffer gate precharge moves the follower bias
-==============================================
+================================
+Buffer gate precharge costs SFDR
+================================
 
 Seen
    The buffer gates ``gp`` and ``gn`` float between one mux switch opening
@@ -18,19 +18,18 @@ Seen
    schematic).
 
 Cause
-   Every period the follower outputs fell by the whole held level during
-   the precharge and rose again after the mux closed. In a scratch run of
-   the whole cell with a 17.5 MHz tone at tt, the gate of the follower
-   current sources (ibias) moved by 45 mV at the end of the precharge
-   depending on the previous sample, and the outputs by 72 to 85 mV, so a
-   nonlinear memory of the previous sample took the place of the linear
-   one. Ending the precharge one gap later changed HD3 by only 0.4 dB, and
-   shorting gp to gn instead of pulling both to vss gave 1.8 dB more HD3
-   than the precharge to vss (same scratch runs).
+   Not established. Every period the follower outputs fell by the whole held
+   level during the precharge and rose again after the mux closed. In
+   scratch runs of the whole cell with a 17.5 MHz tone at tt, the outputs at
+   the end of the precharge still depended on the previous sample by 72 to
+   85 mV, and the gate of the follower current sources (ibias) by 45 mV.
+   Holding that gate at a fixed voltage removed most of HD2 but left HD3 at
+   -68.1 dBc, against -67.7 dBc with the bias block and -71.9 dBc without the
+   precharge. Ending the precharge one gap later gave -68.1 dBc, and
+   shorting gp to gn instead of pulling both to vss gave -65.9 dBc.
 
 Fix
    Not fixed. The precharge was taken out again, and the generator and mux
-   are as before it. A precharge needs a follower bias that the output swing
-   does not move, such as a decoupled or separate bias for the current
-   sources, which belongs to the buffer and bias blocks. ``mux_gate`` keeps
-   measuring the gate level and the sharing coefficients.
+   are as before it. The memory that the follower output carries from one
+   period to the next must be found before a precharge can be used.
+   ``mux_gate`` keeps measuring the gate level and the sharing coefficients.
