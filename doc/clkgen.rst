@@ -42,7 +42,7 @@ latch has closed on the same edge.
 
 Each step of the sequence after cut is delayed by one long-channel inverter
 of 0.6u and 1.2u, whose output drives the next gate directly. The four gap
-lengths (0.9u, 1.3u, 1.2u and 1.5u) are balanced so that the edge-to-edge gaps
+lengths (1.1u, 1.3u, 1.2u and 1.5u) are balanced so that the edge-to-edge gaps
 come out about equal at ss_hot and ff_cold. The true and complement gates of
 each transmission gate (tg and tgb, aux and auxb) are driven from the same
 node, through two stages for the true gate and three for the complement.
@@ -204,7 +204,7 @@ with it.
 The hold latch must take over from the clock pulse before clk falls, and the
 returning path's tgoff must fall before clk falls, because it keeps that
 path's mux off. The clk high time must therefore exceed ``high_min_ps`` of
-section 4.2, which is 2.5 ns at ss_hot. At 80 MHz with a 50 % duty cycle it
+section 4.2, which is 2.7 ns at ss_hot. At 80 MHz with a 50 % duty cycle it
 is 6.25 ns. The select changes on the falling edge, half a period before the
 rising edge it steers, and the steering NAND sees the clock fall before the
 enable changes because the latches take their enables one and two inverters
@@ -341,23 +341,23 @@ every run.
      - ff_cold
      - tt, 10 MS/s
    * - gap_ps
-     - 826
-     - 1160
-     - 879
-     - 597
-     - 826
+     - 908
+     - 1274
+     - 956
+     - 657
+     - 908
    * - nonoverlap_ps
      - 378
-     - 552
+     - 553
      - 359
      - 255
      - 378
    * - skew_ps
-     - -0.04
-     - -0.01
+     - -0.06
      - 0.00
+     - 0.02
+     - -0.02
      - 0.00
-     - -0.03
    * - tg_skew_ps
      - 18
      - 29
@@ -377,11 +377,11 @@ every run.
      - 44
      - 54
    * - power_mw
-     - 1.76
-     - 1.34
+     - 1.77
+     - 1.35
      - 1.31
      - 2.29
-     - 0.220
+     - 0.221
 
 The sequence and timing figures of the same runs are given below.
 
@@ -396,23 +396,23 @@ The sequence and timing figures of the same runs are given below.
      - ff_cold
      - tt, 10 MS/s
    * - gap_tg_ps
-     - 826
-     - 1160
-     - 879
-     - 597
-     - 826
+     - 908
+     - 1274
+     - 956
+     - 657
+     - 908
    * - gap_tgb_ps
-     - 922
-     - 1284
-     - 969
-     - 668
-     - 922
+     - 1004
+     - 1397
+     - 1046
+     - 728
+     - 1004
    * - gap_cut_tg_ps
-     - 425
-     - 591
-     - 429
-     - 301
-     - 424
+     - 469
+     - 657
+     - 464
+     - 328
+     - 469
    * - gap_tg_aux_ps
      - 452
      - 637
@@ -427,34 +427,34 @@ The sequence and timing figures of the same runs are given below.
      - 434
    * - gap_bot_mux_ps
      - 378
-     - 552
+     - 553
      - 359
      - 255
      - 378
    * - gap_mux_mux_ps
-     - 1949
-     - 2733
-     - 1869
-     - 1357
-     - 1949
+     - 1998
+     - 2804
+     - 1909
+     - 1386
+     - 1998
    * - delay_cut_ps
-     - 412
-     - 559
-     - 445
-     - 309
-     - 412
+     - 415
+     - 563
+     - 449
+     - 311
+     - 415
    * - high_min_ps
-     - 1805
-     - 2499
-     - 1880
-     - 1311
-     - 1805
+     - 1935
+     - 2682
+     - 1996
+     - 1400
+     - 1935
    * - mux_on_ps
-     - 2562
-     - 3559
-     - 2526
-     - 1819
-     - 2562
+     - 2610
+     - 3630
+     - 2566
+     - 1848
+     - 2610
 
 The slowest 10-90 % edges at the switch gates in the same runs are given
 below.
@@ -491,10 +491,10 @@ below.
      - 111
      - 154
      - 122
-     - 79
+     - 80
      - 111
    * - edge_auxb_ps
-     - 68
+     - 67
      - 99
      - 79
      - 46
@@ -504,13 +504,13 @@ below.
      - 144
      - 113
      - 83
-     - 110
+     - 109
    * - edge_mux_ps
      - 109
      - 145
      - 115
      - 81
-     - 109
+     - 108
 
 4.3 Run time
 ------------
@@ -526,15 +526,15 @@ same machine in the same hour.
    * - Run
      - CPU time
    * - tt at 80 MS/s
-     - 40.5 s
+     - 40.6 s
    * - ss_hot at 80 MS/s
-     - 38.7 s
+     - 39.1 s
    * - ss_cold at 80 MS/s
-     - 44.6 s
+     - 46.2 s
    * - ff_cold at 80 MS/s
-     - 42.5 s
+     - 41.5 s
    * - tt at 10 MS/s
-     - 148.9 s
+     - 147.4 s
 
 The operating point converged at every corner, at ff_cold through gmin
 stepping.
@@ -579,8 +579,8 @@ the earlier one (the netlist before the leaner generator).
      - ss_hot, earlier
      - ff_cold, earlier
    * - gate_min_v
-     - -0.043
-     - -0.064
+     - -0.045
+     - -0.066
      - -0.030
      - -0.048
    * - k_a
@@ -604,19 +604,19 @@ the earlier one (the netlist before the leaner generator).
      - 0.0406
      - 0.0478
 
-The gates float for gap_mux_mux_ps between the two switches, which is 71 ps
+The gates float for gap_mux_mux_ps between the two switches, which is 142 ps
 longer at ss_hot than with the earlier generator, and the lowest gate
-level is 13 mV lower there. carry is slightly above k because the floating
+level is 15 mV lower there. carry is slightly above k because the floating
 gate drifts during the gap.
 
 5. Whole cell
 =============
 
 The leaner generator was judged on the whole cell against the netlist before
-it, with both runs made on the same machine in the same hour. Every figure
-below is from the schematic netlist at tt. The function figure of the new
-generator comes from a run of the netlist of the commit that set the TG
-predriver back to 3u/6u.
+it, with both runs of each pair made on the same machine in the same hour.
+Every figure below is from the schematic netlist. The sfdr80 figures of the
+leaner generator come from a copy of the netlist that differs from the
+committed one in comments only.
 
 .. list-table:: Whole cell with the earlier and the leaner generator, tt, schematic
    :header-rows: 1
@@ -631,27 +631,32 @@ predriver back to 3u/6u.
    * - MOS in the whole cell
      - 446
      - 326
-   * - function, held_error_mv
+   * - function at tt, held_error_mv
      - 0.222
-     - 0.211
-   * - function, CPU time
+     - 0.213
+   * - function at tt, CPU time
      - 7.06 min
-     - 4.58 min
-   * - sfdr80, sfdr_db
+     - 4.66 min
+   * - sfdr80 at tt, sfdr_db
      - 71.75
-     - 71.70
-   * - sfdr80, hd3_dbc
-     - -71.75
-     - -71.70
-   * - sfdr80, power_mw
+     - 71.98
+   * - sfdr80 at tt, power_mw
      - 5.94
-     - 5.78
-   * - sfdr80, CPU time
+     - 5.79
+   * - sfdr80 at tt, CPU time
      - 14.06 min
-     - 8.95 min
+     - 9.04 min
+   * - sfdr80 at ss_hot, sfdr_db
+     - 58.78
+     - 58.53
+   * - sfdr80 at ss_hot, CPU time
+     - 12.75 min
+     - 8.43 min
 
-The whole cell costs about 36 % less CPU time for the same record. SFDR
-moved by 0.05 dB.
+The whole cell costs about a third less CPU time for the same record. SFDR
+moved by +0.23 dB at tt and -0.25 dB at ss_hot. With a first gap of 0.9u,
+which opened the TGs 66 ps earlier after cut at ss_hot, SFDR at ss_hot was
+58.43 dB.
 
 6. Design failures met
 ======================
@@ -708,6 +713,10 @@ cause and fix.
      - The residue of the TG opening depends on the edge shapes, and the
        earlier shapes happen to give less HD3 than better-matched ones.
      - The predriver is back to 3u/6u, which gives 71.70 dB.
+   * - With a first gap of 0.9u, SFDR at ss_hot was 58.43 dB against
+       58.78 dB with the earlier generator (sfdr80, ss_hot, schematic).
+     - The TGs opened 591 ps after cut at ss_hot, against 673 ps before.
+     - A first gap of 1.1u (657 ps), which gives 58.53 dB.
    * - Precharging the buffer gates to vss during the break-before-make gap
        removed the carried fraction (-0.0007 at ss_hot, bench mux_gate) but
        SFDR at 19.375 MHz fell from 71.70 to 67.12 dB (sfdr80, tt,
@@ -722,8 +731,8 @@ cause and fix.
 =============
 
 - The buffer gates still float between the two mux switches for
-  gap_mux_mux_ps (2.7 ns at ss_hot). The lowest gate level in bench
-  mux_gate is -0.043 V at ss_hot and -0.064 V at ff_cold. The -0.32 V seen
+  gap_mux_mux_ps (2.8 ns at ss_hot). The lowest gate level in bench
+  mux_gate is -0.045 V at ss_hot and -0.066 V at ff_cold. The -0.32 V seen
   with the sfdr80 tone at ss_hot was not measured again here.
 - Skew from mismatch is not simulated here, because this bench runs without
   mismatch samples and only shows that the systematic skew is near 0. The
