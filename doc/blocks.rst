@@ -2,14 +2,18 @@
 holdwell-pair review benches
 ==============================
 
-The review of the plan asked to see four quantities that no row of the
+The review of the plan asked to see quantities that no row of the
 specification holds. Each has a short bench, run by ``make review`` through
 ``signoff sim``, and its last results are given here with the corner and the
-netlist that made them. None of them gates CI. The ``path_bottom`` and
-``pedestal`` runs below were made with the earlier bench fixture, which
-released reset at 30 ns and drew no start-up current from ibias, so the
-follower bias may still have been settling during their first samples. They
-have not been run again with the present fixture.
+netlist that made them. None of them gates CI. Section 6 records the corner
+work on the sampling path and the buffer that set the present sizes.
+
+Every figure in this document was made on the schematic with the wire loads
+of the drawn core added to ``holdwell_path`` as lumped capacitors: 76 fF on
+each top plate, 60 fF on each bottom plate and 5 fF on each Caux plate. The
+committed path carries no wire capacitors, because the extracted core
+supplies them. The whole-cell benches used the present bench fixture, with
+the bias start-up current and reset released at 90 ns.
 
 1. Input switch resistance
 ==========================
@@ -27,52 +31,69 @@ the resistance from the straight line through its ends.
      - At 1.3 V
      - Bow
    * - ss_hot
-     - 44.3 ohm
-     - 58.2 ohm
-     - 94.4 ohm
-     - 11.7 ohm
+     - 26.7 ohm
+     - 34.9 ohm
+     - 57.1 ohm
+     - 7.3 ohm
    * - ss_cold
-     - 27.4 ohm
-     - 35.7 ohm
-     - 60.1 ohm
-     - 8.7 ohm
+     - 16.6 ohm
+     - 21.4 ohm
+     - 36.1 ohm
+     - 5.3 ohm
 
-The bow exceeds the 6 ohm that the plan set for a tracking third harmonic of
--70 dBc at 19.375 MHz with the full tracking load. The PMOS half conducts
-little at 3.0 V, so a wider PMOS barely moves it (24 um to 48 um gave 10.6 ohm
-at ss_hot in a scratch run). The corners will show whether ``sfdr_80`` needs a
-wider NMOS.
+The bow meets the plan's 6 ohm at ss_cold but not at ss_hot, so the row
+``tg-bow`` stays open at 7.3 ohm. The bow scales with the NMOS width alone:
+the PMOS half conducts little at 3.0 V, and two, three or four 8 um PMOS
+instances moved the tracking HD3 by 0.2 dB. Scaled from 7.3 ohm, under
+6 ohm at ss_hot needs about 13 NMOS instances, which with their dummies is
+1.8 times the original gate area of the input switches, more than the clock
+generator's drivers may take on. The tracking HD3 that the bow stands for
+was -66.4 dBc at ss_hot with ten instances and two Caux units (scratch
+tracking run of section 6.2).
 
 2. Bottom plates while they float
 =================================
 
 ``path_bottom`` runs a full-scale 19.375 MHz tone at 80 MS/s and prints the
-lowest voltage of the four bottom plates from 40 ns to 440 ns.
+lowest voltage of the four bottom plates from 100 ns to 500 ns.
 
 .. list-table:: Lowest bottom-plate voltage (path_bottom, schematic)
    :header-rows: 1
 
    * - Corner
      - bottom_min_v
+     - CPU time
    * - ss_hot
-     - -0.438 V
+     - -0.224 V
+     - 4.0 min
    * - ff_cold
-     - -0.565 V
+     - not run
+     -
 
-Both are below the -0.3 V that the plan allowed, and both occur about 1.3 ns
-after the path's sampling edge, while the cut-off and input switches open. At
-tt the same window reaches -0.15 V (scratch run with an earlier revision of
-the clock generator). The charge of the cut-off switch M0 lands on the floating bottom
-plates together with the kick of its gate edge. It stays open with the
-corners.
+The ss_hot run had the path of this document with M7 at 16 um each way and
+the resized buffer of section 6.4. It meets the plan's -0.3 V at ss_hot,
+against -0.438 V with the original sizes and estimated loads. ff_cold has
+not been run with the present sizes. The core alone with ideal phases
+copied at ff_cold reached -0.42 V (scratch run), so the row
+``bottom-plate-excursion`` stays open at ff_cold.
+
+``bottom_leak`` forces path A's bottom plates to -0.23 V with every switch
+open and prints the leakage into one plate, junctions and M3/M4
+subthreshold together. At ss_hot it is 7.7 nA, which over the whole 7.5 ns
+floating window bounds the change of the held sample at 0.058 mV. The
+plates sit that low for well under a nanosecond, so the true loss is far
+smaller, but the bound alone does not show 0.05 mV. At -0.44 V the same
+leakage is 4.5 uA (scratch run), which is why the excursion matters.
 
 3. Pedestal against level
 =========================
 
 ``pedestal`` samples a slow full-scale tone and compares path A's held top
-plates with the input at each sampling edge.
+plates with the input at each sampling edge. It has not been run again with
+the present fixture and sizes. The figures below are from the earlier
+fixture and the original sizes, with the estimated wire loads.
 
-.. list-table:: Pedestal of path A (pedestal, tt, schematic)
+.. list-table:: Pedestal of path A (pedestal, tt, schematic, original sizes)
    :header-rows: 1
 
    * - Figure
@@ -92,3 +113,409 @@ plates with the input at each sampling edge.
 The interlock gap between one path's input switches opening and the other
 path's closing is in the clock generator's own document, with its bench
 ``clkgen``.
+
+5. Follower current-source headroom
+===================================
+
+``headroom`` holds the positive follower gate at 1.3 V plus a common-mode
+pedestal of 0.16 V and prints Vds minus the saturation voltage of one
+current-source finger from the model's operating point. The pedestal is the
++0.137 V of the earlier tt pedestal run, above the +0.058 V to +0.067 V that
+the core bench of section 6 showed before the mux at ss_hot and ss_cold,
+rounded up.
+
+.. list-table:: Current-source headroom (headroom, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Output
+     - Saturation voltage
+     - headroom_v
+   * - ss_cold
+     - 2.447 V
+     - 0.308 V
+     - 0.245 V
+   * - ss_hot
+     - 2.369 V
+     - 0.388 V
+     - 0.243 V
+
+The source stays in saturation at both corners, below the plan's 0.3 V.
+The original buffer gave 0.196 V at ss_cold and 0.185 V at ss_hot at a
+0.14 V pedestal, and twenty followers a side would give 0.296 V at ss_cold
+(scratch runs).
+
+6. Corner work on the sampling path
+===================================
+
+6.1 Result
+----------
+
+The sizes below replace the original path, buffer and bias. Each group is
+made of repeated instances of one width, as the layout draws them.
+
+.. list-table:: Device groups of holdwell_path, per side
+   :header-rows: 1
+
+   * - Group
+     - Kind
+     - W
+     - L
+     - Count
+     - Before
+   * - Input TG, NMOS
+     - sg13_hv_nmos
+     - 8 um
+     - 0.45 um
+     - 10
+     - 6
+   * - Input TG, PMOS
+     - sg13_hv_pmos
+     - 8 um
+     - 0.40 um
+     - 3
+     - 3
+   * - Dummy, NMOS
+     - sg13_hv_nmos
+     - 8 um
+     - 0.45 um
+     - 5
+     - 3
+   * - Dummy, PMOS
+     - sg13_hv_pmos
+     - 4 um
+     - 0.40 um
+     - 3
+     - 3
+   * - Ch unit
+     - cap_cmim
+     - 12.86 um
+     - 12.86 um
+     - 4
+     - 4
+   * - M3 (M4 on the other side)
+     - sg13_hv_nmos
+     - 5 um
+     - 0.45 um
+     - 6
+     - 2
+   * - M7, NMOS
+     - sg13_hv_nmos
+     - 4 um
+     - 0.45 um
+     - 2
+     - 1
+   * - M7, PMOS
+     - sg13_hv_pmos
+     - 4 um
+     - 0.40 um
+     - 2
+     - 1
+
+M0 stays at four 5 um instances between the two bottom plates, and Caux
+drops from two 12.86 um units to one between the two aux plates. The buffer
+has sixteen 10 um by 0.4 um followers a side (six before) and six 25 um by
+1 um current sources a side (six of 80 um before). The bias reference is one
+5 um by 1 um unit with seven more for the low-power step (one 16 um unit and
+seven of 16 um before), so the 30 to 1 and 30 to 8 ratios are kept.
+
+The gate loads that the clock generator drives per path are given in the
+following table. The total input switch gate area is 1.46 times the
+original.
+
+.. list-table:: Switch gate loads per path, both sides
+   :header-rows: 1
+
+   * - Gate
+     - Now
+     - Before
+   * - tg
+     - 160 um NMOS, 24 um PMOS
+     - 96 um NMOS, 24 um PMOS
+   * - tgb
+     - 48 um PMOS, 80 um NMOS
+     - 48 um PMOS, 48 um NMOS
+   * - aux
+     - 16 um NMOS
+     - 8 um NMOS
+   * - auxb
+     - 16 um PMOS
+     - 8 um PMOS
+   * - bot
+     - 60 um NMOS
+     - 20 um NMOS
+   * - cut
+     - 20 um NMOS
+     - 20 um NMOS
+
+A scratch copy of the ``clkgen`` bench with these loads at ss_hot gave
+186 ps on the tg edge (148 ps with the old loads), 158 ps on tgb (127 ps),
+a tg to tgb skew of 29 ps (25 ps), 388 ps on aux (155 ps), an aux to auxb
+skew of 70 ps (under 1 ps), 297 ps on bot (145 ps) and a gap of 449 ps from
+aux to bot (601 ps). The clock generator's drivers and its bench loads
+should be checked against these sizes.
+
+The results are given below. The original sizes gave 57.7 dB at ss_hot with
+the extracted-size loads and 71.8 dB at tt, 61.6 dB at ss_cold and 70.8 dB
+at ff_cold with the estimated loads. ``sfdr_80`` is met at ss_hot and
+ss_cold and missed at tt and ff_cold, which the failure note on SFDR lost
+at tt and ff_cold describes.
+
+.. list-table:: Whole-cell results (schematic, extracted-size wire loads)
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+     - Sizes
+     - CPU time
+   * - sfdr80
+     - ss_hot
+     - 63.5 dB
+     - M7 16 um
+     - 15.2 min
+   * - sfdr80
+     - ss_hot
+     - 63.2 dB
+     - present
+     - 14.4 min
+   * - sfdr80
+     - ss_cold
+     - 63.3 dB
+     - M7 16 um
+     - 16.7 min
+   * - sfdr80
+     - ss_cold
+     - 64.1 dB
+     - present
+     - 15.7 min
+   * - sfdr80
+     - tt
+     - 58.5 dB
+     - present
+     - 15.8 min
+   * - sfdr80
+     - ff_cold
+     - 53.8 dB
+     - present
+     - 16.7 min
+   * - sfdr80
+     - tt
+     - 58.0 dB
+     - present path, original buffer
+     - 15.1 min
+   * - sfdr80
+     - ff_cold
+     - 53.5 dB
+     - present path, original buffer
+     - 16.2 min
+   * - sfdr80 power_mw
+     - tt
+     - 6.15 mW
+     - present
+     - same run
+   * - noise
+     - ss_hot
+     - 177.4 uV
+     - present
+     - 2 s
+   * - tg_resistance bow
+     - ss_hot
+     - 7.3 ohm
+     - present
+     - 4 s
+   * - tg_resistance bow
+     - ss_cold
+     - 5.3 ohm
+     - present
+     - 3 s
+
+6.2 Method
+----------
+
+The first ``sfdr80`` run at ss_hot with the extracted-size wire loads gave
+57.7 dB (HD3 -57.7 dBc), against 58.8 dB with the estimated loads. Two
+scratch benches of the core alone were used to move the sizes, each a few
+CPU-minutes:
+
+* a tracking bench, path A held in track with a full-scale 19.375 MHz tone
+  from the 50 ohm sources, with the HD3 of the top-plate difference;
+* a sampling bench, the core driven by ideal phase sources copied from a
+  run of the ``clkgen`` bench, path A sampling 32 times, with the HD3 of a
+  sine fit to its held top plates just before the mux connects them.
+
+The sampling bench read -58.6 dBc for the original sizes at ss_hot, within
+1 dB of the whole cell. Its phases must be copied with the same gate loads
+as the sizes under test, because the loads change the edges (see the
+failure note on the wide charge-steering switch).
+
+6.3 Attempts
+------------
+
+Every attempt is listed, in order. HD3 figures are at ss_hot, from the
+scratch benches of section 6.2 unless a bench is named.
+
+.. list-table:: Sampling path attempts at ss_hot
+   :header-rows: 1
+
+   * - Change from the original path
+     - Bow
+     - Tracking HD3
+     - Sampled HD3
+     - Outcome
+   * - None
+     - 11.8 ohm
+     - -62.4 dBc
+     - -58.6 dBc
+     - ``sfdr80`` 57.7 dB
+   * - Caux 1 unit
+     - 11.8 ohm
+     - -63.8 dBc
+     - -63.6 dBc
+     - kept
+   * - Caux 0 units
+     -
+     -
+     - -58.4 dBc
+     - dropped, the TG charge stays in the sample
+   * - Caux 3 units
+     -
+     -
+     - -56.5 dBc
+     - dropped
+   * - M0 2 x 5 um
+     -
+     -
+     - -58.8 dBc
+     - no gain, longer M0 delay
+   * - M0 6 x 5 um
+     -
+     -
+     - -58.3 dBc
+     - dropped
+   * - NMOS 8 x 8 um
+     - 9.0 ohm
+     - -64.6 dBc
+     -
+     - superseded
+   * - NMOS 8, PMOS 2 or 4 x 8 um
+     - 9.2, 8.8 ohm
+     - -64.7, -64.5 dBc
+     -
+     - PMOS share has no effect
+   * - NMOS 10 x 8 um
+     - 7.3 ohm
+     - -66.4 dBc
+     - -62.7 dBc
+     - kept
+   * - NMOS 10, Caux 1
+     - 7.3 ohm
+     -
+     - -63.7 dBc
+     - partial
+   * - M7 8 um, Caux 2
+     -
+     -
+     - -59.0 dBc
+     - dropped
+   * - M7 8 um, Caux 1
+     -
+     -
+     - -64.2 dBc
+     - partial
+   * - NMOS 10, Caux 1, M7 8 um
+     - 7.3 ohm
+     -
+     - -65.8 dBc
+     - kept
+   * - M7 16 um, Caux 1
+     -
+     -
+     - -63.6 dBc
+     - partial
+   * - NMOS 10, Caux 1, M7 16 um
+     - 7.3 ohm
+     -
+     - -69.1 dBc
+     - ``sfdr80`` 63.5 dB ss_hot, 63.3 dB ss_cold; -62.6 dBc with phases
+       copied under its own gate loads; dropped (failure note)
+   * - NMOS 10, Caux 1, M7 8 um, with its own loads
+     - 7.3 ohm
+     -
+     - -63.4 dBc
+     - kept, see table of section 6.1
+
+Caux acts two ways. It absorbs the input switches' differential charge
+before the hold, which favours a large Caux, and it lags the top plates
+through M7 while they track and between M0 and the input switches opening,
+which favours a small one. One unit is the balance at these sizes, and the
+balance may move with the corner. The core alone read -81.6 dBc at ff_cold
+with one unit and -72.1 dBc with two (sampling bench, phases copied at
+ff_cold). The whole-cell HD3 at ss_hot is 6 dB above what the core alone
+predicts, because the heavier tg and aux loads slow the clock generator's
+edges. Stronger drivers for tg, tgb, aux and auxb are the next lever and
+belong to the clock generator.
+
+6.4 Noise
+---------
+
+``noise`` at ss_hot gave 195.5 uV with the original sizes and the
+extracted-size loads (hold part 171 uV, sampled part 94.8 uV with the wcs
+hold capacitor). A per-device summary of the hold part put 41 % of the
+power in the follower current sources, 33 % in the followers, 16 % in the
+mux switches and 10 % in M3 and M4. The mux is therefore not the largest
+contributor. The sources' share is set by their gm against the follower's,
+so wider followers and narrower sources at the same current were tried,
+with wider M3 and M4.
+
+.. list-table:: Noise attempts (noise, ss_hot, schematic, scratch runs)
+   :header-rows: 1
+
+   * - Followers a side
+     - Current sources a side
+     - M3, M4
+     - held_noise_uv
+   * - 6 x 10 um
+     - 6 x 80 um
+     - 2 x 5 um
+     - 195.5
+   * - 6 x 10 um
+     - 6 x 80 um
+     - 6 x 5 um
+     - 192.6
+   * - 12 x 10 um
+     - 6 x 80 um
+     - 2 x 5 um
+     - 190.3
+   * - 12 x 10 um
+     - 6 x 40 um
+     - 2 x 5 um
+     - 185.9
+   * - 12 x 10 um
+     - 6 x 20 um
+     - 4 x 5 um
+     - 177.5, headroom 0.19 V at ss_cold
+   * - 16 x 10 um
+     - 6 x 40 um
+     - 6 x 5 um
+     - 181.0
+   * - 16 x 10 um
+     - 6 x 30 um
+     - 6 x 5 um
+     - 179.0
+   * - 16 x 10 um
+     - 6 x 25 um
+     - 4 x 5 um
+     - 178.9
+   * - 20 x 10 um
+     - 6 x 25 um
+     - 6 x 5 um
+     - 177.5
+   * - 16 x 10 um
+     - 6 x 25 um
+     - 6 x 5 um
+     - 177.4 (``noise``, 2 s)
+
+The last row is the present buffer, with a 5 um bias unit. The headroom it
+leaves is in section 5. Putting the original buffer back did not restore
+``sfdr80`` at tt and ff_cold (section 6.1), so the buffer is kept.
