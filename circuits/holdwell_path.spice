@@ -108,12 +108,4 @@ xm7nn2 topn aux auxn vss sg13_hv_nmos w=4u l=0.45u
 xm7pn1 topn auxb auxn vdd sg13_hv_pmos w=4u l=0.4u
 xm7pn2 topn auxb auxn vdd sg13_hv_pmos w=4u l=0.4u
 
-* ---- estimated wire loads -----------------------------------------------------
-cwtp topp vss 76f                                     $ top plate wiring and mux lead
-cwtn topn vss 76f
-cwbp botp vss 60f                                     $ Metal5 plate to substrate plus M0 and M3 leads
-cwbn botn vss 60f
-cwap auxp vss 5f
-cwan auxn vss 5f
-
 .ends holdwell_path
