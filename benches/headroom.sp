@@ -9,7 +9,8 @@ holdwell headroom testbench
 * common-mode pedestal of the held top plates, the highest level the buffer
 * sees in hold. The margin is Vds minus the saturation voltage of one current
 * source finger, read from the model's operating point. The pedestal is the
-* larger of the two slow corners in the sampled path bench, rounded up.
+* +137 mV of the tt pedestal run, which is above what the slow corners showed
+* on the top plates before the mux, rounded up.
 
 .include $ROOT/benches/blocks.inc
 
