@@ -38,31 +38,31 @@ xdut clk rst_n path cut_a tg_a tgb_a aux_a auxb_a bot_a mux_a
 * to the block alone.
 
 xcut_a   cm cut_a  cm 0    sg13_hv_nmos w=20u l=0.45u
-xtg1_a   cm tg_a   cm 0    sg13_hv_nmos w=48u l=0.45u
-xtg2_a   cm tg_a   cm 0    sg13_hv_nmos w=48u l=0.45u
+xtg1_a   cm tg_a   cm 0    sg13_hv_nmos w=80u l=0.45u
+xtg2_a   cm tg_a   cm 0    sg13_hv_nmos w=80u l=0.45u
 xtg3_a   cm tg_a   cm well sg13_hv_pmos w=12u l=0.4u
 xtg4_a   cm tg_a   cm well sg13_hv_pmos w=12u l=0.4u
 xtgb1_a  cm tgb_a  cm well sg13_hv_pmos w=24u l=0.4u
 xtgb2_a  cm tgb_a  cm well sg13_hv_pmos w=24u l=0.4u
-xtgb3_a  cm tgb_a  cm 0    sg13_hv_nmos w=24u l=0.45u
-xtgb4_a  cm tgb_a  cm 0    sg13_hv_nmos w=24u l=0.45u
-xaux_a   cm aux_a  cm 0    sg13_hv_nmos w=4u  l=0.45u
-xauxb_a  cm auxb_a cm well sg13_hv_pmos w=4u  l=0.4u
-xbot_a   cm bot_a  cm 0    sg13_hv_nmos w=20u l=0.45u
+xtgb3_a  cm tgb_a  cm 0    sg13_hv_nmos w=40u l=0.45u
+xtgb4_a  cm tgb_a  cm 0    sg13_hv_nmos w=40u l=0.45u
+xaux_a   cm aux_a  cm 0    sg13_hv_nmos w=16u l=0.45u
+xauxb_a  cm auxb_a cm well sg13_hv_pmos w=16u l=0.4u
+xbot_a   cm bot_a  cm 0    sg13_hv_nmos w=60u l=0.45u
 xmux_a   cm mux_a  cm 0    sg13_hv_nmos w=20u l=0.45u
 
 xcut_b   cm cut_b  cm 0    sg13_hv_nmos w=20u l=0.45u
-xtg1_b   cm tg_b   cm 0    sg13_hv_nmos w=48u l=0.45u
-xtg2_b   cm tg_b   cm 0    sg13_hv_nmos w=48u l=0.45u
+xtg1_b   cm tg_b   cm 0    sg13_hv_nmos w=80u l=0.45u
+xtg2_b   cm tg_b   cm 0    sg13_hv_nmos w=80u l=0.45u
 xtg3_b   cm tg_b   cm well sg13_hv_pmos w=12u l=0.4u
 xtg4_b   cm tg_b   cm well sg13_hv_pmos w=12u l=0.4u
 xtgb1_b  cm tgb_b  cm well sg13_hv_pmos w=24u l=0.4u
 xtgb2_b  cm tgb_b  cm well sg13_hv_pmos w=24u l=0.4u
-xtgb3_b  cm tgb_b  cm 0    sg13_hv_nmos w=24u l=0.45u
-xtgb4_b  cm tgb_b  cm 0    sg13_hv_nmos w=24u l=0.45u
-xaux_b   cm aux_b  cm 0    sg13_hv_nmos w=4u  l=0.45u
-xauxb_b  cm auxb_b cm well sg13_hv_pmos w=4u  l=0.4u
-xbot_b   cm bot_b  cm 0    sg13_hv_nmos w=20u l=0.45u
+xtgb3_b  cm tgb_b  cm 0    sg13_hv_nmos w=40u l=0.45u
+xtgb4_b  cm tgb_b  cm 0    sg13_hv_nmos w=40u l=0.45u
+xaux_b   cm aux_b  cm 0    sg13_hv_nmos w=16u l=0.45u
+xauxb_b  cm auxb_b cm well sg13_hv_pmos w=16u l=0.4u
+xbot_b   cm bot_b  cm 0    sg13_hv_nmos w=60u l=0.45u
 xmux_b   cm mux_b  cm 0    sg13_hv_nmos w=20u l=0.45u
 
 xpath_n  cm path   cm 0    sg13_hv_nmos w=2u  l=0.45u

@@ -27,22 +27,22 @@
 * ratios are set so that tg and tgb cross mid-supply within a few tens of ps
 * in both directions, because a TG whose PMOS opens late samples at an
 * instant that depends on the input level.
-.param tg_wn1=7u     tg_wp1=16u      $ fanout about 4 into the last stage
-.param tg_wn2=24u    tg_wp2=72u      $ TG NMOS and dummy PMOS gates, 190 fF
+.param tg_wn1=10u    tg_wp1=24u      $ fanout about 4 into the last stage
+.param tg_wn2=40u    tg_wp2=112u     $ TG NMOS and dummy PMOS gates, about 290 fF
 
 .param tgb_wn0=6u    tgb_wp0=12u     $ matching stage
 .param tgb_wn1=7u    tgb_wp1=20u     $ strong rise for the return edge
-.param tgb_wn2=24u   tgb_wp2=44u     $ TG PMOS and dummy NMOS gates, 125 fF
+.param tgb_wn2=30u   tgb_wp2=56u     $ TG PMOS and dummy NMOS gates, about 170 fF
 
 * aux and auxb are matched in the same way, with two and three stages.
-.param aux_wn1=0.8u  aux_wp1=1.6u    $ slowed to match the auxb chain
-.param aux_wn2=1u    aux_wp2=2u      $ M7 NMOS gate, 7 fF
-.param auxb_wn0=2u   auxb_wp0=4u     $ matching stage
-.param auxb_wn1=1.5u auxb_wp1=3u
-.param auxb_wn2=1u   auxb_wp2=2u     $ M7 PMOS gate, 3 fF
+.param aux_wn1=1.6u  aux_wp1=3.2u    $ slowed to match the auxb chain
+.param aux_wn2=2u    aux_wp2=4u      $ M7 NMOS gates, about 28 fF
+.param auxb_wn0=4u   auxb_wp0=8u     $ matching stage
+.param auxb_wn1=3u   auxb_wp1=6u
+.param auxb_wn2=2u   auxb_wp2=4u     $ M7 PMOS gates, about 12 fF
 
-.param bot_wn1=1.5u  bot_wp1=3u      $ fanout about 3 into the last stage
-.param bot_wn2=4u    bot_wp2=11u     $ M3 and M4 gates, 36 fF
+.param bot_wn1=3u    bot_wp1=6u      $ fanout about 3 into the last stage
+.param bot_wn2=12u   bot_wp2=33u     $ M3 and M4 gates, about 110 fF
 
 .param mux_wn1=1u    mux_wp1=2u      $ skewed for the turn-off edge
 .param mux_wn2=2u    mux_wp2=6u      $ fast rise, so mux falls at once

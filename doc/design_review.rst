@@ -10,8 +10,8 @@ reported only faults that they could show, each with its failing case. The
 fixes for DR-1 to DR-10 are written into the architecture. The last column
 names the bench or run that covers each finding. Results of the review
 benches are in the document of review bench results, and the figures of the
-rows are in the README. The model, the planted faults and the drawn core do
-not exist yet, so the entries that name them are still open.
+rows are in the README. The model and the two circuit faults do not exist yet, so the entries that
+name them are still open.
 
 1. Findings
 ===========
@@ -189,7 +189,87 @@ in which a faulty design would pass the rows as planned.
        ``holdwell_core`` in place of its schematic inside ``holdwell``, as
        the specification requires. The CPU budget of the architecture,
        section 4, is recounted with those runs.
-     - The three rows stay pending until they run with the extracted
-       ``holdwell_core`` inside ``holdwell``. The layout is not drawn yet.
-       The case is still open and listed in signoff/pending, and the CPU
-       budget must be recounted once those runs exist.
+     - ``holdwell_core`` is drawn and extracted, and every bench of the
+       sign-off configuration simulates the extraction, so ``sfdr_80`` and
+       ``sfdr_10`` are judged at every corner and ``offset`` over 30 seeds
+       on the extracted core. The clock-to-bottom-plate coupling of each
+       clock net is printed from the extracted netlist by ``make matching``
+       against 0.2 fF. The CPU budget is recounted in the document on the
+       simulation CPU budget.
+
+3. Review of the plan for corners, layout and CI
+================================================
+
+After the whole circuit ran at typical, the plan's budgets, verification,
+layout and order of work were revised, and a reviewer with no part in the
+revision read them against the specification, the circuit as built and the
+measured figures. Its five findings are listed below.
+
+.. list-table:: Review of the revised plan
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-11
+     - Counted run by run with the drawn core, a separate model bench and
+       the fault reruns, one CI run needs about 380 CPU-minutes, which is
+       190 minutes on a two-core machine against CI's 120. sfdr80 alone ran
+       within one minute of signoff's 30-minute limit, and KLU in the
+       ``[spice]`` options would break ``.noise``.
+     - serious
+     - The clock generator is cut from 320 to 200 MOS, KLU is set in the
+       transient fixture only, trap replaces gear where its A/B holds, and
+       the offset bench is shortened to 116 ns. Each lever was kept only
+       where its A/B moved no figure by more than a tenth of the margin.
+       The function bench of 32 samples and trap in sfdr10 failed that test
+       and were not kept.
+     - The CPU time printed at the end of every ``.ci/run``, each bench's
+       CPU time in the README, and the A/B tables in the document on the
+       simulation CPU budget.
+   * - DR-12
+     - Once ``holdwell_core`` has its layout key, its extraction is
+       simulated whatever ``holdwell_path.spice`` says, so a Ch unit
+       deleted there changes no figure, and would hit both paths because
+       they share the subcircuit.
+     - serious
+     - The layout fault wires one Ch unit of path B to path A's bottom
+       plate in the layout script and is seen by LVS. The circuit fault
+       that moves a model figure goes to the mux, which stays schematic.
+     - The faults check of ``signoff/core.toml`` (``layout_ch_unit``,
+       failing ``lvs``). The mux fault comes with the model and is listed in
+       signoff/pending until then.
+   * - DR-13
+     - A deck that includes only the top cell finds no clock generator,
+       mux, buffer or bias under a configuration that lists the core alone,
+       so every offset seed stops.
+     - serious
+     - Every whole-cell deck includes all block files through the bench
+       include file, and signoff replaces the listed ones.
+     - The offset row of ``signoff/core.toml`` in every CI run, 30 seeds on
+       the extracted core.
+   * - DR-14
+     - With the core drawn, the noise bench simulates the extraction, while
+       the specification asks for the estimate on the schematic, and the
+       core's schematic loses its estimated wire loads for LVS.
+     - minor
+     - The noise row is judged on the extracted core, the stricter case,
+       and labelled as extracted. The last schematic figure with estimated
+       loads, 196.1 uV at ss_hot, is kept beside it.
+     - The noise row and the README's results table.
+   * - DR-15
+     - No array of four rows by five units puts every group's centroid at
+       the centre with A and B alternating along each row, so A's units
+       would see 10 array edges and B's 8.
+     - minor
+     - Two rows of ten (CA B- A+ B+ A- B- A+ B+ A- CB over CB A- B+ A+ B-
+       A- B+ A+ B- CA) in a ring of dummy units, path B the mirror image of
+       path A about the long axis, plate wires on straight tracks. Caux is
+       drawn as two half-area units, one in each of its two places, so its
+       centroid stays at the centre.
+     - LVS of ``signoff/core.toml``, and ``make matching``, which prints
+       the plate capacitance of A and B and each clock net's coupling to
+       the bottom plates from the extracted netlist.
