@@ -11,8 +11,8 @@ holdwell bottom_leak testbench
 * leakage at that level. Held for the whole floating window, it bounds the
 * charge lost, and over Ch the change of the held sample. The plates sit that
 * low for well under a nanosecond, so the bound is loose.
-* The sources reach the plates by their flattened node names, so this deck
-* runs on the schematic core only.
+* The sources reach the plates by the extracted core's node names, because
+* the sign-off configuration simulates the drawn core.
 
 .include $ROOT/benches/blocks.inc
 
@@ -45,8 +45,8 @@ rtiebn  topbn  0 1g
 xcore   vinp vinn topap topan cut_a tg_a tgb_a aux_a auxb_a bot_a
 +       topbp topbn cut_b tg_b tgb_b aux_b auxb_b bot_b vdd 0 holdwell_core
 
-vforcep xcore.xpatha.botp 0 {level}
-vforcen xcore.xpatha.botn 0 {level}
+vforcep xcore.xpatha_botp 0 {level}
+vforcen xcore.xpatha_botn 0 {level}
 
 .control
 set num_threads=1

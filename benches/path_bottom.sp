@@ -16,14 +16,16 @@ holdwell path_bottom testbench
 
 .include $ROOT/benches/fixture.inc
 
+* Inner nets carry the extracted core's names, because the sign-off
+* configuration simulates the drawn core in every bench.
 .control
 set num_threads=1
-save v(xdut.xcore.xpatha.botp) v(xdut.xcore.xpatha.botn) v(xdut.xcore.xpathb.botp) v(xdut.xcore.xpathb.botn)
+save v(xdut.xcore.xpatha_botp) v(xdut.xcore.xpatha_botn) v(xdut.xcore.xpathb_botp) v(xdut.xcore.xpathb_botn)
 tran 50p 500n uic
-meas tran ap min v(xdut.xcore.xpatha.botp) from=100n to=500n
-meas tran an min v(xdut.xcore.xpatha.botn) from=100n to=500n
-meas tran bp min v(xdut.xcore.xpathb.botp) from=100n to=500n
-meas tran bn min v(xdut.xcore.xpathb.botn) from=100n to=500n
+meas tran ap min v(xdut.xcore.xpatha_botp) from=100n to=500n
+meas tran an min v(xdut.xcore.xpatha_botn) from=100n to=500n
+meas tran bp min v(xdut.xcore.xpathb_botp) from=100n to=500n
+meas tran bn min v(xdut.xcore.xpathb_botn) from=100n to=500n
 let lowest = min(min(ap, an), min(bp, bn))
 echo "bottom_min_v = $&lowest"
 .endc

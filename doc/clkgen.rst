@@ -214,7 +214,8 @@ after the steering NANDs.
 ---------------------
 
 The driver chains are tapered for about 100 ps edges at tt into the switch
-gates listed below. Their sizes are ``.param`` lines at the top of the
+gates listed below, which are those of the sampling path after its corner
+work (ten input NMOS and six M3 and M4 a side, M7 doubled). Their sizes are ``.param`` lines at the top of the
 subcircuit. A wire estimate is placed as a plain capacitor on each output.
 
 .. list-table:: Drivers and assumed loads, per path
@@ -230,24 +231,24 @@ subcircuit. A wire estimate is placed as a plain capacitor on each output.
      - 8u / 10u
      - 5 fF
    * - tg
-     - NMOS 2 x 48u/0.45u, PMOS 2 x 12u/0.4u
-     - 24u / 72u
+     - NMOS 2 x 80u/0.45u, PMOS 2 x 12u/0.4u
+     - 40u / 112u
      - 10 fF
    * - tgb
-     - PMOS 2 x 24u/0.4u, NMOS 2 x 24u/0.45u
-     - 24u / 44u
+     - PMOS 2 x 24u/0.4u, NMOS 2 x 40u/0.45u
+     - 30u / 56u
      - 10 fF
    * - aux
-     - NMOS 4u/0.45u
-     - 1u / 2u
+     - NMOS 16u/0.45u
+     - 2u / 4u
      - 3 fF
    * - auxb
-     - PMOS 4u/0.4u
-     - 1u / 2u
+     - PMOS 16u/0.4u
+     - 2u / 4u
      - 3 fF
    * - bot
-     - NMOS 20u/0.45u
-     - 4u / 11u
+     - NMOS 60u/0.45u
+     - 12u / 33u
      - 5 fF
    * - mux
      - NMOS 20u/0.45u
@@ -726,6 +727,18 @@ cause and fix.
        the previous sample by 72 to 85 mV (scratch run at 17.5 MHz, tt).
        Holding the follower bias at a fixed voltage did not recover HD3.
      - The precharge was taken out again.
+   * - With the corner-worked sampling path (ten input NMOS and six M3 and
+       M4 a side, M7 doubled) and the drivers of the earlier loads, SFDR at
+       19.375 MHz was 61.6 dB at tt and 56.0 dB at ff_cold (sfdr80,
+       extracted core), while the core alone with ideal phases sampled
+       cleanly.
+     - The drivers were sized for the earlier gate loads. The aux edge took
+       388 ps and the bot edge 297 ps at ss_hot, so the charge-steering and
+       bottom-plate switches closed while the next step had begun.
+     - tg, aux, auxb and bot drivers scaled with their loads, tgb slightly
+       less (table of section 3.3). SFDR then read 68.1 dB at tt, 68.1 at
+       ss_hot, 70.0 at ss_cold and 69.7 at ff_cold (sfdr80, extracted core).
+       With tgb scaled like tg it read 67.8, 66.9, 68.3 and 68.1 dB.
 
 7. Open items
 =============
