@@ -8,12 +8,14 @@ specification holds. Each has a short bench, run by ``make review`` through
 netlist that made them. None of them gates CI. Section 6 records the corner
 work on the sampling path and the buffer that set the present sizes.
 
-Every figure in this document was made on the schematic with the wire loads
-of the drawn core added to ``holdwell_path`` as lumped capacitors: 76 fF on
-each top plate, 60 fF on each bottom plate and 5 fF on each Caux plate. The
-committed path carries no wire capacitors, because the extracted core
-supplies them. The whole-cell benches used the present bench fixture, with
-the bias start-up current and reset released at 90 ns.
+Sections 1 to 5 give the figures of the present design from single
+``signoff sim`` runs of the sign-off configuration, which simulates the
+extracted core inside the schematic clock generator, mux, buffer and bias.
+Section 6 records the corner work that set the present sizes. Its figures
+were made on the schematic, with the wire loads of the drawn core added to
+``holdwell_path`` as lumped capacitors (76 fF on each top plate, 60 fF on
+each bottom plate and 5 fF on each Caux plate) and with the clock drivers
+of the earlier loads.
 
 1. Input switch resistance
 ==========================
@@ -22,7 +24,7 @@ the bias start-up current and reset released at 90 ns.
 gate at each level from 0.3 V to 1.3 V. The bow is the largest departure of
 the resistance from the straight line through its ends.
 
-.. list-table:: Input switch resistance (tg_resistance, schematic)
+.. list-table:: Input switch resistance (tg_resistance, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -36,20 +38,18 @@ the resistance from the straight line through its ends.
      - 57.1 ohm
      - 7.3 ohm
    * - ss_cold
-     - 16.6 ohm
+     - 16.5 ohm
      - 21.4 ohm
      - 36.1 ohm
      - 5.3 ohm
 
 The bow meets the plan's 6 ohm at ss_cold but not at ss_hot, so the row
-``tg-bow`` stays open at 7.3 ohm. The bow scales with the NMOS width alone:
-the PMOS half conducts little at 3.0 V, and two, three or four 8 um PMOS
-instances moved the tracking HD3 by 0.2 dB. Scaled from 7.3 ohm, under
-6 ohm at ss_hot needs about 13 NMOS instances, which with their dummies is
-1.8 times the original gate area of the input switches, more than the clock
-generator's drivers may take on. The tracking HD3 that the bow stands for
-was -66.4 dBc at ss_hot with ten instances and two Caux units (scratch
-tracking run of section 6.2).
+``tg-bow`` stays open at 7.3 ohm, although ``sfdr_80`` reads 68.1 dB at
+ss_hot. The bow scales with the NMOS width alone, because the PMOS half
+conducts little at 3.0 V, and two, three or four 8 um PMOS instances moved
+the tracking HD3 by 0.2 dB. Scaled from 7.3 ohm, under 6 ohm at ss_hot
+needs about 13 NMOS instances, 1.8 times the original gate area of the
+input switches.
 
 2. Bottom plates while they float
 =================================
@@ -57,62 +57,96 @@ tracking run of section 6.2).
 ``path_bottom`` runs a full-scale 19.375 MHz tone at 80 MS/s and prints the
 lowest voltage of the four bottom plates from 100 ns to 500 ns.
 
-.. list-table:: Lowest bottom-plate voltage (path_bottom, schematic)
+.. list-table:: Lowest bottom-plate voltage (path_bottom, extracted core)
    :header-rows: 1
 
    * - Corner
+     - Path A
+     - Path B
      - bottom_min_v
      - CPU time
    * - ss_hot
-     - -0.224 V
-     - 4.0 min
+     - -0.292 V
+     - -0.294 V
+     - -0.294 V
+     - 2.3 min
    * - ff_cold
-     - not run
-     -
+     - -0.424 V
+     - -0.398 V
+     - -0.424 V
+     - 2.5 min
 
-The ss_hot run had the path of this document with M7 at 16 um each way and
-the resized buffer of section 6.4. It meets the plan's -0.3 V at ss_hot,
-against -0.438 V with the original sizes and estimated loads. ff_cold has
-not been run with the present sizes. The core alone with ideal phases
-copied at ff_cold reached -0.42 V (scratch run), so the row
-``bottom-plate-excursion`` stays open at ff_cold.
+The excursion meets the plan's -0.3 V at ss_hot, against -0.438 V with the
+original sizes, and misses it at ff_cold, so the row
+``bottom-plate-excursion`` stays open. The crossings of section 7 reach
+-0.41 V with fast devices and slow passives.
 
 ``bottom_leak`` forces path A's bottom plates to -0.23 V with every switch
-open and prints the leakage into one plate, junctions and M3/M4
-subthreshold together. At ss_hot it is 7.7 nA, which over the whole 7.5 ns
-floating window bounds the change of the held sample at 0.058 mV. The
-plates sit that low for well under a nanosecond, so the true loss is far
-smaller, but the bound alone does not show 0.05 mV. At -0.44 V the same
-leakage is 4.5 uA (scratch run), which is why the excursion matters.
+open and prints the current into one plate, junctions and M3/M4
+subthreshold together. On the extracted core at ss_hot it printed 9.3 uA,
+against 7.7 nA in the schematic run of the corner work. The difference has
+not been explained, so this bench closes nothing, and the junction charge
+lost while the plates sit below vss has not been shown to be under
+0.05 mV.
 
 3. Pedestal against level
 =========================
 
 ``pedestal`` samples a slow full-scale tone and compares path A's held top
-plates with the input at each sampling edge. It has not been run again with
-the present fixture and sizes. The figures below are from the earlier
-fixture and the original sizes, with the estimated wire loads.
+plates with the input at each sampling edge.
 
-.. list-table:: Pedestal of path A (pedestal, tt, schematic, original sizes)
+.. list-table:: Pedestal of path A (pedestal, tt, extracted core)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Differential gain
-     - 0.986
+     - 0.992
    * - Differential offset
-     - 0.37 mV
+     - 1.22 mV
    * - Largest residual from a straight line
-     - 0.78 mV
+     - 0.77 mV
    * - Common-mode pedestal
-     - +137 mV, spread 1.2 mV over the range
+     - +117 mV, spread 7.4 mV over the range
+   * - Levels
+     - 65
 
-4. Interlock gap
-================
+The run took 8.4 CPU-minutes. The differential offset is common to both
+paths, because the inter-path offset of the ``offset`` row is the
+difference of the two paths' held values. The residual from a straight
+line is the injection residue against level, 0.78 mV with the original
+sizes and estimated loads.
+
+4. Interlock gap and buffer gates
+=================================
 
 The interlock gap between one path's input switches opening and the other
 path's closing is in the clock generator's own document, with its bench
-``clkgen``.
+``clkgen``. The same document gives the ``mux_gate`` bench, which prints
+the lowest buffer gate voltage and the mux sharing coefficient of each
+path. The table below gives its results on the present design.
+
+.. list-table:: Buffer gates (mux_gate, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - gate_min_v
+     - k_a
+     - k_b
+     - CPU time
+   * - ss_hot
+     - +0.076 V
+     - 0.0452
+     - 0.0452
+     - 1.2 min
+   * - ff_cold
+     - +0.082 V
+     - 0.0567
+     - 0.0567
+     - 1.5 min
+
+The gates stay above vss in this bench, and k of the two paths agrees to
+within 0.1 %.
 
 5. Follower current-source headroom
 ===================================
@@ -120,11 +154,9 @@ path's closing is in the clock generator's own document, with its bench
 ``headroom`` holds the positive follower gate at 1.3 V plus a common-mode
 pedestal of 0.16 V and prints Vds minus the saturation voltage of one
 current-source finger from the model's operating point. The pedestal is the
-+0.137 V of the earlier tt pedestal run, above the +0.058 V to +0.067 V that
-the core bench of section 6 showed before the mux at ss_hot and ss_cold,
-rounded up.
++0.137 V of the earlier tt pedestal run, rounded up.
 
-.. list-table:: Current-source headroom (headroom, schematic)
+.. list-table:: Current-source headroom (headroom, schematic buffer)
    :header-rows: 1
 
    * - Corner
@@ -140,10 +172,10 @@ rounded up.
      - 0.388 V
      - 0.243 V
 
-The source stays in saturation at both corners, below the plan's 0.3 V.
-The original buffer gave 0.196 V at ss_cold and 0.185 V at ss_hot at a
-0.14 V pedestal, and twenty followers a side would give 0.296 V at ss_cold
-(scratch runs).
+The source stays in saturation at both corners, below the plan's 0.3 V, so
+the row ``headroom`` stays open. The original buffer gave 0.196 V at
+ss_cold and 0.185 V at ss_hot, and twenty followers a side would give
+0.296 V at ss_cold (scratch runs of the corner work).
 
 6. Corner work on the sampling path
 ===================================
@@ -519,3 +551,77 @@ with wider M3 and M4.
 The last row is the present buffer, with a 5 um bias unit. The headroom it
 leaves is in section 5. Putting the original buffer back did not restore
 ``sfdr80`` at tt and ff_cold (section 6.1), so the buffer is kept.
+
+7. Corner crossings
+===================
+
+The four corners of the specification leave out fast devices hot at low
+supply and passives against transistors. Each block's shortest bench was
+run once at the three crossings below, outside CI, with
+``signoff sim crossings/crossings.toml BENCH --corner NAME``, on the
+extracted core.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Name
+     - Devices
+     - vdd
+     - Temperature
+     - Passives
+   * - ff_hot_low
+     - ff
+     - 3.0 V
+     - 85 C
+     - typical
+   * - ss_bcs
+     - ss
+     - 3.0 V
+     - 85 C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 3.6 V
+     - -40 C
+     - wcs
+
+The results are given below. The clkgen bench holds no passives, so its
+ss_bcs and ff_wcs runs repeat ss_hot and ff_cold exactly.
+
+.. list-table:: Crossing results
+   :header-rows: 1
+
+   * - Bench, figure
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - clkgen, gap_ps
+     - 1112
+     - 1343
+     - 702
+   * - clkgen, nonoverlap_ps
+     - 387
+     - 424
+     - 186
+   * - clkgen, tg_skew_ps
+     - 30
+     - 33
+     - 30
+   * - tg_resistance, bow
+     - 4.1 ohm
+     - 7.3 ohm
+     - 0.8 ohm
+   * - path_bottom, bottom_min_v
+     - -0.333 V
+     - -0.305 V
+     - -0.412 V
+   * - function, held_error_mv
+     - 0.75
+     - 0.42
+     - 0.46
+
+Every clkgen run gave first_path_a 1, reset_ok 1 and no glitch. No block
+stopped working and the function row's 2 mV holds at every crossing. The
+bottom plates fall below the plan's -0.3 V at all three, as at ff_cold,
+which the open row ``bottom-plate-excursion`` already covers.
+

@@ -46,9 +46,10 @@ lengths (1.1u, 1.3u, 1.2u and 1.5u) are balanced so that the edge-to-edge gaps
 come out about equal at ss_hot and ff_cold. The true and complement gates of
 each transmission gate (tg and tgb, aux and auxb) are driven from the same
 node, through two stages for the true gate and three for the complement.
-The tg and tgb edges are kept close to those of the earlier generator, with
-tgb crossing mid-supply about 18 ps after tg at tt, because a better match
-at mid-supply cost SFDR (section 6).
+The tg and tgb crossings at mid-supply differ by about 30 ps at every
+corner. A closer match at mid-supply cost SFDR (section 6), and with the
+present loads a tgb driver scaled like the tg driver gave 45 ps and less
+SFDR than the one kept.
 
 Every latch is the eight-device cell of the table below. A transmission gate
 writes the storage node over a weak long-channel keeper inverter, and a
@@ -326,199 +327,178 @@ The figures are defined as follows.
 4.2 Results
 -----------
 
-The table below gives the main figures at each corner, from bench clkgen on
-the schematic netlist, at 80 MS/s and, in the last column, at 10 MS/s
-(``--at period=100n``). first_path_a and reset_ok are 1 and glitches is 0 in
-every run.
+The table below gives the main figures at each corner at 80 MS/s, from bench
+clkgen on the schematic netlist with the drivers and loads of section 3.3.
+first_path_a and reset_ok are 1 and glitches is 0 in every run. The 10 MS/s
+run (``--at period=100n``) was made at tt with the drivers of the earlier
+loads only, and gave the same checks.
 
 .. list-table:: Main figures, bench clkgen, schematic
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 24 19 19 19 19
 
    * - Figure
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-     - tt, 10 MS/s
    * - gap_ps
-     - 908
-     - 1274
-     - 956
-     - 657
-     - 908
+     - 965
+     - 1343
+     - 1016
+     - 702
    * - nonoverlap_ps
-     - 378
-     - 553
-     - 359
-     - 255
-     - 378
+     - 284
+     - 424
+     - 260
+     - 186
    * - skew_ps
-     - -0.06
-     - 0.00
-     - 0.02
+     - -0.07
+     - -0.01
+     - 0.03
      - -0.02
-     - 0.00
    * - tg_skew_ps
-     - 18
-     - 29
-     - 20
-     - 13
-     - 18
+     - 30
+     - 33
+     - 31
+     - 30
    * - aux_skew_ps
-     - 4
-     - 0
-     - 0
-     - 5
-     - 4
+     - 28
+     - 29
+     - 24
+     - 25
    * - edge_cut_ps
      - 54
      - 69
      - 54
      - 44
-     - 54
    * - power_mw
-     - 1.77
-     - 1.35
-     - 1.31
-     - 2.29
-     - 0.221
+     - 2.50
+     - 1.89
+     - 1.83
+     - 3.30
 
 The sequence and timing figures of the same runs are given below.
 
 .. list-table:: Sequence figures in ps, bench clkgen, schematic
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 24 19 19 19 19
 
    * - Figure
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-     - tt, 10 MS/s
    * - gap_tg_ps
-     - 908
-     - 1274
-     - 956
-     - 657
-     - 908
+     - 965
+     - 1343
+     - 1016
+     - 702
    * - gap_tgb_ps
-     - 1004
-     - 1397
-     - 1046
-     - 728
-     - 1004
+     - 1047
+     - 1458
+     - 1093
+     - 758
    * - gap_cut_tg_ps
-     - 469
-     - 657
-     - 464
-     - 328
-     - 469
+     - 497
+     - 693
+     - 495
+     - 351
    * - gap_tg_aux_ps
-     - 452
-     - 637
-     - 431
-     - 319
-     - 452
+     - 534
+     - 746
+     - 515
+     - 380
    * - gap_aux_bot_ps
-     - 434
-     - 611
-     - 371
-     - 278
-     - 434
+     - 369
+     - 549
+     - 323
+     - 218
    * - gap_bot_mux_ps
-     - 378
-     - 553
-     - 359
-     - 255
-     - 378
+     - 284
+     - 424
+     - 260
+     - 186
    * - gap_mux_mux_ps
-     - 1998
-     - 2804
-     - 1909
-     - 1386
-     - 1998
+     - 2023
+     - 2837
+     - 1933
+     - 1406
    * - delay_cut_ps
      - 415
      - 563
      - 449
      - 311
-     - 415
    * - high_min_ps
-     - 1935
-     - 2682
      - 1996
-     - 1400
-     - 1935
+     - 2766
+     - 2062
+     - 1446
    * - mux_on_ps
-     - 2610
-     - 3630
-     - 2566
-     - 1848
-     - 2610
+     - 2636
+     - 3662
+     - 2590
+     - 1868
 
 The slowest 10-90 % edges at the switch gates in the same runs are given
 below.
 
 .. list-table:: Edges in ps, bench clkgen, schematic
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 24 19 19 19 19
 
    * - Figure
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-     - tt, 10 MS/s
+   * - edge_cut_ps
+     - 54
+     - 69
+     - 54
+     - 44
    * - edge_back_ps
      - 112
      - 150
      - 119
      - 83
-     - 112
    * - edge_tg_ps
-     - 113
-     - 147
-     - 115
-     - 87
-     - 113
-   * - edge_tgb_ps
-     - 95
-     - 127
-     - 100
-     - 72
-     - 95
-   * - edge_aux_ps
-     - 111
+     - 120
      - 154
-     - 122
-     - 80
+     - 117
+     - 94
+   * - edge_tgb_ps
      - 111
+     - 146
+     - 116
+     - 84
+   * - edge_aux_ps
+     - 166
+     - 226
+     - 181
+     - 121
    * - edge_auxb_ps
-     - 67
-     - 99
-     - 79
-     - 46
-     - 68
-   * - edge_bot_ps
-     - 109
-     - 144
-     - 113
      - 83
-     - 109
+     - 121
+     - 97
+     - 57
+   * - edge_bot_ps
+     - 126
+     - 163
+     - 127
+     - 102
    * - edge_mux_ps
      - 109
      - 145
-     - 115
+     - 114
      - 81
-     - 108
 
 4.3 Run time
 ------------
 
 Each run uses one ngspice thread. The CPU times (user plus system) of the
-runs above are listed below. The earlier generator took 66.8 s at tt on the
-same machine in the same hour.
+runs above are listed below. The earlier generator took 66.8 s at tt on a
+comparable load.
 
 .. list-table:: Run time of bench clkgen
    :header-rows: 1
@@ -527,15 +507,13 @@ same machine in the same hour.
    * - Run
      - CPU time
    * - tt at 80 MS/s
-     - 40.6 s
+     - 41.2 s
    * - ss_hot at 80 MS/s
-     - 39.1 s
+     - 37.7 s
    * - ss_cold at 80 MS/s
-     - 46.2 s
+     - 45.7 s
    * - ff_cold at 80 MS/s
-     - 41.5 s
-   * - tt at 10 MS/s
-     - 147.4 s
+     - 42.8 s
 
 The operating point converged at every corner, at ff_cold through gmin
 stepping.
@@ -605,7 +583,11 @@ the earlier one (the netlist before the leaner generator).
      - 0.0406
      - 0.0478
 
-The gates float for gap_mux_mux_ps between the two switches, which is 142 ps
+With the present path, buffer and drivers (extracted core), the bench gives
+gate_min_v of +0.076 V at ss_hot and +0.082 V at ff_cold, and k_a and k_b of
+0.0452 and 0.0452 at ss_hot and 0.0567 and 0.0567 at ff_cold.
+
+In the schematic runs of the table the gates float for gap_mux_mux_ps between the two switches, which is 142 ps
 longer at ss_hot than with the earlier generator, and the lowest gate
 level is 15 mV lower there. carry is slightly above k because the floating
 gate drifts during the gap.
@@ -744,14 +726,15 @@ cause and fix.
 =============
 
 - The buffer gates still float between the two mux switches for
-  gap_mux_mux_ps (2.8 ns at ss_hot). The lowest gate level in bench
-  mux_gate is -0.045 V at ss_hot and -0.066 V at ff_cold. The -0.32 V seen
-  with the sfdr80 tone at ss_hot was not measured again here.
+  gap_mux_mux_ps (2.8 ns at ss_hot). With the present design the lowest
+  gate level in bench mux_gate is +0.076 V at ss_hot and +0.082 V at
+  ff_cold (extracted core). The -0.32 V seen with the sfdr80 tone at ss_hot
+  in the first whole-cell run was not measured again with that tone.
 - Skew from mismatch is not simulated here, because this bench runs without
   mismatch samples and only shows that the systematic skew is near 0. The
   same holds for k_a and k_b.
-- The wire capacitors are estimates until the layout exists.
-- The power at tt is 1.76 mW, inside the 1.5 to 2 mW share.
+- The wire capacitors on the clock generator's outputs are estimates, because only the core is drawn.
+- The power at tt is 2.50 mW with the present loads.
 - The gaps are not scaled in the 10 MS/s mode, so the hold phase starts
   about 2.6 ns after the edge at tt in both modes.
 - The keepers of the latches hold their node for the whole 100 ns period of
