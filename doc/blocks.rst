@@ -625,3 +625,32 @@ stopped working and the function row's 2 mV holds at every crossing. The
 bottom plates fall below the plan's -0.3 V at all three, as at ff_cold,
 which the open row ``bottom-plate-excursion`` already covers.
 
+8. SFDR at 10 MS/s
+==================
+
+After the corner work, ``sfdr_10`` reads 64.5 dB at tt with HD3 the largest
+spur, against 79.4 dB before it (sfdr10, tt, schematic), and 68.1 to
+74.9 dB at the other corners (extracted core). It meets the specification's
+62 dB and misses the plan's 68 dB typical. Single runs at tt on the
+extracted core located part of the loss, as listed below.
+
+.. list-table:: SFDR at 10 MS/s, tt, extracted core
+   :header-rows: 1
+
+   * - Variant
+     - sfdr10 at tt
+     - sfdr80
+   * - Present design (Caux 250 fF, resized buffer)
+     - 64.5 dB
+     - 68.1 tt, 68.1 ss_hot, 70.0 ss_cold, 69.7 ff_cold
+   * - Buffer and bias of the first whole-cell run
+     - 65.5 dB
+     - not run
+   * - Caux 500 fF (two full units)
+     - 67.7 dB
+     - 72.1 tt, 61.8 ss_hot, 64.4 ss_cold
+
+Caux of 500 fF would recover most of the 10 MS/s figure but costs 6 dB of
+SFDR at 80 MS/s at ss_hot, so 250 fF is kept and the row
+``sfdr10-typical`` stays open.
+

@@ -136,3 +136,48 @@ than a tenth of the margin, so the bench keeps 64 samples at 3.75 MHz.
 
 The trap and KLU runs above ran clean at all four corners, which is the
 condition for keeping trap.
+
+4. Leaner clock generator
+=========================
+
+The clock generator was cut from 320 to 200 MOS (the whole cell from 446 to
+326), with eight-device latches and single-inverter gaps. Its A/B on the
+whole cell is in the clock generator's document. sfdr80 moved by +0.23 dB
+at tt and -0.25 dB at ss_hot, and each whole-cell run took about a third
+less CPU time.
+
+5. Whole run
+============
+
+The clean-clone ``.ci/run`` of the present design, alone on an 8-core
+machine, used the CPU time below. Each bench's CPU time a run is given in
+the README.
+
+.. list-table:: CPU time of one CI run
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Runs
+     - CPU-minutes
+   * - sfdr80
+     - 4 corners
+     - about 34
+   * - sfdr10
+     - 4 corners
+     - about 51
+   * - function
+     - 4 corners
+     - about 17
+   * - offset, DRC, LVS, extraction and the layout fault
+     - 30 seeds at tt
+     - about 15
+   * - noise, layout build, tests
+     - once
+     - about 1
+   * - Whole run, user plus system
+     -
+     - 119
+
+That is 54 % of the 220 CPU-minutes of the budget and about 60 minutes on
+two cores. The model and the two circuit faults are not in this count yet.

@@ -16,7 +16,7 @@ Two identical sampling paths take turns. Each has transmission-gate input switch
 
 | Block | File | Contents |
 |---|---|---|
-| holdwell_core | `circuits/holdwell_core.spice` | The path pair, two `holdwell_path` instances (`circuits/holdwell_path.spice`) |
+| holdwell_core | `circuits/holdwell_core.spice` | The path pair, two `holdwell_path` instances (`circuits/holdwell_path.spice`), drawn by `layout/holdwell_core.py` |
 | holdwell_clkgen | `circuits/holdwell_clkgen.spice` | Reset synchroniser, path select, sampling-edge steering, hold latch and gap chains, cells in `circuits/cells/` |
 | holdwell_mux | `circuits/holdwell_mux.spice` | NMOS path multiplexer onto the buffer gates |
 | holdwell_buffer | `circuits/holdwell_buffer.spice` | PMOS followers with bulk tied to source, and their current sources |
@@ -40,62 +40,68 @@ The top cell `holdwell` has the ports below, in this order.
 
 ## 3. Results
 
-The table gives the figure of each row of the specification from the last whole `signoff run` (CI's command on a clean clone), each on the schematic netlist, with the bench and corner that made it. The missed figure is in bold. Rows not met at every corner, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The table gives the figure of each row of the specification from the last whole run, a clean-clone `.ci/run` (CI's command) of the circuits, benches and layout as committed here, with the bench and corner that made it. Every whole-cell figure comes from the extracted `holdwell_core` inside the schematic clock generator, mux, buffer and bias. signoff's own table labels these figures "schematic", because four of the five blocks are, while each run's cell file holds the core as extracted. The offset row runs on the extracted core under `signoff/core.toml`. Rows and parts not met or not built are listed in `signoff/pending`, which CI prints.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| function_tt, function: held-sample error | at most 2 mV | 0.22 | 0.46 | 0.44 | 0.42 | function |
-| sfdr_80: SFDR at 80 MS/s, 19.375 MHz | at least 60 dB | 71.8 | **58.8** | 61.6 | 70.8 | sfdr80 |
-| sfdr_10: SFDR at 10 MS/s, 3.906 MHz | at least 62 dB | 78.8 | 71.5 | 73.0 | 79.5 | sfdr10 |
-| offset: inter-path offset, abs(mean) + 3 sigma, 30 seeds | at most 2 mV | 1.07 | | | | offset |
-| noise: held-output noise, estimate | at most 200 uV | | 196.1 | | | noise |
-| power_80 | at most 7.5 mW | 5.94 | | | | sfdr80 |
-| power_10 | at most 1.0 mW | 0.81 | | | | sfdr10 |
-| model_sfdr, model_sndr, model_image | | not built | | | | model |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| function_tt, function: held-sample error | at most 2 mV | 0.64 | 0.35 | 0.41 | 0.59 | function | extracted core |
+| sfdr_80: SFDR at 80 MS/s, 19.375 MHz | at least 60 dB | 68.1 | 68.1 | 70.0 | 69.7 | sfdr80 | extracted core |
+| sfdr_10: SFDR at 10 MS/s, 3.906 MHz | at least 62 dB | 64.5 | 70.6 | 74.9 | 68.1 | sfdr10 | extracted core |
+| offset: inter-path offset, abs(mean) + 3 sigma, 30 seeds | at most 2 mV | 1.31 | | | | offset | extracted core |
+| noise: held-output noise, estimate | at most 200 uV | | 177.1 | | | noise | extracted core |
+| power_80 | at most 7.5 mW | 6.46 | | | | sfdr80 | extracted core |
+| power_10 | at most 1.0 mW | 0.87 | | | | sfdr10 | extracted core |
+| model_sfdr, model_sndr, model_image | | not built | | | | sfdr80 | model |
 
-Every figure comes from the schematic netlist with estimated wire loads. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. The spectrum of the same run's sfdr80 bench at tt is below.
+The 30 offset seeds have a mean of 0.31 mV and a sigma of 0.33 mV. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. It is taken on the extracted core, the stricter case. The last schematic figure, with estimated wire loads and the sizes before the corner work, was 196.1 uV at ss_hot. At 10 MS/s the tt corner is the worst, with HD3 at -64.5 dBc, against 79.4 dB at tt before the corner work of the sampling path and buffer (sfdr10, schematic). The drawn core is 23,551 um2 (`holdwell_core.area_um2`), and its matching figures are in the layout document.
 
-![Spectrum of the 80 MS/s bench at tt, schematic](doc/sfdr80_tt.png)
+The spectrum of the sfdr80 bench at tt, from a single run of the same design, is below, followed by the drawn core.
+
+![Spectrum of the 80 MS/s bench at tt, extracted core](doc/sfdr80_tt.png)
+
+![Drawn holdwell_core](doc/holdwell_core.png)
 
 ## 4. Use
 
-The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Python 3 with the packages in `requirements.txt`, and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The main job runs the 80 MS/s bench at tt, prints its figures (SFDR among them) and writes the spectrum to `doc/sfdr80_tt.png`:
+The main job builds the core's layout, runs the 80 MS/s bench at tt, prints its figures (SFDR among them) and writes the spectrum to `doc/sfdr80_tt.png`:
 
     make sfdr80
 
-The test command runs the pytest cases of the measurement code and then `signoff run` on `signoff/holdwell.toml`, whole:
+The test command runs the pytest cases of the measurement code, builds the layout, runs `signoff run` whole on `signoff/core.toml` (DRC, LVS, extraction, the offset row and the layout fault) and on `signoff/holdwell.toml` (every other row), and prints the core's matching figures from the extracted netlist:
 
     make check
 
-`make review` runs the block benches that print what the design review asked to see. Their results are in `doc/blocks.rst`.
+`make review` runs the block benches that print what the design review asked to see. Their results are in the document of review bench results. `crossings/crossings.toml` holds the corner crossings, run once outside CI.
 
 ## 5. Run times
 
-Each bench's run time on one core is given below, for the row benches from the whole `signoff run` with eight runs sharing the machine, and for the review benches from single `signoff sim` runs. A whole `signoff run` runs four corners and 30 mismatch seeds on up to 8 cores.
+CI's budget is CPU time, because it may run on a machine with only two cores. The clean-clone `.ci/run` of this design used 119 CPU-minutes (7,120 s user and 15 s system) and took 20.5 minutes on 8 cores. The CPU time of each bench, from single timed `signoff sim` runs on the same design, is given below. The levers that brought the whole run there, and their A/B runs, are in the document on the simulation CPU budget.
 
-| Bench | Simulated time | Run time |
-|---|---|---|
-| function | 932 ns | 8 to 9 min |
-| sfdr80 | 1732 ns | 15 to 18 min |
-| sfdr10 | 6910 ns | 19 to 21 min |
-| offset | 332 ns | 2.5 to 3.5 min a seed |
-| noise | .noise, two modes | 1 s |
-| clkgen | 5 periods | 1 to 2 min |
-| tg_resistance | DC sweep | 1 s |
-| path_bottom | 500 ns | about 4 min |
-| pedestal | 1760 ns | about 14 min |
-
-The whole `.ci/run` took 35 min on 8 cores, nearly all of it in `signoff run`.
+| Bench | Simulated time | CPU time a run | Runs in CI |
+|---|---|---|---|
+| function | 932 ns | 4.3 min | 4 corners |
+| sfdr80 | 1732 ns | 8.5 min | 4 corners |
+| sfdr10 | 6910 ns | 12.7 min | 4 corners |
+| offset | 116 ns | about 0.5 min a seed | 30 seeds at tt |
+| noise | .noise, two modes | 2 s | ss_hot |
+| DRC, LVS, extraction, layout fault | | under 0.5 min | once |
+| clkgen (review) | 5 periods | 0.7 min | |
+| tg_resistance, headroom (review) | DC | under 5 s | |
+| path_bottom (review) | 500 ns | 2.3 to 2.5 min | |
+| mux_gate (review) | whole cell | 1.2 to 1.5 min | |
+| pedestal (review) | 1760 ns | 8.4 min | |
 
 ## 6. Documents
 
 | Document | Contents |
 |---|---|
-| `doc/design_review.rst` | The review of the plan: each failing case, its fix and the run that covers it |
+| `doc/design_review.rst` | The reviews of the plan: each failing case, its fix and the run that covers it |
 | `doc/clkgen.rst` | Clock generator sequence, sizes and results |
-| `doc/blocks.rst` | Results of the review benches |
+| `doc/blocks.rst` | Results of the review benches, the corner work on the sampling path, and the corner crossings |
+| `doc/layout.rst` | The drawn core, its array and its matching figures |
+| `doc/cpu_budget.rst` | The CPU budget of CI and the A/B runs of each lever |
 | `doc/failures/` | One note for each design failure met, with its cause and fix |
 
 The circuit follows two published papers: "Design and Simulation of a New Sample and Hold Circuit with Resolution of 12-Bit and a Sampling Rate of 1 GS/s Using a Dual Sampling Technique" (Chamanpira, Zanjani, Dolatshahi; in Persian) for the path pair and its six-phase sequence (Section 2), and "A Design of 12-bit 100 MS/s Sample and Hold Amplifier" (Hur, Lim; in Korean) for the source-follower output stage with its bulk tied to its source (Section II).
