@@ -2,6 +2,7 @@
 # conftest.py    Shared paths and fixtures of the tests
 # -----------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -19,3 +20,28 @@ def case():
     def path(name):
         return CASES / f"{name}.txt"
     return path
+
+
+# ---- command-line helpers -------------------------------------------------------------
+
+def run_main(main, capsys, *argv):
+    code = main([str(argument) for argument in argv])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def figure_lines(out, pattern):
+    values = {}
+    for line in out.splitlines():
+        match = pattern.match(line)
+        assert match, f"not a figure line: {line!r}"
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def assert_failed(code, out, err, message):
+    assert code != 0
+    assert out == ""
+    assert len(err.splitlines()) == 1
+    assert err.startswith("error: ")
+    assert re.search(message, err), err

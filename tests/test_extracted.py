@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, assert_failed, figure_lines, run_main
 from holdwell.extracted import main, spice_number
 
 LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")
@@ -43,26 +43,11 @@ KNOWN = {
 
 
 def run(capsys, *argv):
-    code = main([str(argument) for argument in argv])
-    out, err = capsys.readouterr()
-    return code, out, err
+    return run_main(main, capsys, *argv)
 
 
 def figures(out):
-    values = {}
-    for line in out.splitlines():
-        match = LINE.match(line)
-        assert match, f"not a figure line: {line!r}"
-        values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def assert_failed(code, out, err, message):
-    assert code != 0
-    assert out == ""
-    assert len(err.splitlines()) == 1
-    assert err.startswith("error: ")
-    assert re.search(message, err), err
+    return figure_lines(out, LINE)
 
 
 # -----------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, assert_failed, figure_lines, run_main
 from holdwell.post import main
 
 SPECTRUM_NAMES = ["sfdr_db", "sfdr_bin", "sndr_db", "hd2_dbc", "hd3_dbc",
@@ -21,26 +21,11 @@ LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+(?:\.\d+)?)$")
 
 
 def run(capsys, *argv):
-    code = main([str(argument) for argument in argv])
-    out, err = capsys.readouterr()
-    return code, out, err
+    return run_main(main, capsys, *argv)
 
 
 def figures(out):
-    values = {}
-    for line in out.splitlines():
-        match = LINE.match(line)
-        assert match, f"not a figure line: {line!r}"
-        values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def assert_failed(code, out, err, message):
-    assert code != 0
-    assert out == ""
-    assert len(err.splitlines()) == 1
-    assert err.startswith("error: ")
-    assert re.search(message, err), err
+    return figure_lines(out, LINE)
 
 
 # -----------------------------------------------------------------------------
