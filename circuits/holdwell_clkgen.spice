@@ -41,7 +41,7 @@
 .param auxb_wn1=3u   auxb_wp1=6u
 .param auxb_wn2=2u   auxb_wp2=4u     $ M7 PMOS gates, about 12 fF
 
-.param bot_wn1=3u    bot_wp1=6u      $ fanout about 3 into the last stage
+.param bot_wn1=3u    bot_wp1=6u      $ fanout about 5 into the last stage
 .param bot_wn2=12u   bot_wp2=33u     $ M3 and M4 gates, about 110 fF
 
 .param mux_wn1=1u    mux_wp1=2u      $ skewed for the turn-off edge

@@ -96,13 +96,12 @@ xm0d botp cut botn vss sg13_hv_nmos w=5u l=0.45u
 * ---- auxiliary capacitor and steering switch M7 -----------------------------
 * M7 is split into two equal gates, one beside each top plate, so that its own
 * channel charge reaches both top plates alike. Caux of 250 fF is the balance
-* between the TG charge it absorbs and the lag it adds to the top plates, and
-* M7 is held to what the aux drivers can switch in about 400 ps.
-xm7np1 topp aux auxp vss sg13_hv_nmos w=4u l=0.45u    $ 2 x 4u each way
+* between the TG charge it absorbs and the lag it adds to the top plates.
+xm7np1 topp aux auxp vss sg13_hv_nmos w=4u l=0.45u    $ 2 x 4u each way: 16u slowed the aux edges and cost SFDR
 xm7np2 topp aux auxp vss sg13_hv_nmos w=4u l=0.45u
 xm7pp1 topp auxb auxp vdd sg13_hv_pmos w=4u l=0.4u
 xm7pp2 topp auxb auxp vdd sg13_hv_pmos w=4u l=0.4u
-xcaux1 auxp auxn cap_cmim w=9.09u l=9.09u             $ 2 half units, 250 fF, a pair keeps the array's centroid
+xcaux1 auxp auxn cap_cmim w=9.09u l=9.09u             $ 2 half units, 250 fF: 500 fF cost 6 dB at ss_hot, a pair keeps the centroid
 xcaux2 auxp auxn cap_cmim w=9.09u l=9.09u
 xm7nn1 topn aux auxn vss sg13_hv_nmos w=4u l=0.45u
 xm7nn2 topn aux auxn vss sg13_hv_nmos w=4u l=0.45u

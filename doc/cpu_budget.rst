@@ -141,7 +141,8 @@ condition for keeping trap.
 =========================
 
 The clock generator was cut from 320 to 200 MOS (the whole cell from 446 to
-326), with eight-device latches and single-inverter gaps. Its A/B on the
+326 with the path before its corner work, and 393 with the present path),
+with eight-device latches and single-inverter gaps. Its A/B on the
 whole cell is in the clock generator's document. sfdr80 moved by +0.23 dB
 at tt and -0.25 dB at ss_hot, and each whole-cell run took about a third
 less CPU time.
