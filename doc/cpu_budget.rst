@@ -178,8 +178,8 @@ the README.
      - about 1
    * - Whole run, user plus system
      -
-     - 110 to 119
+     - 107 to 119
 
-The last run used 110 CPU-minutes and the one before it, of the same
-circuits and benches, 119. That is about half of the 220 CPU-minutes of the
+The last run used 107 CPU-minutes, and two earlier runs of the same
+circuits and benches used 110 and 119. That is about half of the 220 CPU-minutes of the
 budget and about 60 minutes on two cores. The model and the two circuit faults are not in this count yet.

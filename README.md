@@ -77,7 +77,7 @@ The test command runs the pytest cases of the measurement code, builds the layou
 
 ## 5. Run times
 
-CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run` of this design used 110 CPU-minutes (6,581 s user and 14 s system) and took 18.7 minutes on 8 cores. The run before it, of the same circuits and benches, used 119. The CPU time of each bench, from single timed `signoff sim` runs on the same design, is given below. The levers that brought the whole run there, and their A/B runs, are in the document on the simulation CPU budget.
+CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run` of this design used 107 CPU-minutes (6,414 s user and 13 s system) and took 18.2 minutes on 8 cores. Two earlier runs of the same circuits and benches used 110 and 119. The CPU time of each bench, from single timed `signoff sim` runs on the same design, is given below. The levers that brought the whole run there, and their A/B runs, are in the document on the simulation CPU budget.
 
 | Bench | Simulated time | CPU time a run | Runs in CI |
 |---|---|---|---|
