@@ -1,0 +1,269 @@
+# -----------------------------------------------------------------------------
+# sfdr80.py    80 MS/s command bench: block benches, record and model
+# -----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from holdwell import fitting, model, post
+from holdwell.record import RecordError, read_record
+from holdwell.sampling import SamplingError
+from holdwell.spectrum import SpectrumError, analyse
+
+ROOT       = Path(__file__).resolve().parents[1]
+RECORD     = "benches/sfdr80.sp"
+FIXTURE    = "benches/fixture.inc"
+BLOCKS     = "benches/blocks.inc"
+TOP_CELL   = "circuits/holdwell.spice"
+STATIC     = "benches/model_static.sp"
+TRACKING   = "benches/model_track.sp"
+NOISE      = "benches/noise.sp"
+SAMPLES    = 128
+CYCLES     = 31
+NOISE_SEED = 80
+KIT_OSDI   = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class BenchError(RuntimeError):
+    """A simulation of the command bench that failed or left no result."""
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+
+
+def compose(deck, header, netlist, root=ROOT):
+    """The deck with signoff's header and cells in place of the block files."""
+    lines = (root / deck).read_text().splitlines()
+    out = [lines[0], f".include {header}"]
+    out += _expand(lines[1:], netlist, root)
+    return "\n".join(out) + "\n"
+
+
+def _expand(lines, netlist, root):
+    out = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if not match:
+            out.append(line.replace("$ROOT", str(root)))
+        elif match.group(1) == BLOCKS:
+            out += [f".include {netlist}", f".include {root / TOP_CELL}"]
+        else:
+            out += _expand((root / match.group(1)).read_text().splitlines(), netlist, root)
+    return out
+
+
+def spiceinit():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {kit / name}" for name in KIT_OSDI]
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Simulations
+# -----------------------------------------------------------------------------
+
+def start(name, text, directory):
+    deck = directory / f"{name}.sp"
+    deck.write_text(text)
+    log = open(directory / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=directory,
+                               stdout=log, stderr=subprocess.STDOUT)
+    return name, process, log
+
+
+def finish(job, directory, wanted=()):
+    name, process, log = job
+    code = process.wait()
+    log.close()
+    text = (directory / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)
+              or "timestep too small" in line]
+    if code != 0 or errors:
+        first = errors[0] if errors else f"exit status {code}"
+        raise BenchError(f"{name}: simulation failed ({first.strip()})")
+    for output in wanted:
+        if not (directory / output).is_file():
+            raise BenchError(f"{name}: simulation left no {output}")
+    return text
+
+
+# -----------------------------------------------------------------------------
+# Stimulus of the record deck
+# -----------------------------------------------------------------------------
+
+PARAMETER = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)\s*$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def deck_parameters(*decks, root=ROOT):
+    values = {}
+    for deck in decks:
+        for line in (root / deck).read_text().splitlines():
+            match = PARAMETER.match(line)
+            if match:
+                number, unit = match.group(2), match.group(3).lower()
+                if unit not in SCALE:
+                    raise BenchError(f"{deck}: unit {unit!r} of {match.group(1)} not known")
+                values[match.group(1)] = float(number) * SCALE[unit]
+    return values
+
+
+def record_tone(root=ROOT):
+    """The record's tone, with the first kept sampling edge."""
+    values = deck_parameters(RECORD, FIXTURE, root=root)
+    for name in ("period", "fin", "swing", "release", "delay", "edge"):
+        if name not in values:
+            raise BenchError(f"{RECORD}: no numeric .param {name}")
+    period = values["period"]
+    first_after_release = math.ceil((values["release"] - values["delay"]) / period)
+    first = values["delay"] + 0.5 * values["edge"] + (first_after_release + post.RESET_SAMPLES) * period
+    return model.Tone(frequency=values["fin"], amplitude=values["swing"] / 2.0,
+                      rate=1.0 / period, first=first)
+
+
+def source_resistance(root=ROOT):
+    for line in (root / FIXTURE).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == "rsigp":
+            return float(fields[3])
+    raise BenchError(f"{FIXTURE}: no source resistor rsigp")
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Environment:
+    header:    Path
+    netlist:   Path
+    directory: Path
+    corner:    str
+    vdd:       float
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} not set")
+    return Environment(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                       Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
+                       float(os.environ["SIGNOFF_VDD"]))
+
+
+def transistor_figures(env, log):
+    args = post.build_parser().parse_args(
+        ["spectrum", "--samples", str(SAMPLES), "--cycles", str(CYCLES),
+         "--record", str(env.directory / post.RECORD_NAME), "--vdd", str(env.vdd)])
+    figures = post.measure(args)
+    match = re.search(r"^power_mw = (\S+)$", log, re.MULTILINE)
+    if not match:
+        raise BenchError("sfdr80: no power_mw line in the record's log")
+    figures["power_mw"] = float(match.group(1))
+    return figures
+
+
+def fit(env, tracking_log, noise_log):
+    record = read_record(env.directory / "staircase.txt", fitting.STAIRCASE_COLUMNS)
+    stairs = fitting.staircase_samples(record, env.vdd)
+    tracking, load, resistance = fitting.fit_tracking(tracking_log, source_resistance())
+    noise = fitting.fit_noise(noise_log)
+    parameters = fitting.parameters_from(stairs, tracking, noise, common=0.8, corner=env.corner)
+    model.write_parameters(parameters, env.directory / "model_parameters.json")
+    _, residual = fitting.fit_paths(stairs)
+    details = {
+        "model_hold_residual_mv": 1e3 * max(residual.values()),
+        "model_load_pf":          1e12 * float(np.interp(0.8, tracking.levels, load)),
+        "model_ron_mid_ohm":      float(np.interp(0.8, tracking.levels, resistance)),
+    }
+    return parameters, details
+
+
+def model_figures(parameters, tone, transistor):
+    output = model.run(parameters, tone, SAMPLES, seed=NOISE_SEED)
+    spectrum = analyse(output, CYCLES)
+    return {
+        "model_sfdr_db":       spectrum.sfdr_db,
+        "model_sndr_db":       spectrum.sndr_db,
+        "model_hd2_dbc":       spectrum.hd2_dbc,
+        "model_hd3_dbc":       spectrum.hd3_dbc,
+        "model_image_dbc":     spectrum.image_dbc,
+        "model_half_rate_dbc": spectrum.half_rate_dbc,
+        "model_error_db":      abs(spectrum.sfdr_db - transistor["sfdr_db"]),
+        "model_offset_a_mv":   1e3 * model.dc_output(parameters, "A"),
+        "model_offset_b_mv":   1e3 * model.dc_output(parameters, "B"),
+        "model_gain_a":        parameters.a.gain,
+        "model_gain_b":        parameters.b.gain,
+        "model_k_a":           parameters.a.k,
+        "model_k_b":           parameters.b.k,
+        "model_skew_ps":       1e12 * (parameters.a.delay - parameters.b.delay),
+        "model_noise_uv":      1e6 * parameters.noise,
+    }
+
+
+def run_bench(env):
+    env.directory.mkdir(parents=True, exist_ok=True)
+    (env.directory / ".spiceinit").write_text(spiceinit())
+    decks = {name: compose(deck, env.header, env.netlist)
+             for name, deck in (("record", RECORD), ("static", STATIC),
+                                ("tracking", TRACKING), ("noise", NOISE))}
+
+    # the record runs beside the block benches
+    record = start("record", decks["record"], env.directory)
+    try:
+        finish(start("static", decks["static"], env.directory), env.directory,
+               ["staircase.txt"])
+        tracking = finish(start("tracking", decks["tracking"], env.directory), env.directory)
+        noise = finish(start("noise", decks["noise"], env.directory), env.directory)
+    except BaseException:
+        record[1].kill()
+        record[1].wait()
+        record[2].close()
+        raise
+    record_log = finish(record, env.directory, [post.RECORD_NAME])
+
+    transistor = transistor_figures(env, record_log)
+    parameters, details = fit(env, tracking, noise)
+    figures = dict(transistor)
+    figures.update(model_figures(parameters, record_tone(), transistor))
+    figures.update(details)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m holdwell.sfdr80",
+                                     description="80 MS/s record and model, run by signoff.")
+    parser.parse_args(argv)
+    try:
+        figures = run_bench(environment())
+    except (BenchError, model.ModelError, RecordError, SamplingError, SpectrumError,
+            OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        print(f"error: figures are not finite: {', '.join(bad)}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(post.format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
