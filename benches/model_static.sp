@@ -5,8 +5,8 @@ holdwell model_static testbench
 * -----------------------------------------------------------------------------
 
 * ---- stimulus --------------------------------------------------------------------
-* Nine differential levels from -1 V to 1 V, in a scrambled order so that each
-* mux closing meets a different step. Each level lasts three periods: its
+* Nine differential levels from -1 V to 1 V, in an order that gives each mux
+* closing a different step. Each level lasts three periods: its
 * first two samples (one per path) track it for 9.5 ns and hold it undisturbed,
 * while the third is held across the step to the next level. The steps come
 * 3 ns after a sampling edge, once that path's TGs and M7 are open.
@@ -25,16 +25,18 @@ vspeed  speed_src 0 {vdd}
 rspeed  speed_src speed 1k
 
 * ---- staircase, 50 ohm a side -----------------------------------------------------
-* Levels 0, 0.75, -0.5, 1, -1, 0.25, -0.75, 0.5, -0.25 V differential; step i
-* starts at 55 ns + 37.5 ns i and takes 1 ns.
+* Levels 0, 0.75, -1, -0.25, 0.5, -0.75, 1, 0.25, -0.5 V differential; step i
+* starts at 55 ns + 37.5 ns i and takes 1 ns. The first sample of a level goes
+* to path A and B in turn, so each path meets steps of both signs, and each
+* path holds all nine levels.
 vsigp   sigp 0 pwl(0 0.8
-+   92.5n 0.8     93.5n 1.175   130n 1.175   131n 0.55    167.5n 0.55   168.5n 1.3
-+   205n 1.3      206n 0.3      242.5n 0.3   243.5n 0.925 280n 0.925    281n 0.425
-+   317.5n 0.425  318.5n 1.05   355n 1.05    356n 0.675)
++   92.5n 0.8     93.5n 1.175   130n 1.175   131n 0.3     167.5n 0.3    168.5n 0.675
++   205n 0.675    206n 1.05     242.5n 1.05  243.5n 0.425 280n 0.425    281n 1.3
++   317.5n 1.3    318.5n 0.925  355n 0.925   356n 0.55)
 vsign   sign 0 pwl(0 0.8
-+   92.5n 0.8     93.5n 0.425   130n 0.425   131n 1.05    167.5n 1.05   168.5n 0.3
-+   205n 0.3      206n 1.3      242.5n 1.3   243.5n 0.675 280n 0.675    281n 1.175
-+   317.5n 1.175  318.5n 0.55   355n 0.55    356n 0.925)
++   92.5n 0.8     93.5n 0.425   130n 0.425   131n 1.3     167.5n 1.3    168.5n 0.925
++   205n 0.925    206n 0.55     242.5n 0.55  243.5n 1.175 280n 1.175    281n 0.3
++   317.5n 0.3    318.5n 0.675  355n 0.675   356n 1.05)
 rsigp   sigp vinp 50
 rsign   sign vinn 50
 

@@ -90,13 +90,22 @@ def _floats(data, name, kind):
     return values
 
 
+def _numbers(values, name):
+    if not isinstance(values, list):
+        raise ModelError(f"{name}: expected a list of numbers")
+    for index, value in enumerate(values):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ModelError(f"{name}[{index}]: not a number ({value!r})")
+    return np.asarray(values, dtype=float)
+
+
 def parameters_from_dict(data):
     if not isinstance(data, dict):
         raise ModelError("parameters: expected a table at the top level")
     for required in ("a", "b"):
         if required not in data:
             raise ModelError(f"parameters: no table {required!r}")
-    unknown = sorted(set(data) - set(Parameters.__dataclass_fields__))
+    unknown = sorted(set(data) - set(Parameters.__dataclass_fields__) - {"generated"})
     if unknown:
         raise ModelError(f"parameters: unknown entries {', '.join(unknown)}")
     try:
@@ -111,8 +120,8 @@ def parameters_from_dict(data):
         table = data["tracking"]
         if not isinstance(table, dict) or set(table) != {"levels", "tau"}:
             raise ModelError("tracking: needs exactly the lists levels and tau")
-        levels = np.asarray(table["levels"], dtype=float)
-        tau = np.asarray(table["tau"], dtype=float)
+        levels = _numbers(table["levels"], "tracking.levels")
+        tau = _numbers(table["tau"], "tracking.tau")
         if levels.ndim != 1 or levels.shape != tau.shape or len(levels) < 2:
             raise ModelError("tracking: levels and tau must be lists of equal length, 2 or more")
         if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(tau))):
@@ -165,8 +174,11 @@ def read_parameters(path):
         raise ModelError(f"{path}: {error}") from None
 
 
-def write_parameters(parameters, path):
-    Path(path).write_text(json.dumps(parameters_to_dict(parameters), indent=2) + "\n")
+def write_parameters(parameters, path, generated):
+    """JSON whose first line names the generator of the file."""
+    body = json.dumps(parameters_to_dict(parameters), indent=2)
+    first = json.dumps({"generated": generated})[:-1]
+    Path(path).write_text(f"{first},\n{body[2:]}\n")
 
 
 # -----------------------------------------------------------------------------
@@ -283,7 +295,7 @@ def noise(parameters, count, seed):
 # Whole model
 # -----------------------------------------------------------------------------
 
-WARM_UP = 8     # samples run ahead of the record so that the gates carry history
+WARM_UP = 64    # samples run ahead of the record, so that the gates carry history
 
 
 def run(parameters, tone, count, seed=None, warm_up=WARM_UP):

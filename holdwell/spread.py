@@ -1,0 +1,278 @@
+# -----------------------------------------------------------------------------
+# spread.py    Mismatch spreads of the model from shifted devices
+# -----------------------------------------------------------------------------
+
+import math
+import re
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from holdwell import model
+from holdwell.model import ModelError
+from holdwell.sampling import (CLOCK, PATH, SamplingError, crossings,
+                               logic_threshold, reset_release, rising_edges)
+from holdwell.spectrum import analyse
+
+# ---- kit mismatch, sg13_hv devices and cap_cmim ------------------------------------------
+# Threshold sigma is A / sqrt(W L) with W L in um2; length sigma is absolute.
+# A length error moves a switch's channel charge by dL / L, which is counted as
+# the threshold shift that moves it as far, Vov dL / L, and a gate's delay by
+# the shift Vov dL / (2 L) of square-law current.
+VT_AREA   = {"nmos": 7.0e-3, "pmos": 4.5e-3}    # V um
+LENGTH    = 3e-9                                # m
+CAP_AREA  = 0.01                                # relative, um
+VT_NOMINAL = 0.7                                # V, hv devices with some body effect
+CHANNEL   = 0.8                                 # V, top plates and input in track
+CH_UNITS  = 4
+CH_SIDE   = 12.86                               # um
+
+RESET_SAMPLES = 2
+END_READING   = 0.99
+SLOT_PERIODS  = 2
+
+
+@dataclass(frozen=True)
+class Kind:
+    """Matched devices of path A's positive side, found in the netlist."""
+    name:     str
+    model:    str             # nmos or pmos
+    gate:     str             # gate net
+    terminals: tuple          # drain and source nets, either order
+    width:    float           # um
+    length:   float           # um
+    count:    int             # instances per side
+    level:    float           # V, channel potential when the charge leaves
+    sides:    int = 2         # 2: one set a side; 1: one set a path
+
+    def sigma(self, vdd):
+        threshold = VT_AREA[self.model] / math.sqrt(self.width * self.length)
+        if self.model == "nmos":
+            overdrive = vdd - self.level - VT_NOMINAL
+        else:
+            overdrive = self.level - VT_NOMINAL
+        overdrive = max(overdrive, 0.05)
+        charge = overdrive * LENGTH / (self.length * 1e-6)
+        return math.hypot(threshold, charge)
+
+
+KINDS = (
+    Kind("tg_n",    "nmos", "tg_a",   ("inp", "topap"),          8.0, 0.45, 10, CHANNEL),
+    Kind("tg_p",    "pmos", "tgb_a",  ("inp", "topap"),          8.0, 0.40, 3,  CHANNEL),
+    Kind("dummy_n", "nmos", "tgb_a",  ("topap", "topap"),        8.0, 0.45, 5,  CHANNEL),
+    Kind("dummy_p", "pmos", "tg_a",   ("topap", "topap"),        4.0, 0.40, 3,  CHANNEL),
+    Kind("m7_n",    "nmos", "aux_a",  ("topap", "xpatha_auxp"),  4.0, 0.45, 2,  CHANNEL),
+    Kind("m7_p",    "pmos", "auxb_a", ("topap", "xpatha_auxp"),  4.0, 0.40, 2,  CHANNEL),
+    Kind("m0",      "nmos", "cut_a",  ("xpatha_botp", "xpatha_botn"), 5.0, 0.45, 4, 0.0, sides=1),
+    Kind("mux",     "nmos", "mux_a",  ("topap", "gp"),           5.0, 0.45, 2,  CHANNEL),
+)
+SLOTS = ("nominal",) + tuple(kind.name for kind in KINDS) + ("nominal",)
+
+# Sampling edge of path A: each stage's input, its active device for the falling
+# cut edge, and that device's size (um).
+EDGE_STAGES = (
+    ("xdut.xclkgen.sample_n_a", "pmos", 4.0, 0.40),     # xcutoff_a pull-up
+    ("xdut.xclkgen.cutoff_a",   "nmos", 2.0, 0.45),     # xcut1_a pull-down
+    ("xdut.xclkgen.cut1_a",     "pmos", 8.0, 0.40),     # xcut2_a pull-up
+    ("xdut.xclkgen.cut2_a",     "nmos", 8.0, 0.45),     # xcut3_a pull-down, two fingers
+)
+
+
+# -----------------------------------------------------------------------------
+# Netlist with shift sources
+# -----------------------------------------------------------------------------
+
+DEVICE = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_hv_(nmos|pmos)\b(.*)$",
+                    re.IGNORECASE)
+
+
+def shifted_netlist(text, kinds=KINDS):
+    """Each kind's gates behind a source of its own, set by .param shift_NAME
+    and the slot times on_NAME and off_NAME."""
+    lines = text.splitlines()
+    found = {kind.name: 0 for kind in kinds}
+    sources = {}
+    out = []
+    subckt = None
+    for line in lines:
+        header = re.match(r"^\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if header:
+            subckt = header.group(1)
+        match = DEVICE.match(line)
+        if match and subckt in ("holdwell_core", "holdwell_mux"):
+            name, drain, gate, source, bulk, flavour, rest = match.groups()
+            for kind in kinds:
+                if (flavour.lower() == kind.model and gate == kind.gate
+                        and sorted((drain, source)) == sorted(kind.terminals)):
+                    gate = f"{kind.gate}_{kind.name}"
+                    found[kind.name] += 1
+                    sources.setdefault(subckt, []).append(kind)
+                    line = f"{name} {drain} {gate} {source} {bulk} sg13_hv_{flavour}{rest}"
+                    break
+        if re.match(r"^\.ends\b", line, re.IGNORECASE) and subckt in sources:
+            for kind in dict.fromkeys(sources[subckt]):
+                out.append(f"vshift_{kind.name} {kind.gate}_{kind.name} {kind.gate} "
+                           f"pwl(0 0 {{on_{kind.name}}} 0 {{on_{kind.name}+1n}} {{shift_{kind.name}}} "
+                           f"{{off_{kind.name}}} {{shift_{kind.name}}} {{off_{kind.name}+1n}} 0)")
+            subckt = None
+        out.append(line)
+    wrong = {name: count for name, count in found.items()
+             if count != next(kind.count for kind in kinds if kind.name == name)}
+    if wrong:
+        listing = ", ".join(f"{name} {count}" for name, count in wrong.items())
+        raise ModelError(f"spread: instance counts in the netlist differ from the plan ({listing})")
+    return "\n".join(out) + "\n"
+
+
+def slot_parameters(vdd, period=12.5e-9, delay=2e-9, release=30e-9, kinds=KINDS):
+    """Kind j is shifted around path A's sample of slot j, from the middle of
+    the track before it to the middle of the next one."""
+    first = math.ceil((release - delay) / period) + RESET_SAMPLES
+    lines = []
+    for kind in kinds:
+        slot = SLOTS.index(kind.name)
+        edge = delay + (first + SLOT_PERIODS * slot) * period
+        lines.append(f".param shift_{kind.name} = {kind.sigma(vdd):.6g}")
+        lines.append(f".param on_{kind.name} = {edge - period / 2:.6g}")
+        lines.append(f".param off_{kind.name} = {edge + 1.5 * period:.6g}")
+    stop = delay + (first + SLOT_PERIODS * len(SLOTS) + 1) * period
+    lines.append(f".param stop = {stop:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Effects of the shifts
+# -----------------------------------------------------------------------------
+
+OUTPUTS   = ("v(voutp)", "v(voutn)")
+TOPS      = ("v(xdut.topap)", "v(xdut.topan)")
+CUT       = "v(xdut.cut_a)"
+CUT_LEVEL = 0.7
+SPREAD_COLUMNS = (CLOCK, "v(rst_n)", PATH, *OUTPUTS, *TOPS, CUT,
+                  *(f"v({stage})" for stage, *_ in EDGE_STAGES))
+
+
+@dataclass(frozen=True)
+class Spreads:
+    """One-sigma spreads of each path, summed in quadrature over the kinds."""
+    offset:        float            # V, per path
+    delay:         float            # s, per path
+    gain:          float            # relative, per path
+    offsets:       dict             # V, each kind's share of the offset sigma
+    delays:        dict             # s, each stage's share of the delay sigma
+    resolution:    float            # V, change between the two nominal slots
+
+
+def slot_readings(record, vdd):
+    time = record.time
+    threshold = logic_threshold(record, vdd)
+    release = reset_release(record, threshold)
+    edges = rising_edges(time, record[CLOCK], threshold)
+    edges = edges[edges > release][RESET_SAMPLES:]
+    need = SLOT_PERIODS * len(SLOTS) + 1
+    if len(edges) < need:
+        raise SamplingError(f"spread record has {len(edges)} edges, {need} needed")
+    period = float(np.median(np.diff(edges)))
+    starts = edges[0:SLOT_PERIODS * len(SLOTS):SLOT_PERIODS]
+    ends = starts + END_READING * period
+    names = np.where(np.interp(ends, time, record[PATH]) >= threshold, "B", "A")
+    if np.any(names != "A"):
+        raise SamplingError("spread record: a slot does not start with path A")
+    output = (np.interp(ends, time, record[OUTPUTS[0]])
+              - np.interp(ends, time, record[OUTPUTS[1]]))
+    common = 0.5 * (np.interp(ends, time, record[TOPS[0]])
+                    + np.interp(ends, time, record[TOPS[1]]))
+    return dict(zip(range(len(SLOTS)), output)), float(np.mean(common)), starts, period
+
+
+def edge_slopes(record, starts, vdd):
+    """Slope of each sampling-edge stage's input where it crosses mid-supply,
+    at the first nominal slot."""
+    time = record.time
+    slopes = []
+    for stage, *_ in EDGE_STAGES:
+        wave = record[f"v({stage})"]
+        times = np.concatenate([crossings(time, wave, vdd / 2, rising=True),
+                                crossings(time, wave, vdd / 2, rising=False)])
+        near = times[np.abs(times - starts[0]) < 1e-9]
+        if len(near) == 0:
+            raise SamplingError(f"spread record: {stage} does not switch at the sampling edge")
+        when = near[np.argmin(np.abs(near - starts[0]))]
+        slope = np.gradient(wave, time)
+        slopes.append(abs(float(np.interp(when, time, slope))))
+    cut = record[CUT]
+    falls = crossings(time, cut, CUT_LEVEL, rising=False)
+    falls = falls[np.abs(falls - starts[0]) < 1e-9]
+    if len(falls) == 0:
+        raise SamplingError("spread record: cut_a does not fall at the sampling edge")
+    cut_slope = abs(float(np.interp(falls[0], time, np.gradient(cut, time))))
+    return slopes, cut_slope
+
+
+def spreads(record, vdd, common_mode, k):
+    readings, top_common, starts, _ = slot_readings(record, vdd)
+    nominal = [readings[index] for index, name in enumerate(SLOTS) if name == "nominal"]
+    reference = float(np.mean(nominal))
+
+    offsets = {}
+    for kind in KINDS:
+        effect = readings[SLOTS.index(kind.name)] - reference
+        offsets[kind.name] = abs(effect) * math.sqrt(kind.sides / kind.count)
+
+    # Ch units: the common-mode pedestal turns into an offset by the ratio of the sides
+    unit = CAP_AREA / CH_SIDE
+    ratio = unit * math.sqrt(2.0 / CH_UNITS)
+    offsets["ch"] = abs(top_common - common_mode) * ratio
+
+    # sampling edge: each stage's input-referred shift over its input slope
+    slopes, cut_slope = edge_slopes(record, starts, vdd)
+    delays = {}
+    for (stage, flavour, width, length), slope in zip(EDGE_STAGES, slopes):
+        threshold = VT_AREA[flavour] / math.sqrt(width * length)
+        current = (vdd - VT_NOMINAL) * LENGTH / (2.0 * length * 1e-6)
+        delays[stage.rsplit(".", 1)[-1]] = math.hypot(threshold, current) / slope
+    m0 = next(kind for kind in KINDS if kind.name == "m0")
+    delays["m0"] = m0.sigma(vdd) / math.sqrt(m0.count) / cut_slope
+
+    # gain: the sharing coefficient follows the top-plate load of each path
+    gain = k * ratio
+
+    return Spreads(
+        offset     = math.sqrt(sum(value**2 for value in offsets.values())),
+        delay      = math.sqrt(sum(value**2 for value in delays.values())),
+        gain       = gain,
+        offsets    = offsets,
+        delays     = delays,
+        resolution = abs(nominal[-1] - nominal[0]),
+    )
+
+
+# -----------------------------------------------------------------------------
+# Seeds of the model
+# -----------------------------------------------------------------------------
+
+def seeds(parameters, tone, spread, count, samples, cycles, seed):
+    """SNDR and image of count mismatch draws of the model."""
+    generator = np.random.default_rng(seed)
+    sndr, image, offset = [], [], []
+    for number in range(count):
+        draws = generator.normal(size=(2, 3))
+        paths = []
+        for path, (z_offset, z_delay, z_gain) in zip((parameters.a, parameters.b), draws):
+            paths.append(replace(path,
+                                 offset=path.offset + spread.offset * z_offset,
+                                 delay=path.delay + spread.delay * z_delay,
+                                 gain=path.gain * (1.0 + spread.gain * z_gain)))
+        drawn = replace(parameters, a=paths[0], b=paths[1])
+        output = model.run(drawn, tone, samples, seed=seed + number + 1)
+        spectrum = analyse(output, cycles)
+        sndr.append(spectrum.sndr_db)
+        image.append(10 ** (spectrum.image_dbc / 20))
+        offset.append(model.dc_output(drawn, "A") - model.dc_output(drawn, "B"))
+    image = np.array(image)
+    return {
+        "sndr_worst_db":    float(np.min(sndr)),
+        "image_3sigma_dbc": 20 * math.log10(float(np.mean(image) + 3 * np.std(image))),
+        "offset_mean_mv":   1e3 * float(np.mean(offset)),
+        "offset_sigma_mv":  1e3 * float(np.std(offset)),
+    }
