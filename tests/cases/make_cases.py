@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# make_cases.py    Synthetic held-output records for the tests
+# make_cases.py    Synthetic records, parameter files and logs for tests
 # -----------------------------------------------------------------------------
 
+import json
 import zlib
 from dataclasses import dataclass
 from pathlib import Path
@@ -160,10 +161,134 @@ def write_case(case, directory=HERE):
     return path
 
 
+# -----------------------------------------------------------------------------
+# Model parameter files
+# -----------------------------------------------------------------------------
+
+# The model rejects unknown entries, so the JSON files below carry no marker.
+# This generator writes every tests/cases/model_*.json: model_good,
+# model_garbled, model_no_b, model_nonnumeric, model_k_one, model_levels_down
+# and model_tracking_nonnumeric.
+
+GOOD_PARAMETERS = {
+    "a": {"gain": 0.9985, "offset": 1.2e-3, "second": 4.0e-3, "third": -1.1e-2,
+          "delay": 2.10e-10, "k": 0.1010, "kick": -3.0e-4, "kick_gain": 2.0e-3},
+    "b": {"gain": 0.9975, "offset": 0.7e-3, "second": 3.5e-3, "third": -1.2e-2,
+          "delay": 2.14e-10, "k": 0.1005, "kick": -2.5e-4, "kick_gain": 2.5e-3},
+    "buffer": {"offset": 2.0e-3, "gain": 0.93, "second": 1.0e-3, "third": -2.0e-2},
+    "tracking": {"levels": [0.3, 0.55, 0.8, 1.05, 1.3],
+                 "tau": [9.6e-11, 9.1e-11, 9.0e-11, 9.4e-11, 1.02e-10]},
+    "common": 0.8,
+    "noise": 9.1e-5,
+    "corner": "tt",
+}
+
+
+def _changed(change):
+    data = json.loads(json.dumps(GOOD_PARAMETERS))
+    change(data)
+    return data
+
+
+def _set(table, key, value):
+    def change(data):
+        data[table][key] = value
+    return change
+
+
+def _set_level(index, value):
+    def change(data):
+        data["tracking"]["levels"][index] = value
+    return change
+
+
+PARAMETER_CASES = {
+    "model_good":                GOOD_PARAMETERS,
+    "model_no_b":                _changed(lambda data: data.pop("b")),
+    "model_nonnumeric":          _changed(_set("a", "gain", "0.99B5")),
+    "model_k_one":               _changed(_set("b", "k", 1.0)),
+    "model_levels_down":         _changed(_set_level(2, 0.5)),
+    "model_tracking_nonnumeric": _changed(_set_level(3, "1.O5")),
+}
+
+GARBLED_LINES = 9          # model_garbled is model_good cut off after this line
+
+
+def write_parameter_cases(directory=HERE):
+    paths = []
+    for name, data in PARAMETER_CASES.items():
+        path = Path(directory) / f"{name}.json"
+        path.write_text(json.dumps(data, indent=2) + "\n")
+        paths.append(path)
+    good = json.dumps(GOOD_PARAMETERS, indent=2).splitlines()
+    path = Path(directory) / "model_garbled.json"
+    path.write_text("\n".join(good[:GARBLED_LINES]) + "\n")
+    paths.append(path)
+    return paths
+
+
+# -----------------------------------------------------------------------------
+# Bench logs of the tracking and noise benches
+# -----------------------------------------------------------------------------
+
+TRACK_LEVELS     = (0.3, 0.55, 0.8, 1.05, 1.3, 1.55)     # V, single-ended
+TRACK_LOADS      = (1.21e-12, 1.18e-12, 1.16e-12, 1.15e-12, 1.16e-12, 1.19e-12)
+TRACK_RESISTANCE = (38.5, 33.0, 31.2, 32.8, 37.9, 47.6)   # ohm
+TRACK_TITLE      = "holdwell model_track testbench"
+NOISE_TITLE      = "holdwell noise testbench"
+NOISE_LINES      = (
+    "speed 0: hold 2.81e-05 V rms, track top plates 1.13e-04 V rms, held 9.612e+01 uV rms",
+    "speed 1: hold 3.37e-05 V rms, track top plates 1.27e-04 V rms, held 9.804e+01 uV rms",
+)
+
+
+def _head(title):
+    return ["", f"Circuit: {title}", "",
+            "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", ""]
+
+
+def _table_lines(kind, values, skip=None):
+    return [f"{kind} {level:.6e} {value:.6e}"
+            for n, (level, value) in enumerate(zip(TRACK_LEVELS, values)) if n != skip]
+
+
+def _track_log(skip=None, corrupt=None):
+    head = _head(TRACK_TITLE)
+    tables = [*_table_lines("load", TRACK_LOADS),
+              *_table_lines("resistance", TRACK_RESISTANCE, skip)]
+    if corrupt is not None:
+        row, text = corrupt
+        fields = tables[row].split()
+        fields[-1] = text
+        tables[row] = " ".join(fields)
+    return head + tables
+
+
+LOG_CASES = {
+    "model_track":            _track_log(),
+    "model_track_missing":    _track_log(skip=2),
+    "model_track_nonnumeric": _track_log(corrupt=(8, "3.12OO00e+01")),
+    "model_track_empty":      _head(TRACK_TITLE),
+    "model_noise":            [*_head(NOISE_TITLE), NOISE_LINES[0], "", NOISE_LINES[1], ""],
+    "model_noise_no_speed1":  [*_head(NOISE_TITLE), NOISE_LINES[0], ""],
+}
+
+
+def write_log_cases(directory=HERE):
+    paths = []
+    for name, lines in LOG_CASES.items():
+        path = Path(directory) / f"{name}.log"
+        path.write_text("\n".join([MARKER, *lines]) + "\n")
+        paths.append(path)
+    return paths
+
+
 def main():
     for case in CASES:
         path = write_case(case)
-        print(f"{path.name:<20} {path.stat().st_size // 1024:4d} kB")
+        print(f"{path.name:<28} {path.stat().st_size // 1024:4d} kB")
+    for path in write_parameter_cases() + write_log_cases():
+        print(f"{path.name:<28} {path.stat().st_size:6d} B")
 
 
 if __name__ == "__main__":
