@@ -247,15 +247,16 @@ def _head(title):
             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", ""]
 
 
-def _table_lines(kind, values, skip=None):
+def _table_lines(kind, values, skip=None, keep=None):
+    pairs = list(zip(TRACK_LEVELS, values))[:keep]
     return [f"{kind} {level:.6e} {value:.6e}"
-            for n, (level, value) in enumerate(zip(TRACK_LEVELS, values)) if n != skip]
+            for n, (level, value) in enumerate(pairs) if n != skip]
 
 
-def _track_log(skip=None, corrupt=None):
+def _track_log(skip=None, corrupt=None, keep=None):
     head = _head(TRACK_TITLE)
-    tables = [*_table_lines("load", TRACK_LOADS),
-              *_table_lines("resistance", TRACK_RESISTANCE, skip)]
+    tables = [*_table_lines("load", TRACK_LOADS, keep=keep),
+              *_table_lines("resistance", TRACK_RESISTANCE, skip, keep)]
     if corrupt is not None:
         row, text = corrupt
         fields = tables[row].split()
@@ -267,6 +268,7 @@ def _track_log(skip=None, corrupt=None):
 LOG_CASES = {
     "model_track":            _track_log(),
     "model_track_missing":    _track_log(skip=2),
+    "model_track_four":       _track_log(keep=4),
     "model_track_nonnumeric": _track_log(corrupt=(8, "3.12OO00e+01")),
     "model_track_empty":      _head(TRACK_TITLE),
     "model_noise":            [*_head(NOISE_TITLE), NOISE_LINES[0], "", NOISE_LINES[1], ""],
