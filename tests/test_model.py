@@ -344,6 +344,7 @@ def test_hd3_of_tracking_grows_12_db_when_slope_doubles():
 # Parameter files
 # -----------------------------------------------------------------------------
 
+# The generator never writes model_missing.
 BAD_FILES = [
     ("model_missing",             r"no such parameter file"),
     ("model_garbled",             r":10: not a JSON parameter file"),
