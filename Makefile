@@ -62,6 +62,14 @@ review:
 	$(SIM) path_bottom --corner ss_hot
 	$(SIM) path_bottom --corner ff_cold
 	$(SIM) pedestal --corner tt
+	$(SIM) startup --corner tt
+	$(SIM) startup --corner ss_hot
+	$(SIM) startup --corner ss_cold
+	$(SIM) startup --corner ff_cold
+	$(SIM) input_cap --corner tt
+	$(SIM) input_cap --corner ss_hot
+	$(SIM) input_cap --corner ss_cold
+	$(SIM) input_cap --corner ff_cold
 
 clean:
 	rm -rf build

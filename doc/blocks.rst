@@ -6,7 +6,9 @@ The review of the plan asked to see quantities that no row of the
 specification holds. Each has a short bench, run by ``make review`` through
 ``signoff sim``, and its last results are given here with the corner and the
 netlist that made them. None of them gates CI. Section 6 records the corner
-work on the sampling path and the buffer that set the present sizes.
+work on the sampling path and the buffer that set the present sizes, and
+section 9 gives the start-up, input capacitance and offset spread for the
+datasheet.
 
 Sections 1 to 5 give the figures of the present design from single
 ``signoff sim`` runs of the sign-off configuration, which simulates the
@@ -654,3 +656,151 @@ Caux of 500 fF would recover most of the 10 MS/s figure but costs 6 dB of
 SFDR at 80 MS/s at ss_hot, so 250 fF is kept and the row
 ``sfdr10-typical`` stays open.
 
+
+9. Datasheet benches
+====================
+
+9.1 Bias start-up after power-up
+--------------------------------
+
+``startup`` holds ``holdwell_bias`` and ``holdwell_buffer`` with their
+1 pF SAR stand-in loads, the buffer gates at 0.9 V through 200 ohm, and the
+20 uA reference sink present from the start. The sink is given the
+compliance of a mirror output, so it cannot pull ibias below vss while the
+reference diode is still off. vdd rises linearly from 0 V to its corner
+value in 1 us, a typical supply ramp, with speed tied to vdd for high and
+to vss for low. The start-up time runs from vdd reaching 90 % of its value
+until the follower current of both sides stays within 1 % of its value at
+3 us, and it is 0 where the current is already in that band. The same deck
+repeats both modes with a 10 ns ramp, which stands for a hard supply step.
+
+The results are given below, with the vdd at which the current enters the
+band on the 1 us ramp.
+
+.. list-table:: Bias start-up (startup, schematic bias and buffer)
+   :header-rows: 1
+
+   * - Corner
+     - Follower current, high / low
+     - 1 us ramp, high
+     - 1 us ramp, low
+     - 10 ns ramp, high
+     - 10 ns ramp, low
+     - CPU time
+   * - tt
+     - 1179 / 149.0 uA
+     - 0 ns, from 2.21 V
+     - 101.5 ns
+     - 105.0 ns
+     - 54.4 ns
+     - 7.0 s
+   * - ss_hot
+     - 1180 / 149.4 uA
+     - 0 ns, from 2.29 V
+     - 101.5 ns
+     - 115.3 ns
+     - 60.0 ns
+     - 7.2 s
+   * - ss_cold
+     - 1173 / 148.5 uA
+     - 0 ns, from 2.28 V
+     - 100.7 ns
+     - 98.0 ns
+     - 61.4 ns
+     - 7.0 s
+   * - ff_cold
+     - 1177 / 148.5 uA
+     - 0 ns, from 2.11 V
+     - 102.5 ns
+     - 93.7 ns
+     - 48.4 ns
+     - 7.1 s
+
+On the 1 us ramp the followers are biased before vdd reaches 90 % in speed
+high. In speed low the follower current stays up to 1.4 % above its final
+value (tt) while vdd is still rising, and it enters the band 0.7 to 2.5 ns
+after the end of the ramp, so the low-mode figure is set by the ramp. A
+scratch run of the same deck at tt with a 10 us ramp entered the band at
+2.28 V in speed low and 2.46 V in speed high. With a supply step the
+followers need up to 115 ns (ss_hot, speed high) on the user's 20 uA.
+Samples held earlier than that after power-up come from followers that
+are not yet biased. The
+row benches draw 200 uA for their first 15 ns to start faster, as the
+failure note on the slow start of the follower bias describes.
+
+9.2 Input capacitance in track
+------------------------------
+
+``input_cap`` holds the switch gates of ``holdwell_core``, ``holdwell_mux``,
+``holdwell_buffer`` and ``holdwell_bias`` where the clock generator puts
+them while path A tracks and path B holds and drives the followers, then
+with the paths swapped. Each input is driven through its 50 ohm source at
+1 MHz, with vinp at 0.3, 0.8 and 1.3 V and vinn at 1.6 V minus that level.
+The single-ended capacitance is the imaginary part of the admittance at the
+vinp pin over 2 pi f, with vinn at AC ground through its source. The
+differential capacitance is the current into vinp over
+v(vinp) - v(vinn) for an antiphase drive, which is the capacitance that a
+differential source sees between the pins. Track with bot open (the last
+half period before the sampling edge) is run once, at 0.8 V.
+
+The results are given below. The largest figures are taken over the three
+levels and both paths.
+
+.. list-table:: Input capacitance at 1 MHz (input_cap, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Single-ended at 0.8 V, path A / B
+     - Single-ended, largest
+     - Differential at 0.8 V, path A / B
+     - Differential, largest
+     - Pre-sample, single-ended / differential
+     - CPU time
+   * - tt
+     - 1.836 / 1.839 pF
+     - 1.860 pF
+     - 1.087 / 1.088 pF
+     - 1.099 pF
+     - 1.376 / 1.091 pF
+     - 13.9 s
+   * - ss_hot
+     - 1.966 / 1.968 pF
+     - 1.992 pF
+     - 1.164 / 1.165 pF
+     - 1.177 pF
+     - 1.456 / 1.168 pF
+     - 5.5 s
+   * - ss_cold
+     - 1.962 / 1.964 pF
+     - 1.984 pF
+     - 1.162 / 1.163 pF
+     - 1.173 pF
+     - 1.450 / 1.166 pF
+     - 23.3 s
+   * - ff_cold
+     - 1.708 / 1.711 pF
+     - 1.729 pF
+     - 1.010 / 1.012 pF
+     - 1.021 pF
+     - 1.297 / 1.015 pF
+     - 5.6 s
+
+The two paths agree within 0.2 % at 0.8 V and within 0.4 % over the
+levels. The capacitance is lowest at mid-scale and at most 1.2 % higher at
+0.3 V or 1.3 V on the same path. With bot open the hold capacitors of the two sides are in
+series through M0, so the single-ended figure falls by 0.41 to 0.51 pF
+while the differential one rises by under 0.5 %. The CPU time differs between
+corners because the operating points at ss_cold and tt need more gmin and
+source stepping.
+
+9.3 Offset spread
+-----------------
+
+The histogram below shows the 30 mismatch seeds of the ``offset`` row from
+one ``signoff run`` of the core configuration at tt on the extracted core.
+Their mean is 0.310 mV and their sigma 0.334 mV, so abs(mean) + 3 sigma is
+1.312 mV against the 2 mV limit. The plot is drawn by
+``python3 -m holdwell.plot offset`` from the run's sample folders.
+
+.. image:: offset_histogram.png
+   :alt: Histogram of the inter-path offset over 30 seeds, tt, extracted core
