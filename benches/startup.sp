@@ -15,7 +15,6 @@ holdwell startup testbench
 .include $ROOT/benches/blocks.inc
 
 .param ramp    = 1u
-.param settle  = 2u
 .param held    = 0.9
 .param gate_r  = 200
 
