@@ -728,6 +728,14 @@ are not yet biased. The
 row benches draw 200 uA for their first 15 ns to start faster, as the
 failure note on the slow start of the follower bias describes.
 
+These figures hold while a mux connects the buffer gates to a path. In
+reset both muxes are off, the gates float up with the follower outputs and
+the followers are not biased (failure note on unbiased followers in reset).
+In a scratch run of the whole cell, reset released after the ramp, the
+first held sample after release was 48 mV off at tt, the second 2.2 mV and
+every later one within 0.2 mV, so the first two held samples after reset
+are invalid.
+
 9.2 Input capacitance in track
 ------------------------------
 
