@@ -670,8 +670,8 @@ compliance of a mirror output, so it cannot pull ibias below vss while the
 reference diode is still off. vdd rises linearly from 0 V to its corner
 value in 1 us, a typical supply ramp, with speed tied to vdd for high and
 to vss for low. The start-up time runs from vdd reaching 90 % of its value
-until the follower current of both sides stays within 1 % of its value at
-3 us, and it is 0 where the current is already in that band. The same deck
+until the follower current of both sides stays within 1 % of its mean
+from 2.8 to 3 us, and it is 0 where the current is already in that band. The same deck
 repeats both modes with a 10 ns ramp, which stands for a hard supply step.
 
 The results are given below, with the vdd at which the current enters the
@@ -749,7 +749,8 @@ vinp pin over 2 pi f, with vinn at AC ground through its source. The
 differential capacitance is the current into vinp over
 v(vinp) - v(vinn) for an antiphase drive, which is the capacitance that a
 differential source sees between the pins. Track with bot open (the last
-half period before the sampling edge) is run once, at 0.8 V.
+half period before the sampling edge) is run once, at 0.8 V with path B
+tracking.
 
 The results are given below. The largest figures are taken over the three
 levels and both paths.
@@ -805,7 +806,8 @@ source stepping.
 -----------------
 
 The histogram below shows the 30 mismatch seeds of the ``offset`` row from
-one ``signoff run`` of the core configuration at tt on the extracted core.
+one ``signoff run`` of the core configuration at tt on the extracted core,
+made from the same circuits, benches and layout script as this document.
 Their mean is 0.310 mV and their sigma 0.334 mV, so abs(mean) + 3 sigma is
 1.312 mV against the 2 mV limit. The plot is drawn by
 ``python3 -m holdwell.plot offset`` from the run's sample folders.
