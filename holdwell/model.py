@@ -92,10 +92,10 @@ def _floats(data, name, kind):
 
 def _numbers(values, name):
     if not isinstance(values, list):
-        raise ModelError(f"{name}: expected a list of numbers")
+        raise ModelError(f"tracking: {name} is not a list of numbers")
     for index, value in enumerate(values):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise ModelError(f"{name}[{index}]: not a number ({value!r})")
+            raise ModelError(f"tracking: {name}[{index}] is not a number ({value!r})")
     return np.asarray(values, dtype=float)
 
 
@@ -120,8 +120,8 @@ def parameters_from_dict(data):
         table = data["tracking"]
         if not isinstance(table, dict) or set(table) != {"levels", "tau"}:
             raise ModelError("tracking: needs exactly the lists levels and tau")
-        levels = _numbers(table["levels"], "tracking.levels")
-        tau = _numbers(table["tau"], "tracking.tau")
+        levels = _numbers(table["levels"], "levels")
+        tau = _numbers(table["tau"], "tau")
         if levels.ndim != 1 or levels.shape != tau.shape or len(levels) < 2:
             raise ModelError("tracking: levels and tau must be lists of equal length, 2 or more")
         if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(tau))):
@@ -174,11 +174,17 @@ def read_parameters(path):
         raise ModelError(f"{path}: {error}") from None
 
 
-def write_parameters(parameters, path, generated):
-    """JSON whose first line names the generator of the file."""
-    body = json.dumps(parameters_to_dict(parameters), indent=2)
+def parameters_text(data, generated=None):
+    """JSON, whose first line names the generator when one is given."""
+    body = json.dumps(data, indent=2)
+    if generated is None:
+        return body + "\n"
     first = json.dumps({"generated": generated})[:-1]
-    Path(path).write_text(f"{first},\n{body[2:]}\n")
+    return f"{first},\n{body[2:]}\n"
+
+
+def write_parameters(parameters, path, generated=None):
+    Path(path).write_text(parameters_text(parameters_to_dict(parameters), generated))
 
 
 # -----------------------------------------------------------------------------
