@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS      = build/gds/holdwell_core.gds
 
-.PHONY: check test signoff matching layout plot sfdr80 function sfdr10 offset noise review clean
+.PHONY: check test signoff matching layout plot area sfdr80 sweep function sfdr10 offset noise review clean
 
 # ---- test command ------------------------------------------------------------------
 check: test layout signoff matching
@@ -39,11 +39,28 @@ layout:
 plot: layout
 	$(KLAYOUT) -rd gds=$(GDS) -rd png=doc/holdwell_core.png -r layout/plot.py
 
+# area of the drawn core and an estimate for the blocks not drawn
+area: layout
+	$(KLAYOUT) -rd gds=$(GDS) -r layout/area.py
+
 # ---- main job: 80 MS/s spectrum at one corner --------------------------------------
 sfdr80: layout
 	$(SIM) sfdr80 --corner $(CORNER)
 	$(PYTHON) -m holdwell.post spectrum --samples 128 --cycles 31 \
 	    --record $(call RUNS,sfdr80)/held.txt --plot doc/sfdr80_$(CORNER).png
+
+# ---- model SFDR against input frequency, every corner ------------------------------
+# signoff sim exits non-zero for a row it prints at a corner that the row does not
+# gate (power_80 at ff_cold), so the plot step is the check that each run left
+# its parameters and figures.
+SWEEP_CORNERS := tt ss_hot ss_cold ff_cold
+
+sweep: layout
+	for corner in $(SWEEP_CORNERS); do \
+	    $(SIM) sfdr80 --corner $$corner --out build/signoff/sfdr80_$$corner; \
+	done; true
+	$(PYTHON) -m holdwell.plot sweep --png doc/sfdr80_sweep.png \
+	    $(foreach corner,$(SWEEP_CORNERS),--run build/signoff/sfdr80_$(corner)/spec/sfdr80/$(corner))
 
 # ---- single benches ------------------------------------------------------------------
 function sfdr10 noise: layout

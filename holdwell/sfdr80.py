@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -88,9 +89,15 @@ def start(name, text, directory):
     return name, process, log
 
 
+CPU_SECONDS = {}     # user plus system time of each finished simulation
+
+
 def finish(job, directory, wanted=()):
     name, process, log = job
-    code = process.wait()
+    # wait4 rather than wait, to keep the simulation's own CPU time
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = code = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
     log.close()
     text = (directory / f"{name}.log").read_text(errors="replace")
     errors = [line for line in text.splitlines()
@@ -273,6 +280,7 @@ def run_bench(env):
         raise
     record_log = finish(record, env.directory, [post.RECORD_NAME])
 
+    python_start = time.process_time()
     transistor = transistor_figures(env, record_log)
     parameters, details = fit(env, logs["tracking"], logs["noise"])
     tone = record_tone()
@@ -281,6 +289,11 @@ def run_bench(env):
     figures.update(details)
     if mismatch:
         figures.update(spread_figures(env, parameters, tone))
+
+    for name, seconds in CPU_SECONDS.items():
+        figures[f"{name}_cpu_min"] = seconds / 60.0
+    blocks_seconds = sum(seconds for name, seconds in CPU_SECONDS.items() if name != "record")
+    figures["model_cpu_min"] = (blocks_seconds + time.process_time() - python_start) / 60.0
     return figures
 
 

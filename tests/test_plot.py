@@ -1,7 +1,8 @@
 # -----------------------------------------------------------------------------
-# test_plot.py    Offset histogram reader and command line
+# test_plot.py    Offset histogram, model SFDR sweep and command line
 # -----------------------------------------------------------------------------
 
+import json
 import math
 import os
 import re
@@ -12,7 +13,10 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, assert_failed, figure_lines, run_main
-from holdwell.plot import PlotError, main, offset_statistics, read_offsets
+from holdwell import model
+from holdwell.model import Buffer, Parameters, SamplingPath, Tone
+from holdwell.plot import (PlotError, main, offset_statistics, read_offsets, read_sweep_run,
+                           sweep_sfdr)
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 PNG_LARGEST   = 60_000     # bytes
@@ -110,6 +114,81 @@ def test_run_without_figure_rejected(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Model SFDR sweep
+# -----------------------------------------------------------------------------
+
+RATE = 80e6     # S/s
+TONE = Tone(frequency=19.375e6, amplitude=1.0, rate=RATE)
+
+
+def paths(a=None, b=None, **changes):
+    path = SamplingPath(gain=1.0, offset=0.0)
+    return Parameters(a=path if a is None else a, b=path if b is None else b, **changes)
+
+
+def test_sweep_reaches_half_rate():
+    frequency, sfdr = sweep_sfdr(paths(buffer=Buffer(third=-0.01)), TONE)
+    assert frequency[0] == pytest.approx(3 * RATE / 128)
+    assert frequency[-1] == pytest.approx(63 * RATE / 128)
+    assert np.all(np.diff(frequency) > 0)
+    assert len(sfdr) == 31
+
+
+def test_sweep_of_a_cubic_is_flat():
+    # HD3 of c x^3 at amplitude 1 is c/4 against a fundamental of 1 + 3c/4
+    third = -0.01
+    _, sfdr = sweep_sfdr(paths(buffer=Buffer(third=third)), TONE)
+    expected = -20 * math.log10(abs(third) / 4 / (1 + 0.75 * third))
+    assert sfdr == pytest.approx(np.full(len(sfdr), expected), abs=0.01)
+
+
+def test_sweep_of_a_skew_follows_the_image():
+    # a skew dt between the paths gives an image of 20 log10(pi fin dt)
+    skew = 2e-12
+    parameters = paths(b=SamplingPath(gain=1.0, offset=0.0, delay=skew))
+    frequency, sfdr = sweep_sfdr(parameters, TONE)
+    expected = -20 * np.log10(np.pi * frequency * skew)
+    assert sfdr == pytest.approx(expected, abs=0.05)
+
+
+def write_sweep_run(folder, log="sfdr_db = 68.05\nmodel_sfdr_db = 66.98\n"):
+    folder.mkdir(parents=True)
+    model.write_parameters(model.parameters_from_dict(
+        json.loads((CASES / "model_good.json").read_text())), folder / "model_parameters.json")
+    if log is not None:
+        (folder / "command.log").write_text(log)
+    return folder
+
+
+def test_sweep_run_read(tmp_path):
+    parameters, transistor, modelled = read_sweep_run(write_sweep_run(tmp_path / "tt"))
+    assert parameters.corner == "tt"
+    assert (transistor, modelled) == (68.05, 66.98)
+
+
+@pytest.mark.parametrize("log, message", [
+    (None,                             "holds no command.log"),
+    ("sfdr_db = 68.05\n",              "has no figure 'model_sfdr_db'"),
+    ("sfdr_db = 68.0x\nmodel_sfdr_db = 1\n", "non-numeric sfdr_db"),
+])
+def test_bad_sweep_run_rejected(tmp_path, log, message):
+    with pytest.raises(PlotError, match=re.escape(message)):
+        read_sweep_run(write_sweep_run(tmp_path / "tt", log))
+
+
+def test_sweep_run_absent(tmp_path):
+    with pytest.raises(PlotError, match="no such run folder"):
+        read_sweep_run(tmp_path / "absent")
+
+
+def test_sweep_run_without_parameters(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "command.log").write_text("sfdr_db = 1\nmodel_sfdr_db = 1\n")
+    with pytest.raises(model.ModelError):
+        read_sweep_run(tmp_path / "tt")
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
@@ -146,6 +225,7 @@ def test_histogram_of_wide_spread(capsys, tmp_path):
     (["offset", "--values", "x.csv"], "required: --png"),
     (["spectrum", "--values", "x.csv", "--png", "x.png"], "invalid choice"),
     ([], "required: plot"),
+    (["sweep", "--png", "x.png"], "required: --run"),
 ])
 def test_usage_errors(capsys, argv, message):
     code, out, err = run(capsys, *argv)
@@ -174,3 +254,20 @@ def test_module_exits_non_zero(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.startswith("error: ")
+
+
+def test_sweep_written(capsys, tmp_path):
+    picture = tmp_path / "sweep.png"
+    code, out, err = run(capsys, "sweep", "--run", write_sweep_run(tmp_path / "tt"),
+                         "--png", picture)
+    assert code == 0 and err == ""
+    assert out.startswith("tt: sfdr_db = 68.05, model_sfdr_db = 66.98, model_worst_db = ")
+    assert picture.read_bytes()[:8] == PNG_SIGNATURE
+    assert len(picture.read_bytes()) < PNG_LARGEST
+
+
+def test_sweep_of_a_bad_run_fails(capsys, tmp_path):
+    picture = tmp_path / "sweep.png"
+    code, out, err = run(capsys, "sweep", "--run", tmp_path / "absent", "--png", picture)
+    assert_failed(code, out, err, "no such run folder")
+    assert not picture.exists()
