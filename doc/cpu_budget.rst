@@ -180,6 +180,40 @@ the README.
      -
      - 107 to 119
 
-The last run used 107 CPU-minutes, and two earlier runs of the same
-circuits and benches used 110 and 119. That is about half of the 220 CPU-minutes of the
-budget and about 60 minutes on two cores. The model and the two circuit faults are not in this count yet.
+That run used 107 CPU-minutes, and two earlier runs of the same
+circuits and benches used 110 and 119, without the model and the two
+circuit faults.
+
+The clean-clone ``.ci/run`` with the model inside sfdr80 and both circuit
+faults ran on a slower machine, alone on 8 cores. It used 357.5
+CPU-minutes (21,392 s user and 60 s system for ``make check``) and took 88
+minutes. Its parts are given below. The sfdr80 figures are the command's
+own printout, and the remaining parts are the earlier run's figures scaled
+by the machine's factor of 2.6 (below), so they are estimates.
+
+.. list-table:: CPU time of the CI run with the model and faults
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Runs
+     - CPU-minutes
+   * - sfdr80 with the model
+     - 4 corners
+     - 102.3
+   * - sfdr10, function, offset, layout checks, noise, tests
+     - as above
+     - about 210, estimate
+   * - faults check: function_tt and sfdr10 at tt in patched copies
+     - 2
+     - about 45, estimate
+   * - Whole run, user plus system
+     -
+     - 357.5
+
+The same sfdr80 record took 7.4 CPU-minutes on the earlier machine and
+19.1 on this one, so the machine accounts for a factor of about 2.6. At
+this speed the run misses the budget of 220 CPU-minutes, and on two cores
+it would take about 180 minutes against CI's 120. The figure stands in the
+pending list. The function bench of 32 samples, the one lever of the plan
+left, was tried and not kept (section 3).

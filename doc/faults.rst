@@ -79,6 +79,24 @@ those without it by the spec check of ``signoff run signoff/holdwell.toml
      - sfdr_db
      - 68.05
      - 34.35
+   * - mux_switch_b
+     -
+     - sfdr80 (model)
+     - model_offset_a_mv
+     - 1.40
+     - 8.83
+   * - mux_switch_b
+     -
+     - sfdr80 (model)
+     - model_offset_b_mv
+     - 1.16
+     - -16.59
+   * - mux_switch_b
+     - model_sfdr
+     - sfdr80 (model)
+     - model_sfdr_db
+     - 66.98
+     - 34.39
    * - speed_switch
      - power_10
      - sfdr10
@@ -87,7 +105,11 @@ those without it by the spec check of ``signoff run signoff/holdwell.toml
      - 4.27
 
 Under the mux fault the offsets of the two paths move apart by 25.4 mV, and
-the half-rate spur sets the SFDR. The speed fault raises the 10 MS/s power
+the half-rate spur sets the SFDR. The model of the same sfdr80 run, fitted
+from its block benches in the patched copy, moves its per-path offsets with
+the transistors (8.83 and -16.59 mV against 8.86 and -16.59 mV), and its
+SFDR stays within 0.04 dB of theirs. The model figures without the fault
+are from the tt sfdr80 run of the model document. The speed fault raises the 10 MS/s power
 by a factor of 4.9 and leaves sfdr_10 met (65.04 dB).
 
 In the same run the faults check passed with both items. The mux fault was

@@ -1,0 +1,339 @@
+===============================
+holdwell-pair behavioural model
+===============================
+
+1. Design
+=========
+
+The model in ``holdwell/model.py`` turns an input tone into the held output
+samples of the two paths, applying the effects in the order the circuit
+does. It runs inside the ``sfdr80`` command bench, which fits its parameters
+from block benches of the same corner in the same run and compares it with
+the 128-sample whole-cell record on the same stimulus. Paths A and B take the
+clock edges in turn, path A first.
+
+The effects are applied as follows, for sample n taken by path p.
+
+.. list-table:: Effects of the model, in circuit order
+   :header-rows: 1
+   :widths: 18 47 35
+
+   * - Effect
+     - Equation
+     - Parameters
+   * - Sampling instant
+     - t[n] = n / fs + delay_p
+     - delay of each path, from the clock edge to the cut gate crossing 0.7 V
+   * - Tracking
+     - dv/dt = (vin - v) / tau(v) on each side, tau(v) = (Rsource + Ron(v)) Cload(v),
+       the held value x[n] is the difference of the sides at t[n]
+     - Ron and Cload at five levels, joined by a monotone cubic
+   * - Hold
+     - h[n] = offset_p + gain_p x + second_p x^2 + third_p x^3
+     - per path, the pedestal against level included
+   * - Mux sharing
+     - g[n] = (1 - k_p) h[n] + k_p f[n], f[n] = g[n-1] + kick_p + kick_gain_p g[n-1]
+     - k of each path, and the drift of the floating buffer gates between holds
+   * - Buffer
+     - y[n] = offset + gain g + second g^2 + third g^3
+     - one follower pair for both paths
+   * - Noise
+     - y[n] + noise_rms N(0, 1), from a seeded generator
+     - held noise of the noise bench, speed high
+
+The record samples the output at the end of each hold, so a term that
+settles within the hold (the mux turn-on charge, the follower slewing) is
+folded into the hold and buffer fits, which read the same instant.
+
+2. Parameters
+=============
+
+Every parameter comes from a block bench that the command runs at the same
+corner through signoff's header and cell netlist, the extracted core among
+them. The parameter file ``model_parameters.json`` of each run names its
+generator on its first line.
+
+.. list-table:: Block benches of the model
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Bench
+     - Stimulus and reading
+     - Parameters
+   * - model_static
+     - Whole cell at 80 MS/s on a staircase of nine DC levels from -1 to 1 V
+       differential, three periods a level, in an order that gives each path
+       steps of both signs. The top plates, buffer gates and outputs are read
+       at the end of each hold and just before each mux closing.
+     - Hold polynomial, k, gate drift and delay of each path, from the
+       samples whose input was steady for 6 ns before the edge, and the
+       buffer polynomial
+   * - model_track
+     - Path A in track, 10 mV forced across the positive TG at five levels
+       from 0.3 to 1.3 V, and an antiphase AC drive of the top plates with
+       the TGs open, so that Caux counts twice as it does for a differential
+       signal
+     - Ron(v) and Cload(v)
+   * - noise
+     - The noise bench of the noise row
+     - noise_rms, speed high
+   * - model_spread (tt only)
+     - Whole cell at zero input, with each kind of matched device of path A's
+       positive side shifted by its kit sigma in a slot of its own
+     - Mismatch spreads (section 4)
+
+The hold and sharing terms are fitted together, as the regression
+gate_end = a0 + a1 x + a2 x^2 + a3 x^3 + k gate_before, and the held
+polynomial is a / (1 - k). The fit residual (``model_hold_residual_mv``) was
+0.13 mV at tt and 0.02 to 0.12 mV at the other corners.
+
+3. Agreement with the transistors
+=================================
+
+The table below compares the model with the transistor record of the same
+run at each corner. Every figure is from ``signoff sim signoff/holdwell.toml
+sfdr80 --corner CORNER`` on the extracted core inside the schematic clock
+generator, mux, buffer and bias, run on the design as committed with this
+document. ``model_sfdr`` limits ``model_error_db`` to 3 dB at every corner.
+
+.. list-table:: Model against transistors at 80 MS/s, 19.375 MHz
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - sfdr_db, transistors
+     - 68.05
+     - 68.08
+     - 70.01
+     - 69.74
+   * - model_sfdr_db
+     - 66.98
+     - 67.57
+     - 70.86
+     - 69.02
+   * - model_error_db
+     - 1.07
+     - 0.51
+     - 0.85
+     - 0.73
+   * - hd3_dbc, transistors
+     - -68.05
+     - -68.08
+     - -70.01
+     - -71.27
+   * - model_hd3_dbc
+     - -66.98
+     - -67.57
+     - -70.86
+     - -72.08
+   * - image_dbc, transistors
+     - -75.58
+     - -76.82
+     - -76.92
+     - -73.84
+   * - model_image_dbc
+     - -74.42
+     - -69.13
+     - -82.14
+     - -76.68
+   * - half_rate_dbc, transistors
+     - -72.76
+     - -76.09
+     - -76.35
+     - -69.74
+   * - model_half_rate_dbc
+     - -72.84
+     - -73.43
+     - -74.85
+     - -69.02
+   * - offset_a_mv, transistors
+     - 1.45
+     - 1.26
+     - 1.13
+     - 1.56
+   * - model_offset_a_mv
+     - 1.40
+     - 1.24
+     - 1.10
+     - 1.53
+   * - offset_b_mv, transistors
+     - 1.15
+     - 1.05
+     - 0.93
+     - 1.13
+   * - model_offset_b_mv
+     - 1.16
+     - 1.10
+     - 0.94
+     - 1.11
+   * - model_k_a, model_k_b
+     - 0.0414, 0.0412
+     - 0.0380, 0.0383
+     - 0.0380, 0.0381
+     - 0.0453, 0.0452
+
+HD3 sets the SFDR at every corner but ff_cold, where the half-rate spur
+does, and the model finds the same spur in each case. The image is the
+weakest term, because the record's image is the small difference of two
+nearly equal paths. At ss_hot the model puts it 7.7 dB higher than the
+transistors, still 1.6 dB below the model's HD3.
+
+The model then gives SFDR against input frequency up to fs/2, which no
+transistor record in CI covers. From the same four runs
+(``python3 -m holdwell.plot sweep``, ``make sweep``), the lowest model SFDR
+was 66.0 dB at tt (29.4 MHz), 61.0 dB at ss_hot, 64.0 dB at ss_cold and
+68.9 dB at ff_cold, the last three at 39.4 MHz, where the tracking time
+constant at ss_hot leaves the least margin.
+
+.. image:: sfdr80_sweep.png
+
+4. Mismatch spreads
+===================
+
+At tt the command also runs ``model_spread``. Each kind of matched device is
+moved, in a slot of two periods of its own around one of path A's samples,
+by its kit sigma: a threshold shift A / sqrt(WL) combined with the channel
+charge moved by a 3 nm length error, through a series source on the gates of
+that kind only. The change of the held output against the nominal slots,
+scaled by sqrt(sides / instances), is that kind's share of the per-path
+offset sigma. The hold capacitor's share is the common-mode pedestal times
+the cap_cmim ratio sigma of four units. The sampling delay's sigma is each
+sampling-edge stage's input-referred shift over the slope of its input at
+the edge. The shares are summed in quadrature, and the gain sigma follows k
+through the top-plate load ratio.
+
+The table below gives the shares of the tt run of section 3.
+
+.. list-table:: Per-path sigma of each kind, tt
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Kind
+     - Offset share (uV)
+     - Delay share (ps)
+   * - Mux switch
+     - 162.0
+     -
+   * - M7 NMOS
+     - 158.8
+     -
+   * - Dummy NMOS
+     - 155.7
+     -
+   * - Ch units
+     - 66.0
+     -
+   * - TG NMOS
+     - 46.1
+     -
+   * - TG PMOS, dummy PMOS, M7 PMOS, M0
+     - 0.5 to 1.3
+     - 0.22 (M0)
+   * - Sampling-edge gates, four stages
+     -
+     - 0.26, 0.36, 0.27, 0.30
+   * - Total per path
+     - 286.6
+     - 0.64
+
+The 200 seeds of the model draw offset, delay and gain of each path from
+these sigmas, with noise, at the record's tone. The model's inter-path
+offset came out at a mean of 0.26 mV and a sigma of 0.36 mV, against 0.31
+and 0.33 mV of the 30 transistor seeds of the offset row (offset bench,
+extracted core, tt). The worst SNDR of the 200 seeds was 59.4 dB
+(``model_sndr``, at least 58 dB) and the image at 3 sigma -70.4 dBc
+(``model_image``, at most -66 dBc). Both rows are stretch rows and gate
+nothing. The resolution of the spread bench, the change between its two
+nominal slots, was 5.3 uV.
+
+5. Under the mux fault
+======================
+
+With the planted fault that leaves out one of path B's B+ mux switches,
+the same command at tt (in a patched copy) gave a model per-path offset of
+8.83 mV for path A and -16.59 mV for path B, against 1.40 and 1.16 mV
+without it, and the transistor record gave 8.86 and -16.59 mV. The model's
+SFDR was 34.39 dB against 34.35 dB, both set by the half-rate spur.
+
+6. Attempts
+===========
+
+Two fits were tried before the one of section 2, both on the four corners of
+the same design.
+
+.. list-table:: Fits tried
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Fit
+     - Worst model_error_db
+     - Cause
+   * - Held value from the top plates before the mux closes, sharing as a
+       separate linear term
+     - 4.58 (ff_cold)
+     - Not traced, the fit was taken out
+   * - Section 2 fit, on the earlier staircase order, in which the first
+       sample after a step fell to the two paths unevenly
+     - 2.24 (ff_cold)
+     - The x^2 terms of the two paths differed, and the model's half-rate
+       spur came out 11.9 dB below the transistors'
+   * - Section 2 fit, levels ordered so that each path meets steps of both
+       signs
+     - 1.07 (tt)
+     - Kept
+
+7. Cost
+=======
+
+The command prints the CPU time of each of its simulations. The table below
+gives them from the clean-clone CI run that the datasheet reports, in
+CPU-minutes. The Python fit, model and 200 seeds took about 0.3 minutes more
+at tt.
+
+.. list-table:: CPU time of the sfdr80 command, CI run
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Simulation
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - record (1732 ns)
+     - 19.09
+     - 18.31
+     - 19.19
+     - 20.62
+   * - model_static (390 ns)
+     - 4.97
+     - 4.82
+     - 4.86
+     - 5.30
+   * - model_spread (327 ns)
+     - 3.47
+     -
+     -
+     -
+   * - model_track and noise
+     - 0.40
+     - 0.29
+     - 0.43
+     - 0.31
+   * - model_cpu_min, block benches and model
+     - 9.17
+     - 5.12
+     - 5.30
+     - 5.63
+
+The plan allows the block benches and the model 4 CPU-minutes a corner, and
+they take more on this machine, so the figure stands in the pending list.
+The same benches ran about 2.6 times faster on the machine of the earlier CI
+runs (record 7.4 CPU-minutes), where the block benches took about 3.3
+minutes at tt and about 2 elsewhere. Both model benches cost what the
+whole-cell record costs per simulated nanosecond. The levers not yet tried
+are a staircase of fewer levels and shifting a second kind of device on
+path B in the same slot of the spread bench, which would halve it.

@@ -45,21 +45,38 @@ The table gives the figure of each row of the specification from the last whole 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
 | function_tt, function: held-sample error | at most 2 mV | 0.64 | 0.35 | 0.41 | 0.59 | function | extracted core |
-| sfdr_80: SFDR at 80 MS/s, 19.375 MHz | at least 60 dB | 68.1 | 68.1 | 70.0 | 69.7 | sfdr80 | extracted core |
-| sfdr_10: SFDR at 10 MS/s, 3.906 MHz | at least 62 dB | 64.5 | 70.6 | 74.9 | 68.1 | sfdr10 | extracted core |
+| sfdr_80: SFDR at 80 MS/s, 19.375 MHz | at least 60 dB | 68.05 | 68.08 | 70.01 | 69.74 | sfdr80 | extracted core |
+| sfdr_10: SFDR at 10 MS/s, 3.906 MHz | at least 62 dB | 64.52 | 70.59 | 74.94 | 68.06 | sfdr10 | extracted core |
 | offset: inter-path offset, abs(mean) + 3 sigma, 30 seeds | at most 2 mV | 1.31 | | | | offset | extracted core |
 | noise: held-output noise, estimate | at most 200 uV | | 177.1 | | | noise | extracted core |
 | power_80 | at most 7.5 mW | 6.46 | | | | sfdr80 | extracted core |
 | power_10 | at most 1.0 mW | 0.87 | | | | sfdr10 | extracted core |
-| model_sfdr, model_sndr, model_image | | not built | | | | sfdr80 | model |
+| model_sfdr: model SFDR against transistors | at most 3 dB | 1.07 | 0.51 | 0.85 | 0.73 | sfdr80 | model |
+| model_sndr: worst of 200 seeds (stretch) | at least 58 dB | 59.39 | | | | sfdr80 | model |
+| model_image: image at 3 sigma of 200 seeds (stretch) | at most -66 dBc | -70.36 | | | | sfdr80 | model |
 
-The 30 offset seeds have a mean of 0.31 mV and a sigma of 0.33 mV. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. It is taken on the extracted core, the stricter case. The last schematic figure, with estimated wire loads and the sizes before the corner work, was 196.1 uV at ss_hot. At 10 MS/s the tt corner is the worst, with HD3 at -64.5 dBc, against 79.4 dB at tt before the corner work of the sampling path and buffer (sfdr10, schematic). The drawn core is 23,551 um2 (`holdwell_core.area_um2`), and its matching figures are in the layout document.
+The 30 offset seeds have a mean of 0.31 mV and a sigma of 0.33 mV. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. It is taken on the extracted core, the stricter case. The last schematic figure, with estimated wire loads and the sizes before the corner work, was 196.1 uV at ss_hot. The drawn core is 23,551 um2 (`holdwell_core.area_um2`), and the blocks not drawn are estimated at 24,400 um2 more. The datasheet gives every corner of both modes, with the named spurs, power, start-up, input capacitance and area.
+
+The model inside the sfdr80 bench is fitted at each corner from block benches of the same run (a DC staircase of the whole cell, the TG resistance and load, and the noise bench) and run on the record's stimulus. At tt it also shifts each kind of matched device by its kit sigma and draws 200 mismatch seeds. Its inter-path offset sigma of 0.36 mV stands against 0.33 mV of the 30 transistor seeds.
 
 The spectrum of the sfdr80 bench at tt, from a single run of the same design, is below, followed by the drawn core.
 
 ![Spectrum of the 80 MS/s bench at tt, extracted core](doc/sfdr80_tt.png)
 
 ![Drawn holdwell_core](doc/holdwell_core.png)
+
+### Planted faults
+
+The whole-cell configuration plants two circuit faults, each a patch in `tests/faults/` that signoff applies to a copy. Leaving out `xmbp2`, one of path B's B+ mux switches in `holdwell_mux`, is caught by `function_tt` at 15.19 mV. It also moves the model's per-path offsets, fitted from the block benches of the patched copy, which the table below gives from the sfdr80 bench at tt with and without the fault. Drawing the speed ratio switch of `holdwell_bias` as an NMOS is caught by `power_10` at 4.27 mW. The fault document gives the rest of their figures.
+
+| Figure (sfdr80, tt) | Without the fault | With the mux fault |
+|---|---|---|
+| offset_a_mv, transistors | 1.45 | 8.86 |
+| offset_b_mv, transistors | 1.15 | -16.59 |
+| model_offset_a_mv, model | 1.40 | 8.83 |
+| model_offset_b_mv, model | 1.16 | -16.59 |
+| sfdr_db, transistors | 68.05 | 34.35 |
+| model_sfdr_db, model | 66.98 | 34.39 |
 
 ## 4. Use
 
@@ -73,17 +90,20 @@ The test command runs the pytest cases of the measurement code, builds the layou
 
     make check
 
+`make sweep` runs sfdr80 at the four corners and draws the model's SFDR against input frequency with the transistor points (`doc/sfdr80_sweep.png`), and `make area` prints the drawn core's area and the estimate for the rest.
+
 `make review` runs the block benches that print what the design review asked to see. Their results are in the document of review bench results. `crossings/crossings.toml` holds the corner crossings, run once outside CI.
 
 ## 5. Run times
 
-CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run` of this design used 107 CPU-minutes (6,414 s user and 13 s system) and took 18.2 minutes on 8 cores. Two earlier runs of the same circuits and benches used 110 and 119. The CPU time of each bench, from single timed `signoff sim` runs on the same design, is given below. The levers that brought the whole run there, and their A/B runs, are in the document on the simulation CPU budget.
+CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run`, with the model and both circuit faults, used 357.5 CPU-minutes (21,392 s user and 60 s system for `make check`) and took 88 minutes on 8 cores. That misses the plan's 220 CPU-minutes and stands in `signoff/pending`. The machine of that run was slower than that of the earlier runs, which used 107 to 119 CPU-minutes without the model and faults: the same sfdr80 record took 19.1 CPU-minutes there against 7.4. The table below gives the CPU time of each bench. The sfdr80 figures are from the last CI run, the others from single timed `signoff sim` runs on the earlier machine, so they must be scaled by about 2.6 for the last one.
 
 | Bench | Simulated time | CPU time a run | Runs in CI |
 |---|---|---|---|
-| function | 932 ns | 4.3 min | 4 corners |
-| sfdr80 | 1732 ns | 8.5 min | 4 corners |
-| sfdr10 | 6910 ns | 12.7 min | 4 corners |
+| sfdr80, record (last CI run) | 1732 ns | 18.3 to 20.6 min | 4 corners |
+| sfdr80, block benches and model (last CI run) | 390 ns staircase, DC, .noise; 327 ns spread at tt | 9.2 min at tt, 5.1 to 5.6 min elsewhere | 4 corners |
+| function | 932 ns | 4.3 min | 4 corners, and once more for the mux fault |
+| sfdr10 | 6910 ns | 12.7 min | 4 corners, and once more for the speed fault |
 | offset | 116 ns | about 0.5 min a seed | 30 seeds at tt |
 | noise | .noise, two modes | 2 s | ss_hot |
 | DRC, LVS, extraction, layout fault | | under 0.5 min | once |
@@ -92,11 +112,15 @@ CI's budget is CPU time, because it may run on a machine with only two cores. Th
 | path_bottom (review) | 500 ns | 2.3 to 2.5 min | |
 | mux_gate (review) | whole cell | 1.2 to 1.5 min | |
 | pedestal (review) | 1760 ns | 8.4 min | |
+| startup, input_cap (review) | 3 us; AC | 5 to 23 s | |
 
 ## 6. Documents
 
 | Document | Contents |
 |---|---|
+| `doc/datasheet.rst` | The datasheet: pins, operating conditions, timing, and the results of both modes at every corner |
+| `doc/model.rst` | The behavioural model, its block benches and spreads, and its agreement with the transistors |
+| `doc/faults.rst` | The planted circuit faults and their figures |
 | `doc/design_review.rst` | The reviews of the plan: each failing case, its fix and the run that covers it |
 | `doc/clkgen.rst` | Clock generator sequence, sizes and results |
 | `doc/blocks.rst` | Results of the review benches, the corner work on the sampling path, and the corner crossings |
