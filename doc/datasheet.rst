@@ -221,8 +221,8 @@ edge, in order.
        track once the other path's TGs are open
 
 The gaps are long-channel inverter delays. Their values at 80 MS/s, from
-the clkgen bench on the schematic clock generator with its loads, are given
-below.
+the clkgen bench on the schematic clock generator with its loads (the runs
+recorded in the clock generator document, section 4.2), are given below.
 
 .. list-table:: Gaps, clkgen bench, schematic
    :header-rows: 1
@@ -262,16 +262,17 @@ below.
 While rst_n is low both paths track and both muxes are open. The release is
 taken on the next falling clk edge, and path A takes the rising edge after
 it. The followers are not biased while both muxes are open, so the first
-two held samples after the release are invalid. In a whole-cell run at tt
-the first was 48 mV off, the second 2.2 mV, and every later one within
-0.2 mV. The clk high time must exceed 2.7 ns (ss_hot) so that the hold
+two held samples after the release are invalid. In a scratch whole-cell
+run at tt (review bench document, section 9.1) the
+first was 48 mV off, the second 2.2 mV, and every later one within 0.2 mV. The clk high time must exceed 2.7 ns (ss_hot) so that the hold
 latch takes over from the clock pulse before clk falls.
 
 After power-up the follower bias must settle before the held samples are
 valid. On a 1 us supply ramp the followers are biased before vdd reaches
 90 % in speed high, and 101 to 103 ns after it in speed low. After a hard
 supply step (10 ns) they need up to 115 ns (ss_hot, speed high). These
-figures come from the startup bench on the schematic bias and buffer.
+figures come from the startup bench on the schematic bias and buffer, run
+with ``signoff sim`` at each corner (review bench document, section 9.1).
 
 5. Results
 ==========
@@ -598,8 +599,10 @@ included, taken from the transient of the spectrum benches.
 -----------------
 
 The follower current settles within 1 % of its final value at the times
-below after vdd reaches 90 % of its value (startup bench, schematic bias
-and buffer). A figure of 0 means the current was already settled.
+below after vdd reaches 90 % of its value. The figures are from the startup
+bench on the schematic bias and buffer, run with ``signoff sim`` at each
+corner on the same circuits (review bench document, section 9.1), not from
+the CI run. A figure of 0 means the current was already settled.
 
 .. list-table:: Bias start-up time (ns)
    :header-rows: 1
@@ -635,8 +638,10 @@ and buffer). A figure of 0 means the current was already settled.
 ---------------------
 
 The capacitance seen by the source in track was taken at 1 MHz through the
-50 ohm sources, with one path tracking and the other holding (input_cap
-bench, extracted core). The largest figures over the levels 0.3, 0.8 and
+50 ohm sources, with one path tracking and the other holding. The figures
+are from the input_cap bench on the extracted core, run with ``signoff sim``
+at each corner on the same circuits (review bench document, section 9.2),
+not from the CI run. The largest figures over the levels 0.3, 0.8 and
 1.3 V and both paths are given below.
 
 .. list-table:: Input capacitance in track (pF)
@@ -666,7 +671,8 @@ path shows 1.30 to 1.46 pF single-ended and the same differential figure.
 ---------
 
 The drawn core measures 23,551 um2 (``holdwell_core.area_um2`` of the core
-configuration's run), of which the capacitor array takes 13,773 um2. The
+configuration in the CI run), of which the capacitor array takes 13,773 um2
+(``make area`` on the GDS of the same layout script). The
 clock generator, mux, buffer and bias are not drawn. Their area is an
 estimate (``make area``): the boxes of each MOS as the kit's PCell, scaled
 by 5.44, the ratio of the drawn core's switch area to the boxes of its own

@@ -106,26 +106,30 @@ def read_csv_values(path, column):
     return values
 
 
+def read_log_figures(log, names):
+    """The figures of a log's 'name = value' lines, each of names required."""
+    found = {}
+    for line in log.read_text().splitlines():
+        name, _, text = line.partition("=")
+        name = name.strip()
+        if name in names:
+            try:
+                found[name] = float(text)
+            except ValueError:
+                raise PlotError(f"{log}: non-numeric {name} '{text.strip()}'") from None
+    for name in names:
+        if name not in found:
+            raise PlotError(f"{log} has no figure '{name}'")
+    return found
+
+
 def read_run_values(folder, column):
     # A signoff run folder holds one sample folder per seed, each with the
     # figures of its post script.
     logs = sorted(folder.glob(f"*/{POST_LOG}"))
     if not logs:
         raise PlotError(f"{folder} holds no */{POST_LOG}")
-    values = []
-    for log in logs:
-        found = None
-        for line in log.read_text().splitlines():
-            name, _, text = line.partition("=")
-            if name.strip() == column:
-                try:
-                    found = float(text)
-                except ValueError:
-                    raise PlotError(f"{log}: non-numeric {column} '{text.strip()}'") from None
-        if found is None:
-            raise PlotError(f"{log} has no figure '{column}'")
-        values.append(found)
-    return values
+    return [read_log_figures(log, (column,))[column] for log in logs]
 
 
 def read_offsets(path, column=OFFSET_COLUMN):
@@ -208,18 +212,7 @@ def read_sweep_run(folder):
     log = folder / COMMAND_LOG
     if not log.is_file():
         raise PlotError(f"{folder} holds no {COMMAND_LOG}")
-    found = {}
-    for line in log.read_text().splitlines():
-        name, _, text = line.partition("=")
-        name = name.strip()
-        if name in ("sfdr_db", "model_sfdr_db"):
-            try:
-                found[name] = float(text)
-            except ValueError:
-                raise PlotError(f"{log}: non-numeric {name} '{text.strip()}'") from None
-    for name in ("sfdr_db", "model_sfdr_db"):
-        if name not in found:
-            raise PlotError(f"{log} has no figure '{name}'")
+    found = read_log_figures(log, ("sfdr_db", "model_sfdr_db"))
     return parameters, found["sfdr_db"], found["model_sfdr_db"]
 
 

@@ -55,9 +55,9 @@ The table gives the figure of each row of the specification from the last whole 
 | model_sndr: worst of 200 seeds (stretch) | at least 58 dB | 59.39 | | | | sfdr80 | model |
 | model_image: image at 3 sigma of 200 seeds (stretch) | at most -66 dBc | -70.36 | | | | sfdr80 | model |
 
-The 30 offset seeds have a mean of 0.31 mV and a sigma of 0.33 mV. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. It is taken on the extracted core, the stricter case. The last schematic figure, with estimated wire loads and the sizes before the corner work, was 196.1 uV at ss_hot. The drawn core is 23,551 um2 (`holdwell_core.area_um2`), and the blocks not drawn are estimated at 24,400 um2 more. The datasheet gives every corner of both modes, with the named spurs, power, start-up, input capacitance and area.
+The 30 offset seeds have a mean of 0.31 mV and a sigma of 0.33 mV. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. It is taken on the extracted core, the stricter case. The last schematic figure, with estimated wire loads and the sizes before the corner work, was 196.1 uV at ss_hot. The drawn core is 23,551 um2 (`holdwell_core.area_um2` of the core configuration), and the blocks not drawn are estimated at 24,400 um2 more (`make area`, PCell boxes scaled by the drawn core's ratio, an estimate). The datasheet gives every corner of both modes, with the named spurs, power, start-up, input capacitance and area.
 
-The model inside the sfdr80 bench is fitted at each corner from block benches of the same run (a DC staircase of the whole cell, the TG resistance and load, and the noise bench) and run on the record's stimulus. At tt it also shifts each kind of matched device by its kit sigma and draws 200 mismatch seeds. Its inter-path offset sigma of 0.36 mV stands against 0.33 mV of the 30 transistor seeds.
+The model inside the sfdr80 bench is fitted at each corner from block benches of the same run (a DC staircase of the whole cell, the TG resistance and load, and the noise bench) and run on the record's stimulus. At tt it also shifts each kind of matched device by its kit sigma and draws 200 mismatch seeds. In the CI run its inter-path offset sigma at tt (sfdr80, model) was 0.36 mV, against 0.33 mV of the 30 transistor seeds (offset, extracted core).
 
 The spectrum of the sfdr80 bench at tt, from a single run of the same design, is below, followed by the drawn core.
 
@@ -67,7 +67,7 @@ The spectrum of the sfdr80 bench at tt, from a single run of the same design, is
 
 ### Planted faults
 
-The whole-cell configuration plants two circuit faults, each a patch in `tests/faults/` that signoff applies to a copy. Leaving out `xmbp2`, one of path B's B+ mux switches in `holdwell_mux`, is caught by `function_tt` at 15.19 mV. It also moves the model's per-path offsets, fitted from the block benches of the patched copy, which the table below gives from the sfdr80 bench at tt with and without the fault. Drawing the speed ratio switch of `holdwell_bias` as an NMOS is caught by `power_10` at 4.27 mW. The fault document gives the rest of their figures.
+The whole-cell configuration plants two circuit faults, each a patch in `tests/faults/` that signoff applies to a copy. Leaving out `xmbp2`, one of path B's B+ mux switches in `holdwell_mux`, is caught by `function_tt` at 15.19 mV. It also moves the model's per-path offsets, fitted from the block benches of the patched copy, which the table below gives from the sfdr80 bench at tt with and without the fault. Both columns are `signoff sim` runs on the extracted core, the second in a copy with the patch applied, and the first has the same figures as the CI run. Drawing the speed ratio switch of `holdwell_bias` as an NMOS is caught by `power_10` at 4.27 mW. The fault document gives the rest of their figures.
 
 | Figure (sfdr80, tt) | Without the fault | With the mux fault |
 |---|---|---|
