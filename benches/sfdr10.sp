@@ -24,7 +24,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(rst_n) v(path) v(voutp) v(voutn) v(vdd) i(vdd)
-tran 50p 6910n uic
+* tmax 500 ps: ngspice caps the step at tstep when tmax is not given, and at
+* 10 MS/s that cap, not the clock edges, set the run time. The edges still
+* set their own steps through the truncation error (CPU budget document, section 3).
+tran 50p 6910n 0 500p uic
 meas tran supply_current avg i(vdd) from=502n to=6902n
 let power_mw = -1000 * supply_current * v(vdd)[0]
 echo "power_mw = $&power_mw"
