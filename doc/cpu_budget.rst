@@ -298,6 +298,41 @@ by the machine's factor of 2.6 (below), so they are estimates.
 The same sfdr80 record took 7.4 CPU-minutes on the earlier machine and
 19.1 on this one, so the machine accounts for a factor of about 2.6. At
 this speed the run misses the budget of 220 CPU-minutes, and on two cores
-it would take about 180 minutes against CI's 120. The figure stands in the
-pending list. The function bench of 32 samples, the one lever of the plan
+it would take about 180 minutes against CI's 120. The figure stood in the
+pending list until the run below. The function bench of 32 samples, the one lever of the plan
 left, was tried and not kept (section 3).
+
+The clean-clone ``.ci/run`` with the step cap of section 5 ran on a faster
+machine, alone on 8 cores. It used 126.7 CPU-minutes (7,580 s user and 24 s
+system for ``make check``) and took 22 minutes, within the budget of 220
+CPU-minutes; on two cores it would take about 63 minutes plus the waits on
+the longest simulations. Its sfdr80 figures below are the command's own
+printout, and the rest is the difference from the whole.
+
+.. list-table:: CPU time of the CI run with the step cap
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Runs
+     - CPU-minutes
+   * - sfdr80 record
+     - 4 corners
+     - 39.7
+   * - sfdr80 block benches and model
+     - 4 corners
+     - 11.1
+   * - sfdr10, function, offset, layout checks, noise, tests and both
+       fault reruns
+     - as above
+     - 75.9
+   * - Whole run, user plus system
+     -
+     - 126.7
+
+The sfdr80 record took 9.3 to 10.4 CPU-minutes a corner in that run, against
+19.1 in the run before it and 7.4 on the machine of the earliest runs, so
+the machines differ by up to 2.6 times and the budget holds on the faster
+ones. Beside six other simulations, one simulation on this machine took
+about 40 % more CPU time than beside three (section 5), so the 8-core run
+counts more CPU time than a 2-core run of the same work would.

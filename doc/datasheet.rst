@@ -317,10 +317,10 @@ figure at each corner where it is run.
      - dB
    * - sfdr_10 (sfdr10, extracted core)
      - at least 62
-     - 64.52
-     - 70.59
-     - 74.94
-     - 68.06
+     - 64.85
+     - 70.79
+     - 75.13
+     - 68.04
      - dB
    * - Inter-path offset, abs(mean) + 3 sigma of 30 seeds (offset, extracted core)
      - at most 2
@@ -469,45 +469,45 @@ samples) at 10 MS/s with speed low. Its figures are given below.
      - ss_cold
      - ff_cold
    * - SFDR (dB)
-     - 64.52
-     - 70.59
-     - 74.94
-     - 68.06
+     - 64.85
+     - 70.79
+     - 75.13
+     - 68.04
    * - SNDR (dB)
-     - 63.18
-     - 68.12
-     - 70.75
-     - 64.63
+     - 63.40
+     - 68.21
+     - 70.72
+     - 64.60
    * - HD2 (dBc)
-     - -96.3
-     - -96.3
-     - -93.0
-     - -99.0
+     - -97.2
+     - -97.3
+     - -93.9
+     - -96.5
    * - HD3 (dBc)
-     - -64.52
-     - -70.59
-     - -76.86
-     - -68.06
+     - -64.85
+     - -70.79
+     - -76.48
+     - -68.04
    * - Image at fs/2 - fin (dBc)
-     - -74.01
-     - -75.29
-     - -75.43
-     - -72.95
+     - -73.96
+     - -75.30
+     - -75.37
+     - -73.04
    * - Spur at fs/2 (dBc)
-     - -71.93
-     - -74.62
-     - -74.94
-     - -69.28
+     - -71.90
+     - -74.53
+     - -75.13
+     - -69.21
    * - Offset, path A / B (mV)
-     - 1.48 / 1.16
+     - 1.48 / 1.15
      - 1.29 / 1.05
-     - 1.17 / 0.94
+     - 1.16 / 0.94
      - 1.59 / 1.15
    * - Skew, A - B (ps)
-     - 0.62
-     - 0.93
-     - 1.27
-     - 0.84
+     - 1.24
+     - 0.81
+     - 1.25
+     - 0.78
    * - Power (mW)
      - 0.87
      - 0.74

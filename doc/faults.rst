@@ -110,7 +110,9 @@ from its block benches in the patched copy, moves its per-path offsets with
 the transistors (8.83 and -16.59 mV against 8.86 and -16.59 mV), and its
 SFDR stays within 0.04 dB of theirs. The model figures without the fault
 are from the tt sfdr80 run of the model document. The speed fault raises the 10 MS/s power
-by a factor of 4.9 and leaves sfdr_10 met (65.04 dB).
+by a factor of 4.9 and leaves sfdr_10 met (65.15 dB in the faults check's
+rerun of the last CI run, with the sfdr10 record's 500 ps step cap; 65.04 dB
+with the earlier 50 ps cap).
 
 In the same run the faults check passed with both items. The mux fault was
 caught by ``spec:function_tt`` at 15.19 mV and the speed fault by

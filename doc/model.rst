@@ -290,11 +290,12 @@ the same design.
 =======
 
 The command prints the CPU time of each of its simulations. The table below
-gives them from the clean-clone CI run that the datasheet reports, in
-CPU-minutes. The Python fit, model and 200 seeds took about 0.3 minutes more
-at tt.
+gives them from the last clean-clone CI run (the one of the CPU budget
+document, section 6), in CPU-minutes, beside those of the run before it on a
+slower machine. The Python fit, model and 200 seeds took about 0.3 minutes
+more at tt.
 
-.. list-table:: CPU time of the sfdr80 command, CI run
+.. list-table:: CPU time of the sfdr80 command, last CI run (run before it)
    :header-rows: 1
    :widths: 32 17 17 17 17
 
@@ -304,36 +305,39 @@ at tt.
      - ss_cold
      - ff_cold
    * - record (1732 ns)
-     - 19.09
-     - 18.31
-     - 19.19
-     - 20.62
+     - 10.09 (19.09)
+     - 9.31 (18.31)
+     - 9.93 (19.19)
+     - 10.41 (20.62)
    * - model_static (390 ns)
-     - 4.97
-     - 4.82
-     - 4.86
-     - 5.30
+     - 2.09 (4.97)
+     - 1.90 (4.82)
+     - 2.04 (4.86)
+     - 2.15 (5.30)
    * - model_spread (327 ns)
-     - 3.47
+     - 2.06 (3.47)
      -
      -
      -
    * - model_track and noise
-     - 0.40
-     - 0.29
-     - 0.43
-     - 0.31
+     - 0.22 (0.40)
+     - 0.13 (0.29)
+     - 0.17 (0.43)
+     - 0.16 (0.31)
    * - model_cpu_min, block benches and model
-     - 9.17
-     - 5.12
-     - 5.30
-     - 5.63
+     - 4.51 (9.17)
+     - 2.03 (5.12)
+     - 2.21 (5.30)
+     - 2.31 (5.63)
 
-The plan allows the block benches and the model 4 CPU-minutes a corner, and
-they take more on this machine, so the figure stands in the pending list.
-The same benches ran about 2.6 times faster on the machine of the earlier CI
-runs (record 7.4 CPU-minutes), where the block benches took about 3.3
-minutes at tt and about 2 elsewhere. Both model benches cost what the
-whole-cell record costs per simulated nanosecond. The levers not yet tried
-are a staircase of fewer levels and shifting a second kind of device on
-path B in the same slot of the spread bench, which would halve it.
+The plan allows the block benches and the model 4 CPU-minutes a corner.
+In the last CI run the other corners met it and tt, the one corner that
+runs the spread bench, took 4.51, so the figure stands in the pending list.
+A single ``signoff sim`` run at tt on the same machine, beside up to seven
+other simulations, took 3.82. Both model benches cost what the whole-cell
+record costs per simulated nanosecond, and the step cap that shortened the
+10 MS/s record saved nothing when tried on the 80 MS/s record (CPU budget
+document, section 5).
+The levers not yet tried are a staircase of fewer levels and shifting a
+second kind of device on path B in the same slot of the spread bench, which
+would cut the spread bench from ten slots to six.

@@ -46,7 +46,7 @@ The table gives the figure of each row of the specification from the last whole 
 |---|---|---|---|---|---|---|---|
 | function_tt, function: held-sample error | at most 2 mV | 0.64 | 0.35 | 0.41 | 0.59 | function | extracted core |
 | sfdr_80: SFDR at 80 MS/s, 19.375 MHz | at least 60 dB | 68.05 | 68.08 | 70.01 | 69.74 | sfdr80 | extracted core |
-| sfdr_10: SFDR at 10 MS/s, 3.906 MHz | at least 62 dB | 64.52 | 70.59 | 74.94 | 68.06 | sfdr10 | extracted core |
+| sfdr_10: SFDR at 10 MS/s, 3.906 MHz | at least 62 dB | 64.85 | 70.79 | 75.13 | 68.04 | sfdr10 | extracted core |
 | offset: inter-path offset, abs(mean) + 3 sigma, 30 seeds | at most 2 mV | 1.31 | | | | offset | extracted core |
 | noise: held-output noise, estimate | at most 200 uV | | 177.1 | | | noise | extracted core |
 | power_80 | at most 7.5 mW | 6.46 | | | | sfdr80 | extracted core |
@@ -96,14 +96,14 @@ The test command runs the pytest cases of the measurement code, builds the layou
 
 ## 5. Run times
 
-CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run`, with the model and both circuit faults, used 357.5 CPU-minutes (21,392 s user and 60 s system for `make check`) and took 88 minutes on 8 cores. That misses the plan's 220 CPU-minutes and stands in `signoff/pending`. The machine of that run was slower than that of the earlier runs, which used 107 to 119 CPU-minutes without the model and faults: the same sfdr80 record took 19.1 CPU-minutes there against 7.4. The table below gives the CPU time of each bench. The sfdr80 figures are from the last CI run, the others from single timed `signoff sim` runs on the earlier machine, so they must be scaled by about 2.6 for the last one.
+CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run`, with the model and both circuit faults, used 126.7 CPU-minutes (7,580 s user and 24 s system for `make check`) and took 22 minutes on 8 cores, within the plan's 220 CPU-minutes. The run before it, on a slower machine and with the 10 MS/s record stepped at 50 ps, used 357.5 CPU-minutes. On this machine a simulation took about 40 % more CPU time beside six other simulations than beside three, so an 8-core run counts more CPU time than a 2-core one. The table below gives the CPU time of each bench. The sfdr80 figures are the command's own printout in the last CI run; the others are single timed runs on the same machine, each beside three to seven other simulations.
 
 | Bench | Simulated time | CPU time a run | Runs in CI |
 |---|---|---|---|
-| sfdr80, record (last CI run) | 1732 ns | 18.3 to 20.6 min | 4 corners |
-| sfdr80, block benches and model (last CI run) | 390 ns staircase, DC, .noise; 327 ns spread at tt | 9.2 min at tt, 5.1 to 5.6 min elsewhere | 4 corners |
-| function | 932 ns | 4.3 min | 4 corners, and once more for the mux fault |
-| sfdr10 | 6910 ns | 12.7 min | 4 corners, and once more for the speed fault |
+| sfdr80, record (last CI run) | 1732 ns | 9.3 to 10.4 min | 4 corners |
+| sfdr80, block benches and model (last CI run) | 390 ns staircase, DC, .noise; 327 ns spread at tt | 4.5 min at tt, 2.0 to 2.3 min elsewhere | 4 corners |
+| function | 932 ns | 4.5 min | 4 corners, and once more for the mux fault |
+| sfdr10 | 6910 ns, steps of at most 500 ps | 5.6 to 8.4 min | 4 corners, and once more for the speed fault |
 | offset | 116 ns | about 0.5 min a seed | 30 seeds at tt |
 | noise | .noise, two modes | 2 s | ss_hot |
 | DRC, LVS, extraction, layout fault | | under 0.5 min | once |
@@ -113,6 +113,8 @@ CI's budget is CPU time, because it may run on a machine with only two cores. Th
 | mux_gate (review) | whole cell | 1.2 to 1.5 min | |
 | pedestal (review) | 1760 ns | 8.4 min | |
 | startup, input_cap (review) | 3 us; AC | 5 to 23 s | |
+
+The review benches' times are from single runs on the machine of the earlier runs, whose sfdr80 record took 7.4 CPU-minutes against 8.8 to 10.4 here.
 
 ## 6. Documents
 
