@@ -34,7 +34,8 @@ SLOT_PERIODS  = 2
 
 @dataclass(frozen=True)
 class Kind:
-    """Matched devices of path A's positive side, found in the netlist."""
+    """Matched devices of one path's positive side, found in the netlist.
+    Nets are named as in path A; path B's have _b for _a and the B plates."""
     name:     str
     model:    str             # nmos or pmos
     gate:     str             # gate net
@@ -44,6 +45,26 @@ class Kind:
     count:    int             # instances per side
     level:    float           # V, channel potential when the charge leaves
     sides:    int = 2         # 2: one set a side; 1: one set a path
+    path:     str = "A"       # the path whose devices are shifted
+
+    def net(self, name):
+        if self.path == "A":
+            return name
+        if name == "topap":
+            return "topbp"
+        if name.startswith("xpatha_"):
+            return "xpathb_" + name[len("xpatha_"):]
+        if name.endswith("_a"):
+            return name[:-2] + "_b"
+        return name
+
+    @property
+    def gate_net(self):
+        return self.net(self.gate)
+
+    @property
+    def terminal_nets(self):
+        return tuple(self.net(name) for name in self.terminals)
 
     def sigma(self, vdd):
         threshold = VT_AREA[self.model] / math.sqrt(self.width * self.length)
@@ -66,7 +87,26 @@ KINDS = (
     Kind("m0",      "nmos", "cut_a",  ("xpatha_botp", "xpatha_botn"), 5.0, 0.45, 4, 0.0, sides=1),
     Kind("mux",     "nmos", "mux_a",  ("topap", "gp"),           5.0, 0.45, 2,  CHANNEL),
 )
-SLOTS = ("nominal",) + tuple(kind.name for kind in KINDS) + ("nominal",)
+# Three kinds are shifted on path B, each in the same slot as one on path A:
+# path B samples one period after path A, so such a slot reads one kind on
+# each path. The two paths are drawn alike, so a kind's effect on B stands for
+# its effect on A. The mux switch stays on path A in the last slot: its gate
+# steps couple into the buffer gates, which the other path drives while they
+# happen, so path B's readings of that slot and the one before it are not used.
+# Seven slots in place of ten. Each slot is (kind on A, kind on B or None).
+SLOTS = ("nominal",
+         ("tg_n", "m7_n"), ("tg_p", "m7_p"), ("dummy_n", "m0"),
+         ("dummy_p", None), ("mux", None),
+         "nominal")
+ON_PATH_B = tuple(slot[1] for slot in SLOTS if slot != "nominal" and slot[1])
+KINDS = tuple(replace(kind, path="B") if kind.name in ON_PATH_B else kind for kind in KINDS)
+_placed = [name for slot in SLOTS if slot != "nominal" for name in slot if name]
+if sorted(_placed) != sorted(kind.name for kind in KINDS):
+    raise ValueError("spread: every kind needs exactly one slot")
+
+
+def slot_of(kind):
+    return next(index for index, slot in enumerate(SLOTS) if kind.name in slot)
 
 # Sampling edge of path A: each stage's input, its active device for the falling
 # cut edge, and that device's size (um).
@@ -102,16 +142,16 @@ def shifted_netlist(text, kinds=KINDS):
         if match and subckt in ("holdwell_core", "holdwell_mux"):
             name, drain, gate, source, bulk, flavour, rest = match.groups()
             for kind in kinds:
-                if (flavour.lower() == kind.model and gate == kind.gate
-                        and sorted((drain, source)) == sorted(kind.terminals)):
-                    gate = f"{kind.gate}_{kind.name}"
+                if (flavour.lower() == kind.model and gate == kind.gate_net
+                        and sorted((drain, source)) == sorted(kind.terminal_nets)):
+                    gate = f"{kind.gate_net}_{kind.name}"
                     found[kind.name] += 1
                     sources.setdefault(subckt, []).append(kind)
                     line = f"{name} {drain} {gate} {source} {bulk} sg13_hv_{flavour}{rest}"
                     break
         if re.match(r"^\.ends\b", line, re.IGNORECASE) and subckt in sources:
             for kind in dict.fromkeys(sources[subckt]):
-                out.append(f"vshift_{kind.name} {kind.gate}_{kind.name} {kind.gate} "
+                out.append(f"vshift_{kind.name} {kind.gate_net}_{kind.name} {kind.gate_net} "
                            f"pwl(0 0 {{on_{kind.name}}} 0 {{on_{kind.name}+1n}} {{shift_{kind.name}}} "
                            f"{{off_{kind.name}}} {{shift_{kind.name}}} {{off_{kind.name}+1n}} 0)")
             subckt = None
@@ -125,13 +165,14 @@ def shifted_netlist(text, kinds=KINDS):
 
 
 def slot_parameters(vdd, period=12.5e-9, delay=2e-9, release=30e-9, kinds=KINDS):
-    """Kind j is shifted around path A's sample of slot j, from the middle of
-    the track before it to the middle of the next one."""
+    """Each kind is shifted around its path's sample of its slot, from the
+    middle of the track before it to the middle of the next one. Path B's
+    sample comes one period after path A's."""
     first = math.ceil((release - delay) / period) + RESET_SAMPLES
     lines = []
     for kind in kinds:
-        slot = SLOTS.index(kind.name)
-        edge = delay + (first + SLOT_PERIODS * slot) * period
+        slot = slot_of(kind)
+        edge = delay + (first + SLOT_PERIODS * slot + (kind.path == "B")) * period
         lines.append(f".param shift_{kind.name} = {kind.sigma(vdd):.6g}")
         lines.append(f".param on_{kind.name} = {edge - period / 2:.6g}")
         lines.append(f".param off_{kind.name} = {edge + 1.5 * period:.6g}")
@@ -160,10 +201,12 @@ class Spreads:
     gain:          float            # relative, per path
     offsets:       dict             # V, each kind's share of the offset sigma
     delays:        dict             # s, each stage's share of the delay sigma
-    resolution:    float            # V, change between the two nominal slots
+    resolution:    float            # V, change between the two nominal slots, larger path
 
 
 def slot_readings(record, vdd):
+    """Held output of path A at the end of each slot's first period and of
+    path B at the end of its second, and the top plates' common mode."""
     time = record.time
     threshold = logic_threshold(record, vdd)
     release = reset_release(record, threshold)
@@ -174,15 +217,18 @@ def slot_readings(record, vdd):
         raise SamplingError(f"spread record has {len(edges)} edges, {need} needed")
     period = float(np.median(np.diff(edges)))
     starts = edges[0:SLOT_PERIODS * len(SLOTS):SLOT_PERIODS]
-    ends = starts + END_READING * period
-    names = np.where(np.interp(ends, time, record[PATH]) >= threshold, "B", "A")
-    if np.any(names != "A"):
-        raise SamplingError("spread record: a slot does not start with path A")
-    output = (np.interp(ends, time, record[OUTPUTS[0]])
-              - np.interp(ends, time, record[OUTPUTS[1]]))
-    common = 0.5 * (np.interp(ends, time, record[TOPS[0]])
-                    + np.interp(ends, time, record[TOPS[1]]))
-    return dict(zip(range(len(SLOTS)), output)), float(np.mean(common)), starts, period
+    readings = {}
+    for path, lag in (("A", 0), ("B", 1)):
+        ends = starts + (lag + END_READING) * period
+        names = np.where(np.interp(ends, time, record[PATH]) >= threshold, "B", "A")
+        if np.any(names != path):
+            raise SamplingError(f"spread record: a slot's reading {lag + 1} is not path {path}")
+        readings[path] = (np.interp(ends, time, record[OUTPUTS[0]])
+                          - np.interp(ends, time, record[OUTPUTS[1]]))
+    a_ends = starts + END_READING * period
+    common = 0.5 * (np.interp(a_ends, time, record[TOPS[0]])
+                    + np.interp(a_ends, time, record[TOPS[1]]))
+    return readings, float(np.mean(common)), starts, period
 
 
 def edge_slopes(record, starts, vdd):
@@ -211,12 +257,12 @@ def edge_slopes(record, starts, vdd):
 
 def spreads(record, vdd, common_mode, k):
     readings, top_common, starts, _ = slot_readings(record, vdd)
-    nominal = [readings[index] for index, name in enumerate(SLOTS) if name == "nominal"]
-    reference = float(np.mean(nominal))
+    nominal = [index for index, slot in enumerate(SLOTS) if slot == "nominal"]
+    reference = {path: float(np.mean(values[nominal])) for path, values in readings.items()}
 
     offsets = {}
     for kind in KINDS:
-        effect = readings[SLOTS.index(kind.name)] - reference
+        effect = readings[kind.path][slot_of(kind)] - reference[kind.path]
         offsets[kind.name] = abs(effect) * math.sqrt(kind.sides / kind.count)
 
     # Ch units: the common-mode pedestal turns into an offset by the ratio of the sides
@@ -243,7 +289,8 @@ def spreads(record, vdd, common_mode, k):
         gain       = gain,
         offsets    = offsets,
         delays     = delays,
-        resolution = abs(nominal[-1] - nominal[0]),
+        resolution = max(abs(values[nominal[-1]] - values[nominal[0]])
+                         for values in readings.values()),
     )
 
 
