@@ -78,8 +78,9 @@ generator on its first line.
      - The noise bench of the noise row
      - noise_rms, speed high
    * - model_spread (tt only)
-     - Whole cell at zero input, with each kind of matched device of path A's
-       positive side shifted by its kit sigma in a slot of its own
+     - Whole cell at zero input, with each kind of matched device of one
+       path's positive side shifted by its kit sigma, one kind of each path
+       in a slot
      - Mismatch spreads (section 4)
 
 The hold and sharing terms are fitted together, as the regression
@@ -195,8 +196,8 @@ constant at ss_hot leaves the least margin.
 ===================
 
 At tt the command also runs ``model_spread``. Each kind of matched device is
-moved, in a slot of two periods of its own around one of path A's samples,
-by its kit sigma: a threshold shift A / sqrt(WL) combined with the channel
+moved, in a slot of two periods around one of its path's samples, by its kit
+sigma: a threshold shift A / sqrt(WL) combined with the channel
 charge moved by a 3 nm length error, through a series source on the gates of
 that kind only. The change of the held output against the nominal slots,
 scaled by sqrt(sides / instances), is that kind's share of the per-path
@@ -205,6 +206,16 @@ the cap_cmim ratio sigma of four units. The sampling delay's sigma is each
 sampling-edge stage's input-referred shift over the slope of its input at
 the edge. The shares are summed in quadrature, and the gain sigma follows k
 through the top-plate load ratio.
+
+Five kinds are moved on path A (TG NMOS and PMOS, dummy NMOS and PMOS, mux
+switch) and three on path B (M7 NMOS and PMOS, M0), each B kind in the slot
+of an A kind and around path B's sample one period after path A's. The two
+paths are drawn alike, so a kind's effect on B stands for its effect on A.
+The mux switch has a slot of its own, the last before the closing nominal
+slot: its gate steps reach the buffer gates, which path B drives while they
+happen, so path B's readings of that slot and of the one before it are not
+used. The bench has seven slots of 25 ns, 252 ns in all. Section 7 gives its
+A/B against the earlier bench of ten slots with every kind on path A.
 
 The table below gives the shares of the tt run of section 3.
 
@@ -216,28 +227,28 @@ The table below gives the shares of the tt run of section 3.
      - Offset share (uV)
      - Delay share (ps)
    * - Mux switch
-     - 162.0
-     -
-   * - M7 NMOS
-     - 158.8
+     - 165.0
      -
    * - Dummy NMOS
-     - 155.7
+     - 159.8
+     -
+   * - M7 NMOS (on path B)
+     - 149.3
      -
    * - Ch units
-     - 66.0
+     - 65.9
      -
    * - TG NMOS
-     - 46.1
+     - 45.5
      -
    * - TG PMOS, dummy PMOS, M7 PMOS, M0
-     - 0.5 to 1.3
+     - 0.3 to 4.0
      - 0.22 (M0)
    * - Sampling-edge gates, four stages
      -
      - 0.26, 0.36, 0.27, 0.30
    * - Total per path
-     - 286.6
+     - 285.4
      - 0.64
 
 The 200 seeds of the model draw offset, delay and gain of each path from
@@ -247,8 +258,8 @@ and 0.33 mV of the 30 transistor seeds of the offset row (offset bench,
 extracted core, tt). The worst SNDR of the 200 seeds was 59.4 dB
 (``model_sndr``, at least 58 dB) and the image at 3 sigma -70.4 dBc
 (``model_image``, at most -66 dBc). Both rows are stretch rows and gate
-nothing. The resolution of the spread bench, the change between its two
-nominal slots, was 5.3 uV.
+nothing. The resolution of the spread bench, the larger change of the two
+paths between its two nominal slots, was 7.4 uV.
 
 5. Under the mux fault
 ======================
@@ -338,6 +349,21 @@ other simulations, took 3.82. Both model benches cost what the whole-cell
 record costs per simulated nanosecond, and the step cap that shortened the
 10 MS/s record saved nothing when tried on the 80 MS/s record (CPU budget
 document, section 5).
-The levers not yet tried are a staircase of fewer levels and shifting a
-second kind of device on path B in the same slot of the spread bench, which
-would cut the spread bench from ten slots to six.
+Two levers were tried after that run, each with ``signoff sim`` at the
+corners named below, on the extracted core.
+
+The spread bench was cut from ten slots to seven by shifting three kinds on
+path B (section 4). At tt it moved the per-path offset sigma from 286.6 to
+285.4 uV, the model's inter-path offset sigma from 0.360 to 0.359 mV,
+``model_sndr_worst_db`` from 59.39 to 59.41 dB and
+``model_image_3sigma_dbc`` by under 0.001 dB; the largest share that moved
+was M7 NMOS, 158.8 to 149.3 uV, now read on path B. The bench's time points
+fell from 12,457 to 9,498, and it is kept. Its CPU time in a run beside the
+record alone was 1.67 minutes, and ``model_cpu_min`` 4.07.
+
+A staircase of seven levels (0, 2/3, -1, -1/3, 1, 1/3, -2/3 V, 315 ns in
+place of 390 ns) was tried at the four corners and is not kept. At tt it
+moved ``model_error_db`` from 1.07 to 1.99 dB (the model's HD3 from -66.98
+to -70.05 dBc), against a tenth of the margin, 0.19 dB, and at ss_hot path A
+kept only five undisturbed samples, so the fit stopped with its error. The
+staircase keeps nine levels.
