@@ -14,10 +14,11 @@ Seen
 
 Cause
    Each path's fit solves for five terms (offset, gain, x^2, x^3 and k) from
-   one undisturbed sample a level. Seven levels leave two samples over the
-   terms, so the cubic follows the few points it has, and at ss_hot one
-   sample of path A was not steady for 6 ns before its edge and was dropped,
-   which left five.
+   about one undisturbed sample a level. Seven levels leave about two samples
+   over the terms, so the cubic follows the few points it has; this is the
+   reading of the fit, not traced sample by sample. At ss_hot path A kept
+   five undisturbed samples; which sample the steadiness test dropped was
+   not traced.
 
 Fix
    The staircase keeps nine levels. The spread bench was shortened instead,
