@@ -336,3 +336,32 @@ the machines differ by up to 2.6 times and the budget holds on the faster
 ones. Beside six other simulations, one simulation on this machine took
 about 40 % more CPU time than beside three (section 5), so the 8-core run
 counts more CPU time than a 2-core run of the same work would.
+
+The next clean-clone ``.ci/run``, on the same machine with the spread bench
+of the model cut from ten slots to seven (model document, section 4), used
+144.5 CPU-minutes (8,643 s user and 29 s system for ``make check``) and took
+27 minutes, also within the budget. Its sfdr80 record, whose deck did not
+change, took 10.1 to 12.1 CPU-minutes a corner against 9.3 to 10.4 in the
+run above, so the machine was 10 to 20 % slower during it; the spread bench
+itself fell from 2.06 to 1.35 CPU-minutes.
+
+.. list-table:: CPU time of the CI run with the spread bench of seven slots
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Runs
+     - CPU-minutes
+   * - sfdr80 record
+     - 4 corners
+     - 45.2
+   * - sfdr80 block benches and model
+     - 4 corners
+     - 12.1
+   * - sfdr10, function, offset, layout checks, noise, tests and both
+       fault reruns
+     - as above
+     - 87.2
+   * - Whole run, user plus system
+     -
+     - 144.5

@@ -359,7 +359,7 @@ figure at each corner where it is run.
      - dB
    * - model_sndr, worst of 200 seeds (sfdr80, model), stretch
      - at least 58
-     - 59.39
+     - 59.41
      -
      -
      -

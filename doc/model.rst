@@ -301,10 +301,13 @@ the same design.
 =======
 
 The command prints the CPU time of each of its simulations. The table below
-gives them from the last clean-clone CI run (the one of the CPU budget
-document, section 6), in CPU-minutes, beside those of the run before it on a
-slower machine. The Python fit, model and 200 seeds took about 0.3 minutes
-more at tt.
+gives them in CPU-minutes from the last clean-clone CI run, with the spread
+bench of seven slots (section 4), and in brackets from the CI run before it,
+with ten slots, on the same machine (both in the CPU budget document,
+section 6). The Python fit, model and 200 seeds took about 0.3 minutes more
+at tt. The same simulations took 10 to 20 % more CPU time in the last run,
+the record as well, whose deck did not change, so the machine was slower
+during it.
 
 .. list-table:: CPU time of the sfdr80 command, last CI run (run before it)
    :header-rows: 1
@@ -316,40 +319,42 @@ more at tt.
      - ss_cold
      - ff_cold
    * - record (1732 ns)
-     - 10.09 (19.09)
-     - 9.31 (18.31)
-     - 9.93 (19.19)
-     - 10.41 (20.62)
+     - 11.35 (10.09)
+     - 10.11 (9.31)
+     - 12.11 (9.93)
+     - 11.60 (10.41)
    * - model_static (390 ns)
-     - 2.09 (4.97)
-     - 1.90 (4.82)
-     - 2.04 (4.86)
-     - 2.15 (5.30)
-   * - model_spread (327 ns)
-     - 2.06 (3.47)
+     - 2.42 (2.09)
+     - 2.27 (1.90)
+     - 2.51 (2.04)
+     - 2.63 (2.15)
+   * - model_spread (252 ns; 327 ns before)
+     - 1.35 (2.06)
      -
      -
      -
    * - model_track and noise
-     - 0.22 (0.40)
-     - 0.13 (0.29)
-     - 0.17 (0.43)
-     - 0.16 (0.31)
+     - 0.18 (0.22)
+     - 0.15 (0.13)
+     - 0.19 (0.17)
+     - 0.19 (0.16)
    * - model_cpu_min, block benches and model
-     - 4.51 (9.17)
-     - 2.03 (5.12)
-     - 2.21 (5.30)
-     - 2.31 (5.63)
+     - 4.10 (4.51)
+     - 2.42 (2.03)
+     - 2.71 (2.21)
+     - 2.82 (2.31)
 
 The plan allows the block benches and the model 4 CPU-minutes a corner.
-In the last CI run the other corners met it and tt, the one corner that
-runs the spread bench, took 4.51, so the figure stands in the pending list.
-A single ``signoff sim`` run at tt on the same machine, beside up to seven
-other simulations, took 3.82. Both model benches cost what the whole-cell
-record costs per simulated nanosecond, and the step cap that shortened the
-10 MS/s record saved nothing when tried on the 80 MS/s record (CPU budget
-document, section 5).
-Two levers were tried after that run, each with ``signoff sim`` at the
+The corners other than tt met it in both runs. At tt, the one corner that
+runs the spread bench, the last run took 4.10, so the figure stands in the
+pending list. On the machine of the earliest CI runs the same command took
+about 3.3 at tt with the spread bench of ten slots, and in the CI run before
+those two, on a machine about 2.6 times slower, 9.17. Both model benches
+cost what the whole-cell record costs per simulated nanosecond, and the step
+cap that shortened the 10 MS/s record saved nothing when tried on the 80 MS/s
+record (CPU budget document, section 5).
+
+Two levers were tried after the CI run of ten slots, each with ``signoff sim`` at the
 corners named below, on the extracted core.
 
 The spread bench was cut from ten slots to seven by shifting three kinds on
@@ -358,8 +363,7 @@ path B (section 4). At tt it moved the per-path offset sigma from 286.6 to
 ``model_sndr_worst_db`` from 59.39 to 59.41 dB and
 ``model_image_3sigma_dbc`` by under 0.001 dB; the largest share that moved
 was M7 NMOS, 158.8 to 149.3 uV, now read on path B. The bench's time points
-fell from 12,457 to 9,498, and it is kept. Its CPU time in a run beside the
-record alone was 1.67 minutes, and ``model_cpu_min`` 4.07.
+fell from 12,457 to 9,498, and it is kept.
 
 A staircase of seven levels (0, 2/3, -1, -1/3, 1, 1/3, -2/3 V, 315 ns in
 place of 390 ns) was tried at the four corners and is not kept. At tt it

@@ -52,7 +52,7 @@ The table gives the figure of each row of the specification from the last whole 
 | power_80 | at most 7.5 mW | 6.46 | | | | sfdr80 | extracted core |
 | power_10 | at most 1.0 mW | 0.87 | | | | sfdr10 | extracted core |
 | model_sfdr: model SFDR against transistors | at most 3 dB | 1.07 | 0.51 | 0.85 | 0.73 | sfdr80 | model |
-| model_sndr: worst of 200 seeds (stretch) | at least 58 dB | 59.39 | | | | sfdr80 | model |
+| model_sndr: worst of 200 seeds (stretch) | at least 58 dB | 59.41 | | | | sfdr80 | model |
 | model_image: image at 3 sigma of 200 seeds (stretch) | at most -66 dBc | -70.36 | | | | sfdr80 | model |
 
 The 30 offset seeds have a mean of 0.31 mV and a sigma of 0.33 mV. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. It is taken on the extracted core, the stricter case. The last schematic figure, with estimated wire loads and the sizes before the corner work, was 196.1 uV at ss_hot. The drawn core is 23,551 um2 (`holdwell_core.area_um2` of the core configuration), and the blocks not drawn are estimated at 24,400 um2 more (`make area`, PCell boxes scaled by the drawn core's ratio, an estimate). The datasheet gives every corner of both modes, with the named spurs, power, start-up, input capacitance and area.
@@ -96,12 +96,12 @@ The test command runs the pytest cases of the measurement code, builds the layou
 
 ## 5. Run times
 
-CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run`, with the model and both circuit faults, used 126.7 CPU-minutes (7,580 s user and 24 s system for `make check`) and took 22 minutes on 8 cores, within the plan's 220 CPU-minutes. The run before it, on a slower machine and with the 10 MS/s record stepped at 50 ps, used 357.5 CPU-minutes. On this machine a simulation took about 40 % more CPU time beside six other simulations than beside three, so an 8-core run counts more CPU time than a 2-core one. The table below gives the CPU time of each bench. The sfdr80 figures are the command's own printout in the last CI run; the others are single timed runs on the same machine, each beside three to seven other simulations.
+CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run`, with the model and both circuit faults, used 144.5 CPU-minutes (8,643 s user and 29 s system for `make check`) and took 27 minutes on 8 cores, within the plan's 220 CPU-minutes. The run before it, on the same machine with the spread bench of ten slots, used 126.7; the same unchanged sfdr80 record took 10 to 20 % more CPU time in the last run, so the machine's speed varied between the two. The run before those, on a slower machine and with the 10 MS/s record stepped at 50 ps, used 357.5 CPU-minutes. On this machine a simulation took about 40 % more CPU time beside six other simulations than beside three, so an 8-core run counts more CPU time than a 2-core one. The table below gives the CPU time of each bench. The sfdr80 figures are the command's own printout in the last CI run; the others are single timed runs on the same machine, each beside three to seven other simulations.
 
 | Bench | Simulated time | CPU time a run | Runs in CI |
 |---|---|---|---|
-| sfdr80, record (last CI run) | 1732 ns | 9.3 to 10.4 min | 4 corners |
-| sfdr80, block benches and model (last CI run) | 390 ns staircase, DC, .noise; 327 ns spread at tt | 4.5 min at tt, 2.0 to 2.3 min elsewhere | 4 corners |
+| sfdr80, record (last CI run) | 1732 ns | 10.1 to 12.1 min | 4 corners |
+| sfdr80, block benches and model (last CI run) | 390 ns staircase, DC, .noise; 252 ns spread at tt | 4.1 min at tt, 2.4 to 2.8 min elsewhere | 4 corners |
 | function | 932 ns | 4.5 min | 4 corners, and once more for the mux fault |
 | sfdr10 | 6910 ns, steps of at most 500 ps | 5.6 to 8.4 min | 4 corners, and once more for the speed fault |
 | offset | 116 ns | about 0.5 min a seed | 30 seeds at tt |
@@ -114,7 +114,7 @@ CI's budget is CPU time, because it may run on a machine with only two cores. Th
 | pedestal (review) | 1760 ns | 8.4 min | |
 | startup, input_cap (review) | 3 us; AC | 5 to 23 s | |
 
-The review benches' times are from single runs on the machine of the earlier runs, whose sfdr80 record took 7.4 CPU-minutes against 8.8 to 10.4 here.
+The review benches' times are from single runs on the machine of the earlier runs, whose sfdr80 record took 7.4 CPU-minutes against 8.8 to 12.1 here.
 
 ## 6. Documents
 
