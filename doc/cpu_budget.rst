@@ -361,7 +361,7 @@ itself fell from 2.06 to 1.35 CPU-minutes.
    * - sfdr10, function, offset, layout checks, noise, tests and both
        fault reruns
      - as above
-     - 87.2
+     - 87.3
    * - Whole run, user plus system
      -
      - 144.5
