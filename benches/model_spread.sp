@@ -7,10 +7,11 @@ holdwell model_spread testbench
 * ---- stimulus --------------------------------------------------------------------
 * Zero differential input. The sfdr80 command puts each kind of matched device
 * of one path's positive side behind a gate source and adds the .param lines
-* shift_NAME, on_NAME, off_NAME and stop: slot j shifts one kind of path A by
-* its kit sigma around path A's sample and one kind of path B around path B's
-* sample a period later, each from the middle of the track before it to the
-* middle of the next one. The first and last slots are nominal.
+* shift_NAME, on_NAME, off_NAME and stop: each shifted slot moves one kind of
+* path A by its kit sigma around path A's sample and, in the first three, one
+* kind of path B around path B's sample a period later, each from the middle
+* of the track before it to the middle of the next one. The first and last
+* slots are nominal.
 .param period  = 12.5n
 .param release = 30n
 .param edge    = 100p

@@ -26,7 +26,7 @@ option numdgt=7
 save v(clk) v(rst_n) v(path) v(voutp) v(voutn) v(vdd) i(vdd)
 * tmax 500 ps: ngspice caps the step at tstep when tmax is not given, and at
 * 10 MS/s that cap, not the clock edges, set the run time. The edges still
-* set their own steps through the truncation error (CPU budget document, section 3).
+* set their own steps through the truncation error (CPU budget document, section 5).
 tran 50p 6910n 0 500p uic
 meas tran supply_current avg i(vdd) from=502n to=6902n
 let power_mw = -1000 * supply_current * v(vdd)[0]

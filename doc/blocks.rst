@@ -657,7 +657,7 @@ SFDR at 80 MS/s at ss_hot, so 250 fF is kept and the row
 ``sfdr10-typical`` stays open. The figures above were run with the sfdr10
 record stepped at 50 ps at most; with the 500 ps step cap of the CPU budget
 document (section 5), the last CI run gave 64.85 dB at tt and 68.0 to
-75.1 dB at the other corners.
+75.1 dB at the other corners (sfdr10, extracted core).
 
 
 9. Datasheet benches

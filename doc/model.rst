@@ -217,7 +217,8 @@ happen, so path B's readings of that slot and of the one before it are not
 used. The bench has seven slots of 25 ns, 252 ns in all. Section 7 gives its
 A/B against the earlier bench of ten slots with every kind on path A.
 
-The table below gives the shares of the tt run of section 3.
+The table below gives the shares of the last clean-clone CI run at tt
+(sfdr80, model), which a single ``signoff sim`` run at tt repeated.
 
 .. list-table:: Per-path sigma of each kind, tt
    :header-rows: 1

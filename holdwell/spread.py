@@ -217,17 +217,16 @@ def slot_readings(record, vdd):
         raise SamplingError(f"spread record has {len(edges)} edges, {need} needed")
     period = float(np.median(np.diff(edges)))
     starts = edges[0:SLOT_PERIODS * len(SLOTS):SLOT_PERIODS]
-    readings = {}
+    readings, ends = {}, {}
     for path, lag in (("A", 0), ("B", 1)):
-        ends = starts + (lag + END_READING) * period
-        names = np.where(np.interp(ends, time, record[PATH]) >= threshold, "B", "A")
+        ends[path] = starts + (lag + END_READING) * period
+        names = np.where(np.interp(ends[path], time, record[PATH]) >= threshold, "B", "A")
         if np.any(names != path):
             raise SamplingError(f"spread record: a slot's reading {lag + 1} is not path {path}")
-        readings[path] = (np.interp(ends, time, record[OUTPUTS[0]])
-                          - np.interp(ends, time, record[OUTPUTS[1]]))
-    a_ends = starts + END_READING * period
-    common = 0.5 * (np.interp(a_ends, time, record[TOPS[0]])
-                    + np.interp(a_ends, time, record[TOPS[1]]))
+        readings[path] = (np.interp(ends[path], time, record[OUTPUTS[0]])
+                          - np.interp(ends[path], time, record[OUTPUTS[1]]))
+    common = 0.5 * (np.interp(ends["A"], time, record[TOPS[0]])
+                    + np.interp(ends["A"], time, record[TOPS[1]]))
     return readings, float(np.mean(common)), starts, period
 
 
