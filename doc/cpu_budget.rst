@@ -154,7 +154,9 @@ less CPU time.
 When ``tran`` is given no ``tmax``, ngspice caps every step at ``tstep``
 (50 ps in every deck). At 80 MS/s the edges need shorter steps than that
 anyway, but the 100 ns period of the sfdr10 record is mostly flat, and its
-6910 ns ran at the cap: about 138,000 points. The sfdr10 deck now sets
+6910 ns ran mostly at the cap: 164,942 time points at tt, of which the cap
+alone forces 138,200. With a cap of 500 ps the same run took 46,941 points,
+and with one of 25 ps, 297,364. The sfdr10 deck now sets
 ``tmax`` to 500 ps and keeps ``tstep`` at 50 ps, so the saved record keeps its
 grid. The edges still get their short steps from the truncation error and
 from the clock source's breakpoints.
@@ -221,7 +223,10 @@ below the finer run at tt and 0.07 dB at ss_hot, and that the 500 ps
 figure lies 0.13 dB from it at both corners. The move against the finer
 reference is within a tenth of the margin at both corners, and the lever is
 kept on that ground. power_10 moved from
-0.86931 to 0.86930 mW at tt. The speed fault of the fault document is still caught at
+0.86931 to 0.86930 mW at tt. The skew between the paths, which no row
+limits, moved from 0.62 to 1.24 ps at tt (0.69 ps in the 25 ps reference)
+and from 0.93 to 0.81 ps at ss_hot (0.92 ps); at 3.9 MHz either is an image
+near -100 dBc. The speed fault of the fault document is still caught at
 500 ps: power_10 read 4.27 mW in the patched copy at tt.
 
 The same cap was tried on the 80 MS/s record and the function bench at tt,

@@ -457,7 +457,10 @@ The spectrum at tt is shown below.
 ----------------------
 
 The sfdr10 bench samples a full-scale 3.906 MHz tone (25 cycles in 64
-samples) at 10 MS/s with speed low. Its figures are given below.
+samples) at 10 MS/s with speed low, simulated with steps of at most 500 ps
+(CPU budget document, section 5). Its figures are given below. Their skew is
+good to about 0.6 ps: a finer run at tt gave 0.69 ps against the 1.24 ps in
+the table.
 
 .. list-table:: 10 MS/s, 3.906 MHz, sfdr10, extracted core
    :header-rows: 1
