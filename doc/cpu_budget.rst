@@ -225,8 +225,8 @@ reference is within a tenth of the margin at both corners, and the lever is
 kept on that ground. power_10 moved from
 0.86931 to 0.86930 mW at tt. The skew between the paths, which no row
 limits, moved from 0.62 to 1.24 ps at tt (0.69 ps in the 25 ps reference)
-and from 0.93 to 0.81 ps at ss_hot (0.92 ps); at 3.9 MHz either is an image
-near -100 dBc. The speed fault of the fault document is still caught at
+and from 0.93 to 0.81 ps at ss_hot (0.92 ps); at 3.9 MHz these give an
+image of 20 log10(pi fin dt), -96.3 to -102.3 dBc. The speed fault of the fault document is still caught at
 500 ps: power_10 read 4.27 mW in the patched copy at tt.
 
 The same cap was tried on the 80 MS/s record and the function bench at tt,
