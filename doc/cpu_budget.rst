@@ -370,3 +370,13 @@ itself fell from 2.06 to 1.35 CPU-minutes.
    * - Whole run, user plus system
      -
      - 144.5
+
+The clean-clone ``.ci/run`` after it, of the same benches with only comments,
+documents and a reader refactored without change of figure, used 196.8
+CPU-minutes (11,764 s user and 44 s system for ``make check``) and took 37
+minutes, within the budget, with every figure equal to the run above. Its
+sfdr80 record took 13.7 to 16.2 CPU-minutes a corner and its block benches
+and model 6.00 at tt and 3.35 to 3.93 elsewhere, so the machine was about
+half again slower than in the run above. At that speed two cores would need
+about 98 minutes plus the waits on the longest simulations, close to CI's
+120.

@@ -228,7 +228,7 @@ measured figures. Its five findings are listed below.
        The function bench of 32 samples and trap in sfdr10 failed that test
        and were not kept. The sfdr10 record's steps are capped at 500 ps in
        place of the 50 ps taken from tstep, kept on its A/B against a finer
-       run. The last clean-clone CI runs used 126.7 and 144.5 CPU-minutes.
+       run. The last three clean-clone CI runs used 126.7, 144.5 and 196.8 CPU-minutes, the spread between them mostly the machine's speed.
      - The CPU time printed at the end of every ``.ci/run``, each bench's
        CPU time in the README, and the A/B tables in the document on the
        simulation CPU budget.

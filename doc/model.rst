@@ -345,8 +345,12 @@ during it.
      - 2.71 (2.21)
      - 2.82 (2.31)
 
+In the clean-clone CI run after it, with every figure the same, the machine
+was slower: the record took 13.73 to 16.22 CPU-minutes and
+``model_cpu_min`` was 6.00 at tt and 3.35 to 3.93 elsewhere.
+
 The plan allows the block benches and the model 4 CPU-minutes a corner.
-The corners other than tt met it in both runs. At tt, the one corner that
+The corners other than tt met it in the two runs of the table. At tt, the one corner that
 runs the spread bench, the last run took 4.10, so the figure stands in the
 pending list. On the machine of the earliest CI runs the same command took
 about 3.3 at tt with the spread bench of ten slots, and in the CI run before

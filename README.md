@@ -96,12 +96,12 @@ The test command runs the pytest cases of the measurement code, builds the layou
 
 ## 5. Run times
 
-CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run`, with the model and both circuit faults, used 144.5 CPU-minutes (8,643 s user and 29 s system for `make check`) and took 27 minutes on 8 cores, within the plan's 220 CPU-minutes. The run before it, on the same machine with the spread bench of ten slots, used 126.7; the same unchanged sfdr80 record took 10 to 20 % more CPU time in the last run, so the machine's speed varied between the two. The run before those, on a slower machine and with the 10 MS/s record stepped at 50 ps, used 357.5 CPU-minutes. On this machine a simulation took about 40 % more CPU time beside six other simulations than beside three, so an 8-core run counts more CPU time than a 2-core one. The table below gives the CPU time of each bench. The sfdr80 figures are the command's own printout in the last CI run; the others are single timed runs on the same machine, each beside three to seven other simulations.
+CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run`, with the model and both circuit faults, used 196.8 CPU-minutes (11,764 s user and 44 s system for `make check`) and took 37 minutes on 8 cores, within the plan's 220 CPU-minutes. The two runs before it, of the same benches on the same kind of machine, used 144.5 and 126.7 (the second with the spread bench of ten slots); the unchanged sfdr80 record took 13.7 to 16.2 CPU-minutes a corner in the last run against 9.3 to 12.1 in those two, so the machine's speed varied by up to half between runs. The run before those, on a slower machine and with the 10 MS/s record stepped at 50 ps, used 357.5 CPU-minutes. On this machine a simulation took about 40 % more CPU time beside six other simulations than beside three, so an 8-core run counts more CPU time than a 2-core one. The table below gives the CPU time of each bench. The sfdr80 figures are the command's own printout in the CI run of 144.5 CPU-minutes; the others are single timed runs on the same machine, each beside three to seven other simulations.
 
 | Bench | Simulated time | CPU time a run | Runs in CI |
 |---|---|---|---|
-| sfdr80, record (last CI run) | 1732 ns | 10.1 to 12.1 min | 4 corners |
-| sfdr80, block benches and model (last CI run) | 390 ns staircase, DC, .noise; 252 ns spread at tt | 4.1 min at tt, 2.4 to 2.8 min elsewhere | 4 corners |
+| sfdr80, record (CI run of 144.5 CPU-minutes) | 1732 ns | 10.1 to 12.1 min | 4 corners |
+| sfdr80, block benches and model (CI run of 144.5 CPU-minutes) | 390 ns staircase, DC, .noise; 252 ns spread at tt | 4.1 min at tt, 2.4 to 2.8 min elsewhere | 4 corners |
 | function | 932 ns | 4.5 min | 4 corners, and once more for the mux fault |
 | sfdr10 | 6910 ns, steps of at most 500 ps | 5.6 to 8.4 min | 4 corners, and once more for the speed fault |
 | offset | 116 ns | about 0.5 min a seed | 30 seeds at tt |
@@ -114,7 +114,7 @@ CI's budget is CPU time, because it may run on a machine with only two cores. Th
 | pedestal (review) | 1760 ns | 8.4 min | |
 | startup, input_cap (review) | 3 us; AC | 5 to 23 s | |
 
-The review benches' times are from single runs on the machine of the earlier runs, whose sfdr80 record took 7.4 CPU-minutes against 8.8 to 12.1 here.
+The review benches' times are from single runs on the machine of the earlier runs, whose sfdr80 record took 7.4 CPU-minutes against 8.8 to 16.2 here.
 
 ## 6. Documents
 
