@@ -1,8 +1,9 @@
 * -----------------------------------------------------------------------------
 * fixture.inc    Source, clock, bias and load around holdwell
 * -----------------------------------------------------------------------------
-* The deck sets period, fin, swing (differential peak to peak), speed_level and
-* release, then includes this file. Clock edges are at delay + k period.
+* The deck sets period, speed_level and release, includes this file, then
+* includes its stimulus (tone.inc, or sources of its own). Clock edges are at
+* delay + k period.
 * Decks run their transient from power-up (tran ... uic) with reset asserted,
 * because ngspice finds no DC solution for the whole cell. Reset sets every
 * latch and flip-flop long before it is released.
@@ -23,8 +24,7 @@ vspeed  speed_src 0 {speed_level}
 rspeed  speed_src speed 1k
 
 * ---- differential input, 50 ohm a side -----------------------------------------
-vsigp   sigp 0 sin({common} {swing/4} {fin} 0 0 0)
-vsign   sign 0 sin({common} {-swing/4} {fin} 0 0 0)
+* The deck places the sources vsigp and vsign on sigp and sign.
 rsigp   sigp vinp 50
 rsign   sign vinn 50
 

@@ -14,6 +14,7 @@ holdwell function testbench
 .param release     = 90n
 
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/tone.inc
 
 .control
 set num_threads=1

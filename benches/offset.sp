@@ -16,6 +16,7 @@ holdwell offset testbench
 .param release     = 30n
 
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/tone.inc
 
 .control
 set num_threads=1

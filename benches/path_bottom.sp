@@ -15,6 +15,7 @@ holdwell path_bottom testbench
 .param release     = 90n
 
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/tone.inc
 
 * Inner nets carry the extracted core's names, because the sign-off
 * configuration simulates the drawn core in every bench.

@@ -16,6 +16,7 @@ holdwell pedestal testbench
 .param release     = 90n
 
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/tone.inc
 
 .control
 set num_threads=1

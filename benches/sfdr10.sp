@@ -13,6 +13,7 @@ holdwell sfdr10 testbench
 .param release     = 222n
 
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/tone.inc
 
 * Gear stays here: trap moved SFDR by 0.4 to 0.6 dB against gear and saved
 * only a tenth of the run time.
