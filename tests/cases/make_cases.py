@@ -169,6 +169,167 @@ def write_case(case, directory=HERE):
 
 
 # -----------------------------------------------------------------------------
+# Step records
+# -----------------------------------------------------------------------------
+
+STEP_NAMES   = ("time", "v(clk)", "v(rst_n)", "v(path)", "v(voutp)", "v(voutn)",
+                "v(sigp)", "v(sign)", "v(vinp)", "v(vinn)",
+                "v(xdut.mux_a)", "v(xdut.tg_a)", "v(xdut.tgb_a)",
+                "v(xdut.mux_b)", "v(xdut.tg_b)", "v(xdut.tgb_b)")
+STEP_POINTS  = 32           # rows per clock period
+STEP_SAMPLES = 37           # kept held samples
+STEP_LEVEL   = 0.9          # V, differential source level
+STEP_SLEW    = 200e-12      # s
+STEP_TAU     = 0.25e-9      # s, output settling after the mux closes
+MUX_CLOSE    = 2.5e-9       # s after the edge
+TG_OPEN      = 1.0e-9       # s after the edge, holding path
+TG_RETURN    = 1.2e-9       # s after the edge, path returning to track
+KICK_STEADY  = 0.12         # V, pin departure when a path returns to track
+KICK_CHANGE  = 0.40         # V, the same onto a changed input
+KICK_WIDTH   = 0.5e-9       # s at full departure, then a linear return over as long
+RESIDUE      = 3e-6         # V, pin offset from its source
+OUTPUT_COMMON = 1.8         # V
+
+# first sample after each change and its position, as in the step testbench
+STEP_CHANGES = ((6, "after"), (11, "after"), (17, "mid"),
+                (22, "mid"), (28, "before"), (33, "before"))
+
+
+@dataclass(frozen=True)
+class StepCase:
+    name:       str
+    k_a:        float = 0.04
+    k_b:        float = 0.02
+    through_a:  float = 0.004    # fraction of the step, mid-hold or late change
+    through_b:  float = 0.002
+    aperture_a: float = 0.001    # fraction of the step, change just after the TGs open
+    aperture_b: float = 0.0015
+    after:      float = 1.6e-9   # s from the edge to a change just after the TGs open
+    level:      float = STEP_LEVEL
+    drift:      float = 0.0      # V over the record, on every held value
+
+
+STEP_CASES = (
+    StepCase("step_known"),
+    StepCase("step_swapped", k_a=0.02, k_b=0.04, through_a=0.002, through_b=0.004,
+             aperture_a=0.0015, aperture_b=0.001),
+    StepCase("step_early",   after=0.5e-9),
+    StepCase("step_flat",    level=0.0),
+    StepCase("step_drift",   drift=2e-3),
+)
+
+
+def _change_times(case, edges, period):
+    offsets = {"after": case.after, "mid": 0.4 * period, "before": period - 2e-9}
+    return [edges[first - 1 + RESET_SAMPLES] + offsets[position]
+            for first, position in STEP_CHANGES]
+
+
+def _source(case, time, changes):
+    source = np.full(len(time), -case.level)
+    for number, start in enumerate(changes):
+        new = case.level if number % 2 == 0 else -case.level
+        ramp = np.clip((time - start) / STEP_SLEW, 0.0, 1.0)
+        source = np.where(time >= start, -new + 2 * new * ramp, source)
+    return source
+
+
+def _held(case, edges, changes, level, labels):
+    """Held value of each sample before and after a change in its hold."""
+    count = len(labels)
+    before = np.zeros(count)
+    after = np.zeros(count)
+    jumps = np.full(count, np.inf)
+    previous = 0.0
+    for m in range(count):
+        is_a = labels[m] == "a"
+        k = case.k_a if is_a else case.k_b
+        before[m] = (1 - k) * level[m] + k * previous + case.drift * m / count
+        after[m] = before[m]
+        for number, start in enumerate(changes):
+            if edges[m] <= start < edges[m + 1]:
+                if STEP_CHANGES[number][1] == "after":
+                    fraction = case.aperture_a if is_a else case.aperture_b
+                else:
+                    fraction = case.through_a if is_a else case.through_b
+                sign = 1.0 if number % 2 == 0 else -1.0
+                after[m] += sign * fraction * 2 * case.level
+                jumps[m] = start
+        previous = after[m]
+    return before, after, jumps
+
+
+def step_waveforms(case):
+    period = 1.0 / RATE
+    dt = period / STEP_POINTS
+    first_edge = RESET_PERIODS + 1
+    count = STEP_SAMPLES + RESET_SAMPLES
+    rows = (first_edge + count) * STEP_POINTS + STEP_POINTS // 2
+    index = np.arange(rows)
+    time = index * dt
+
+    # clock and reset, edges halfway between rows
+    phase = index % STEP_POINTS
+    clock = np.where((phase >= 1) & (phase <= STEP_POINTS // 2), VDD, 0.0)
+    edges = ((first_edge + np.arange(count + 1)) * STEP_POINTS + 0.5) * dt
+    reset = np.where(time > edges[0] - 0.5 * period, VDD, 0.0)
+    labels = np.where(np.arange(count) % 2 == 0, "a", "b")
+
+    changes = _change_times(case, edges, period)
+    source = _source(case, time, changes)
+    level = np.interp(edges[:count], time, source)
+    before, after, jumps = _held(case, edges, changes, level, labels)
+
+    output = np.zeros(rows)
+    path = np.zeros(rows)
+    mux = {"a": np.zeros(rows), "b": np.zeros(rows)}
+    track = {"a": np.full(rows, VDD), "b": np.full(rows, VDD)}
+    kick = np.zeros(rows)
+    start_value = 0.0
+    for m in range(count):
+        inside = (time >= edges[m]) & (time < edges[m + 1])
+        closing = edges[m] + MUX_CLOSE
+        closed = inside & (time >= closing)
+        target = np.where(time >= jumps[m], after[m], before[m])
+        if jumps[m] < closing:
+            target = np.full(rows, after[m])
+        settle = target + (start_value - before[m]) * np.exp(-np.clip(time - closing, 0.0, None) / STEP_TAU)
+        output[inside & ~closed] = start_value
+        output[closed] = settle[closed]
+        start_value = after[m]
+
+        mux[labels[m]][closed] = VDD
+        path[inside] = VDD if labels[m] == "b" else 0.0
+        track[labels[m]][(time >= edges[m] + TG_OPEN) & (time < edges[m + 1] + TG_RETURN)] = 0.0
+
+        # the path returning to track at this edge held the level before
+        returning = edges[m] + TG_RETURN
+        changed = m > 0 and abs(level[m - 1] - level[m]) > 0.1
+        height = KICK_CHANGE if changed else KICK_STEADY
+        shape = np.clip(1.0 - (time - returning - KICK_WIDTH) / KICK_WIDTH, 0.0, 1.0)
+        kick = np.where((time >= returning) & (time < returning + 2 * KICK_WIDTH),
+                        height * shape, kick)
+    output[time >= edges[count]] = start_value
+
+    common = 0.8
+    sigp, sign = common + source / 2, common - source / 2
+    columns = np.column_stack([
+        time, clock, reset, path,
+        OUTPUT_COMMON + output / 2, OUTPUT_COMMON - output / 2,
+        sigp, sign, sigp - kick + RESIDUE, sign - kick + RESIDUE,
+        mux["a"], track["a"], VDD - track["a"], mux["b"], track["b"], VDD - track["b"]])
+    return columns
+
+
+def write_step_case(case, directory=HERE):
+    lines = [MARKER, " ".join(f"{name:<14}" for name in STEP_NAMES).rstrip()]
+    lines += [" ".join(f"{value: .7e}" for value in row) for row in step_waveforms(case)]
+    path = Path(directory) / f"{case.name}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# -----------------------------------------------------------------------------
 # Model parameter files
 # -----------------------------------------------------------------------------
 
@@ -292,6 +453,9 @@ def write_log_cases(directory=HERE):
 def main():
     for case in CASES:
         path = write_case(case)
+        print(f"{path.name:<28} {path.stat().st_size // 1024:4d} kB")
+    for case in STEP_CASES:
+        path = write_step_case(case)
         print(f"{path.name:<28} {path.stat().st_size // 1024:4d} kB")
     for path in write_parameter_cases() + write_log_cases():
         print(f"{path.name:<28} {path.stat().st_size:6d} B")
