@@ -35,15 +35,21 @@ GATES = {
 # =============================================================================
 # Capacitor array
 # =============================================================================
-# CA and CB are the Caux units, each half the area of a Ch unit and centred
-# on its site. Row 1 is above the axis, row 2 below.
+# CA and CB are the Caux units, each half the area of a Ch unit. Row 1 is
+# above the axis, row 2 below. In hold the other path's plates follow the
+# input, so each top plate must see the other path's plus and minus plates
+# alike. The A- units see four B+ and four B- neighbours, the A+ units two B+,
+# four B- and the two CB units, whose top plate is on auxp. Each Caux unit is
+# moved AUX_SHIFT from its site toward its Ch neighbour, which keeps the
+# pair's centroid and makes it couple as strongly as a Ch unit.
 
 ARRAY = [
-    "CA B- A+ B+ A- B- A+ B+ A- CB".split(),
-    "CB A- B+ A+ B- A- B+ A+ B- CA".split(),
+    "CA B+ A- B- A+ B+ A- B- A+ CB".split(),
+    "CB A+ B- A- B+ A+ B- A- B+ CA".split(),
 ]
 UNIT      = "12.86u"
 UNIT_AUX  = "9.09u"
+AUX_SHIFT = 2.5         # toward the array centre, see below
 
 GROUPS = {
     #  group   path  top     bottom
@@ -411,6 +417,8 @@ class Array:
                 path, top, bottom = GROUPS[group]
                 side = 1 if path == "a" else -1
                 if top.startswith("aux"):
+                    shift = AUX_SHIFT if index < len(groups) / 2 else -AUX_SHIFT
+                    x += shift
                     canvas.place(cap_aux, x + (self.unit - microns(UNIT_AUX)) / 2, ARRAY_INNER)
                     offset = (3.5, 8.0) if row == 1 else (5.0, 9.5)
                 else:
