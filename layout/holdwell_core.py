@@ -62,6 +62,25 @@ GROUPS = {
 }
 
 # =============================================================================
+# Switch row buses
+# =============================================================================
+# Every TG couples its own input to its top plate through its source and drain
+# strips. A run of the opposite input beside each top-plate bus cancels it, so
+# a held sample does not follow the tracking path's input. The stack counts
+# from the gate edge inward, with the inn run just outside the edge. The run
+# lengths are set from the extracted couplings that make matching prints.
+
+STACK = [("inn", "run"), ("topp", "bus"), ("auxp", "bus"), ("topn", "bus"),
+         ("inp", "run"), ("auxn", "bus"), ("inp", "bus"), ("inn", "bus")]
+STACK_START = -0.18
+
+# length of each run beside its plate bus, from the row's first strip
+CROSS_RUNS = {
+    "n": {"inn": 28.1, "inp": 28.1},
+    "p": {"inn": 0.0,  "inp": 0.0},
+}
+
+# =============================================================================
 # Floorplan
 # =============================================================================
 
@@ -69,6 +88,8 @@ PITCH_DEVICE = 1.8      # device to device along a row
 HEAD         = 0.75     # gate contact beyond the active edge
 PITCH_BUS    = 0.9      # Metal2 buses over a row and gate lines between rows
 WIDTH_BUS    = 0.4
+WIDTH_RUN    = 0.24     # cross runs of the opposite input
+SPACE_RUN    = 0.24     # M2.e, beside a wide line over more than 1 um
 PITCH_ARRAY  = 15.0     # unit to unit, Metal5 plates 0.94 apart
 WIDTH_TRACK  = 0.5
 
@@ -213,11 +234,12 @@ def switch_row(tg, dummy, m7):
 class Row:
     """One row of devices with its gate edge, buses and gate lines."""
 
-    def __init__(self, devices, centre, edge, up, far=False):
+    def __init__(self, devices, centre, edge, up, far=False, runs=None):
         self.devices = devices
         self.edge = edge
         self.up = up
         self.far = far
+        self.runs = runs
         count = len(devices)
         for index, device in enumerate(devices):
             device.x = centre + (index - (count - 1) / 2) * PITCH_DEVICE - device.active / 2
@@ -231,19 +253,48 @@ class Row:
         return self.inward(-distance)
 
     def place_buses(self):
+        if self.runs is not None:
+            return self.stack_buses()
+
         # A net reaches a bus only where every device on it is under the bus,
         # so nets of the short devices take the buses near the gate edge. The
         # bottom plates keep theirs away from the gate lines (far).
         order = ["topp", "topn", "auxp", "auxn", "botp", "botn", "inp", "inn"]
+        nets = self.reach()
+        buses = {}
+        shortest = min(d.width for d in self.devices)
+        for slot, net in enumerate(sorted(nets, key=lambda n: (nets[n], order.index(n)))):
+            distance = shortest - 0.5 - slot * PITCH_BUS if self.far else 0.5 + slot * PITCH_BUS
+            if not 0.5 <= distance <= nets[net] - 0.3:
+                raise ValueError(f"no room for the {net} bus over its devices")
+            buses[net] = self.inward(distance)
+        return buses
+
+    def reach(self):
         nets = {}
         for device in self.devices:
             for net in device.nets:
                 if net != "vss":
                     nets[net] = min(nets.get(net, 99.0), device.width)
+        return nets
+
+    def stack_buses(self):
+        # switch rows: buses and cross runs in STACK order from the gate edge
+        nets = self.reach()
         buses = {}
-        shortest = min(d.width for d in self.devices)
-        for slot, net in enumerate(sorted(nets, key=lambda n: (nets[n], order.index(n)))):
-            distance = shortest - 0.5 - slot * PITCH_BUS if self.far else 0.5 + slot * PITCH_BUS
+        self.run_y = {}
+        edge = STACK_START
+        previous = None
+        for net, kind in STACK:
+            width = WIDTH_RUN if kind == "run" else WIDTH_BUS
+            if previous is not None:
+                edge += SPACE_RUN if "run" in (kind, previous) else PITCH_BUS - WIDTH_BUS
+            distance = edge + width / 2
+            edge += width
+            previous = kind
+            if kind == "run":
+                self.run_y[net] = self.inward(distance)
+                continue
             if not 0.5 <= distance <= nets[net] - 0.3:
                 raise ValueError(f"no room for the {net} bus over its devices")
             buses[net] = self.inward(distance)
@@ -303,14 +354,15 @@ class Block:
 
         bottom2 = self.lines1["bot"] + 1.1
         tallest2 = max(microns(DEVICES[g][1]) for g in ("tg_n", "dummy_n", "m7_n"))
-        self.row2 = Row(switch_row("tg_n", "dummy_n", "m7_n"), self.centre, bottom2 + tallest2, True)
+        self.row2 = Row(switch_row("tg_n", "dummy_n", "m7_n"), self.centre, bottom2 + tallest2, True,
+                        runs=CROSS_RUNS["n"])
         base = self.row2.edge + HEAD + 0.65
         self.lines2 = {"tg": base, "tgb": base + PITCH_BUS, "aux": base + 2 * PITCH_BUS}
         self.lines3 = {"auxb": base + 3 * PITCH_BUS, "tg": base + 4 * PITCH_BUS,
                        "tgb": base + 5 * PITCH_BUS}
 
         self.row3 = Row(switch_row("tg_p", "dummy_p", "m7_p"), self.centre,
-                        self.lines3["tgb"] + HEAD + 0.65, False)
+                        self.lines3["tgb"] + HEAD + 0.65, False, runs=CROSS_RUNS["p"])
         self.tap3 = self.row3.edge + self.row3.tallest + 0.9
         self.top = self.tap3 + 1.7
 
@@ -345,6 +397,12 @@ class Block:
         for row in (self.row1, self.row2, self.row3):
             for net, y in row.buses.items():
                 low, high = row.span(net)
+                if row.runs is not None:
+                    # both top buses and both input buses cross the whole row
+                    pair = [n for n in (("topp", "topn"), ("inp", "inn")) if net in n]
+                    if pair:
+                        spans = [row.span(n) for n in pair[0]]
+                        low, high = min(a for a, _ in spans), max(b for _, b in spans)
                 if net in LEFT:
                     low = LEFT[net]
                     canvas.via("Metal2", "Metal3", low, y)
@@ -355,6 +413,16 @@ class Block:
                     high = self.bottom_risers[net]
                     canvas.via("Metal2", "Metal3", high, y)
                 canvas.box("Metal2", low - 0.2, y - WIDTH_BUS / 2, high + 0.2, y + WIDTH_BUS / 2)
+
+        # cross runs from the input lines
+        for row in (self.row2, self.row3):
+            start = min(x for device in row.devices for x, _ in row.strips(device))
+            for net, y in row.run_y.items():
+                if row.runs[net] <= 0.0:
+                    continue
+                canvas.via("Metal2", "Metal3", LEFT[net], y)
+                canvas.box("Metal2", LEFT[net] - 0.2, y - WIDTH_RUN / 2,
+                           start + row.runs[net], y + WIDTH_RUN / 2)
 
         # plate risers from the tracks
         for net, x in list(self.risers.items()) + list(self.bottom_risers.items()):
