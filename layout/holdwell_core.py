@@ -92,6 +92,7 @@ WIDTH_RUN    = 0.24     # cross runs of the opposite input
 SPACE_RUN    = 0.24     # M2.e, beside a wide line over more than 1 um
 PITCH_ARRAY  = 15.0     # unit to unit, Metal5 plates 0.94 apart
 WIDTH_TRACK  = 0.5
+PAD_DOUBLE   = 0.35     # half length of a two-cut via pad
 
 # plate tracks on Metal4, distance from the axis
 TRACKS = {"topp": 1.5, "topn": 2.7, "auxp": 3.9, "auxn": 5.1, "botp": 6.3, "botn": 7.5}
@@ -158,8 +159,11 @@ class Canvas:
         half = pya.DTrans(pya.DTrans.M0 if self.sign < 0 else pya.DTrans.R0, pya.DVector())
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), half * local))
 
-    def via(self, bottom, top, x, y):
-        cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
+    def via(self, bottom, top, x, y, along=None):
+        # along: two cuts in a line along x or y, for the plate and M0 paths
+        columns, rows = {None: (1, 1), "x": (2, 1), "y": (1, 2)}[along]
+        cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns,
+                          vn_rows=rows, vt1_columns=columns, vt1_rows=rows)
         self.place(cell, x, y)
 
     def stack(self, bottom, top, x, y):
@@ -403,16 +407,15 @@ class Block:
                     if pair:
                         spans = [row.span(n) for n in pair[0]]
                         low, high = min(a for a, _ in spans), max(b for _, b in spans)
+                end = 0.2
                 if net in LEFT:
                     low = LEFT[net]
                     canvas.via("Metal2", "Metal3", low, y)
-                elif net in self.risers:
-                    high = self.risers[net]
-                    canvas.via("Metal2", "Metal3", high, y)
                 else:
-                    high = self.bottom_risers[net]
-                    canvas.via("Metal2", "Metal3", high, y)
-                canvas.box("Metal2", low - 0.2, y - WIDTH_BUS / 2, high + 0.2, y + WIDTH_BUS / 2)
+                    high = self.risers.get(net, self.bottom_risers.get(net))
+                    canvas.via("Metal2", "Metal3", high, y, along="x")
+                    end = PAD_DOUBLE
+                canvas.box("Metal2", low - 0.2, y - WIDTH_BUS / 2, high + end, y + WIDTH_BUS / 2)
 
         # cross runs from the input lines
         for row in (self.row2, self.row3):
@@ -429,7 +432,7 @@ class Block:
             ys = [row.buses[net] for row in (self.row1, self.row2, self.row3) if net in row.buses]
             high = self.top if net in ("topp", "topn") else max(ys)
             canvas.box("Metal3", x - 0.25, TRACKS[net] - 0.25, x + 0.25, high + 0.2)
-            canvas.via("Metal3", "Metal4", x, TRACKS[net])
+            canvas.via("Metal3", "Metal4", x, TRACKS[net], along="x")
         for net in ("topp", "topn"):
             x = self.risers[net]
             canvas.label("Metal3", f"top{path}{net[-1]}", x - 0.25, self.top - 0.5, x + 0.25, self.top)
@@ -499,15 +502,15 @@ class Array:
 
     def top_tap(self, canvas, x, track):
         # TopMetal1 off the top plate, down to Metal5 outside the bottom plate
-        pad = ARRAY_INNER - 1.21
-        canvas.box("TopMetal1", x - 0.82, pad - 0.82, x + 0.82, ARRAY_INNER + 1.0)
-        canvas.via("Metal5", "TopMetal1", x, pad)
+        pad = ARRAY_INNER - 1.6
+        canvas.box("TopMetal1", x - 0.82, pad - 1.05, x + 0.82, ARRAY_INNER + 1.0)
+        canvas.via("Metal5", "TopMetal1", x, pad, along="y")
         canvas.box("Metal5", x - 0.3, track - 0.3 if track < pad else pad, x + 0.3, pad)
-        canvas.via("Metal4", "Metal5", x, track)
+        canvas.via("Metal4", "Metal5", x, track, along="x")
 
     def bottom_tap(self, canvas, x, track):
         canvas.box("Metal5", x - 0.5, track - 0.3, x + 0.5, ARRAY_INNER - 0.5)
-        canvas.via("Metal4", "Metal5", x, track)
+        canvas.via("Metal4", "Metal5", x, track, along="x")
 
     def dummies(self, canvas):
         # the ring's Metal5 and TopMetal1, joined and shorted, down to the shield
@@ -548,7 +551,7 @@ def build(output):
         # plate tracks
         for net, y in TRACKS.items():
             start = block.risers.get(net, block.bottom_risers.get(net))
-            canvas.box("Metal4", start - 0.25, y - WIDTH_TRACK / 2, array.end, y + WIDTH_TRACK / 2)
+            canvas.box("Metal4", start - PAD_DOUBLE, y - WIDTH_TRACK / 2, array.end, y + WIDTH_TRACK / 2)
     canvas.sign = 1
 
     array.draw(canvas, cap, cap_aux)
