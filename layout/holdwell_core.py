@@ -117,7 +117,7 @@ SWAP = {"topp": "topn", "topn": "topp", "inp": "inn", "inn": "inp",
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "NoMetFiller": (160, 0),
 }
 PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
 
@@ -561,6 +561,22 @@ def build(output):
     for x in (COLUMN_LEFT + 0.5, block.column_right - 0.5):
         canvas.stack("Metal1", "Metal4", x, 0.0)
     canvas.label("Metal4", "vss", COLUMN_LEFT, -SHIELD / 2, COLUMN_LEFT + 0.5, SHIELD / 2)
+
+    # Metal fill is kept out of the plate wiring and the array, because the
+    # chip's fill grid is not mirrored about the axis and would unbalance the
+    # A and B couplings.
+    outer = array.unit_x(array.columns - 1) + array.unit + 0.6
+    top_row = array.unit_y(0) + array.unit + 0.6
+    risers = (block.risers["topp"] - 0.75, block.risers["auxn"] + 0.75)
+    bottoms = (block.bottom_risers["botp"] - 0.75, block.bottom_risers["botn"] + 0.75)
+    bottom_high = max(block.row1.buses.values()) + 0.5
+    for sign in (1, -1):
+        canvas.sign = sign
+        canvas.box("NoMetFiller", risers[0], 0.0, outer, top_row)
+        canvas.box("NoMetFiller", risers[0], 0.0, risers[1], block.top + 0.2)
+        canvas.box("NoMetFiller", bottoms[0], 0.0, risers[0], TRACKS["botn"] + 0.75)
+        canvas.box("NoMetFiller", bottoms[0], 0.0, bottoms[1], bottom_high)
+    canvas.sign = 1
 
     # substrate columns through both blocks
     height = 2 * block.column_top
