@@ -27,6 +27,7 @@ signoff:
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
+# exits 1 when a figure of the extracted core is beyond its target
 matching:
 	$(PYTHON) -m holdwell.extracted build/signoff/core/netlists/holdwell_core.spice
 

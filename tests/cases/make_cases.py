@@ -289,11 +289,186 @@ def write_log_cases(directory=HERE):
     return paths
 
 
+# -----------------------------------------------------------------------------
+# Extracted core netlists for holdwell.extracted
+# -----------------------------------------------------------------------------
+
+PORTS = ("inp inn topap topan cut_a tg_a tgb_a aux_a auxb_a bot_a\n"
+         "+ topbp topbn cut_b tg_b tgb_b aux_b auxb_b bot_b vdd vss")
+
+# known plate and clock figures: a 1.3 fF plate difference and 0.3 fF from
+# bot_a to one bottom plate, both beyond their targets
+KNOWN_LINES = """\
+X0 topap xpatha_botp cap_cmim l=12.86u w=12.86u
+X1 topan xpatha_botn cap_cmim l=12.86u w=12.86u
+X2 topbp xpathb_botp cap_cmim l=12.86u w=12.86u
+X3 topbn xpathb_botn cap_cmim l=12.86u w=12.86u
+X4 xpatha_auxp xpatha_auxn cap_cmim l=9.09u w=9.09u
+X5 xpathb_auxp xpathb_auxn cap_cmim l=9.09u w=9.09u
+X6 xpatha_botp cut_a xpatha_botn vss sg13_hv_nmos w=5u l=0.45u
+X7 xpathb_botp cut_b xpathb_botn vss sg13_hv_nmos w=5u l=0.45u
+X8 xpatha_botp bot_a vss vss sg13_hv_nmos w=5u l=0.45u
+X9 xpathb_botp bot_b vss vss sg13_hv_nmos w=5u l=0.45u
+
+* plates to ground
+C0 topap vss 10f
+C1 topan vss 11e-15
+C2 topbp vss 10.2f
+C3 topbn vss 11.1fF
+C4 xpatha_botp vss 6f
+C5 xpatha_botn vss 5.5f
+C6 xpathb_botp vss 6.3f
+C7 xpathb_botn vss 5.6f
+
+* top to bottom plate, counted on both
+C8 topap xpatha_botp 1.5f
+
+* clocks to bottom plates, own path and across
+C9 cut_a xpatha_botp 0.4f
+C10 cut_a xpatha_botn 0.2f
+C11 cut_b xpathb_botp 0.35f
+C12 cut_b xpathb_botn 0.2f
+C13 tg_b xpatha_botp 0.05f
+C14 bot_a
++ xpatha_botn 3e-16
+
+* clocks to other nets
+C15 tg_a tgb_a 2f
+C16 tg_a vss 0.7p
+"""
+
+# every figure within its target: the input switches with their dummies, and
+# each top plate's couplings to the inputs and to the other path
+BALANCED_LINES = """\
+X0 topap xpatha_botp cap_cmim l=12.86u w=12.86u
+X1 topan xpatha_botn cap_cmim l=12.86u w=12.86u
+X2 topbp xpathb_botp cap_cmim l=12.86u w=12.86u
+X3 topbn xpathb_botn cap_cmim l=12.86u w=12.86u
+X4 xpatha_auxp xpatha_auxn cap_cmim l=9.09u w=9.09u
+X5 xpathb_auxp xpathb_auxn cap_cmim l=9.09u w=9.09u
+X6 inp tg_a topap vss sg13_hv_nmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=0.45u
+X7 topan tg_a inn vss sg13_hv_nmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=0.45u
+X8 inp tg_b topbp vss sg13_hv_nmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=0.45u
+X9 topbn tg_b inn vss sg13_hv_nmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=0.45u
+X10 topap tgb_a topap vss sg13_hv_nmos ad=2.72p pd=16.68u as=0 ps=0 w=8u l=0.45u
+X11 topan tgb_a topan vss sg13_hv_nmos ad=2.72p pd=16.68u as=0 ps=0 w=8u l=0.45u
+X12 topbp tgb_b topbp vss sg13_hv_nmos ad=2.72p pd=16.68u as=0 ps=0 w=8u l=0.45u
+X13 topbn tgb_b topbn vss sg13_hv_nmos ad=2.72p pd=16.68u as=0 ps=0 w=8u l=0.45u
+X14 topap tg_a topap vdd sg13_hv_pmos ad=1.36p pd=8.68u as=0 ps=0 w=4u l=0.4u
+X15 topan tg_a topan vdd sg13_hv_pmos ad=1.36p pd=8.68u as=0 ps=0 w=4u l=0.4u
+X16 topbp tg_b topbp vdd sg13_hv_pmos ad=1.36p pd=8.68u as=0 ps=0 w=4u l=0.4u
+X17 topbn tg_b topbn vdd sg13_hv_pmos ad=1.36p pd=8.68u as=0 ps=0 w=4u l=0.4u
+X18 xpatha_botp cut_a xpatha_botn vss sg13_hv_nmos ad=1.7p pd=10.68u as=1.7p ps=10.68u w=5u l=0.45u
+X19 xpathb_botp cut_b xpathb_botn vss sg13_hv_nmos ad=1.7p pd=10.68u as=1.7p ps=10.68u w=5u l=0.45u
+
+* plates to ground
+C0 topap vss 80f
+C1 topan vss 82f
+C2 topbp vss 80.1f
+C3 topbn vss 81.9f
+C4 xpatha_botp vss 60f
+C5 xpatha_botn vss 55f
+C6 xpathb_botp vss 60.2f
+C7 xpathb_botn vss 55.1f
+
+* clocks to bottom plates
+C8 cut_a xpatha_botp 0.5f
+C9 cut_a xpatha_botn 0.45f
+C10 cut_b xpathb_botp 0.5f
+C11 cut_b xpathb_botn 0.45f
+C12 bot_a xpatha_botp 0.7f
+C13 bot_b xpathb_botp 0.7f
+
+* top plates to the inputs and to the other path's plates
+C14 topap inp 7f
+C15 topap inn 6.8f
+C16 topan inp 6.9f
+C17 topan inn 6.6f
+C18 topbp inp 7f
+C19 topbp inn 6.8f
+C20 topbn inp 6.9f
+C21 topbn inn 6.6f
+C22 topap topbp 2f
+C23 topap topbn 3.4f
+C24 topan topbp 3.3f
+C25 topan topbn 3.7f
+C26 topbp topan 0.05f
+C27 topap xpathb_auxp 1.6f
+C28 topap xpathb_auxn 0.5f
+C29 topbp xpatha_auxp 1.6f
+C30 topbp xpatha_auxn 0.5f
+C31 topan xpathb_auxp 0.3f
+C32 topbn xpatha_auxp 0.3f
+C33 topan xpathb_auxn 0.3f
+C34 topbn xpatha_auxn 0.3f
+"""
+
+
+def _changed_lines(lines, replace=(), add=()):
+    for old, new in replace:
+        if old not in lines:
+            raise ValueError(f"no line {old!r} in the netlist")
+        lines = lines.replace(old, new)
+    return lines + "".join(line + "\n" for line in add)
+
+
+EXTRACTED_CASES = {
+    "extracted_known": (
+        "known plate and clock figures", KNOWN_LINES),
+    "extracted_balanced": (
+        "every figure within its target", BALANCED_LINES),
+    "extracted_junction": (
+        "the false dummy junction on a PMOS of topap but an NMOS of topbp",
+        _changed_lines(BALANCED_LINES, replace=(
+            ("X12 topbp tgb_b topbp vss sg13_hv_nmos ad=2.72p pd=16.68u as=0 ps=0",
+             "X12 topbp tgb_b topbp vss sg13_hv_nmos ad=2.72p pd=16.68u as=36.7409p ps=0.46714m"),
+            ("X14 topap tg_a topap vdd sg13_hv_pmos ad=1.36p pd=8.68u as=0 ps=0",
+             "X14 topap tg_a topap vdd sg13_hv_pmos ad=1.36p pd=8.68u as=36.7409p ps=0.46714m"),
+        ))),
+    "extracted_clock_split": (
+        "cut_b coupled unevenly to its two bottom plates, with the same sum as cut_a",
+        _changed_lines(BALANCED_LINES, replace=(
+            ("C10 cut_b xpathb_botp 0.5f", "C10 cut_b xpathb_botp 0.75f"),
+            ("C11 cut_b xpathb_botn 0.45f", "C11 cut_b xpathb_botn 0.2f"),
+        ))),
+    "extracted_feedthrough": (
+        "1.3 fF of topap's coupling moved from vss to inp",
+        _changed_lines(BALANCED_LINES, replace=(
+            ("C0 topap vss 80f", "C0 topap vss 78.7f"),
+            ("C14 topap inp 7f", "C14 topap inp 8.3f"),
+        ))),
+    "extracted_no_bottom": (
+        "no negative bottom plate on path A",
+        _changed_lines(KNOWN_LINES, replace=(
+            ("X1 topan xpatha_botn", "X1 topan vss"),
+            ("X6 xpatha_botp cut_a xpatha_botn", "X6 xpatha_botp cut_a vss"),
+            ("C5 xpatha_botn vss", "C5 topan vss"),
+            ("C10 cut_a xpatha_botn", "C10 cut_a vss"),
+            ("+ xpatha_botn 3e-16", "+ vss 3e-16"),
+        ))),
+    "extracted_garbled": (
+        "a capacitor value that is not a number",
+        _changed_lines(KNOWN_LINES, replace=(
+            ("C9 cut_a xpatha_botp 0.4f", "C9 cut_a xpatha_botp 0,4f"),
+        ))),
+}
+
+
+def write_extracted_cases(directory=HERE):
+    paths = []
+    for name, (title, lines) in EXTRACTED_CASES.items():
+        path = Path(directory) / f"{name}.spice"
+        path.write_text(f"*{MARKER[1:]}\n* Extracted core with {title}\n"
+                        f".subckt holdwell_core {PORTS}\n{lines}.ends holdwell_core\n")
+        paths.append(path)
+    return paths
+
+
 def main():
     for case in CASES:
         path = write_case(case)
         print(f"{path.name:<28} {path.stat().st_size // 1024:4d} kB")
-    for path in write_parameter_cases() + write_log_cases():
+    for path in write_parameter_cases() + write_log_cases() + write_extracted_cases():
         print(f"{path.name:<28} {path.stat().st_size:6d} B")
 
 
