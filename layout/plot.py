@@ -11,7 +11,7 @@ import pya
 WIDTH  = 1400
 HEIGHT = 560
 LAYERS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
-          "MIM", "TopMetal1", "NWell"]
+          "MIM", "TopMetal1", "NWell", "NoMetFiller"]
 SCRIPT = "layout/plot.py"
 
 
