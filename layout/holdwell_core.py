@@ -49,7 +49,7 @@ ARRAY = [
 ]
 UNIT      = "12.86u"
 UNIT_AUX  = "9.09u"
-AUX_SHIFT = 2.5         # toward the array centre, see below
+AUX_SHIFT = 2.5         # Caux units toward the array centre
 
 GROUPS = {
     #  group   path  top     bottom
@@ -490,8 +490,7 @@ class Array:
                 path, top, bottom = GROUPS[group]
                 side = 1 if path == "a" else -1
                 if top.startswith("aux"):
-                    shift = AUX_SHIFT if index < len(groups) / 2 else -AUX_SHIFT
-                    x += shift
+                    x += AUX_SHIFT if index < len(groups) / 2 else -AUX_SHIFT
                     canvas.place(cap_aux, x + (self.unit - microns(UNIT_AUX)) / 2, ARRAY_INNER)
                     offset = (3.5, 8.0) if row == 1 else (5.0, 9.5)
                 else:
