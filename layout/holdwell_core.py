@@ -35,15 +35,21 @@ GATES = {
 # =============================================================================
 # Capacitor array
 # =============================================================================
-# CA and CB are the Caux units, each half the area of a Ch unit and centred
-# on its site. Row 1 is above the axis, row 2 below.
+# CA and CB are the Caux units, each half the area of a Ch unit. Row 1 is
+# above the axis, row 2 below. In hold the other path's plates follow the
+# input, so each top plate must see the other path's plus and minus plates
+# alike. The A- units see four B+ and four B- neighbours, the A+ units two B+,
+# four B- and the two CB units, whose top plate is on auxp. Each Caux unit is
+# moved AUX_SHIFT from its site toward its Ch neighbour, which keeps the
+# pair's centroid and makes it couple as strongly as a Ch unit.
 
 ARRAY = [
-    "CA B- A+ B+ A- B- A+ B+ A- CB".split(),
-    "CB A- B+ A+ B- A- B+ A+ B- CA".split(),
+    "CA B+ A- B- A+ B+ A- B- A+ CB".split(),
+    "CB A+ B- A- B+ A+ B- A- B+ CA".split(),
 ]
 UNIT      = "12.86u"
 UNIT_AUX  = "9.09u"
+AUX_SHIFT = 2.5         # Caux units toward the array centre
 
 GROUPS = {
     #  group   path  top     bottom
@@ -56,15 +62,39 @@ GROUPS = {
 }
 
 # =============================================================================
+# Switch row buses
+# =============================================================================
+# Every TG couples its own input to its top plate through its source and drain
+# strips. A run of the opposite input beside each top-plate bus cancels it, so
+# a held sample does not follow the tracking path's input. The stack counts
+# from the gate edge inward, with the inn run just outside the edge. The run
+# lengths are set from the extracted couplings that make matching prints.
+
+STACK = [("inn", "run"), ("topp", "bus"), ("auxp", "bus"), ("topn", "bus"),
+         ("inp", "run"), ("auxn", "bus"), ("inp", "bus"), ("inn", "bus")]
+STACK_START = -0.18
+
+# length of each run beside its plate bus, from the row's first strip
+CROSS_RUNS = {
+    "n": {"inn": 28.1, "inp": 28.1},
+    "p": {"inn": 0.0,  "inp": 0.0},
+}
+
+# =============================================================================
 # Floorplan
 # =============================================================================
+
+ORIGIN       = 0.2      # x shift of the whole drawing, see build()
 
 PITCH_DEVICE = 1.8      # device to device along a row
 HEAD         = 0.75     # gate contact beyond the active edge
 PITCH_BUS    = 0.9      # Metal2 buses over a row and gate lines between rows
 WIDTH_BUS    = 0.4
+WIDTH_RUN    = 0.24     # cross runs of the opposite input
+SPACE_RUN    = 0.24     # M2.e, beside a wide line over more than 1 um
 PITCH_ARRAY  = 15.0     # unit to unit, Metal5 plates 0.94 apart
 WIDTH_TRACK  = 0.5
+PAD_DOUBLE   = 0.35     # half length of a two-cut via pad
 
 # plate tracks on Metal4, distance from the axis
 TRACKS = {"topp": 1.5, "topn": 2.7, "auxp": 3.9, "auxn": 5.1, "botp": 6.3, "botn": 7.5}
@@ -89,7 +119,7 @@ SWAP = {"topp": "topn", "topn": "topp", "inp": "inn", "inn": "inp",
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "NoMetFiller": (160, 0),
 }
 PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
 
@@ -131,8 +161,11 @@ class Canvas:
         half = pya.DTrans(pya.DTrans.M0 if self.sign < 0 else pya.DTrans.R0, pya.DVector())
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), half * local))
 
-    def via(self, bottom, top, x, y):
-        cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
+    def via(self, bottom, top, x, y, along=None):
+        # along: two cuts in a line along x or y, for the plate and M0 paths
+        columns, rows = {None: (1, 1), "x": (2, 1), "y": (1, 2)}[along]
+        cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns,
+                          vn_rows=rows, vt1_columns=columns, vt1_rows=rows)
         self.place(cell, x, y)
 
     def stack(self, bottom, top, x, y):
@@ -207,11 +240,12 @@ def switch_row(tg, dummy, m7):
 class Row:
     """One row of devices with its gate edge, buses and gate lines."""
 
-    def __init__(self, devices, centre, edge, up, far=False):
+    def __init__(self, devices, centre, edge, up, far=False, runs=None):
         self.devices = devices
         self.edge = edge
         self.up = up
         self.far = far
+        self.runs = runs
         count = len(devices)
         for index, device in enumerate(devices):
             device.x = centre + (index - (count - 1) / 2) * PITCH_DEVICE - device.active / 2
@@ -225,19 +259,48 @@ class Row:
         return self.inward(-distance)
 
     def place_buses(self):
+        if self.runs is not None:
+            return self.stack_buses()
+
         # A net reaches a bus only where every device on it is under the bus,
         # so nets of the short devices take the buses near the gate edge. The
         # bottom plates keep theirs away from the gate lines (far).
         order = ["topp", "topn", "auxp", "auxn", "botp", "botn", "inp", "inn"]
+        nets = self.reach()
+        buses = {}
+        shortest = min(d.width for d in self.devices)
+        for slot, net in enumerate(sorted(nets, key=lambda n: (nets[n], order.index(n)))):
+            distance = shortest - 0.5 - slot * PITCH_BUS if self.far else 0.5 + slot * PITCH_BUS
+            if not 0.5 <= distance <= nets[net] - 0.3:
+                raise ValueError(f"no room for the {net} bus over its devices")
+            buses[net] = self.inward(distance)
+        return buses
+
+    def reach(self):
         nets = {}
         for device in self.devices:
             for net in device.nets:
                 if net != "vss":
                     nets[net] = min(nets.get(net, 99.0), device.width)
+        return nets
+
+    def stack_buses(self):
+        # switch rows: buses and cross runs in STACK order from the gate edge
+        nets = self.reach()
         buses = {}
-        shortest = min(d.width for d in self.devices)
-        for slot, net in enumerate(sorted(nets, key=lambda n: (nets[n], order.index(n)))):
-            distance = shortest - 0.5 - slot * PITCH_BUS if self.far else 0.5 + slot * PITCH_BUS
+        self.run_y = {}
+        edge = STACK_START
+        previous = None
+        for net, kind in STACK:
+            width = WIDTH_RUN if kind == "run" else WIDTH_BUS
+            if previous is not None:
+                edge += SPACE_RUN if "run" in (kind, previous) else PITCH_BUS - WIDTH_BUS
+            distance = edge + width / 2
+            edge += width
+            previous = kind
+            if kind == "run":
+                self.run_y[net] = self.inward(distance)
+                continue
             if not 0.5 <= distance <= nets[net] - 0.3:
                 raise ValueError(f"no room for the {net} bus over its devices")
             buses[net] = self.inward(distance)
@@ -297,14 +360,15 @@ class Block:
 
         bottom2 = self.lines1["bot"] + 1.1
         tallest2 = max(microns(DEVICES[g][1]) for g in ("tg_n", "dummy_n", "m7_n"))
-        self.row2 = Row(switch_row("tg_n", "dummy_n", "m7_n"), self.centre, bottom2 + tallest2, True)
+        self.row2 = Row(switch_row("tg_n", "dummy_n", "m7_n"), self.centre, bottom2 + tallest2, True,
+                        runs=CROSS_RUNS["n"])
         base = self.row2.edge + HEAD + 0.65
         self.lines2 = {"tg": base, "tgb": base + PITCH_BUS, "aux": base + 2 * PITCH_BUS}
         self.lines3 = {"auxb": base + 3 * PITCH_BUS, "tg": base + 4 * PITCH_BUS,
                        "tgb": base + 5 * PITCH_BUS}
 
         self.row3 = Row(switch_row("tg_p", "dummy_p", "m7_p"), self.centre,
-                        self.lines3["tgb"] + HEAD + 0.65, False)
+                        self.lines3["tgb"] + HEAD + 0.65, False, runs=CROSS_RUNS["p"])
         self.tap3 = self.row3.edge + self.row3.tallest + 0.9
         self.top = self.tap3 + 1.7
 
@@ -339,23 +403,38 @@ class Block:
         for row in (self.row1, self.row2, self.row3):
             for net, y in row.buses.items():
                 low, high = row.span(net)
+                if row.runs is not None:
+                    # both top buses and both input buses cross the whole row
+                    pair = [n for n in (("topp", "topn"), ("inp", "inn")) if net in n]
+                    if pair:
+                        spans = [row.span(n) for n in pair[0]]
+                        low, high = min(a for a, _ in spans), max(b for _, b in spans)
+                end = 0.2
                 if net in LEFT:
                     low = LEFT[net]
                     canvas.via("Metal2", "Metal3", low, y)
-                elif net in self.risers:
-                    high = self.risers[net]
-                    canvas.via("Metal2", "Metal3", high, y)
                 else:
-                    high = self.bottom_risers[net]
-                    canvas.via("Metal2", "Metal3", high, y)
-                canvas.box("Metal2", low - 0.2, y - WIDTH_BUS / 2, high + 0.2, y + WIDTH_BUS / 2)
+                    high = self.risers.get(net, self.bottom_risers.get(net))
+                    canvas.via("Metal2", "Metal3", high, y, along="x")
+                    end = PAD_DOUBLE
+                canvas.box("Metal2", low - 0.2, y - WIDTH_BUS / 2, high + end, y + WIDTH_BUS / 2)
+
+        # cross runs from the input lines
+        for row in (self.row2, self.row3):
+            start = min(x for device in row.devices for x, _ in row.strips(device))
+            for net, y in row.run_y.items():
+                if row.runs[net] <= 0.0:
+                    continue
+                canvas.via("Metal2", "Metal3", LEFT[net], y)
+                canvas.box("Metal2", LEFT[net] - 0.2, y - WIDTH_RUN / 2,
+                           start + row.runs[net], y + WIDTH_RUN / 2)
 
         # plate risers from the tracks
         for net, x in list(self.risers.items()) + list(self.bottom_risers.items()):
             ys = [row.buses[net] for row in (self.row1, self.row2, self.row3) if net in row.buses]
             high = self.top if net in ("topp", "topn") else max(ys)
             canvas.box("Metal3", x - 0.25, TRACKS[net] - 0.25, x + 0.25, high + 0.2)
-            canvas.via("Metal3", "Metal4", x, TRACKS[net])
+            canvas.via("Metal3", "Metal4", x, TRACKS[net], along="x")
         for net in ("topp", "topn"):
             x = self.risers[net]
             canvas.label("Metal3", f"top{path}{net[-1]}", x - 0.25, self.top - 0.5, x + 0.25, self.top)
@@ -411,6 +490,7 @@ class Array:
                 path, top, bottom = GROUPS[group]
                 side = 1 if path == "a" else -1
                 if top.startswith("aux"):
+                    x += AUX_SHIFT if index < len(groups) / 2 else -AUX_SHIFT
                     canvas.place(cap_aux, x + (self.unit - microns(UNIT_AUX)) / 2, ARRAY_INNER)
                     offset = (3.5, 8.0) if row == 1 else (5.0, 9.5)
                 else:
@@ -423,15 +503,15 @@ class Array:
 
     def top_tap(self, canvas, x, track):
         # TopMetal1 off the top plate, down to Metal5 outside the bottom plate
-        pad = ARRAY_INNER - 1.21
-        canvas.box("TopMetal1", x - 0.82, pad - 0.82, x + 0.82, ARRAY_INNER + 1.0)
-        canvas.via("Metal5", "TopMetal1", x, pad)
+        pad = ARRAY_INNER - 1.6
+        canvas.box("TopMetal1", x - 0.82, pad - 1.05, x + 0.82, ARRAY_INNER + 1.0)
+        canvas.via("Metal5", "TopMetal1", x, pad, along="y")
         canvas.box("Metal5", x - 0.3, track - 0.3 if track < pad else pad, x + 0.3, pad)
-        canvas.via("Metal4", "Metal5", x, track)
+        canvas.via("Metal4", "Metal5", x, track, along="x")
 
     def bottom_tap(self, canvas, x, track):
         canvas.box("Metal5", x - 0.5, track - 0.3, x + 0.5, ARRAY_INNER - 0.5)
-        canvas.via("Metal4", "Metal5", x, track)
+        canvas.via("Metal4", "Metal5", x, track, along="x")
 
     def dummies(self, canvas):
         # the ring's Metal5 and TopMetal1, joined and shorted, down to the shield
@@ -472,7 +552,7 @@ def build(output):
         # plate tracks
         for net, y in TRACKS.items():
             start = block.risers.get(net, block.bottom_risers.get(net))
-            canvas.box("Metal4", start - 0.25, y - WIDTH_TRACK / 2, array.end, y + WIDTH_TRACK / 2)
+            canvas.box("Metal4", start - PAD_DOUBLE, y - WIDTH_TRACK / 2, array.end, y + WIDTH_TRACK / 2)
     canvas.sign = 1
 
     array.draw(canvas, cap, cap_aux)
@@ -482,6 +562,22 @@ def build(output):
     for x in (COLUMN_LEFT + 0.5, block.column_right - 0.5):
         canvas.stack("Metal1", "Metal4", x, 0.0)
     canvas.label("Metal4", "vss", COLUMN_LEFT, -SHIELD / 2, COLUMN_LEFT + 0.5, SHIELD / 2)
+
+    # Metal fill is kept out of the plate wiring and the array, because the
+    # chip's fill grid is not mirrored about the axis and would unbalance the
+    # A and B couplings.
+    outer = array.unit_x(array.columns - 1) + array.unit + 0.6
+    top_row = array.unit_y(0) + array.unit + 0.6
+    risers = (block.risers["topp"] - 0.75, block.risers["auxn"] + 0.75)
+    bottoms = (block.bottom_risers["botp"] - 0.75, block.bottom_risers["botn"] + 0.75)
+    bottom_high = max(block.row1.buses.values()) + 0.5
+    for sign in (1, -1):
+        canvas.sign = sign
+        canvas.box("NoMetFiller", risers[0], 0.0, outer, top_row)
+        canvas.box("NoMetFiller", risers[0], 0.0, risers[1], block.top + 0.2)
+        canvas.box("NoMetFiller", bottoms[0], 0.0, risers[0], TRACKS["botn"] + 0.75)
+        canvas.box("NoMetFiller", bottoms[0], 0.0, bottoms[1], bottom_high)
+    canvas.sign = 1
 
     # substrate columns through both blocks
     height = 2 * block.column_top
@@ -500,6 +596,13 @@ def build(output):
     canvas.box("ThickGateOx", 0.0, -block.top - 0.5, block.column_right + 1.0, block.top + 0.5)
 
     canvas.write_labels()
+
+    # Magic prints devices in the hash order of their positions, and the first
+    # shorted dummy printed on a net takes the net's whole Metal1 area as its
+    # source junction. Shifted by ORIGIN, that device is an NMOS dummy on all
+    # four top plates, so A and B carry the same false junction. A device move
+    # can change this, which the junction sums of the matching check show.
+    top.transform(pya.DTrans(pya.DVector(ORIGIN, 0.0)))
     layout.write(output)
 
 
