@@ -19,6 +19,7 @@
 vdd   vdd    0 {vdd}
 vwell well   0 {vdd}
 vcm   cm     0 0.8
+vocm  ocm    0 1.6
 
 * clk rises at (k + 0.5) periods, rst_n is released while clk is high
 vclk  clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
@@ -27,15 +28,16 @@ vrst  rst_source 0 pwl(0 0 {release} 0 {release+200p} {vdd})
 rrst  rst_source rst_n 1k
 
 xdut clk rst_n path cut_a tg_a tgb_a aux_a auxb_a bot_a mux_a
-+ cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b vdd 0 holdwell_clkgen
++ cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b eq eqb vdd 0 holdwell_clkgen
 
 * -----------------------------------------------------------------------------
 * Switch gate loads
 * -----------------------------------------------------------------------------
 
-* The switch channels sit at the input common mode, so each gate sees its
-* in-circuit capacitance. Wells have their own source to keep vdd's current
-* to the block alone.
+* The switch channels sit at the input common mode, and those of the output
+* equalise gate at the output common mode, so each gate sees its in-circuit
+* capacitance. Wells have their own source to keep vdd's current to the block
+* alone.
 
 xcut_a   cm cut_a  cm 0    sg13_hv_nmos w=20u l=0.45u
 xtg1_a   cm tg_a   cm 0    sg13_hv_nmos w=80u l=0.45u
@@ -65,15 +67,19 @@ xauxb_b  cm auxb_b cm well sg13_hv_pmos w=16u l=0.4u
 xbot_b   cm bot_b  cm 0    sg13_hv_nmos w=60u l=0.45u
 xmux_b   cm mux_b  cm 0    sg13_hv_nmos w=20u l=0.45u
 
+xeqg     cm  eq    cm  0    sg13_hv_nmos w=4u  l=0.45u
+xeqn     ocm eq    ocm 0    sg13_hv_nmos w=10u l=0.45u
+xeqp     ocm eqb   ocm well sg13_hv_pmos w=20u l=0.4u
+
 xpath_n  cm path   cm 0    sg13_hv_nmos w=2u  l=0.45u
 xpath_p  cm path   cm well sg13_hv_pmos w=4u  l=0.4u
 
 .control
 set num_threads=1
 save v(clk) v(path) i(vdd)
-+ v(xdut.hold_n_a) v(xdut.hold_n_b) v(xdut.tgoff_a) v(xdut.tgoff_b)
++ v(xdut.hold_n_a) v(xdut.hold_n_b) v(xdut.xphases_a.tgoff) v(xdut.xphases_b.tgoff)
 + v(cut_a) v(tg_a) v(tgb_a) v(aux_a) v(auxb_a) v(bot_a) v(mux_a)
-+ v(cut_b) v(tg_b) v(tgb_b) v(aux_b) v(auxb_b) v(bot_b) v(mux_b)
++ v(cut_b) v(tg_b) v(tgb_b) v(aux_b) v(auxb_b) v(bot_b) v(mux_b) v(eq) v(eqb)
 
 let samples = 10
 let tstop = (samples + 3)*period
@@ -110,6 +116,9 @@ let hold_late   = 0
 let tg_skew     = 0
 let aux_skew    = 0
 let mux_late    = 0
+let eq_after    = 1
+let eq_before   = 1
+let eq_window   = 1
 
 * states during reset
 let probe = release - 1n
@@ -145,6 +154,20 @@ if first_a lt 0 or first_b lt 0
   let errors = errors + 1
 end
 let first_path_a = first_a lt first_b
+
+* the equalise switches are on during reset
+let level = -100
+meas tran level find v(eq) at=$&probe > /dev/null
+let errors = errors + (level lt -10)
+if level lt hi
+  let reset_ok = 0
+end
+let level = -100
+meas tran level find v(eqb) at=$&probe > /dev/null
+let errors = errors + (level lt -10)
+if level gt lo
+  let reset_ok = 0
+end
 
 * -----------------------------------------------------------------------------
 * Sampling edges
@@ -336,7 +359,7 @@ while k lt samples
 
     * and path y's mux stays off only if its tgoff falls before clk does
     let event = -1
-    meas tran event when v(xdut.tgoff_{$y})=$&mid fall=1 from=$&window_start to=$&window_end > /dev/null
+    meas tran event when v(xdut.xphases_{$y}.tgoff)=$&mid fall=1 from=$&window_start to=$&window_end > /dev/null
     let missing = missing + (event lt 0)
     let hold_after = event - clk_mid
     let hold_late = (hold_late gt hold_after)*hold_late + (hold_late le hold_after)*hold_after
@@ -350,6 +373,38 @@ while k lt samples
     let missing = missing + (event lt 0)
     let skew_now = abs(event - tg_mid)
     let tg_skew = (tg_skew gt skew_now)*tg_skew + (tg_skew le skew_now)*skew_now
+
+    * equalise only while both muxes are off
+    let event = -1
+    meas tran event when v(mux_{$y})=$&non fall=1 from=$&window_start to=$&window_end > /dev/null
+    let missing = missing + (event lt 0)
+    let mux_off = event
+    let event = -1
+    meas tran event when v(mux_{$x})=$&non rise=1 from=$&window_start to=$&window_end > /dev/null
+    let missing = missing + (event lt 0)
+    let mux_on = event
+    let event = -1
+    meas tran event when v(eq)=$&non rise=1 from=$&window_start to=$&window_end > /dev/null
+    let missing = missing + (event lt 0)
+    let eq_on = event
+    let event = -1
+    meas tran event when v(eqb)=$&pon fall=1 from=$&window_start to=$&window_end > /dev/null
+    let missing = missing + (event lt 0)
+    let eq_on = (eq_on lt event)*eq_on + (eq_on ge event)*event
+    let event = -1
+    meas tran event when v(eq)=$&non fall=1 from=$&window_start to=$&window_end > /dev/null
+    let missing = missing + (event lt 0)
+    let eq_off = event
+    let event = -1
+    meas tran event when v(eqb)=$&pon rise=1 from=$&window_start to=$&window_end > /dev/null
+    let missing = missing + (event lt 0)
+    let eq_off = (eq_off gt event)*eq_off + (eq_off le event)*event
+    let lag = eq_on - mux_off
+    let lead = mux_on - eq_off
+    let eq_after = (eq_after lt lag)*eq_after + (eq_after ge lag)*lag
+    let eq_before = (eq_before lt lead)*eq_before + (eq_before ge lead)*lead
+    let span = eq_off - eq_on
+    let eq_window = (eq_window lt span)*eq_window + (eq_window ge span)*span
 
     let mux_gap = mux_start - mux_back_end
     let gap_mux_mux = (gap_mux_mux lt mux_gap)*gap_mux_mux + (gap_mux_mux ge mux_gap)*mux_gap
@@ -420,6 +475,18 @@ if counted lt 0 or event lt 0
 end
 let glitches = glitches + (event ne counted)
 
+* eq ends once before every hold
+let event = -1
+meas tran event when v(eq)=$&mid fall=$&samples from=$&release > /dev/null
+let counted = event
+let event = -1
+meas tran event when v(eq)=$&mid fall=last from=$&release > /dev/null
+if counted lt 0 or event lt 0
+  echo "ERROR: eq switched fewer times than expected"
+  let errors = errors + 1
+end
+let glitches = glitches + (event ne counted)
+
 * -----------------------------------------------------------------------------
 * Power
 * -----------------------------------------------------------------------------
@@ -466,6 +533,9 @@ let edge_aux_ps = edge_aux*1e12
 let edge_auxb_ps = edge_auxb*1e12
 let edge_bot_ps = edge_bot*1e12
 let edge_mux_ps = edge_mux*1e12
+let eq_after_ps = eq_after*1e12
+let eq_before_ps = eq_before*1e12
+let eq_window_ps = eq_window*1e12
 
 if errors gt 0
   echo "ERROR: $&errors measurements found no event, figures withheld"
@@ -496,6 +566,9 @@ else
   echo "edge_auxb_ps = $&edge_auxb_ps"
   echo "edge_bot_ps = $&edge_bot_ps"
   echo "edge_mux_ps = $&edge_mux_ps"
+  echo "eq_after_ps = $&eq_after_ps"
+  echo "eq_before_ps = $&eq_before_ps"
+  echo "eq_window_ps = $&eq_window_ps"
   echo "power_mw = $&power_mw"
 end
 .endc

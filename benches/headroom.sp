@@ -23,7 +23,7 @@ vspeed  speed 0 {vdd}
 vgp     gp    0 {top + pedestal}
 vgn     gn    0 {1.6 - top + pedestal}
 
-xbuffer gp gn voutp voutn ibias vdd 0 holdwell_buffer
+xbuffer gp gn voutp voutn 0 vdd ibias vdd 0 holdwell_buffer   $ equalise off
 xbias   ibias speed vdd 0 holdwell_bias
 xloadp  voutp 0 cap_cmim w=25.8u l=25.8u
 xloadn  voutn 0 cap_cmim w=25.8u l=25.8u

@@ -52,11 +52,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(rst_n) v(path) v(voutp) v(voutn) v(xdut.topap) v(xdut.topan) v(xdut.cut_a)
-+ v(xdut.xclkgen.sample_n_a) v(xdut.xclkgen.cutoff_a) v(xdut.xclkgen.cut1_a)
-+ v(xdut.xclkgen.cut2_a)
++ v(xdut.xclkgen.sample_n_a) v(xdut.xclkgen.xphases_a.cutoff) v(xdut.xclkgen.xphases_a.cut1)
++ v(xdut.xclkgen.xphases_a.cut2)
 tran 50p $&finish uic
 wrdata spread.txt v(clk) v(rst_n) v(path) v(voutp) v(voutn) v(xdut.topap) v(xdut.topan)
-+ v(xdut.cut_a) v(xdut.xclkgen.sample_n_a) v(xdut.xclkgen.cutoff_a)
-+ v(xdut.xclkgen.cut1_a) v(xdut.xclkgen.cut2_a)
++ v(xdut.cut_a) v(xdut.xclkgen.sample_n_a) v(xdut.xclkgen.xphases_a.cutoff)
++ v(xdut.xclkgen.xphases_a.cut1) v(xdut.xclkgen.xphases_a.cut2)
 .endc
 .end

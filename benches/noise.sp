@@ -64,7 +64,7 @@ rkelvin kelvin 0 1meg
 xcore   vinp vinn topap topan cut_a tg_a tgb_a aux_a auxb_a bot_a
 +       topbp topbn cut_b tg_b tgb_b aux_b auxb_b bot_b vdd 0 holdwell_core
 xmux    topap topan topbp topbn mux_a mux_b gp gn 0 holdwell_mux
-xbuffer gp gn voutp voutn ibias vdd 0 holdwell_buffer
+xbuffer gp gn voutp voutn 0 vdd ibias vdd 0 holdwell_buffer   $ equalise off
 xbias   ibias speed vdd 0 holdwell_bias
 xloadp  voutp 0 cap_cmim w=25.8u l=25.8u
 xloadn  voutn 0 cap_cmim w=25.8u l=25.8u

@@ -37,7 +37,7 @@ rgatep  held_src gp {gate_r}
 rgaten  held_src gn {gate_r}
 
 * ---- blocks and SAR stand-in ---------------------------------------------------------
-xbuffer gp gn voutp voutn ibias vdd follow holdwell_buffer
+xbuffer gp gn voutp voutn follow vdd ibias vdd follow holdwell_buffer   $ equalise off
 vfollow follow 0 0
 xbias   ibias speed vdd 0 holdwell_bias
 xloadp  voutp 0 cap_cmim w=25.8u l=25.8u

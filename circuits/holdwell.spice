@@ -13,11 +13,11 @@ xcore vinp vinn
 
 xclkgen clk rst_n path
 + cut_a tg_a tgb_a aux_a auxb_a bot_a mux_a
-+ cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b
++ cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b eq eqb
 + vdd vss holdwell_clkgen
 
 xmux topap topan topbp topbn mux_a mux_b gp gn vss holdwell_mux
-xbuffer gp gn voutp voutn ibias vdd vss holdwell_buffer
+xbuffer gp gn voutp voutn eq eqb ibias vdd vss holdwell_buffer
 xbias ibias speed vdd vss holdwell_bias
 
 .ends holdwell

@@ -5,7 +5,7 @@
 * no body effect on the gain. The current sources mirror the 5u reference
 * unit in holdwell_bias, 30 to 1 at equal length.
 
-.subckt holdwell_buffer gp gn outp outn ibias vdd vss
+.subckt holdwell_buffer gp gn outp outn eq eqb ibias vdd vss
 
 * ---- followers -------------------------------------------------------------------
 xfp1 vss gp outp outp sg13_hv_pmos w=10u l=0.4u       $ 16 x 10u: gm well above the source's, |Vgs| near 1.0 V
@@ -56,6 +56,17 @@ xcsn3 outn ibias vdd vdd sg13_hv_pmos w=25u l=1u
 xcsn4 outn ibias vdd vdd sg13_hv_pmos w=25u l=1u
 xcsn5 outn ibias vdd vdd sg13_hv_pmos w=25u l=1u
 xcsn6 outn ibias vdd vdd sg13_hv_pmos w=25u l=1u
+
+* ---- equalise -------------------------------------------------------------------
+* While both muxes are off, eq shorts gp to gn and outp to outn, so the next
+* path meets a buffer at zero differential whatever the last sample was. The
+* outputs sit at 1.3 to 2.6 V, where an NMOS alone barely conducts, so they
+* get a transmission gate.
+xeqg gp eq gn vss sg13_hv_nmos w=4u l=0.45u           $ about 10 ps on the gate node by estimate, the outputs set the pace
+xeqn1 outp eq outn vss sg13_hv_nmos w=5u l=0.45u      $ helps only at the low end of the output range
+xeqn2 outp eq outn vss sg13_hv_nmos w=5u l=0.45u
+xeqp1 outp eqb outn vdd sg13_hv_pmos w=10u l=0.4u     $ 2 x 10u: outputs within 1 mV 0.8 ns into the gap at tt
+xeqp2 outp eqb outn vdd sg13_hv_pmos w=10u l=0.4u
 
 * ---- estimated wire loads -----------------------------------------------------
 cwop outp vss 20f                                     $ output run to the pin

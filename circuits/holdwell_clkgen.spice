@@ -9,13 +9,16 @@
 .include cells/holdwell_latch_nor.spice
 .include cells/holdwell_latch_nand.spice
 
-.subckt holdwell_clkgen clk rst_n path cut_a tg_a tgb_a aux_a auxb_a bot_a mux_a
-+ cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b vdd vss
-
 * -----------------------------------------------------------------------------
-* Driver sizes
+* Phases of one path
 * -----------------------------------------------------------------------------
 
+* Both paths are instances of this subcircuit, so their chains are alike by
+* construction. other_n is the other path's sample_n.
+.subckt holdwell_phases clk_buf en hold_n other_n eq
++ sample_n tgon muxoff cut tg tgb aux auxb bot mux vdd vss
+
+* ---- driver sizes ----------------------------------------------------------------
 * Final stages are sized for about 100 ps edges into the switch gates named
 * beside them (charge over a full swing at tt, wire estimate excluded).
 
@@ -44,7 +47,7 @@
 .param bot_wn1=3u    bot_wp1=6u      $ fanout about 5 into the last stage
 .param bot_wn2=12u   bot_wp2=33u     $ M3 and M4 gates, about 110 fF
 
-.param mux_wn1=1u    mux_wp1=2u      $ skewed for the turn-off edge
+.param mux_wn1=1u    mux_wp1=4u      $ skewed for the turn-off edge, PMOS doubled for the NOR stack
 .param mux_wn2=2u    mux_wp2=6u      $ fast rise, so mux falls at once
 .param mux_wn3=6u    mux_wp3=10u     $ mux NMOS gate, 36 fF
 
@@ -53,10 +56,68 @@
 * the sequence come out about equal at ss_hot and ff_cold.
 .param gap_tg=1.1u   gap_aux=1.3u   gap_bot=1.2u   gap_mux=1.5u
 
+* ---- sampling edge -----------------------------------------------------------------
+xsteer    clk_buf    en         sample_n    vdd vss holdwell_nand2 wn=4u wp=2u   $ fast fall on the clk edge
+xcutoff   sample_n   hold_n     cutoff      vdd vss holdwell_nand2 wn=2u wp=4u   $ fast rise on the clk edge
+
+* ---- cut ---------------------------------------------------------------------------
+xcut1     cutoff     cut1       vdd vss holdwell_inverter wn={cut_wn1} wp={cut_wp1}
+xcut2     cut1       cut2       vdd vss holdwell_inverter wn={cut_wn2} wp={cut_wp2}
+xcut3     cut2       cut        vdd vss holdwell_inverter wn={cut_wn3} wp={cut_wp3} ng=2
+cwire_cut     cut     vss 5f    $ wire estimate
+
+* ---- tg and tgb --------------------------------------------------------------------
+xgap1     cutoff     slow1      vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_tg} lengthp={gap_tg}
+xtgoff    slow1      tgoff      vdd vss holdwell_inverter wn=2u wp=4u
+xtgon     tgoff      tgon       vdd vss holdwell_inverter wn=3u wp=6u   $ 2u/4u matched tg and tgb closer but cost 2.6 dB of SFDR at tt
+xtg1      tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
+xtg2      tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2} ng=4
+xtgb0     tgon       tgb0       vdd vss holdwell_inverter wn={tgb_wn0} wp={tgb_wp0}
+xtgb1     tgb0       tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
+xtgb2     tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2} ng=4
+cwire_tg      tg      vss 10f   $ wire estimate
+cwire_tgb     tgb     vss 10f   $ wire estimate
+
+* ---- aux and auxb ------------------------------------------------------------------
+xgap2     tgon       slow2      vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_aux} lengthp={gap_aux}
+xauxon    slow2      auxon      vdd vss holdwell_inverter wn=1u wp=2u
+xaux1     auxon      aux1       vdd vss holdwell_inverter wn={aux_wn1} wp={aux_wp1}
+xaux2     aux1       aux        vdd vss holdwell_inverter wn={aux_wn2} wp={aux_wp2}
+xauxb0    auxon      auxb0      vdd vss holdwell_inverter wn={auxb_wn0} wp={auxb_wp0}
+xauxb1    auxb0      auxb1      vdd vss holdwell_inverter wn={auxb_wn1} wp={auxb_wp1}
+xauxb2    auxb1      auxb       vdd vss holdwell_inverter wn={auxb_wn2} wp={auxb_wp2}
+cwire_aux     aux     vss 3f    $ wire estimate
+cwire_auxb    auxb    vss 3f    $ wire estimate
+
+* ---- bot ---------------------------------------------------------------------------
+xgap3     slow2      slow3      vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_bot} lengthp={gap_bot}
+xboton    en         slow3      boton       vdd vss holdwell_nand2
+xbot1     boton      bot1       vdd vss holdwell_inverter wn={bot_wn1} wp={bot_wp1}
+xbot2     bot1       bot        vdd vss holdwell_inverter wn={bot_wn2} wp={bot_wp2} ng=2
+cwire_bot     bot     vss 5f    $ wire estimate
+
+* ---- mux ---------------------------------------------------------------------------
+* tgoff keeps the mux off once the path returns to track, after the other
+* path's clock pulse has ended. The NOR with eq holds the mux off until the
+* equalise switches are off, because a mux that closes onto shorted buffer
+* gates loses part of its sample.
+xgap4     slow3      slow4      vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_mux} lengthp={gap_mux}
+xmuxoff   other_n    tgoff      slow4       muxoff   vdd vss holdwell_nand3
+xmux1     muxoff     eq         mux1        vdd vss holdwell_nor2 wn={mux_wn1} wp={mux_wp1}
+xmux2     mux1       mux2       vdd vss holdwell_inverter wn={mux_wn2} wp={mux_wp2}
+xmux3     mux2       mux        vdd vss holdwell_inverter wn={mux_wn3} wp={mux_wp3} ng=2
+cwire_mux     mux     vss 5f    $ wire estimate
+
+.ends holdwell_phases
+
 * -----------------------------------------------------------------------------
-* Clock and reset
+* Clock generator
 * -----------------------------------------------------------------------------
 
+.subckt holdwell_clkgen clk rst_n path cut_a tg_a tgb_a aux_a auxb_a bot_a mux_a
++ cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b eq eqb vdd vss
+
+* ---- clock and reset ---------------------------------------------------------------
 xclk1     clk        clk_n      vdd vss holdwell_inverter wn=2u wp=4u   $ small load on the 50 ohm clock line
 xclk2     clk_n      clk_buf    vdd vss holdwell_inverter wn=4u wp=8u   $ both steering NANDs and one inverter
 xclk3     clk_buf    clk_ff     vdd vss holdwell_inverter wn=1u wp=2u   $ four latch gates and one inverter
@@ -74,10 +135,7 @@ xrun      released   clk_ff     clk_late  rst_n  run_n    vdd vss holdwell_latch
 xsel      hold_n_a   clk_ff     clk_late  run_n  en_b     vdd vss holdwell_latch_nor
 xen_a     en_b       run_n      en_a      vdd vss holdwell_nor2
 
-* -----------------------------------------------------------------------------
-* Hold latch
-* -----------------------------------------------------------------------------
-
+* ---- hold latch --------------------------------------------------------------------
 * Released together with set and clear both high, the latch would resolve on
 * its own and send a path to hold without a sampling edge. So hold_n_a is
 * released at the first sampling edge, which path A takes, and hold_n_b one
@@ -88,7 +146,7 @@ xen_a     en_b       run_n      en_a      vdd vss holdwell_nor2
 * latch has closed on the same clk edge, or the select would change while
 * clk is high and both paths would sample.
 xarm      run_n      clk_late   clk_ff    run_n  armed    vdd vss holdwell_latch_nor length=0.9u   $ slow output, the select latch closes first
-xforce1   armed      armed_n    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_aux} lengthp={gap_aux}   $ one aux gap
+xforce1   armed      armed_n    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn=1.3u lengthp=1.3u   $ one aux gap, gap_aux of the phases
 xforce2   armed_n    armed_late vdd vss holdwell_inverter wn=1u wp=2u
 
 xhold_a   tgon_b     armed      hold_n_b   hold_n_a  vdd vss holdwell_nand3 wn=2u wp=1u   $ fast fall into hold, light load on tgon
@@ -97,110 +155,20 @@ xhold_b   tgon_a     armed_late hold_n_a   hold_n_b  vdd vss holdwell_nand3 wn=2
 xpath     hold_n_b   path       vdd vss holdwell_inverter wn=2u wp=4u   $ a few logic gates outside
 cwire_path  path   vss 5f   $ wire estimate
 
-* -----------------------------------------------------------------------------
-* Path A
-* -----------------------------------------------------------------------------
+* ---- paths -------------------------------------------------------------------------
+xphases_a clk_buf en_a hold_n_a sample_n_b eq
++ sample_n_a tgon_a muxoff_a cut_a tg_a tgb_a aux_a auxb_a bot_a mux_a vdd vss holdwell_phases
+xphases_b clk_buf en_b hold_n_b sample_n_a eq
++ sample_n_b tgon_b muxoff_b cut_b tg_b tgb_b aux_b auxb_b bot_b mux_b vdd vss holdwell_phases
 
-* sampling edge
-xsteer_a  clk_buf    en_a       sample_n_a  vdd vss holdwell_nand2 wn=4u wp=2u   $ fast fall on the clk edge
-xcutoff_a sample_n_a hold_n_a   cutoff_a    vdd vss holdwell_nand2 wn=2u wp=4u   $ fast rise on the clk edge
-
-* cut
-xcut1_a   cutoff_a   cut1_a     vdd vss holdwell_inverter wn={cut_wn1} wp={cut_wp1}
-xcut2_a   cut1_a     cut2_a     vdd vss holdwell_inverter wn={cut_wn2} wp={cut_wp2}
-xcut3_a   cut2_a     cut_a      vdd vss holdwell_inverter wn={cut_wn3} wp={cut_wp3} ng=2
-cwire_cut_a   cut_a   vss 5f    $ wire estimate
-
-* tg and tgb
-xgap1_a   cutoff_a   slow1_a    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_tg} lengthp={gap_tg}
-xtgoff_a  slow1_a    tgoff_a    vdd vss holdwell_inverter wn=2u wp=4u
-xtgon_a   tgoff_a    tgon_a     vdd vss holdwell_inverter wn=3u wp=6u   $ 2u/4u matched tg and tgb closer but cost 2.6 dB of SFDR at tt
-xtg1_a    tgon_a     tg1_a      vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
-xtg2_a    tg1_a      tg_a       vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2} ng=4
-xtgb0_a   tgon_a     tgb0_a     vdd vss holdwell_inverter wn={tgb_wn0} wp={tgb_wp0}
-xtgb1_a   tgb0_a     tgb1_a     vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
-xtgb2_a   tgb1_a     tgb_a      vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2} ng=4
-cwire_tg_a    tg_a    vss 10f   $ wire estimate
-cwire_tgb_a   tgb_a   vss 10f   $ wire estimate
-
-* aux and auxb
-xgap2_a   tgon_a     slow2_a    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_aux} lengthp={gap_aux}
-xauxon_a  slow2_a    auxon_a    vdd vss holdwell_inverter wn=1u wp=2u
-xaux1_a   auxon_a    aux1_a     vdd vss holdwell_inverter wn={aux_wn1} wp={aux_wp1}
-xaux2_a   aux1_a     aux_a      vdd vss holdwell_inverter wn={aux_wn2} wp={aux_wp2}
-xauxb0_a  auxon_a    auxb0_a    vdd vss holdwell_inverter wn={auxb_wn0} wp={auxb_wp0}
-xauxb1_a  auxb0_a    auxb1_a    vdd vss holdwell_inverter wn={auxb_wn1} wp={auxb_wp1}
-xauxb2_a  auxb1_a    auxb_a     vdd vss holdwell_inverter wn={auxb_wn2} wp={auxb_wp2}
-cwire_aux_a   aux_a   vss 3f    $ wire estimate
-cwire_auxb_a  auxb_a  vss 3f    $ wire estimate
-
-* bot
-xgap3_a   slow2_a    slow3_a    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_bot} lengthp={gap_bot}
-xboton_a  en_a       slow3_a    boton_a     vdd vss holdwell_nand2
-xbot1_a   boton_a    bot1_a     vdd vss holdwell_inverter wn={bot_wn1} wp={bot_wp1}
-xbot2_a   bot1_a     bot_a      vdd vss holdwell_inverter wn={bot_wn2} wp={bot_wp2} ng=2
-cwire_bot_a   bot_a   vss 5f    $ wire estimate
-
-* mux
-* tgoff keeps the mux off once the path returns to track, after the other
-* path's clock pulse has ended.
-xgap4_a   slow3_a    slow4_a    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_mux} lengthp={gap_mux}
-xmuxoff_a sample_n_b tgoff_a    slow4_a     muxoff_a vdd vss holdwell_nand3
-xmux1_a   muxoff_a   mux1_a     vdd vss holdwell_inverter wn={mux_wn1} wp={mux_wp1}
-xmux2_a   mux1_a     mux2_a     vdd vss holdwell_inverter wn={mux_wn2} wp={mux_wp2}
-xmux3_a   mux2_a     mux_a      vdd vss holdwell_inverter wn={mux_wn3} wp={mux_wp3} ng=2
-cwire_mux_a   mux_a   vss 5f    $ wire estimate
-
-* -----------------------------------------------------------------------------
-* Path B
-* -----------------------------------------------------------------------------
-
-* sampling edge
-xsteer_b  clk_buf    en_b       sample_n_b  vdd vss holdwell_nand2 wn=4u wp=2u   $ fast fall on the clk edge
-xcutoff_b sample_n_b hold_n_b   cutoff_b    vdd vss holdwell_nand2 wn=2u wp=4u   $ fast rise on the clk edge
-
-* cut
-xcut1_b   cutoff_b   cut1_b     vdd vss holdwell_inverter wn={cut_wn1} wp={cut_wp1}
-xcut2_b   cut1_b     cut2_b     vdd vss holdwell_inverter wn={cut_wn2} wp={cut_wp2}
-xcut3_b   cut2_b     cut_b      vdd vss holdwell_inverter wn={cut_wn3} wp={cut_wp3} ng=2
-cwire_cut_b   cut_b   vss 5f    $ wire estimate
-
-* tg and tgb
-xgap1_b   cutoff_b   slow1_b    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_tg} lengthp={gap_tg}
-xtgoff_b  slow1_b    tgoff_b    vdd vss holdwell_inverter wn=2u wp=4u
-xtgon_b   tgoff_b    tgon_b     vdd vss holdwell_inverter wn=3u wp=6u   $ 2u/4u matched tg and tgb closer but cost 2.6 dB of SFDR at tt
-xtg1_b    tgon_b     tg1_b      vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
-xtg2_b    tg1_b      tg_b       vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2} ng=4
-xtgb0_b   tgon_b     tgb0_b     vdd vss holdwell_inverter wn={tgb_wn0} wp={tgb_wp0}
-xtgb1_b   tgb0_b     tgb1_b     vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
-xtgb2_b   tgb1_b     tgb_b      vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2} ng=4
-cwire_tg_b    tg_b    vss 10f   $ wire estimate
-cwire_tgb_b   tgb_b   vss 10f   $ wire estimate
-
-* aux and auxb
-xgap2_b   tgon_b     slow2_b    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_aux} lengthp={gap_aux}
-xauxon_b  slow2_b    auxon_b    vdd vss holdwell_inverter wn=1u wp=2u
-xaux1_b   auxon_b    aux1_b     vdd vss holdwell_inverter wn={aux_wn1} wp={aux_wp1}
-xaux2_b   aux1_b     aux_b      vdd vss holdwell_inverter wn={aux_wn2} wp={aux_wp2}
-xauxb0_b  auxon_b    auxb0_b    vdd vss holdwell_inverter wn={auxb_wn0} wp={auxb_wp0}
-xauxb1_b  auxb0_b    auxb1_b    vdd vss holdwell_inverter wn={auxb_wn1} wp={auxb_wp1}
-xauxb2_b  auxb1_b    auxb_b     vdd vss holdwell_inverter wn={auxb_wn2} wp={auxb_wp2}
-cwire_aux_b   aux_b   vss 3f    $ wire estimate
-cwire_auxb_b  auxb_b  vss 3f    $ wire estimate
-
-* bot
-xgap3_b   slow2_b    slow3_b    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_bot} lengthp={gap_bot}
-xboton_b  en_b       slow3_b    boton_b     vdd vss holdwell_nand2
-xbot1_b   boton_b    bot1_b     vdd vss holdwell_inverter wn={bot_wn1} wp={bot_wp1}
-xbot2_b   bot1_b     bot_b      vdd vss holdwell_inverter wn={bot_wn2} wp={bot_wp2} ng=2
-cwire_bot_b   bot_b   vss 5f    $ wire estimate
-
-* mux
-xgap4_b   slow3_b    slow4_b    vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_mux} lengthp={gap_mux}
-xmuxoff_b sample_n_a tgoff_b    slow4_b     muxoff_b vdd vss holdwell_nand3
-xmux1_b   muxoff_b   mux1_b     vdd vss holdwell_inverter wn={mux_wn1} wp={mux_wp1}
-xmux2_b   mux1_b     mux2_b     vdd vss holdwell_inverter wn={mux_wn2} wp={mux_wp2}
-xmux3_b   mux2_b     mux_b      vdd vss holdwell_inverter wn={mux_wn3} wp={mux_wp3} ng=2
-cwire_mux_b   mux_b   vss 5f    $ wire estimate
+* ---- equalise ----------------------------------------------------------------------
+* eq shorts the buffer gates and outputs while both muxes are off. It starts
+* once both mux gates are low and ends as soon as either path asks for its
+* mux, which then waits for eq in its own NOR.
+xidle     mux_a      mux_b      idle        vdd vss holdwell_nor2
+xeqb      idle       muxoff_a   muxoff_b    eqb vdd vss holdwell_nand3 wn=3u wp=6u   $ fast rise, so the mux is not held back long
+xeq       eqb        eq         vdd vss holdwell_inverter wn=2u wp=4u   $ equalise NMOS gates and both mux NORs, about 40 fF
+cwire_eq      eq      vss 5f    $ wire estimate
+cwire_eqb     eqb     vss 5f    $ wire estimate
 
 .ends holdwell_clkgen

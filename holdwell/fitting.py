@@ -17,6 +17,7 @@ CLOSING_LEVEL = 0.1       # of vdd, mux gate rising: the switch starts to conduc
 CUT_LEVEL     = 0.7       # V, falling cut gate: M0 stops conducting near its threshold
 SETTLED       = 1e-4      # V, input change that still counts as a DC level
 TRACK_BEFORE  = 6e-9      # s, input steady this long before a clean sample
+EQUALISED     = 1e-3      # of the level span, gate spread below which the gates were reset
 
 INPUTS   = ("v(vinp)", "v(vinn)")
 OUTPUTS  = ("v(voutp)", "v(voutn)")
@@ -116,7 +117,8 @@ def _cubic(x, y, what):
 
 def fit_paths(stairs):
     """Per path: the gates' drift while they float, then the held value and the
-    sharing coefficient from gate_end = (1 - k) H(level) + k gate_before."""
+    sharing coefficient from gate_end = (1 - k) H(level) + k gate_before, or
+    from the top plates where the gates are equalised before each closing."""
     paths, report = {}, {}
     for name in ("A", "B"):
         mine = stairs.names == name
@@ -134,11 +136,29 @@ def fit_paths(stairs):
         if len(level) < 6 or len(np.unique(np.round(level, 3))) < 5:
             raise ModelError(f"path {name}: {len(level)} undisturbed samples, "
                              f"at least 6 on 5 levels are needed")
-        basis = np.column_stack([np.ones_like(level), level, level**2, level**3,
-                                 stairs.gate_before[chosen]])
-        solution, *_ = np.linalg.lstsq(basis, stairs.gate_end[chosen], rcond=None)
-        residual = stairs.gate_end[chosen] - basis @ solution
-        k = float(solution[4])
+        before, end = stairs.gate_before[chosen], stairs.gate_end[chosen]
+        powers = np.column_stack([np.ones_like(level), level, level**2, level**3])
+        if np.ptp(before) > EQUALISED * np.ptp(level):
+            basis = np.column_stack([powers, before])
+            solution, *_ = np.linalg.lstsq(basis, end, rcond=None)
+            k = float(solution[4])
+            residual = end - basis @ solution
+        else:
+            # Equalised gates meet every sample at one level, so k is taken
+            # from the top plates, which the mux pulls towards the gates. The
+            # memory left, from the previous held value, goes into the gates'
+            # level before the closing.
+            top = stairs.top_before[chosen]
+            lost = top - before
+            k = float(np.dot(lost, top - end) / np.dot(lost, lost))
+            index = np.flatnonzero(chosen)
+            later = index > 0
+            previous = stairs.gate_end[index[later] - 1]
+            basis = np.column_stack([powers[later], previous])
+            solution, *_ = np.linalg.lstsq(basis, (end - k * before)[later], rcond=None)
+            residual = (end - k * before)[later] - basis @ solution
+            if k > 0.0:
+                kick, kick_gain = 0.0, solution[4] / k - 1.0
         if not 0.0 <= k < 1.0:
             raise ModelError(f"path {name}: sharing coefficient {k:.4f} outside 0 to 1")
         offset, gain, second, third = solution[:4] / (1.0 - k)

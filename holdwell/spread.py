@@ -111,10 +111,10 @@ def slot_of(kind):
 # Sampling edge of path A: each stage's input, its active device for the falling
 # cut edge, and that device's size (um).
 EDGE_STAGES = (
-    ("xdut.xclkgen.sample_n_a", "pmos", 4.0, 0.40),     # xcutoff_a pull-up
-    ("xdut.xclkgen.cutoff_a",   "nmos", 2.0, 0.45),     # xcut1_a pull-down
-    ("xdut.xclkgen.cut1_a",     "pmos", 8.0, 0.40),     # xcut2_a pull-up
-    ("xdut.xclkgen.cut2_a",     "nmos", 8.0, 0.45),     # xcut3_a pull-down, two fingers
+    ("xdut.xclkgen.sample_n_a",          "pmos", 4.0, 0.40),    # xcutoff pull-up
+    ("xdut.xclkgen.xphases_a.cutoff",    "nmos", 2.0, 0.45),    # xcut1 pull-down
+    ("xdut.xclkgen.xphases_a.cut1",      "pmos", 8.0, 0.40),    # xcut2 pull-up
+    ("xdut.xclkgen.xphases_a.cut2",      "nmos", 8.0, 0.45),    # xcut3 pull-down, two fingers
 )
 
 

@@ -487,7 +487,7 @@ STAIR_LEVELS = np.array([0.0, 0.5, -0.75, -0.25, 1.0, 0.25, -0.5, 0.75, -1.0])
 HELD         = SamplingPath(gain=0.99, offset=1e-3, second=2e-4, third=1e-3)
 
 
-def staircase(k, kick=0.0, kick_gain=0.0):
+def staircase(k, kick=0.0, kick_gain=0.0, equalised=False, memory=0.0):
     """Three samples a level, alternate paths, gates as the model shares them."""
     level = np.repeat(STAIR_LEVELS, 3)
     top = (HELD.offset + HELD.gain * level + HELD.second * level**2
@@ -495,8 +495,8 @@ def staircase(k, kick=0.0, kick_gain=0.0):
     before, end = np.zeros_like(level), np.zeros_like(level)
     previous = top[0]
     for n in range(len(level)):
-        before[n] = previous + kick + kick_gain * previous
-        end[n] = (1.0 - k) * top[n] + k * before[n]
+        before[n] = 0.0 if equalised else previous + kick + kick_gain * previous
+        end[n] = (1.0 - k) * top[n] + k * before[n] + memory * previous
         previous = end[n]
     names = np.where(np.arange(len(level)) % 2 == 0, "A", "B")
     return Staircase(names=names, level=level, clean=np.ones(len(level), dtype=bool),
@@ -512,3 +512,23 @@ def test_floating_gates_give_sharing_and_kick():
         assert path.gain == pytest.approx(HELD.gain, rel=1e-9)
         assert path.third == pytest.approx(HELD.third, abs=1e-9)
     assert max(residual.values()) < 1e-9
+
+
+def test_equalised_gates_take_sharing_from_top_plates():
+    paths, residual = fit_paths(staircase(0.05, equalised=True))
+    for path in paths.values():
+        assert path.k == pytest.approx(0.05, abs=1e-9)
+        assert path.kick_gain == pytest.approx(-1.0, abs=1e-9)
+        assert path.gain == pytest.approx(HELD.gain, rel=1e-9)
+        assert path.third == pytest.approx(HELD.third, abs=1e-9)
+    assert max(residual.values()) < 1e-9
+
+
+def test_equalised_gates_keep_the_memory_left():
+    stairs = staircase(0.05, equalised=True, memory=5e-4)
+    paths, _ = fit_paths(stairs)
+    parameters = Parameters(a=paths["A"], b=paths["B"])
+    held = np.array([model.hold(parameters, np.array([x]), np.array([name]))[0]
+                     for x, name in zip(stairs.level, stairs.names)])
+    gate = model.share(parameters, held, stairs.names, start=stairs.gate_end[0])
+    assert gate[1:] == pytest.approx(stairs.gate_end[1:], abs=1e-9)
