@@ -30,12 +30,12 @@
 * ratios are set so that tg and tgb cross mid-supply within a few tens of ps
 * in both directions, because a TG whose PMOS opens late samples at an
 * instant that depends on the input level.
-.param tg_wn1=10u    tg_wp1=24u      $ fanout about 4 into the last stage
-.param tg_wn2=40u    tg_wp2=112u     $ TG NMOS and dummy PMOS gates, about 290 fF
+.param tg_wn1=10u    tg_wp1=24u      $ fanout about 5 into the last stage
+.param tg_wn2=48u    tg_wp2=134u     $ TG NMOS and dummy PMOS gates, about 370 fF
 
 .param tgb_wn0=6u    tgb_wp0=12u     $ matching stage
 .param tgb_wn1=7u    tgb_wp1=20u     $ strong rise for the return edge
-.param tgb_wn2=30u   tgb_wp2=56u     $ TG PMOS and dummy NMOS gates, about 170 fF
+.param tgb_wn2=36u   tgb_wp2=67u     $ TG PMOS and dummy NMOS gates, about 230 fF
 
 * aux and auxb are matched in the same way, with two and three stages.
 .param aux_wn1=1.6u  aux_wp1=3.2u    $ slowed to match the auxb chain

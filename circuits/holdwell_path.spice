@@ -9,7 +9,7 @@
 
 * ---- input transmission gates, positive side --------------------------------
 * NMOS carries the signal at 0.8 V common mode, where the PMOS barely conducts
-xtgnp1 inp tg topp vss sg13_hv_nmos w=8u l=0.45u      $ 10 x 8u: Ron bow 7.3 ohm at ss_hot, 5.3 at ss_cold
+xtgnp1 inp tg topp vss sg13_hv_nmos w=8u l=0.45u      $ 12 x 8u: Ron bow 5.9 ohm at ss_hot, 4.4 at ss_cold
 xtgnp2 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp3 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp4 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
@@ -19,19 +19,26 @@ xtgnp7 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp8 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp9 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
 xtgnp10 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
-xtgpp1 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u      $ 3 x 8u: lowers Ron above 1 V input at tt and ff
+xtgnp11 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
+xtgnp12 inp tg topp vss sg13_hv_nmos w=8u l=0.45u
+xtgpp1 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u      $ 5 x 8u: lowers Ron above 1 V input, 0.2 ohm less bow than 3 at ss_hot
 xtgpp2 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u
 xtgpp3 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u
+xtgpp4 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u
+xtgpp5 inp tgb topp vdd sg13_hv_pmos w=8u l=0.4u
 
 * ---- half-size dummies, positive side ---------------------------------------
-xdmnp1 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u    $ half of 80u NMOS
+xdmnp1 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u    $ half of 96u NMOS
 xdmnp2 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u
 xdmnp3 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u
 xdmnp4 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u
 xdmnp5 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u
-xdmpp1 topp tg topp vdd sg13_hv_pmos w=4u l=0.4u      $ half of 24u PMOS
+xdmnp6 topp tgb topp vss sg13_hv_nmos w=8u l=0.45u
+xdmpp1 topp tg topp vdd sg13_hv_pmos w=4u l=0.4u      $ half of 40u PMOS
 xdmpp2 topp tg topp vdd sg13_hv_pmos w=4u l=0.4u
 xdmpp3 topp tg topp vdd sg13_hv_pmos w=4u l=0.4u
+xdmpp4 topp tg topp vdd sg13_hv_pmos w=4u l=0.4u
+xdmpp5 topp tg topp vdd sg13_hv_pmos w=4u l=0.4u
 
 * ---- input transmission gates, negative side --------------------------------
 xtgnn1 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
@@ -44,9 +51,13 @@ xtgnn7 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
 xtgnn8 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
 xtgnn9 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
 xtgnn10 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
+xtgnn11 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
+xtgnn12 inn tg topn vss sg13_hv_nmos w=8u l=0.45u
 xtgpn1 inn tgb topn vdd sg13_hv_pmos w=8u l=0.4u
 xtgpn2 inn tgb topn vdd sg13_hv_pmos w=8u l=0.4u
 xtgpn3 inn tgb topn vdd sg13_hv_pmos w=8u l=0.4u
+xtgpn4 inn tgb topn vdd sg13_hv_pmos w=8u l=0.4u
+xtgpn5 inn tgb topn vdd sg13_hv_pmos w=8u l=0.4u
 
 * ---- half-size dummies, negative side ---------------------------------------
 xdmnn1 topn tgb topn vss sg13_hv_nmos w=8u l=0.45u
@@ -54,9 +65,12 @@ xdmnn2 topn tgb topn vss sg13_hv_nmos w=8u l=0.45u
 xdmnn3 topn tgb topn vss sg13_hv_nmos w=8u l=0.45u
 xdmnn4 topn tgb topn vss sg13_hv_nmos w=8u l=0.45u
 xdmnn5 topn tgb topn vss sg13_hv_nmos w=8u l=0.45u
+xdmnn6 topn tgb topn vss sg13_hv_nmos w=8u l=0.45u
 xdmpn1 topn tg topn vdd sg13_hv_pmos w=4u l=0.4u
 xdmpn2 topn tg topn vdd sg13_hv_pmos w=4u l=0.4u
 xdmpn3 topn tg topn vdd sg13_hv_pmos w=4u l=0.4u
+xdmpn4 topn tg topn vdd sg13_hv_pmos w=4u l=0.4u
+xdmpn5 topn tg topn vdd sg13_hv_pmos w=4u l=0.4u
 
 * ---- hold capacitors ----------------------------------------------------------
 * Four 250 fF units a side, for the common-centroid array. MIM top plate on the

@@ -78,10 +78,10 @@ class Kind:
 
 
 KINDS = (
-    Kind("tg_n",    "nmos", "tg_a",   ("inp", "topap"),          8.0, 0.45, 10, CHANNEL),
-    Kind("tg_p",    "pmos", "tgb_a",  ("inp", "topap"),          8.0, 0.40, 3,  CHANNEL),
-    Kind("dummy_n", "nmos", "tgb_a",  ("topap", "topap"),        8.0, 0.45, 5,  CHANNEL),
-    Kind("dummy_p", "pmos", "tg_a",   ("topap", "topap"),        4.0, 0.40, 3,  CHANNEL),
+    Kind("tg_n",    "nmos", "tg_a",   ("inp", "topap"),          8.0, 0.45, 12, CHANNEL),
+    Kind("tg_p",    "pmos", "tgb_a",  ("inp", "topap"),          8.0, 0.40, 5,  CHANNEL),
+    Kind("dummy_n", "nmos", "tgb_a",  ("topap", "topap"),        8.0, 0.45, 6,  CHANNEL),
+    Kind("dummy_p", "pmos", "tg_a",   ("topap", "topap"),        4.0, 0.40, 5,  CHANNEL),
     Kind("m7_n",    "nmos", "aux_a",  ("topap", "xpatha_auxp"),  4.0, 0.45, 2,  CHANNEL),
     Kind("m7_p",    "pmos", "auxb_a", ("topap", "xpatha_auxp"),  4.0, 0.40, 2,  CHANNEL),
     Kind("m0",      "nmos", "cut_a",  ("xpatha_botp", "xpatha_botn"), 5.0, 0.45, 4, 0.0, sides=1),

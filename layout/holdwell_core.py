@@ -16,10 +16,10 @@ import pya
 
 DEVICES = {
     #  group       kind   w       l        count
-    "tg_n":      ("n",   "8u",   "0.45u",  10),
-    "tg_p":      ("p",   "8u",   "0.4u",   3),
-    "dummy_n":   ("n",   "8u",   "0.45u",  5),
-    "dummy_p":   ("p",   "4u",   "0.4u",   3),
+    "tg_n":      ("n",   "8u",   "0.45u",  12),
+    "tg_p":      ("p",   "8u",   "0.4u",   5),
+    "dummy_n":   ("n",   "8u",   "0.45u",  6),
+    "dummy_p":   ("p",   "4u",   "0.4u",   5),
     "m7_n":      ("n",   "4u",   "0.45u",  2),
     "m7_p":      ("p",   "4u",   "0.4u",   2),
     "m3":        ("n",   "5u",   "0.45u",  6),
@@ -76,7 +76,7 @@ STACK_START = -0.18
 
 # length of each run beside its plate bus, from the row's first strip
 CROSS_RUNS = {
-    "n": {"inn": 28.1, "inp": 28.1},
+    "n": {"inn": 35.1, "inp": 35.1},
     "p": {"inn": 0.0,  "inp": 0.0},
 }
 
