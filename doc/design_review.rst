@@ -275,3 +275,126 @@ measured figures. Its five findings are listed below.
      - LVS of ``signoff/core.toml``, and ``make matching``, which prints
        the plate capacitance of A and B and each clock net's coupling to
        the bottom plates from the extracted netlist.
+
+4. Review of the plan for channel changes
+=========================================
+
+Once every row was met on the extracted core, the plan gained a section on
+the block as a multiplexed SAR converter uses it, and one reviewer read it
+with a step probe's figures (carry 4.4 %, hold feedthrough 0.4 %, kickback
+415 mV, tt, extracted core). Its five findings are listed below.
+
+.. list-table:: Review of the channel-change plan
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16
+     - The proposed buffer resets rested on a cause that the record
+       refuted: an equalise of the gates alone had given the worst HD3, a
+       fixed bias gate had not recovered it, and the mux_gate carry figure
+       reads near zero for any reset by construction.
+     - serious
+     - Every variant was judged by the step testbench in the output domain,
+       with sfdr10 at tt, sfdr80 at ss_hot and noise in its A/B. The gates
+       and outputs are both equalised in the gap, and the input TG was
+       widened to give back the SFDR that the floating gates' memory had
+       hidden.
+     - The step and step10 testbenches and the ``carry`` and ``carry_10``
+       rows; the A/B tables of the failure note on the buffer equalise and
+       of the document on channel changes.
+   * - DR-17
+     - A smaller gate capacitance or a stiffer bias line alone cannot bring
+       k down by the factor of about 90 that 0.05 % needs.
+     - serious
+     - Neither was used. The equalise makes the carry independent of k, and
+       the bias line was not changed.
+     - The step testbenches. The start-up testbench is unchanged because
+       the bias line is.
+   * - DR-18
+     - The hold feedthrough travels through the drawn wiring, not the open
+       switches.
+     - serious
+     - The step testbench ran once on the schematic core (0.0016 %) against
+       the extracted core (0.40 %, tt). ``make matching`` prints each top
+       plate's coupling to inp, inn and the other path's plates. The array
+       signs, the Caux positions and runs of the opposite input in the
+       switch rows balance the drive, calibrated in the output domain.
+     - The ``feedthrough`` and ``feedthrough_10`` rows on the extracted
+       core, and the matching check in ``make check``.
+   * - DR-19
+     - A step testbench with an even level length measures one path per
+       figure, a settled reference of both paths carries the inter-path
+       offset, and a mid-hold change never sees the window between M0
+       opening and the TGs opening.
+     - serious
+     - Levels of five and six samples, both directions on each path, each
+       path against its own settled samples, changes just after the TGs
+       open, in mid-hold and 2 ns before the next edge, at both speeds.
+     - The figures of each path and position that the step testbenches
+       print, and the reader's tests.
+   * - DR-20
+     - The CPU budget did not count the step testbenches and the added MOS.
+     - minor
+     - The step testbench runs 528 ns at 80 MS/s and 4 us at 10 MS/s, and
+       the CPU budget document counts them with the 49 added MOS.
+     - The CPU time printed at the end of ``.ci/run``, and the document on
+       the simulation CPU budget.
+
+5. Review of the drawn core
+===========================
+
+A reviewer read the GDS, the layout script and the extraction logs. Its
+findings on the drawn core are listed below.
+
+.. list-table:: Review of the drawn core
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-26
+     - The pending row on extraction junctions stated a wrong mechanism and
+       hid its effect: a false 36.7 um2 and 467 um junction on the first
+       shorted dummy printed on each top plate, an NMOS on three plates and
+       a PMOS on topap, so A and B differed by several fF.
+     - serious
+     - The row states the mechanism and its effect. The core is drawn where
+       the first device printed on every top plate is an NMOS dummy, so A
+       and B carry the same false junction. The offset row was run once on
+       a copy of the extraction with the dummies' drawn areas put back.
+     - The junction sums of ``make matching``, which fail when A and B
+       differ, and the two offset figures in the layout document.
+   * - DR-27
+     - ``make matching`` could not fail, and it summed each clock's
+       coupling to both bottom plates, so a 2 fF difference on one plate
+       read about zero.
+     - serious
+     - It exits 1 above its targets, compares each clock's coupling to
+       botp and to botn separately between the paths, and sums as, ad, ps
+       and pd per MOS kind on each top plate.
+     - ``make matching`` in ``make check``, and its tests, among them a
+       1.3 fF plate difference that fails.
+   * - DR-28
+     - Every via of the plate and M0 paths was a single cut, and their
+       resistance was never simulated.
+     - serious
+     - Two cuts along the wire at the riser, track and unit vias, where the
+       layout rules allow. The offset row ran once with ``parasitics =
+       "rc"``.
+     - DRC and LVS of ``signoff/core.toml``, and the rc offset figure in the
+       layout document.
+   * - DR-29
+     - The kit's filler would place metal tiles under the plates and over
+       the tracks on a grid that is not mirrored about the core's axis.
+     - serious
+     - A NoMetFiller box over each half's risers, track band and array,
+       drawn mirror-symmetric.
+     - DRC, and the layout picture.

@@ -159,3 +159,90 @@ the buffer gates' memory, y[n] = (1 - k) x[n] + k y[n-1], and the second
 sample carries k squared. The feedthrough is 0.0016 % with the schematic
 core and 0.40 % with the extracted one at tt, so it travels through the
 drawn wiring and not through the open switches.
+
+4. Carry
+========
+
+The buffer gates floated through the break-before-make gap and shared what
+they kept with the next path's Ch, so the first sample after a change was
+k short of its level. In the present design the clock generator's output eq
+is high while both mux switches are off, and it shorts gp to gn by a 4u
+NMOS and voutp to voutn by a transmission gate in ``holdwell_buffer``. The
+next path therefore meets a buffer at zero differential, whatever the last
+sample was, and the sharing becomes a plain gain of 1 - k. Each mux driver
+takes eq into its first stage, a NOR, so that no mux closes before the
+equalise switches are off. The equalise pulse does not follow the speed
+pin: the switches, not the followers, set its pace, and the follower then
+slews from the common mode in the hold that follows.
+
+Three variants were built and judged in the output domain, as listed below
+(step, tt, extracted core of the time, before the array was balanced). The
+failure note "Buffer equalise costs SFDR at 80 MS/s" gives every figure of
+the A/B, with the spectra, noise and power.
+
+.. list-table:: Equalise variants
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Variant
+     - carry %
+     - carry2 %
+     - sfdr10, tt, dB
+     - sfdr80, ss_hot, dB
+   * - Floating gates (as it was)
+     - 4.49
+     - 0.205
+     - 64.85
+     - 68.08
+   * - (a) gp to gn only
+     - 0.017
+     - 0.003
+     - 58.83
+     - 65.15
+   * - (b) gp to gn and voutp to voutn
+     - 0.050
+     - 0.002
+     - 66.50
+     - 65.54
+   * - (c) as (b), each mux held off until eq is low
+     - 0.051
+     - 0.004
+     - 66.46
+     - 65.52
+
+A short of the gates alone leaves the follower outputs 0.33 % of the last
+sample apart, which the follower's gate-source capacitance takes into the
+next sample, and costs most at 10 MS/s, where the output slews at an eighth
+of the current. Clearing the outputs as well removes the buffer's memory.
+The carry left in (b) and (c) on the array of the time, 0.045 %, came from
+the coupling between the two paths' top plates, which the balanced array
+removes. The SFDR at 80 MS/s fell at ss_hot because the floating gates had
+carried a cubic of the previous sample that cancelled part of the tracking
+HD3 at 19.375 MHz. Variant (c) is kept, with the input TG widened from ten
+to twelve 8u NMOS and from three to five 8u PMOS a side (bow 5.9 ohm at
+ss_hot, tg_resistance, extracted core) and the last tg and tgb driver stages
+scaled with them, which brings sfdr80 at ss_hot to 66.47 dB (sfdr80,
+extracted core). The equalise adds 21 MOS and the wider TG 28, so the whole
+cell has 442.
+
+5. Hold feedthrough
+===================
+
+While one path holds, the other tracks, so inp and inn and the tracking
+path's top and Caux plates all swing differentially. The source and drain
+strips of each input switch face each other across its gate (about 0.44 fF
+for an 8 um NMOS), and the plates of the array couple to their neighbours.
+The layout now carries a run of the opposite input beside each top-plate
+bus in the NMOS switch row, and the array's signs and Caux positions were
+chosen so that each plus and minus top plate sees the aggressors of both
+signs alike. ``make matching`` prints each top plate's coupling to inp, inn
+and the other path's top and Caux plates, and the differential drive of
+each path (``feedthrough_a_ff``, ``feedthrough_b_ff``), which it holds to
+1.1 fF, about 0.05 %.
+
+With the drive balanced to 0.005 fF in the extraction, the step testbench
+still read -0.031 to -0.036 % at tt, and with 0.67 fF it read -0.005 to
+-0.014 % (step, tt, extracted core, twelve input NMOS and three PMOS a side). About 0.9 fF of drive
+thus reaches the held plates by a route that the direct couplings do not
+show. The runs are set so that the extraction reads about 0.67 fF, where
+the step testbench reads nearest zero.
