@@ -77,8 +77,9 @@ of A and B exchanged.
 
 The source and drain strips of each input switch face each other across
 its gate and couple the switch's own input to its top plate by about
-0.44 fF for each 8 um NMOS. Each top-plate bus of the NMOS row therefore has
-a 28.1 um Metal2 run of the opposite input beside it, 0.24 um away, and
+0.44 fF for each 8 um NMOS and 0.47 fF for each 8 um PMOS. Each top-plate
+bus of the NMOS row therefore has a 35.1 um Metal2 run of the opposite
+input beside it, 0.24 um away, and
 both top-plate buses and both input buses span the whole row, so that the
 plus and minus sides of a row are mirror images. The Metal2 stack of both
 switch rows, counted from the gate edge inward, is listed below.
@@ -112,7 +113,12 @@ switch rows, counted from the gate edge inward, is listed below.
      - 0.4 um
      - Buses from the input lines at the left edge
 
-The two run lengths are set from the couplings printed by ``make matching``.
+The run length was calibrated in the output domain. With the drive of the
+extraction balanced to within 0.01 fF, the step testbench still moved the
+held sample by about -0.03 % of a mid-hold input change, so the runs are set
+where the extraction reads a drive of about 0.66 fF and the step testbench
+reads nearest zero (failure note "Balanced couplings leave a feedthrough
+residue").
 
 4. Checks
 =========
@@ -149,20 +155,20 @@ matching``, extracted core).
      - Path B
      - Difference
    * - Top plate, positive side
-     - 91.79 fF
-     - 91.76 fF
+     - 100.58 fF
+     - 100.55 fF
      - 0.03 fF
    * - Top plate, negative side
-     - 97.36 fF
-     - 97.27 fF
+     - 106.72 fF
+     - 106.63 fF
      - 0.09 fF
    * - Bottom plate, positive side
-     - 69.46 fF
-     - 69.50 fF
+     - 70.01 fF
+     - 70.05 fF
      - 0.04 fF
    * - Bottom plate, negative side
-     - 60.95 fF
-     - 61.05 fF
+     - 61.54 fF
+     - 61.63 fF
      - 0.10 fF
    * - cut to own positive bottom plate
      - 0.54 fF
@@ -181,32 +187,34 @@ matching``, extracted core).
      - 0.74 fF
      - 0.00 fF
    * - Feedthrough drive, positive top plate
-     - 0.013 fF
-     - -0.003 fF
+     - 0.464 fF
+     - 0.448 fF
      -
    * - Feedthrough drive, negative top plate
-     - 0.013 fF
-     - 0.008 fF
+     - -0.199 fF
+     - -0.203 fF
      -
    * - Feedthrough figure (positive less negative)
-     - 0.000 fF
-     - -0.011 fF
+     - 0.663 fF
+     - 0.652 fF
      -
    * - NMOS junctions on each top plate
-     - 80.26 um2, 734.7 um
-     - 80.26 um2, 734.7 um
+     - 98.93 um2, 918.5 um
+     - 98.93 um2, 918.5 um
      - 0
    * - PMOS junctions on each top plate
-     - 14.96 um2, 93.44 um
-     - 14.96 um2, 93.44 um
+     - 23.12 um2, 144.2 um
+     - 23.12 um2, 144.2 um
      - 0
 
 No clock net couples to the other path's bottom plates, and tg, tgb, aux
 and auxb couple to no bottom plate. The plate figures are the wiring
 capacitance of each net to every other net and to substrate, without the
-devices. The runs, the restacked buses and the two-cut vias added 7.6 fF to
-each positive and 10.0 fF to each negative top plate, and 1.5 to 1.9 fF to
-each bottom plate, against the layout before them.
+devices. With the input switches of ten NMOS and three PMOS a side, the
+runs, the restacked buses and the two-cut vias added 7.6 fF to each positive
+and 10.0 fF to each negative top plate, and 1.5 to 1.9 fF to each bottom
+plate, against the layout before them. The wider switches of twelve NMOS and
+five PMOS a side and their longer runs added 8.8 and 9.4 fF more.
 
 The couplings behind the feedthrough figures of path A are given below
 (``make matching``, extracted core). Path B's are the same within 0.02 fF.
@@ -222,16 +230,16 @@ The couplings behind the feedthrough figures of path A are given below
      - Drive
      - Before
    * - topap
-     - 7.00 / 6.76 fF
+     - 9.14 / 8.45 fF
      - 2.05 / 3.35 fF
      - 1.62 / 0.55 fF
-     - 0.01 fF
+     - 0.46 fF
      - 5.17 fF
    * - topan
-     - 6.93 / 6.55 fF
+     - 8.74 / 8.57 fF
      - 3.35 / 3.69 fF
      - 0.28 / 0.31 fF
-     - 0.01 fF
+     - -0.20 fF
      - -4.94 fF
 
 The last column is the drive of the layout before the array was reassigned
@@ -252,8 +260,8 @@ matching`` then fail. It is listed in ``signoff/pending``.
 5. Offset runs
 ==============
 
-The offset row was run three times on the present layout, 30 mismatch seeds
-at tt each. The first is the sign-off run. The second ran on a copy of the
+The offset row was run three times on the layout with input switches of ten
+NMOS and three PMOS a side, 30 mismatch seeds at tt each. The first is the sign-off run. The second ran on a copy of the
 extracted netlist in which the four dummies with the false junction have
 their drawn source area and perimeter (2.72 um2, 16.68 um), through a
 scratch configuration with ``extracted`` set on the core. The third
