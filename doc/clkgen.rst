@@ -51,6 +51,18 @@ corner. A closer match at mid-supply cost SFDR (section 6), and with the
 present loads a tgb driver scaled like the tg driver gave 45 ps and less
 SFDR than the one kept.
 
+The sequence of each path, from the steering NAND to the mux driver, is one
+subcircuit, ``holdwell_phases``, placed once for path A and once for path B,
+so the two paths are alike by construction. The hold latch, the select
+latch and the equalise gate sit outside it.
+
+The output eq is high while both paths ask for their mux to be off (both
+muxoff NAND outputs high) and both mux gates are low. It shorts the buffer
+gates and outputs (the buffer's document), so every path meets a buffer at
+zero differential. eq rises once the old mux gate is low and falls as soon
+as either path asks for its mux. The first stage of each mux driver is a
+NOR of muxoff and eq, so no mux closes before the equalise switches are off.
+
 Every latch is the eight-device cell of the table below. A transmission gate
 writes the storage node over a weak long-channel keeper inverter, and a
 NAND or NOR with the clear input forms the output. Every input of a latch
@@ -72,16 +84,17 @@ The cells below are placed, one subcircuit a file under ``circuits/cells``.
    * - ``holdwell_nand3``
      - Mux enable, hold latch
    * - ``holdwell_nor2``
-     - Enable of path A
+     - Enable of path A, first stage of each mux driver, equalise gate
    * - ``holdwell_latch_nand``
      - Second half of the run flip-flop (latch with clear, NAND output)
    * - ``holdwell_latch_nor``
      - First half of the run flip-flop, select latch and arm latch (latch
        with clear, NOR output)
 
-The generator contains 200 MOS after flattening, against 320 in the earlier
+The generator contains 216 MOS after flattening, against 320 in the earlier
 generator with its six-NAND flip-flops (32 devices each) and four-inverter
-gap cells (8 devices each). The count of each group is given below.
+gap cells (8 devices each). The equalise gate and the NOR stage of the mux
+drivers added 16 to the 200 of the lean generator. The count of each group is given below.
 
 .. list-table:: MOS count after flattening
    :header-rows: 1
@@ -104,10 +117,13 @@ gap cells (8 devices each). The count of each group is given below.
      - 28
    * - Driver chains, both paths
      - 72
-     - 72
+     - 76
+   * - Equalise gate
+     -
+     - 12
    * - Total
      - 320
-     - 200
+     - 216
 
 2. Ports
 ========
@@ -152,6 +168,9 @@ and its ports are listed below in order. The suffix x stands for a or b.
    * - mux_x
      - output
      - Output mux NMOS, high is on
+   * - eq, eqb
+     - output
+     - Buffer equalise, high (eq) while both muxes are off
    * - vdd, vss
      - supply
      - 3.0 to 3.6 V
@@ -216,7 +235,8 @@ after the steering NANDs.
 
 The driver chains are tapered for about 100 ps edges at tt into the switch
 gates listed below, which are those of the sampling path after its corner
-work (ten input NMOS and six M3 and M4 a side, M7 doubled). Their sizes are ``.param`` lines at the top of the
+work (twelve input NMOS, five input PMOS and six M3 and M4 a side, M7
+doubled). Their sizes are ``.param`` lines at the top of the
 subcircuit. A wire estimate is placed as a plain capacitor on each output.
 
 .. list-table:: Drivers and assumed loads, per path
@@ -232,12 +252,12 @@ subcircuit. A wire estimate is placed as a plain capacitor on each output.
      - 8u / 10u
      - 5 fF
    * - tg
-     - NMOS 2 x 80u/0.45u, PMOS 2 x 12u/0.4u
-     - 40u / 112u
+     - NMOS 2 x 96u/0.45u, PMOS 2 x 20u/0.4u
+     - 48u / 134u
      - 10 fF
    * - tgb
-     - PMOS 2 x 24u/0.4u, NMOS 2 x 40u/0.45u
-     - 30u / 56u
+     - PMOS 2 x 40u/0.4u, NMOS 2 x 48u/0.45u
+     - 36u / 67u
      - 10 fF
    * - aux
      - NMOS 16u/0.45u
