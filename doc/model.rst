@@ -88,6 +88,15 @@ gate_end = a0 + a1 x + a2 x^2 + a3 x^3 + k gate_before, and the held
 polynomial is a / (1 - k). The fit residual (``model_hold_residual_mv``) was
 0.13 mV at tt and 0.02 to 0.12 mV at the other corners.
 
+Since the buffer gates are equalised before every closing, gate_before is
+the same for every sample and that regression is singular. The fit then
+takes k from the top plates, which the closing mux pulls towards the gates,
+k = (top_before - gate_end) / (top_before - gate_before) in the least-squares
+sense, and fits the rest of gate_end - k gate_before on the level and the
+previous held value, which becomes kick_gain with kick 0. With equalised
+gates kick_gain comes out near -1, so the gates start every sample from a
+fixed level, as the circuit does.
+
 3. Agreement with the transistors
 =================================
 
