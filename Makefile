@@ -12,6 +12,12 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS      = build/gds/holdwell_core.gds
 
+# Half the cores, two at least, for the sign-off simulations. A PSP run beside
+# six others took about 40 % more CPU time than beside three, and CPU time is
+# CI's budget (CPU budget document, section 6).
+CORES   := $(shell nproc 2>/dev/null || echo 2)
+JOBS    ?= $(shell echo $$(( $(CORES) > 4 ? $(CORES) / 2 : $(CORES) )))
+
 .PHONY: check test signoff matching layout plot area sfdr80 sweep function sfdr10 offset noise review clean
 
 # ---- test command ------------------------------------------------------------------
@@ -23,8 +29,8 @@ test:
 # Both configurations run even when the first fails, so one CI run shows every verdict.
 signoff:
 	status=0; \
-	signoff run $(CORE) || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	signoff run $(CORE) -j $(JOBS) || status=1; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
 	exit $$status
 
 # exits 1 when a figure of the extracted core is beyond its target
