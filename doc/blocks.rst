@@ -587,10 +587,15 @@ extracted core.
      - -40 C
      - wcs
 
-The results are given below. The clkgen bench holds no passives, so its
-ss_bcs and ff_wcs runs repeat ss_hot and ff_cold exactly.
+The results are given below, from a second run on the present design
+(buffer equalise, twelve input NMOS and five input PMOS a side), with the
+step testbench added. The first run, on the design before them, gave gap_ps
+of 1112, 1343 and 702, bow of 4.1, 7.3 and 0.8 ohm, bottom_min_v of -0.333,
+-0.305 and -0.412 V and held_error_mv of 0.75, 0.42 and 0.46. The clkgen
+bench holds no passives, so its ss_bcs and ff_wcs runs repeat ss_hot and
+ff_cold.
 
-.. list-table:: Crossing results
+.. list-table:: Crossing results, present design
    :header-rows: 1
 
    * - Bench, figure
@@ -598,34 +603,52 @@ ss_bcs and ff_wcs runs repeat ss_hot and ff_cold exactly.
      - ss_bcs
      - ff_wcs
    * - clkgen, gap_ps
-     - 1112
-     - 1343
-     - 702
+     - 1109
+     - 1339
+     - 701
    * - clkgen, nonoverlap_ps
-     - 387
-     - 424
-     - 186
+     - 478
+     - 549
+     - 219
    * - clkgen, tg_skew_ps
-     - 30
-     - 33
-     - 30
+     - 23
+     - 22
+     - 27
+   * - clkgen, eq_after_ps and eq_before_ps
+     - 358, 265
+     - 442, 340
+     - 217, 169
    * - tg_resistance, bow
-     - 4.1 ohm
-     - 7.3 ohm
-     - 0.8 ohm
+     - 3.2 ohm
+     - 6.1 ohm
+     - 0.6 ohm
    * - path_bottom, bottom_min_v
-     - -0.333 V
-     - -0.305 V
-     - -0.412 V
+     - -0.320 V
+     - -0.291 V
+     - -0.408 V
    * - function, held_error_mv
-     - 0.75
-     - 0.42
-     - 0.46
+     - 0.68
+     - 0.53
+     - 0.19
+   * - step, carry_pct
+     - 0.010
+     - 0.011
+     - 0.005
+   * - step, feedthrough_pct
+     - 0.018
+     - 0.019
+     - 0.016
+   * - step, aperture_pct
+     - 0.072
+     - 0.085
+     - 0.016
 
 Every clkgen run gave first_path_a 1, reset_ok 1 and no glitch. No block
-stopped working and the function row's 2 mV holds at every crossing. The
-bottom plates fall below the plan's -0.3 V at all three, as at ff_cold,
-which the open row ``bottom-plate-excursion`` already covers.
+stopped working, the function row's 2 mV holds and carry and feedthrough
+stay under 0.05 % at every crossing. The bottom plates fall below the plan's
+-0.3 V at ff_hot_low and ff_wcs, as at ff_cold, which the open row
+``bottom-plate-excursion`` covers, and the bow at ss_bcs is 6.1 ohm against
+the plan's 6 ohm.
 
 8. SFDR at 10 MS/s
 ==================
