@@ -35,23 +35,23 @@ the resistance from the straight line through its ends.
      - At 1.3 V
      - Bow
    * - ss_hot
-     - 26.7 ohm
-     - 34.9 ohm
-     - 57.1 ohm
-     - 7.3 ohm
+     - 22.0 ohm
+     - 29.1 ohm
+     - 47.4 ohm
+     - 5.9 ohm
    * - ss_cold
-     - 16.5 ohm
-     - 21.4 ohm
-     - 36.1 ohm
-     - 5.3 ohm
+     - 13.7 ohm
+     - 17.8 ohm
+     - 30.1 ohm
+     - 4.4 ohm
 
-The bow meets the plan's 6 ohm at ss_cold but not at ss_hot, so the row
-``tg-bow`` stays open at 7.3 ohm, although ``sfdr_80`` reads 68.1 dB at
-ss_hot. The bow scales with the NMOS width alone, because the PMOS half
-conducts little at 3.0 V, and two, three or four 8 um PMOS instances moved
-the tracking HD3 by 0.2 dB. Scaled from 7.3 ohm, under 6 ohm at ss_hot
-needs about 13 NMOS instances, 1.8 times the original gate area of the
-input switches.
+These are the switches of twelve 8 um NMOS and five 8 um PMOS a side, widened
+from ten and three with the buffer equalise (failure note "Buffer equalise
+costs SFDR at 80 MS/s"), which meet the plan's 6 ohm at both corners. With
+ten and three the bow was 7.3 ohm at ss_hot and 5.3 ohm at ss_cold. The bow
+follows the NMOS width, because the PMOS half conducts little at 3.0 V: two
+more PMOS instances took 0.2 ohm off it at ss_hot (tg_resistance,
+schematic core).
 
 2. Bottom plates while they float
 =================================
@@ -68,20 +68,23 @@ lowest voltage of the four bottom plates from 100 ns to 500 ns.
      - bottom_min_v
      - CPU time
    * - ss_hot
-     - -0.292 V
-     - -0.294 V
-     - -0.294 V
-     - 2.3 min
+     -
+     -
+     - -0.280 V
+     -
    * - ff_cold
-     - -0.424 V
-     - -0.398 V
-     - -0.424 V
-     - 2.5 min
+     -
+     -
+     - -0.421 V
+     -
 
-The excursion meets the plan's -0.3 V at ss_hot, against -0.438 V with the
-original sizes, and misses it at ff_cold, so the row
-``bottom-plate-excursion`` stays open. The crossings of section 7 reach
--0.41 V with fast devices and slow passives.
+These are single runs of the present design, which print only the lowest
+plate. The sizes before the corner work gave -0.438 V at ss_hot, and the
+design before the buffer equalise -0.294 V at ss_hot (path A -0.292 V,
+2.3 CPU-minutes) and -0.424 V at ff_cold (path B -0.398 V, 2.5 CPU-minutes).
+The excursion meets the plan's -0.3 V at ss_hot and misses it at ff_cold,
+so the row ``bottom-plate-excursion`` stays open. The crossings of section
+7 reach -0.41 V with fast devices and slow passives.
 
 ``bottom_leak`` forces path A's bottom plates to -0.23 V with every switch
 open and prints the current into one plate, junctions and M3/M4
@@ -137,18 +140,23 @@ path. The table below gives its results on the present design.
      - k_b
      - CPU time
    * - ss_hot
-     - +0.076 V
-     - 0.0452
-     - 0.0452
-     - 1.2 min
+     - +0.233 V
+     - 0.0485
+     - 0.0488
+     -
    * - ff_cold
-     - +0.082 V
-     - 0.0567
-     - 0.0567
-     - 1.5 min
+     - +0.260 V
+     - 0.0575
+     - 0.0577
+     -
 
-The gates stay above vss in this bench, and k of the two paths agrees to
-within 0.1 %.
+The gates are equalised while both muxes are open, so they no longer drift
+towards vss in the gap (the design before it read +0.076 V at ss_hot and
++0.082 V at ff_cold, 1.2 and 1.5 CPU-minutes). k of the two paths agrees to
+within 0.5 %. The bench's carry figures rest on the differential gate
+level before each closing, which the equalise holds at zero, so they mean
+nothing now (-1.2 and -5.8 at ss_hot), and only the step testbench judges
+the carry.
 
 5. Follower current-source headroom
 ===================================
