@@ -2,11 +2,12 @@
 # extracted.py    Plate, clock and feedthrough matching of the extracted core
 # -----------------------------------------------------------------------------
 
-import argparse
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+from holdwell.command import Parser, UsageError
 
 PLATE_TARGET       = 0.5      # fF, path A against path B
 CLOCK_TARGET       = 0.2      # fF, to one bottom plate
@@ -28,15 +29,6 @@ SCALE  = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
 
 class NetlistError(ValueError):
     """An extracted netlist that cannot be measured."""
-
-
-class UsageError(ValueError):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
 
 
 def top_plate(path, side):

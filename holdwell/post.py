@@ -2,7 +2,6 @@
 # post.py    Figures of a held-output record, command line
 # -----------------------------------------------------------------------------
 
-import argparse
 import math
 import os
 import sys
@@ -10,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from holdwell.command import Parser, UsageError
 from holdwell.record import read_record
 from holdwell.sampling import COLUMNS, held_samples
 from holdwell.spectrum import (SpectrumError, analyse, check_plan, check_tone,
@@ -19,15 +19,6 @@ from holdwell.spectrum import (SpectrumError, analyse, check_plan, check_tone,
 RESET_SAMPLES = 2       # held samples after reset that carry the reset value
 RECORD_NAME   = "held.txt"
 MODES         = ("function", "spectrum", "offset")
-
-
-class UsageError(ValueError):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
 
 
 def build_parser():

@@ -2,7 +2,6 @@
 # step.py    Carry and hold feedthrough of input steps
 # -----------------------------------------------------------------------------
 
-import argparse
 import math
 import os
 import sys
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from holdwell.command import Parser, UsageError
 from holdwell.record import TIME, read_record
 from holdwell.sampling import (COLUMNS, END_READING, crossings, held_samples,
                                logic_threshold, reset_release, rising_edges)
@@ -327,15 +327,6 @@ def measure(record, vdd):
 # =============================================================================
 # Command line
 # =============================================================================
-
-class UsageError(ValueError):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
-
 
 def build_parser():
     parser = Parser(prog="python3 -m holdwell.step",

@@ -80,6 +80,15 @@ def figures(out):
     return figure_lines(out, LINE)
 
 
+def run_changed(capsys, tmp_path, case, old, new):
+    """Run the check on a copy of a netlist case with one text replaced."""
+    text = (CASES / case).read_text()
+    assert old in text
+    path = tmp_path / case
+    path.write_text(text.replace(old, new))
+    return run(capsys, path)
+
+
 def failed_figures(err):
     lines = err.splitlines()
     assert lines and all(line.startswith("fail: ") for line in lines), err
@@ -186,10 +195,7 @@ def test_missing_bottom_plate(capsys):
 
 
 def test_missing_aux_plate(capsys, tmp_path):
-    text = (CASES / "extracted_balanced.spice").read_text()
-    path = tmp_path / "no_aux.spice"
-    path.write_text(text.replace("xpathb_auxn", "vss"))
-    code, out, err = run(capsys, path)
+    code, out, err = run_changed(capsys, tmp_path, "extracted_balanced.spice", "xpathb_auxn", "vss")
     assert_failed(code, out, err, r"no net xpathb_auxn in the netlist")
 
 
@@ -199,19 +205,15 @@ def test_garbled_value(capsys):
 
 
 def test_garbled_junction(capsys, tmp_path):
-    text = (CASES / "extracted_balanced.spice").read_text()
-    path = tmp_path / "garbled_junction.spice"
-    path.write_text(text.replace("X10 topap tgb_a topap vss sg13_hv_nmos ad=2.72p",
-                                 "X10 topap tgb_a topap vss sg13_hv_nmos ad=2,72p"))
-    code, out, err = run(capsys, path)
+    code, out, err = run_changed(capsys, tmp_path, "extracted_balanced.spice",
+                                 "X10 topap tgb_a topap vss sg13_hv_nmos ad=2.72p",
+                                 "X10 topap tgb_a topap vss sg13_hv_nmos ad=2,72p")
     assert_failed(code, out, err, r":15: cannot read the junction of 'X10 topap tgb_a topap")
 
 
 def test_truncated_line(capsys, tmp_path):
-    text = (CASES / "extracted_known.spice").read_text()
-    path = tmp_path / "truncated.spice"
-    path.write_text(text.replace("C8 topap xpatha_botp 1.5f", "C8 topap xpatha_botp"))
-    code, out, err = run(capsys, path)
+    code, out, err = run_changed(capsys, tmp_path, "extracted_known.spice",
+                                 "C8 topap xpatha_botp 1.5f", "C8 topap xpatha_botp")
     assert_failed(code, out, err, r"cannot read the capacitor line 'C8 topap xpatha_botp'")
 
 

@@ -457,15 +457,19 @@ def write_log_cases(directory=HERE):
 PORTS = ("inp inn topap topan cut_a tg_a tgb_a aux_a auxb_a bot_a\n"
          "+ topbp topbn cut_b tg_b tgb_b aux_b auxb_b bot_b vdd vss")
 
-# known plate and clock figures: a 1.3 fF plate difference and 0.3 fF from
-# bot_a to one bottom plate, both beyond their targets
-KNOWN_LINES = """\
+# the hold and auxiliary capacitors of both paths, in every netlist case
+ARRAY_LINES = """\
 X0 topap xpatha_botp cap_cmim l=12.86u w=12.86u
 X1 topan xpatha_botn cap_cmim l=12.86u w=12.86u
 X2 topbp xpathb_botp cap_cmim l=12.86u w=12.86u
 X3 topbn xpathb_botn cap_cmim l=12.86u w=12.86u
 X4 xpatha_auxp xpatha_auxn cap_cmim l=9.09u w=9.09u
 X5 xpathb_auxp xpathb_auxn cap_cmim l=9.09u w=9.09u
+"""
+
+# known plate and clock figures: a 1.3 fF plate difference and 0.3 fF from
+# bot_a to one bottom plate, both beyond their targets
+KNOWN_LINES = ARRAY_LINES + """\
 X6 xpatha_botp cut_a xpatha_botn vss sg13_hv_nmos w=5u l=0.45u
 X7 xpathb_botp cut_b xpathb_botn vss sg13_hv_nmos w=5u l=0.45u
 X8 xpatha_botp bot_a vss vss sg13_hv_nmos w=5u l=0.45u
@@ -500,13 +504,7 @@ C16 tg_a vss 0.7p
 
 # every figure within its target: the input switches with their dummies, and
 # each top plate's couplings to the inputs and to the other path
-BALANCED_LINES = """\
-X0 topap xpatha_botp cap_cmim l=12.86u w=12.86u
-X1 topan xpatha_botn cap_cmim l=12.86u w=12.86u
-X2 topbp xpathb_botp cap_cmim l=12.86u w=12.86u
-X3 topbn xpathb_botn cap_cmim l=12.86u w=12.86u
-X4 xpatha_auxp xpatha_auxn cap_cmim l=9.09u w=9.09u
-X5 xpathb_auxp xpathb_auxn cap_cmim l=9.09u w=9.09u
+BALANCED_LINES = ARRAY_LINES + """\
 X6 inp tg_a topap vss sg13_hv_nmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=0.45u
 X7 topan tg_a inn vss sg13_hv_nmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=0.45u
 X8 inp tg_b topbp vss sg13_hv_nmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=0.45u
