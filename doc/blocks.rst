@@ -709,7 +709,10 @@ from 2.8 to 3 us, and it is 0 where the current is already in that band. The sam
 repeats both modes with a 10 ns ramp, which stands for a hard supply step.
 
 The results are given below, with the vdd at which the current enters the
-band on the 1 us ramp.
+band on the 1 us ramp. They were run again on the present buffer, with its
+equalise switches held off as in a hold, each run beside the four
+simulations of a CI run, and every figure came out as in the runs before
+the equalise; the CPU times are those of the new runs.
 
 .. list-table:: Bias start-up (startup, schematic bias and buffer)
    :header-rows: 1
@@ -727,28 +730,28 @@ band on the 1 us ramp.
      - 101.5 ns
      - 105.0 ns
      - 54.4 ns
-     - 7.0 s
+     - 17.9 s
    * - ss_hot
      - 1180 / 149.4 uA
      - 0 ns, from 2.29 V
      - 101.5 ns
      - 115.3 ns
      - 60.0 ns
-     - 7.2 s
+     - 19.7 s
    * - ss_cold
      - 1173 / 148.5 uA
      - 0 ns, from 2.28 V
      - 100.7 ns
      - 98.0 ns
      - 61.4 ns
-     - 7.0 s
+     - 17.6 s
    * - ff_cold
      - 1177 / 148.5 uA
      - 0 ns, from 2.11 V
      - 102.5 ns
      - 93.7 ns
      - 48.4 ns
-     - 7.1 s
+     - 20.6 s
 
 On the 1 us ramp the followers are biased before vdd reaches 90 % in speed
 high. In speed low the follower current stays up to 1.4 % above its final
@@ -800,50 +803,53 @@ levels and both paths.
      - Pre-sample, single-ended / differential
      - CPU time
    * - tt
-     - 1.836 / 1.839 pF
-     - 1.860 pF
-     - 1.087 / 1.088 pF
-     - 1.099 pF
-     - 1.376 / 1.091 pF
-     - 13.9 s
+     - 1.986 / 1.986 pF
+     - 2.013 pF
+     - 1.177 / 1.177 pF
+     - 1.191 pF
+     - 1.521 / 1.180 pF
+     - 65.6 s
    * - ss_hot
-     - 1.966 / 1.968 pF
-     - 1.992 pF
-     - 1.164 / 1.165 pF
-     - 1.177 pF
-     - 1.456 / 1.168 pF
-     - 5.5 s
+     - 2.118 / 2.117 pF
+     - 2.145 pF
+     - 1.256 / 1.256 pF
+     - 1.270 pF
+     - 1.605 / 1.258 pF
+     - 14.7 s
    * - ss_cold
-     - 1.962 / 1.964 pF
-     - 1.984 pF
-     - 1.162 / 1.163 pF
-     - 1.173 pF
-     - 1.450 / 1.166 pF
-     - 23.3 s
+     - 2.113 / 2.113 pF
+     - 2.136 pF
+     - 1.253 / 1.253 pF
+     - 1.265 pF
+     - 1.600 / 1.256 pF
+     - 26.8 s
    * - ff_cold
-     - 1.708 / 1.711 pF
-     - 1.729 pF
-     - 1.010 / 1.012 pF
-     - 1.021 pF
-     - 1.297 / 1.015 pF
-     - 5.6 s
+     - 1.856 / 1.856 pF
+     - 1.883 pF
+     - 1.100 / 1.100 pF
+     - 1.113 pF
+     - 1.442 / 1.103 pF
+     - 11.6 s
 
-The two paths agree within 0.2 % at 0.8 V and within 0.4 % over the
-levels. The capacitance is lowest at mid-scale and at most 1.2 % higher at
-0.3 V or 1.3 V on the same path. With bot open the hold capacitors of the two sides are in
-series through M0, so the single-ended figure falls by 0.41 to 0.51 pF
-while the differential one rises by under 0.5 %. The CPU time differs between
-corners because the operating points at ss_cold and tt need more gmin and
-source stepping.
+These runs are of the present core, with twelve input NMOS and five PMOS a
+side, each run beside the four simulations of a CI run. The wider switch
+raised the single-ended figure at 0.8 V by 8 % against the core with ten
+NMOS and three PMOS (1.836 pF at tt in the same bench). The two paths agree
+within 0.01 % at 0.8 V. The capacitance is lowest at mid-scale and at most
+1.5 % higher at 0.3 V or 1.3 V. With bot open the hold capacitors of the two
+sides are in series through M0, so the single-ended figure falls by 0.41 to
+0.51 pF while the differential one rises by under 0.5 %. The CPU time
+differs between corners because the operating points at ss_cold and tt need
+more gmin and source stepping.
 
 9.3 Offset spread
 -----------------
 
 The histogram below shows the 30 mismatch seeds of the ``offset`` row from
-one ``signoff run`` of the core configuration at tt on the extracted core,
-made from the same circuits, benches and layout script as this document.
-Their mean is 0.310 mV and their sigma 0.334 mV, so abs(mean) + 3 sigma is
-1.312 mV against the 2 mV limit. The plot is drawn by
+the ``signoff run`` of the core configuration at tt on the extracted core in
+the clean-clone CI run of the present circuits, benches and layout script.
+Their mean is 0.058 mV and their sigma 0.342 mV, so abs(mean) + 3 sigma is
+1.083 mV against the 2 mV limit. The plot is drawn by
 ``python3 -m holdwell.plot offset`` from the run's sample folders.
 
 .. image:: offset_histogram.png

@@ -224,7 +224,7 @@ with it.
 The hold latch must take over from the clock pulse before clk falls, and the
 returning path's tgoff must fall before clk falls, because it keeps that
 path's mux off. The clk high time must therefore exceed ``high_min_ps`` of
-section 4.2, which is 2.7 ns at ss_hot. At 80 MHz with a 50 % duty cycle it
+section 4.2, which is 2.76 ns at ss_hot. At 80 MHz with a 50 % duty cycle it
 is 6.25 ns. The select changes on the falling edge, half a period before the
 rising edge it steers, and the steering NAND sees the clock fall before the
 enable changes because the latches take their enables one and two inverters
@@ -337,6 +337,14 @@ The figures are defined as follows.
        edge, the least clk high time
    * - mux_on_ps
      - Latest mux reaching 90 % after its sampling edge
+   * - eq_after_ps
+     - Least time from the old mux gate falling through 1.0 V to eq
+       rising through 1.0 V or eqb falling through 0.6 V, whichever is first
+   * - eq_before_ps
+     - Least time from eq falling through 1.0 V and eqb rising through
+       0.6 V, whichever is last, to the new mux gate rising through 1.0 V
+   * - eq_window_ps
+     - Least time that the equalise switches are on between two holds
    * - edge_cut_ps
      - 10-90 % fall time of cut, the sampling edge
    * - edge_back_ps, edge_tg_ps and so on
@@ -349,9 +357,18 @@ The figures are defined as follows.
 
 The table below gives the main figures at each corner at 80 MS/s, from bench
 clkgen on the schematic netlist with the drivers and loads of section 3.3.
-first_path_a and reset_ok are 1 and glitches is 0 in every run. The 10 MS/s
-run (``--at period=100n``) was made at tt with the drivers of the earlier
-loads only, and gave the same checks.
+first_path_a and reset_ok are 1 and glitches is 0 in every run. These runs
+were made on the present generator, with the equalise gate and the NOR stage
+of the mux drivers, one at a time beside the four simulations of a CI run.
+The NOR stage lengthens the gap from bot on to mux on from 284 to 613 ps at
+tt, and mux_on_ps from 2636 to 2989 ps, against the same bench on the
+generator before the equalise. The
+equalise switches turn on at least 316 ps after the old mux gate is below
+1.0 V and are off at least 238 ps before the new mux gate reaches it (tt).
+The 10 MS/s run (``--at period=100n``) at tt gave the same checks and the
+same sequence: delay_cut_ps 415, mux_on_ps 2989, eq_after_ps 316,
+eq_before_ps 237 and high_min_ps 1994, because no gap follows the speed
+pin.
 
 .. list-table:: Main figures, bench clkgen, schematic
    :header-rows: 1
@@ -363,28 +380,28 @@ loads only, and gave the same checks.
      - ss_cold
      - ff_cold
    * - gap_ps
-     - 965
-     - 1343
-     - 1016
-     - 702
+     - 963
+     - 1339
+     - 1014
+     - 701
    * - nonoverlap_ps
-     - 284
-     - 424
-     - 260
-     - 186
+     - 370
+     - 549
+     - 324
+     - 219
    * - skew_ps
-     - -0.07
-     - -0.01
-     - 0.03
+     - 0.08
+     - 0.10
+     - 0.01
      - -0.02
    * - tg_skew_ps
-     - 30
-     - 33
-     - 31
-     - 30
+     - 24
+     - 22
+     - 24
+     - 27
    * - aux_skew_ps
      - 28
-     - 29
+     - 28
      - 24
      - 25
    * - edge_cut_ps
@@ -393,10 +410,10 @@ loads only, and gave the same checks.
      - 54
      - 44
    * - power_mw
-     - 2.50
-     - 1.89
-     - 1.83
-     - 3.30
+     - 2.86
+     - 2.15
+     - 2.08
+     - 3.79
 
 The sequence and timing figures of the same runs are given below.
 
@@ -410,55 +427,70 @@ The sequence and timing figures of the same runs are given below.
      - ss_cold
      - ff_cold
    * - gap_tg_ps
-     - 965
-     - 1343
-     - 1016
-     - 702
+     - 963
+     - 1339
+     - 1014
+     - 701
    * - gap_tgb_ps
-     - 1047
-     - 1458
-     - 1093
-     - 758
+     - 1041
+     - 1452
+     - 1088
+     - 752
    * - gap_cut_tg_ps
-     - 497
-     - 693
-     - 495
-     - 351
+     - 513
+     - 716
+     - 513
+     - 361
    * - gap_tg_aux_ps
-     - 534
-     - 746
-     - 515
-     - 380
+     - 523
+     - 734
+     - 504
+     - 370
    * - gap_aux_bot_ps
-     - 369
+     - 370
      - 549
-     - 323
-     - 218
+     - 324
+     - 219
    * - gap_bot_mux_ps
-     - 284
-     - 424
-     - 260
-     - 186
+     - 613
+     - 878
+     - 613
+     - 429
    * - gap_mux_mux_ps
-     - 2023
-     - 2837
-     - 1933
-     - 1406
+     - 2164
+     - 3030
+     - 2080
+     - 1511
    * - delay_cut_ps
      - 415
      - 563
      - 449
      - 311
    * - high_min_ps
-     - 1996
-     - 2766
-     - 2062
-     - 1446
+     - 1994
+     - 2763
+     - 2060
+     - 1444
    * - mux_on_ps
-     - 2636
-     - 3662
-     - 2590
-     - 1868
+     - 2989
+     - 4152
+     - 2973
+     - 2128
+   * - eq_after_ps
+     - 316
+     - 442
+     - 321
+     - 217
+   * - eq_before_ps
+     - 238
+     - 340
+     - 273
+     - 169
+   * - eq_window_ps
+     - 1645
+     - 2302
+     - 1526
+     - 1148
 
 The slowest 10-90 % edges at the switch gates in the same runs are given
 below.
@@ -481,17 +513,17 @@ below.
      - 112
      - 150
      - 119
-     - 83
-   * - edge_tg_ps
-     - 120
-     - 154
-     - 117
-     - 94
-   * - edge_tgb_ps
-     - 111
-     - 146
-     - 116
      - 84
+   * - edge_tg_ps
+     - 122
+     - 149
+     - 114
+     - 95
+   * - edge_tgb_ps
+     - 108
+     - 141
+     - 111
+     - 83
    * - edge_aux_ps
      - 166
      - 226
@@ -508,17 +540,20 @@ below.
      - 127
      - 102
    * - edge_mux_ps
-     - 109
-     - 145
-     - 114
-     - 81
+     - 123
+     - 167
+     - 132
+     - 91
 
 4.3 Run time
 ------------
 
 Each run uses one ngspice thread. The CPU times (user plus system) of the
-runs above are listed below. The earlier generator took 66.8 s at tt on a
-comparable load.
+runs above are listed below. Each ran beside the four simulations of a CI
+run, which raises the CPU time of one simulation on this machine (CPU
+budget document, section 5); the generator before the equalise took 37.7 to
+45.7 s a corner with fewer simulations beside it, and the earlier generator
+of 320 MOS 66.8 s at tt.
 
 .. list-table:: Run time of bench clkgen
    :header-rows: 1
@@ -527,13 +562,15 @@ comparable load.
    * - Run
      - CPU time
    * - tt at 80 MS/s
-     - 41.2 s
+     - 139.4 s
    * - ss_hot at 80 MS/s
-     - 37.7 s
+     - 121.3 s
    * - ss_cold at 80 MS/s
-     - 45.7 s
+     - 141.9 s
    * - ff_cold at 80 MS/s
-     - 42.8 s
+     - 130.9 s
+   * - tt at 10 MS/s
+     - 456.4 s
 
 The operating point converged at every corner, at ff_cold through gmin
 stepping.

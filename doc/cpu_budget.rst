@@ -380,3 +380,88 @@ and model 6.00 at tt and 3.35 to 3.93 elsewhere, so the machine was about
 half again slower than in the run above. At that speed two cores would need
 about 98 minutes plus the waits on the longest simulations, close to CI's
 120.
+
+7. Channel-change work
+======================
+
+The work on channel changes (the document on channel changes) added two
+testbenches and 49 MOS to the whole cell, which now has 442. Before it
+landed it was counted as the plan's section on channel changes does: about
+12.5 % more on every whole-cell run for the devices (18 % for each 70), the
+step testbench at four corners, 528 ns each, and the step10 testbench at tt
+and ss_hot, 4003 ns each with the 500 ps step cap of section 5. On the
+144.5-minute run of section 6 that gives about 163 for the old benches,
+about 11 for step and about 8 for step10, some 182 CPU-minutes.
+
+The clean-clone ``.ci/run`` of the present design used 323.0 CPU-minutes
+(19,329 s user and 49 s system) and took 85 minutes, at four sign-off
+simulations at a time on 8 cores (the Makefile runs signoff on half the
+cores, two at least). The parts below were sampled from the CPU time of
+each simulation's process; the offset figure is 30 times the mean of the
+six seeds that were sampled.
+
+.. list-table:: CPU time of the CI run of the present design
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Runs
+     - CPU-minutes
+   * - sfdr80 record
+     - 4 corners
+     - 83.6
+   * - sfdr80 block benches and model
+     - 4 corners
+     - 27.4
+   * - sfdr10
+     - 4 corners
+     - 52.8
+   * - function
+     - 4 corners
+     - 54.0
+   * - offset
+     - 30 seeds at tt
+     - about 41.7
+   * - step
+     - 4 corners
+     - 22.6
+   * - step10
+     - tt and ss_hot
+     - 14.5
+   * - faults check: function and sfdr10 at tt in patched copies
+     - 2
+     - 20.1
+   * - noise, tests, layout, DRC, LVS, extraction, matching, installs
+     - once
+     - about 6.7
+   * - Whole run, user plus system
+     -
+     - 323.0
+
+Two causes besides the new work raised the figure. The machine was slower
+again: the sfdr80 record, whose deck did not change, took 19.8 to 21.9
+CPU-minutes a corner, against 13.7 to 16.2 in the 196.8-minute run of
+section 6 and 9.3 to 10.4 in the 126.7-minute run; the added devices
+account for 12.5 % of that. And during the first hour of the run, while the
+function, sfdr80 and sfdr10 benches ran, one or two simulations of other
+work shared the machine. The function bench at tt took 13.8 CPU-minutes in
+the spec check beside five or six other simulations and 8.6 in the faults
+check beside one, the sfdr10 bench at tt 13.1 and 11.5.
+
+The step testbenches took 37.1 of the 323.0 CPU-minutes, 11.5 %, against
+the 19 of the count above; scaled by the record's CPU time, 83.6 here
+against 45.2 in the 144.5-minute run, the count would have been about 35. The run misses the plan's 220 CPU-minutes on
+this machine, so the figure stands in the pending list (cpu-budget). On two
+cores, with no more than two simulations at a time, the same work would
+take about 100 minutes if each simulation cost what it cost beside one other
+here (the function figure of the faults check, 0.62 of the spec check's),
+and about 160 minutes if it cost what the spec check measured, against
+CI's 120.
+
+No new lever was found for this work. Each of the remaining ones needs an
+A/B at every corner of every row it touches: the function bench's reset
+release at 30 ns in place of 90 ns (6 % of its 932 ns, on five runs), and a
+staircase of the model nearer to the record in cost per nanosecond (the
+staircase took 0.27 of the record's CPU time, model document, section 7).
+The function bench of 32 samples was tried before and is not kept
+(section 3).

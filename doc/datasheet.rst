@@ -19,16 +19,22 @@ that opens both sides together, and a floating auxiliary capacitor (Caux)
 whose charge-steering switch (M7) takes up the input switches' charge before
 the hold phase. A multiplexer connects the holding path to one pair of PMOS
 source followers with their bulk tied to their source, so both paths share
-the buffer and its offset. A path's output is valid at the end of its hold
-period, which is where the SAR converter samples it.
+the buffer and its offset. While both muxes are off, between one path's
+hold and the next, the clock generator's equalise output (eq) shorts the
+follower gates to each other and the follower outputs to each other, so
+every held sample starts from zero differential and carries nothing of the
+sample before it. A path's output is valid from a few nanoseconds after its
+mux closes until the next rising clk edge (section 4.2), and the SAR
+converter samples it at the end of that window.
 
 ::
 
     vinp, vinn --+--> path A: TG + dummies, Ch 1 pF a side, M0, M3/M4, Caux + M7 --+
     (50 ohm a    |                                                                  +--> mux --> PMOS followers --> voutp, voutn
-     side)       +--> path B: identical                                          --+                  ^             (1 pF each)
-    clk, rst_n ----> holdwell_clkgen: path select, six phases a path --> paths, mux, path       |
-    speed, ibias --> holdwell_bias: mirror ratio 30 or 30/8 ------------------------------------+
+     side)       +--> path B: identical                                          --+                ^ ^         (1 pF each)
+    clk, rst_n ----> holdwell_clkgen: path select, six phases a path --> paths, mux, path           | |
+                                            eq: follower gates and outputs shorted -----------------+ |
+    speed, ibias --> holdwell_bias: mirror ratio 30 or 30/8 ------------------------------------------+
 
 The blocks are listed below with their netlists.
 
@@ -140,7 +146,7 @@ The block is specified and verified under the conditions below.
      -
      - 10
    * - clk high time (ns)
-     - 2.7
+     - 2.8
      -
      -
    * - Reference current ibias (uA)
@@ -188,16 +194,17 @@ kit's typical, worst-case slow (wcs) or best-case fast (bcs) passives.
 4. Timing
 =========
 
+4.1 Phases
+----------
+
 Paths A and B take the rising clk edges in turn. The path that sampled holds
 and drives the followers through its mux until the next rising edge, while
 the other path tracks, so each path tracks for one clock period and holds
-for one. The held value of a path is read at the end of its hold, just
-before the next rising clk edge, and ``path`` tells which path drives the
-output. ``path`` changes on the falling clk edge before the edge it
-steers.
+for one. ``path`` tells which path drives the output; it changes on the
+falling clk edge before the edge it steers.
 
-The table below gives the six phases of path x around its own sampling
-edge, in order.
+The table below gives the phases of path x around its own sampling edge, in
+order, with the equalise that separates two holds.
 
 .. list-table:: Phases of one path
    :header-rows: 1
@@ -216,13 +223,17 @@ edge, in order.
      - TGs open
    * - 5. Two gaps later
      - aux open, the TG charge now held on Caux; a gap later bot closes
-   * - 6. Four gaps later, until the next rising clk edge
-     - mux closed, hold. The mux opens at that edge, and the path returns to
-       track once the other path's TGs are open
+   * - 6. After bot closes, once eq is low
+     - mux closed, hold, until the next rising clk edge
+   * - 7. Next rising clk edge
+     - mux open. Once its gate is low, eq shorts the follower gates and
+       outputs until just before the other path's mux closes. The path
+       returns to track once the other path's TGs are open
 
-The gaps are long-channel inverter delays. Their values at 80 MS/s, from
-the clkgen bench on the schematic clock generator with its loads (the runs
-recorded in the clock generator document, section 4.2), are given below.
+The gaps are long-channel inverter delays, and the mux driver's first stage
+is a NOR with eq, so no mux closes while the equalise switches are on. The
+gaps at 80 MS/s, from the clkgen bench on the schematic clock generator with
+its loads (clock generator document, section 4.2), are given below.
 
 .. list-table:: Gaps, clkgen bench, schematic
    :header-rows: 1
@@ -233,39 +244,183 @@ recorded in the clock generator document, section 4.2), are given below.
      - ss_hot
      - ss_cold
      - ff_cold
+   * - clk to cut open (50 %), the aperture delay
+     - 415
+     - 563
+     - 449
+     - 311
    * - cut to TG open
-     - 497
-     - 693
-     - 495
-     - 351
+     - 513
+     - 716
+     - 513
+     - 361
    * - TG to aux open
-     - 534
-     - 746
-     - 515
-     - 380
+     - 523
+     - 734
+     - 504
+     - 370
    * - aux open to bot closed
-     - 369
+     - 370
      - 549
-     - 323
-     - 218
+     - 324
+     - 219
    * - bot closed to mux closed
-     - 284
-     - 424
-     - 260
-     - 186
+     - 613
+     - 878
+     - 613
+     - 429
+   * - clk to mux closed (90 %)
+     - 2989
+     - 4152
+     - 2973
+     - 2128
+   * - old mux open to eq on, least
+     - 316
+     - 442
+     - 321
+     - 217
+   * - eq off to new mux closing, least
+     - 238
+     - 340
+     - 273
+     - 169
+   * - eq on, least
+     - 1645
+     - 2302
+     - 1526
+     - 1148
    * - one path's TGs open to the other's closing
-     - 965
-     - 1343
-     - 1016
-     - 702
+     - 963
+     - 1339
+     - 1014
+     - 701
+   * - least clk high time
+     - 1994
+     - 2763
+     - 2060
+     - 1444
 
-While rst_n is low both paths track and both muxes are open. The release is
-taken on the next falling clk edge, and path A takes the rising edge after
-it. The followers are not biased while both muxes are open, so the first
-two held samples after the release are invalid. In a scratch whole-cell
-run at tt (review bench document, section 9.1) the
-first was 48 mV off, the second 2.2 mV, and every later one within 0.2 mV. The clk high time must exceed 2.7 ns (ss_hot) so that the hold
-latch takes over from the clock pulse before clk falls.
+4.2 Output valid window
+-----------------------
+
+A held sample is valid from the time its mux has closed and the followers
+have settled until the next rising clk edge, when its mux opens and the
+equalise clears the buffer for the next sample. Settling is taken from the
+step testbenches: from the mux gate at vdd/2 until the output stays within
+1 mV (about half an LSB) of its value at the end of the hold, on the first
+sample after a full-scale change, the slowest case. The window below adds
+that settling to the clk-to-mux-closed delay of the clkgen bench, so it
+is the sum of two benches' figures, and it is counted from the clk edge
+that took the sample. The clkgen figure takes the mux gate at 90 % of vdd
+and the settling starts at 50 %, so the sum opens the window later than
+the circuit does by the mux gate's rise between the two.
+
+.. list-table:: Output valid window after the sampling clk edge (ns)
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - clk to mux closed (clkgen, schematic)
+     - 2.99
+     - 4.15
+     - 2.97
+     - 2.13
+   * - mux closed to within 1 mV, 80 MS/s (step, extracted core)
+     - 2.85
+     - 3.12
+     - 2.87
+     - 2.48
+   * - Window opens, 80 MS/s
+     - 5.84
+     - 7.27
+     - 5.85
+     - 4.61
+   * - Window closes, 80 MS/s (next clk edge)
+     - 12.50
+     - 12.50
+     - 12.50
+     - 12.50
+   * - Window, 80 MS/s
+     - 6.66
+     - 5.23
+     - 6.65
+     - 7.89
+   * - mux closed to within 1 mV, 10 MS/s (step10, extracted core)
+     - 13.85
+     - 15.92
+     -
+     -
+   * - Window opens, 10 MS/s
+     - 16.84
+     - 20.07
+     -
+     -
+   * - Window closes, 10 MS/s (next clk edge)
+     - 100.0
+     - 100.0
+     -
+     -
+
+The clock generator's delays do not follow the speed pin (the clkgen run at
+10 MS/s, tt, gave the same clk-to-mux delay), so the 10 MS/s rows use the
+80 MS/s clkgen figure of the same corner. The step testbenches were run at
+tt and ss_hot in speed low, so ss_cold and ff_cold are not given there. The
+SAR converter must take its first decision after the window opens and may
+use the held value until the window closes. The output of each side
+sits between about 1.3 and 2.6 V, with the differential gain and carry of
+section 5.11.
+
+4.3 Clock and channel changes
+-----------------------------
+
+The clk high time must exceed the least high time of the table in section
+4.1 (2.76 ns at ss_hot) so that the hold latch takes over from the clock
+pulse before clk falls. An input multiplexer in front of the block changes
+channel while one path holds and the other tracks. The step testbenches
+place changes at three times after a sampling edge, and section 5.11 gives
+what each leaves on the held samples. The table below gives the rule that
+follows from them.
+
+.. list-table:: Channel change against the sampling clk edge
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Change
+     - Effect (step and step10, extracted core)
+   * - Before the TGs of the sampling path are off (within about 1.6 ns
+       of the edge at ss_hot)
+     - Not allowed: the change reaches the sample being taken
+   * - 1.6 ns after the edge, just after the TGs are off
+     - The sample just taken moves by up to 0.068 % (``aperture_pct`` at
+       ss_hot, where the TGs are off just as the change starts), more
+       than half an LSB
+   * - From mid-hold (0.4 period after the edge) to 2 ns before the next
+       edge
+     - The sample held during the change moves by at most 0.019 %
+       (``feedthrough_pct``), and the first sample of the new channel is
+       short of its level by at most 0.028 % (``carry_pct``)
+   * - Between 1.6 ns after the edge and mid-hold, and later than 2 ns
+       before the next edge
+     - Not benched
+
+For a held error below half an LSB, the channel should change from
+mid-hold to 2 ns before the next sampling edge.
+
+4.4 Reset and power-up
+----------------------
+
+While rst_n is low both paths track and both muxes are open, and eq holds
+the buffer equalised. The release is taken on the next falling clk edge,
+and path A takes the rising edge after it. The followers are not biased
+while both muxes are open, so the first two held samples after the release
+are invalid. In a scratch whole-cell run at tt of the design before the
+equalise (review bench document, section 9.1) the first was 48 mV off, the
+second 2.2 mV, and every later one within 0.2 mV; that run was not repeated
+on the present design.
 
 After power-up the follower bias must settle before the held samples are
 valid. On a 1 us supply ramp the followers are biased before vdd reaches
@@ -303,28 +458,28 @@ figure at each corner where it is run.
      - Unit
    * - Held-sample error, function_tt and function (function, extracted core)
      - at most 2
-     - 0.64
-     - 0.35
-     - 0.41
-     - 0.59
+     - 0.44
+     - 0.44
+     - 0.43
+     - 0.37
      - mV
    * - sfdr_80 (sfdr80, extracted core)
      - at least 60
-     - 68.05
-     - 68.08
-     - 70.01
-     - 69.74
+     - 69.85
+     - 66.47
+     - 67.97
+     - 73.58
      - dB
    * - sfdr_10 (sfdr10, extracted core)
      - at least 62
-     - 64.85
-     - 70.79
-     - 75.13
-     - 68.04
+     - 68.75
+     - 66.49
+     - 67.77
+     - 73.27
      - dB
    * - Inter-path offset, abs(mean) + 3 sigma of 30 seeds (offset, extracted core)
      - at most 2
-     - 1.31
+     - 1.08
      -
      -
      -
@@ -332,41 +487,41 @@ figure at each corner where it is run.
    * - Held-output noise, estimate (noise, extracted core)
      - at most 200
      -
-     - 177.1
+     - 176.1
      -
      -
      - uV rms
    * - power_80 (sfdr80, extracted core)
      - at most 7.5
-     - 6.46
+     - 6.90
      -
      -
      -
      - mW
    * - power_10 (sfdr10, extracted core)
      - at most 1.0
-     - 0.87
+     - 0.92
      -
      -
      -
      - mW
    * - model_sfdr, model against transistors (sfdr80, model)
      - at most 3
-     - 1.07
-     - 0.51
-     - 0.85
-     - 0.73
+     - 1.38
+     - 1.21
+     - 0.18
+     - 2.44
      - dB
    * - model_sndr, worst of 200 seeds (sfdr80, model), stretch
      - at least 58
-     - 59.41
+     - 61.05
      -
      -
      -
      - dB
    * - model_image, 3 sigma of 200 seeds (sfdr80, model), stretch
      - at most -66
-     - -70.36
+     - -69.62
      -
      -
      -
@@ -389,64 +544,64 @@ its hold. Its figures at each corner are given below.
      - ss_cold
      - ff_cold
    * - SFDR (dB)
-     - 68.05
-     - 68.08
-     - 70.01
-     - 69.74
+     - 69.85
+     - 66.47
+     - 67.97
+     - 73.58
    * - SNDR (dB)
-     - 65.91
-     - 66.86
-     - 68.34
-     - 66.32
+     - 69.18
+     - 66.10
+     - 67.46
+     - 71.80
    * - HD2 (dBc)
-     - -100.2
-     - -89.7
-     - -101.4
-     - -94.0
+     - -93.8
+     - -89.5
+     - -90.3
+     - -93.2
    * - HD3 (dBc)
-     - -68.05
-     - -68.08
-     - -70.01
-     - -71.27
+     - -69.85
+     - -66.47
+     - -67.97
+     - -73.58
    * - Image at fs/2 - fin (dBc)
-     - -75.58
-     - -76.82
-     - -76.92
-     - -73.84
+     - -88.37
+     - -87.22
+     - -89.55
+     - -87.90
    * - Spur at fs/2 (dBc)
-     - -72.76
-     - -76.09
-     - -76.35
-     - -69.74
+     - -105.43
+     - -102.19
+     - -99.42
+     - -98.58
    * - Offset, path A / B (mV)
-     - 1.45 / 1.15
-     - 1.26 / 1.05
-     - 1.13 / 0.93
-     - 1.56 / 1.13
+     - 2.40 / 2.39
+     - 1.98 / 1.97
+     - 1.93 / 1.92
+     - 2.86 / 2.85
    * - Skew, A - B (ps)
-     - -0.03
-     - 0.07
-     - 0.33
-     - -0.05
+     - 0.61
+     - 0.72
+     - 0.54
+     - 0.66
    * - Power (mW)
-     - 6.46
-     - 5.50
-     - 5.41
-     - 7.57
+     - 6.90
+     - 5.83
+     - 5.73
+     - 8.15
    * - Model SFDR (dB)
-     - 66.98
-     - 67.57
-     - 70.86
-     - 69.02
+     - 68.47
+     - 65.27
+     - 67.79
+     - 76.02
    * - Model SNDR, with noise (dB)
-     - 64.36
-     - 63.35
-     - 67.62
-     - 65.51
+     - 66.17
+     - 62.28
+     - 65.97
+     - 70.23
 
 The SNDR of the transistor record holds no noise, because ngspice devices
 are silent in transient, while the model's adds the held noise of the noise
-bench. power_80 gates tt alone. At ff_cold (3.6 V) the block takes 7.57 mW.
+bench. power_80 gates tt alone. At ff_cold (3.6 V) the block takes 8.15 mW.
 
 The spectrum at tt is shown below.
 
@@ -459,8 +614,8 @@ The spectrum at tt is shown below.
 The sfdr10 bench samples a full-scale 3.906 MHz tone (25 cycles in 64
 samples) at 10 MS/s with speed low, simulated with steps of at most 500 ps
 (CPU budget document, section 5). Its figures are given below. Their skew is
-good to about 0.6 ps: a finer run at tt gave 0.69 ps against the 1.24 ps in
-the table.
+good to about 0.6 ps: on the design before the equalise a finer run at tt
+gave 0.69 ps against 1.24 ps at the 500 ps step cap.
 
 .. list-table:: 10 MS/s, 3.906 MHz, sfdr10, extracted core
    :header-rows: 1
@@ -472,64 +627,63 @@ the table.
      - ss_cold
      - ff_cold
    * - SFDR (dB)
-     - 64.85
-     - 70.79
-     - 75.13
-     - 68.04
+     - 68.75
+     - 66.49
+     - 67.77
+     - 73.27
    * - SNDR (dB)
-     - 63.40
-     - 68.21
-     - 70.72
-     - 64.60
+     - 68.14
+     - 66.18
+     - 67.40
+     - 72.31
    * - HD2 (dBc)
-     - -97.2
-     - -97.3
-     - -93.9
-     - -96.5
+     - -98.9
+     - -108.5
+     - -93.3
+     - -100.5
    * - HD3 (dBc)
-     - -64.85
-     - -70.79
-     - -76.48
-     - -68.04
+     - -68.75
+     - -66.49
+     - -67.77
+     - -73.27
    * - Image at fs/2 - fin (dBc)
-     - -73.96
-     - -75.30
-     - -75.37
-     - -73.04
+     - -90.86
+     - -92.50
+     - -88.86
+     - -87.50
    * - Spur at fs/2 (dBc)
-     - -71.90
-     - -74.53
-     - -75.13
-     - -69.21
+     - -101.31
+     - -102.88
+     - -97.95
+     - -98.45
    * - Offset, path A / B (mV)
-     - 1.48 / 1.15
-     - 1.29 / 1.05
-     - 1.16 / 0.94
-     - 1.59 / 1.15
+     - 2.41 / 2.40
+     - 1.98 / 1.97
+     - 1.94 / 1.92
+     - 2.87 / 2.86
    * - Skew, A - B (ps)
-     - 1.24
-     - 0.81
-     - 1.25
-     - 0.78
+     - 2.10
+     - 1.88
+     - 1.44
+     - 3.01
    * - Power (mW)
-     - 0.87
-     - 0.74
-     - 0.73
-     - 1.01
+     - 0.92
+     - 0.79
+     - 0.77
+     - 1.09
 
-HD3 of the followers at one eighth of their current sets the SFDR at tt.
-power_10 gates tt alone, and at ff_cold (3.6 V) the mode takes 1.01 mW.
+HD3 sets the SFDR at every corner. power_10 gates tt alone, and at ff_cold
+(3.6 V) the mode takes 1.09 mW.
 
 5.4 SFDR against input frequency
 --------------------------------
 
 The model of each corner's sfdr80 run gives the SFDR at every odd coherent
 bin up to fs/2, with the transistor figure of the same run at 19.375 MHz.
-The lowest model SFDR was 66.0 dB at tt (29.4 MHz), 61.0 dB at ss_hot,
-64.0 dB at ss_cold and 68.9 dB at ff_cold, the last three at 39.4 MHz.
-These curves come from the four ``signoff sim`` runs of the model document
-on the same design, whose transistor and model figures equal those of the
-CI run above.
+The lowest model SFDR was 67.6 dB at tt, 61.6 dB at ss_hot, 64.6 dB at
+ss_cold and 74.0 dB at ff_cold, each at 39.4 MHz, the highest bin below
+fs/2. The curves are drawn by ``python3 -m holdwell.plot sweep`` from the
+four sfdr80 run folders of the CI run above.
 
 .. image:: sfdr80_sweep.png
    :alt: Model SFDR against input frequency at four corners, with transistor points
@@ -539,10 +693,10 @@ CI run above.
 
 The offset row takes the mean held output of path A minus path B at zero
 input over 30 mismatch seeds on the extracted core at tt. The seeds had a
-mean of 0.310 mV and a sigma of 0.334 mV, so abs(mean) + 3 sigma is
-1.312 mV. The model's 200 seeds, with the spreads of each kind of matched
-device described in the model document, gave a mean of 0.26 mV and a sigma
-of 0.36 mV, an image at 3 sigma of -70.4 dBc and a worst SNDR of 59.4 dB.
+mean of 0.058 mV and a sigma of 0.342 mV, so abs(mean) + 3 sigma is
+1.083 mV. The model's 200 seeds, with the spreads of each kind of matched
+device described in the model document, gave a mean of 0.017 mV and a sigma
+of 0.362 mV, an image at 3 sigma of -69.6 dBc and a worst SNDR of 61.0 dB.
 
 .. image:: offset_histogram.png
    :alt: Histogram of the inter-path offset over 30 seeds, tt, extracted core
@@ -562,10 +716,10 @@ The table below gives it at ss_hot, the noisiest corner.
      - Noise (uV)
      - Netlist
    * - Speed high, estimate
-     - 177.1
+     - 176.1
      - extracted core (noise bench, CI run)
    * - Speed low, estimate
-     - 159.4
+     - 156.9
      - extracted core (noise bench, CI run)
    * - Speed high, estimate
      - 196.1
@@ -588,15 +742,15 @@ included, taken from the transient of the spectrum benches.
      - ss_cold
      - ff_cold
    * - 80 MS/s, speed high (sfdr80)
-     - 6.46
-     - 5.50
-     - 5.41
-     - 7.57
+     - 6.90
+     - 5.83
+     - 5.73
+     - 8.15
    * - 10 MS/s, speed low (sfdr10)
-     - 0.87
-     - 0.74
-     - 0.73
-     - 1.01
+     - 0.92
+     - 0.79
+     - 0.77
+     - 1.09
 
 5.8 Bias start-up
 -----------------
@@ -643,7 +797,7 @@ the CI run. A figure of 0 means the current was already settled.
 The capacitance seen by the source in track was taken at 1 MHz through the
 50 ohm sources, with one path tracking and the other holding. The figures
 are from the input_cap bench on the extracted core, run with ``signoff sim``
-at each corner on the same circuits (review bench document, section 9.2),
+at each corner on the present circuits (review bench document, section 9.2),
 not from the CI run. The largest figures over the levels 0.3, 0.8 and
 1.3 V and both paths are given below.
 
@@ -657,28 +811,28 @@ not from the CI run. The largest figures over the levels 0.3, 0.8 and
      - ss_cold
      - ff_cold
    * - Single-ended, each input
-     - 1.86
-     - 1.99
-     - 1.98
-     - 1.73
+     - 2.01
+     - 2.15
+     - 2.14
+     - 1.88
    * - Differential, between the inputs
-     - 1.10
-     - 1.18
-     - 1.17
-     - 1.02
+     - 1.19
+     - 1.27
+     - 1.26
+     - 1.11
 
 In the last half period before its sampling edge (bottom plates open) a
-path shows 1.30 to 1.46 pF single-ended and the same differential figure.
+path shows 1.44 to 1.61 pF single-ended and the same differential figure.
 
 5.10 Area
 ---------
 
-The drawn core measures 23,551 um2 (``holdwell_core.area_um2`` of the core
+The drawn core measures 24,528 um2 (``holdwell_core.area_um2`` of the core
 configuration in the CI run), of which the capacitor array takes 13,773 um2
 (``make area`` on the GDS of the same layout script). The
 clock generator, mux, buffer and bias are not drawn. Their area is an
 estimate (``make area``): the boxes of each MOS as the kit's PCell, scaled
-by 5.44, the ratio of the drawn core's switch area to the boxes of its own
+by 4.79, the ratio of the drawn core's switch area to the boxes of its own
 MOS.
 
 .. list-table:: Area (um2)
@@ -690,31 +844,151 @@ MOS.
      - Area
      - Source
    * - holdwell_core
-     - 132
-     - 23,551
+     - 160
+     - 24,528
      - drawn
    * - holdwell_clkgen
-     - 200
-     - 13,513
+     - 216
+     - 13,156
      - estimate
    * - holdwell_mux
      - 8
-     - 439
+     - 386
      - estimate
    * - holdwell_buffer
-     - 44
-     - 9,547
+     - 49
+     - 8,784
      - estimate
    * - holdwell_bias
      - 9
-     - 935
+     - 823
      - estimate
    * - Whole block
      -
-     - 47,987
+     - 47,677
      - drawn core plus estimates
 
 The drawn core is shown below.
 
 .. image:: holdwell_core.png
    :alt: Drawn holdwell_core
+
+5.11 Channel changes
+--------------------
+
+The step testbenches (``step`` at 80 MS/s at every corner, ``step10`` at
+10 MS/s at tt and ss_hot) change the differential input by 1.8 V six times,
+in both directions, at the three times of section 4.3, and compare each
+path's samples with its own settled samples. Every percentage is of that
+path's output step, and half an LSB of the converter is 0.05 %. ``carry``
+is the first sample after a change, ``carry2`` the second, ``feedthrough``
+a sample whose hold contains a change from mid-hold on, and ``aperture`` a
+sample whose hold contains a change 1.6 ns after its edge; the sign says
+whether the sample moved towards the other level (+) or away from it. The
+kick is the largest departure of an input pin from its 50 ohm source, and
+the residue that departure at the sampling edges after a change. The
+figures of the CI run, extracted core, are given below; the rows
+``carry``, ``feedthrough``, ``carry_10`` and ``feedthrough_10`` hold the
+worst path to 0.05 %.
+
+.. list-table:: Channel changes, step and step10, extracted core
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - 80 MS/s tt
+     - 80 MS/s ss_hot
+     - 80 MS/s ss_cold
+     - 80 MS/s ff_cold
+     - 10 MS/s tt
+     - 10 MS/s ss_hot
+   * - carry, path A / B (%)
+     - +0.0055 / +0.0051
+     - +0.0268 / +0.0278
+     - +0.0035 / +0.0063
+     - +0.0032 / +0.0054
+     - +0.0008 / +0.0033
+     - +0.0108 / +0.0153
+   * - carry2, path A / B (%)
+     - +0.0011 / -0.0014
+     - +0.0004 / -0.0011
+     - +0.0013 / +0.0012
+     - +0.0017 / +0.0008
+     - +0.0005 / -0.0007
+     - +0.0009 / +0.0003
+   * - feedthrough, path A / B (%)
+     - -0.0121 / -0.0188
+     - -0.0130 / -0.0180
+     - -0.0118 / -0.0147
+     - -0.0140 / -0.0176
+     - -0.0123 / -0.0175
+     - -0.0123 / -0.0149
+   * - aperture, path A / B (%)
+     - -0.0561 / +0.0052
+     - -0.0678 / -0.0671
+     - -0.0569 / +0.0158
+     - -0.0151 / -0.0176
+     - -0.0539 / +0.0068
+     - -0.0676 / -0.0681
+   * - settle_ns (ns)
+     - 2.85
+     - 3.12
+     - 2.87
+     - 2.48
+     - 13.85
+     - 15.92
+   * - kick_mv (mV)
+     - 438
+     - 332
+     - 420
+     - 546
+     - 440
+     - 332
+   * - kick_steady_mv (mV)
+     - 160
+     - 103
+     - 112
+     - 185
+     - 159
+     - 103
+   * - residue_uv at the next edges (uV)
+     - 92
+     - 814
+     - 151
+     - 7
+     - 89
+     - 491
+   * - residue_steady_uv (uV)
+     - 0.23
+     - 0.28
+     - 0.20
+     - 0.20
+     - 0.01
+     - 0.02
+   * - invalid_samples
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Gain, settled output step over 1.8 V, path A / B
+     - 0.9427 / 0.9427
+     - 0.9421 / 0.9421
+     - 0.9417 / 0.9417
+     - 0.9428 / 0.9427
+     - 0.9440 / 0.9440
+     - 0.9442 / 0.9442
+
+The first sample after a change is within 0.028 % of its level, so no
+sample after a channel change is invalid (``invalid_samples``). The largest
+carry comes from changes 2 ns before the edge at ss_hot, where the input
+pins are still 0.8 mV from their sources at the edge (``residue_uv``); a
+change in mid-hold or 1.6 ns after the edge leaves at most 0.0054 %. The gain from the input step to
+the settled output step is 0.942 to 0.944 on both paths: the buffer gates
+share each sample with the hold capacitors, (1 - k) with k about 0.05
+(``model_k_a`` and ``model_k_b`` of the sfdr80 run), times the follower
+gain. The kickback at the input pins after a full-scale change is up to
+546 mV (ff_cold) and up to 185 mV each period with a steady input; it has
+settled to under 1 uV at the sampling edge whenever the input has been
+steady for a period.

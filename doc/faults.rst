@@ -28,10 +28,8 @@ source sits near vdd - 1 V. ``power_10`` is aimed at it.
 ==========
 
 The table below gives each fault's figures at tt, with and without it. Every
-figure is from a whole-cell run with the extracted core. The figures with a
-fault were made with ``signoff sim`` in a patched copy of the project, and
-those without it by the spec check of ``signoff run signoff/holdwell.toml
---only spec,faults`` on the unpatched tree.
+figure is from a whole-cell run with the extracted core, as named below the
+table.
 
 .. list-table:: Planted faults, whole cell, extracted core, tt
    :header-rows: 1
@@ -47,77 +45,84 @@ those without it by the spec check of ``signoff run signoff/holdwell.toml
      - function_tt
      - function
      - held_error_mv
-     - 0.64
-     - 15.19
+     - 0.44
+     - 10.32
    * - mux_switch_b
      -
      - sfdr80
      - offset_a_mv
-     - 1.45
-     - 8.86
+     - 2.40
+     - 2.67
    * - mux_switch_b
      -
      - sfdr80
      - offset_b_mv
-     - 1.15
-     - -16.59
+     - 2.39
+     - -14.39
    * - mux_switch_b
      -
      - sfdr80
      - image_dbc
-     - -75.6
-     - -54.0
+     - -88.4
+     - -55.5
    * - mux_switch_b
      -
      - sfdr80
      - half_rate_dbc
-     - -72.8
-     - -34.4
+     - -105.4
+     - -37.9
    * - mux_switch_b
      - sfdr_80
      - sfdr80
      - sfdr_db
-     - 68.05
-     - 34.35
+     - 69.85
+     - 37.87
    * - mux_switch_b
      -
      - sfdr80 (model)
      - model_offset_a_mv
-     - 1.40
-     - 8.83
+     - 2.38
+     - 2.72
    * - mux_switch_b
      -
      - sfdr80 (model)
      - model_offset_b_mv
-     - 1.16
-     - -16.59
+     - 2.38
+     - -14.25
    * - mux_switch_b
      - model_sfdr
      - sfdr80 (model)
      - model_sfdr_db
-     - 66.98
-     - 34.39
+     - 68.47
+     - 37.94
    * - speed_switch
      - power_10
      - sfdr10
      - power_mw
-     - 0.87
-     - 4.27
+     - 0.92
+     - 4.32
+   * - speed_switch
+     - sfdr_10
+     - sfdr10
+     - sfdr_db
+     - 68.75
+     - 69.54
 
-Under the mux fault the offsets of the two paths move apart by 25.4 mV, and
+Under the mux fault the offsets of the two paths move apart by 16.8 mV, and
 the half-rate spur sets the SFDR. The model of the same sfdr80 run, fitted
 from its block benches in the patched copy, moves its per-path offsets with
-the transistors (8.83 and -16.59 mV against 8.86 and -16.59 mV), and its
-SFDR stays within 0.04 dB of theirs. The model figures without the fault
-are from the tt sfdr80 run of the model document. The speed fault raises the 10 MS/s power
-by a factor of 4.9 and leaves sfdr_10 met (65.15 dB in the faults check's
-rerun of the last CI run, with the sfdr10 record's 500 ps step cap; 65.04 dB
-with the earlier 50 ps cap).
+the transistors (2.72 and -14.25 mV against 2.67 and -14.39 mV), and its
+SFDR stays within 0.07 dB of theirs. The speed fault raises the 10 MS/s
+power by a factor of 4.7 and leaves sfdr_10 met, 0.8 dB above its figure
+without the fault, because the followers then run at the 80 MS/s current.
 
-In the same run the faults check passed with both items. The mux fault was
-caught by ``spec:function_tt`` at 15.19 mV and the speed fault by
-``spec:power_10`` at 4.27 mW, both from the check's own reruns in patched
-copies, which repeat the figures above.
+The figures without a fault are those of the clean-clone CI run of the
+present design. The function and sfdr10 figures with a fault are from the
+faults check of that run, whose reruns in patched copies caught the mux
+fault by ``spec:function_tt`` at 10.32 mV and the speed fault by
+``spec:power_10`` at 4.32 mW. The sfdr80 figures with the mux fault are from
+one ``signoff sim`` run at tt in a patched copy of the same design, because
+the faults check reruns only the row it is aimed at.
 
 The faults check compares each rerun row with the spec check of the same
 run. Run alone (``--only faults``), it repeats the whole spec check at every

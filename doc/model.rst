@@ -101,10 +101,10 @@ fixed level, as the circuit does.
 =================================
 
 The table below compares the model with the transistor record of the same
-run at each corner. Every figure is from ``signoff sim signoff/holdwell.toml
-sfdr80 --corner CORNER`` on the extracted core inside the schematic clock
-generator, mux, buffer and bias, run on the design as committed with this
-document. ``model_sfdr`` limits ``model_error_db`` to 3 dB at every corner.
+run at each corner. Every figure is from the sfdr80 bench of the clean-clone CI run
+(``signoff run signoff/holdwell.toml``) on the extracted core inside the
+schematic clock generator, mux, buffer and bias, run on the design as
+committed with this document. ``model_sfdr`` limits ``model_error_db`` to 3 dB at every corner.
 
 .. list-table:: Model against transistors at 80 MS/s, 19.375 MHz
    :header-rows: 1
@@ -116,90 +116,91 @@ document. ``model_sfdr`` limits ``model_error_db`` to 3 dB at every corner.
      - ss_cold
      - ff_cold
    * - sfdr_db, transistors
-     - 68.05
-     - 68.08
-     - 70.01
-     - 69.74
+     - 69.85
+     - 66.47
+     - 67.97
+     - 73.58
    * - model_sfdr_db
-     - 66.98
-     - 67.57
-     - 70.86
-     - 69.02
+     - 68.47
+     - 65.27
+     - 67.79
+     - 76.02
    * - model_error_db
-     - 1.07
-     - 0.51
-     - 0.85
-     - 0.73
+     - 1.38
+     - 1.21
+     - 0.18
+     - 2.44
    * - hd3_dbc, transistors
-     - -68.05
-     - -68.08
-     - -70.01
-     - -71.27
+     - -69.85
+     - -66.47
+     - -67.97
+     - -73.58
    * - model_hd3_dbc
-     - -66.98
-     - -67.57
-     - -70.86
-     - -72.08
+     - -68.47
+     - -65.27
+     - -67.79
+     - -76.02
    * - image_dbc, transistors
-     - -75.58
-     - -76.82
-     - -76.92
-     - -73.84
+     - -88.37
+     - -87.22
+     - -89.55
+     - -87.90
    * - model_image_dbc
-     - -74.42
-     - -69.13
-     - -82.14
-     - -76.68
+     - -75.34
+     - -68.60
+     - -75.05
+     - -79.82
    * - half_rate_dbc, transistors
-     - -72.76
-     - -76.09
-     - -76.35
-     - -69.74
+     - -105.43
+     - -102.19
+     - -99.42
+     - -98.58
    * - model_half_rate_dbc
-     - -72.84
-     - -73.43
-     - -74.85
-     - -69.02
+     - -95.30
+     - -104.76
+     - -91.38
+     - -89.18
    * - offset_a_mv, transistors
-     - 1.45
-     - 1.26
-     - 1.13
-     - 1.56
+     - 2.40
+     - 1.98
+     - 1.93
+     - 2.86
    * - model_offset_a_mv
-     - 1.40
-     - 1.24
-     - 1.10
-     - 1.53
+     - 2.38
+     - 1.97
+     - 1.91
+     - 2.84
    * - offset_b_mv, transistors
-     - 1.15
-     - 1.05
-     - 0.93
-     - 1.13
+     - 2.39
+     - 1.97
+     - 1.92
+     - 2.85
    * - model_offset_b_mv
-     - 1.16
-     - 1.10
-     - 0.94
-     - 1.11
+     - 2.38
+     - 1.94
+     - 1.88
+     - 2.82
    * - model_k_a, model_k_b
-     - 0.0414, 0.0412
-     - 0.0380, 0.0383
-     - 0.0380, 0.0381
-     - 0.0453, 0.0452
+     - 0.0528, 0.0531
+     - 0.0487, 0.0487
+     - 0.0485, 0.0488
+     - 0.0581, 0.0583
 
-HD3 sets the SFDR at every corner but ff_cold, where the half-rate spur
-does, and the model finds the same spur in each case. The image is the
-weakest term, because the record's image is the small difference of two
-nearly equal paths. At ss_hot the model puts it 7.7 dB higher than the
-transistors, still 1.6 dB below the model's HD3.
+HD3 sets the SFDR at every corner, in the transistors and in the model.
+The image is the weakest term, because the record's image is the small
+difference of two nearly equal paths: at ss_hot the model puts it 18.6 dB
+higher than the transistors, still 3.3 dB below the model's HD3. At ff_cold
+the model's HD3 is 2.4 dB lower than the transistors', the largest error of
+the four corners. k is about 0.05 at every corner and matches between the
+paths within 0.0003; with the buffer equalised it is a gain of 1 - k, the
+same for both paths.
 
 The model then gives SFDR against input frequency up to fs/2, which no
 transistor record in CI covers. From the same four runs
-(``python3 -m holdwell.plot sweep``, ``make sweep``), the lowest model SFDR
-was 66.0 dB at tt (29.4 MHz), 61.0 dB at ss_hot, 64.0 dB at ss_cold and
-68.9 dB at ff_cold, the last three at 39.4 MHz, where the tracking time
-constant at ss_hot leaves the least margin.
-
-.. image:: sfdr80_sweep.png
+(``python3 -m holdwell.plot sweep`` on the CI run's sfdr80 folders), the
+lowest model SFDR was 67.6 dB at tt, 61.6 dB at ss_hot, 64.6 dB at ss_cold
+and 74.0 dB at ff_cold, each at 39.4 MHz, where the tracking time constant
+at ss_hot leaves the least margin.
 
 4. Mismatch spreads
 ===================
@@ -227,7 +228,8 @@ used. The bench has seven slots of 25 ns, 252 ns in all. Section 7 gives its
 A/B against the earlier bench of ten slots with every kind on path A.
 
 The table below gives the shares of the last clean-clone CI run at tt
-(sfdr80, model), which a single ``signoff sim`` run at tt repeated.
+(sfdr80, model), on the present design with twelve input NMOS and five PMOS
+a side and the buffer equalised.
 
 .. list-table:: Per-path sigma of each kind, tt
    :header-rows: 1
@@ -236,49 +238,50 @@ The table below gives the shares of the last clean-clone CI run at tt
    * - Kind
      - Offset share (uV)
      - Delay share (ps)
-   * - Mux switch
-     - 165.0
-     -
    * - Dummy NMOS
-     - 159.8
+     - 168.7
+     -
+   * - Mux switch
+     - 145.4
      -
    * - M7 NMOS (on path B)
-     - 149.3
-     -
-   * - Ch units
-     - 65.9
+     - 134.6
      -
    * - TG NMOS
-     - 45.5
+     - 77.2
+     -
+   * - Ch units
+     - 65.5
      -
    * - TG PMOS, dummy PMOS, M7 PMOS, M0
-     - 0.3 to 4.0
+     - 0.6 to 5.2
      - 0.22 (M0)
    * - Sampling-edge gates, four stages
      -
      - 0.26, 0.36, 0.27, 0.30
    * - Total per path
-     - 285.4
+     - 279.3
      - 0.64
 
 The 200 seeds of the model draw offset, delay and gain of each path from
 these sigmas, with noise, at the record's tone. The model's inter-path
-offset came out at a mean of 0.26 mV and a sigma of 0.36 mV, against 0.31
-and 0.33 mV of the 30 transistor seeds of the offset row (offset bench,
-extracted core, tt). The worst SNDR of the 200 seeds was 59.4 dB
-(``model_sndr``, at least 58 dB) and the image at 3 sigma -70.4 dBc
-(``model_image``, at most -66 dBc). Both rows are stretch rows and gate
-nothing. The resolution of the spread bench, the larger change of the two
-paths between its two nominal slots, was 7.4 uV.
+offset came out at a mean of 0.017 mV and a sigma of 0.362 mV, against
+0.058 and 0.342 mV of the 30 transistor seeds of the offset row (offset
+bench, extracted core, tt, same CI run). The worst SNDR of the 200 seeds
+was 61.0 dB (``model_sndr``, at least 58 dB) and the image at 3 sigma
+-69.6 dBc (``model_image``, at most -66 dBc). Both rows are stretch rows
+and gate nothing. The resolution of the spread bench, the larger change of
+the two paths between its two nominal slots, was 2.0 uV.
 
 5. Under the mux fault
 ======================
 
 With the planted fault that leaves out one of path B's B+ mux switches,
-the same command at tt (in a patched copy) gave a model per-path offset of
-8.83 mV for path A and -16.59 mV for path B, against 1.40 and 1.16 mV
-without it, and the transistor record gave 8.86 and -16.59 mV. The model's
-SFDR was 34.39 dB against 34.35 dB, both set by the half-rate spur.
+the same command at tt (``signoff sim`` in a patched copy of the present
+design) gave a model per-path offset of 2.72 mV for path A and -14.25 mV for
+path B, against 2.38 and 2.38 mV without it (CI run), and the transistor
+record gave 2.67 and -14.39 mV. The model's SFDR was 37.94 dB against
+37.87 dB, both set by the half-rate spur.
 
 6. Attempts
 ===========
@@ -358,10 +361,55 @@ In the clean-clone CI run after it, with every figure the same, the machine
 was slower: the record took 13.73 to 16.22 CPU-minutes and
 ``model_cpu_min`` was 6.00 at tt and 3.35 to 3.93 elsewhere.
 
+The clean-clone CI run of the present design, whose whole cell has 442 MOS
+against 393 (the buffer equalise and the wider input switch), on a slower
+machine again, gave the figures below. The record deck did not change, and
+it took 19.82 to 21.89 CPU-minutes, about 1.3 times the run above after the
+12.5 % more devices are counted.
+
+.. list-table:: CPU time of the sfdr80 command, CI run of the present design
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Simulation
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - record (1732 ns)
+     - 21.89
+     - 19.82
+     - 20.03
+     - 21.86
+   * - model_static (390 ns)
+     - 5.83
+     - 5.08
+     - 5.26
+     - 6.01
+   * - model_spread (252 ns)
+     - 3.63
+     -
+     -
+     -
+   * - model_track and noise
+     - 0.39
+     - 0.37
+     - 0.33
+     - 0.41
+   * - model_cpu_min, block benches and model
+     - 10.13
+     - 5.46
+     - 5.44
+     - 6.43
+
+The static staircase took 0.27 of the record's CPU time here, against 0.21
+in the first table; the cause of the change was not traced.
+
 The plan allows the block benches and the model 4 CPU-minutes a corner.
-The corners other than tt met it in the two runs of the table. At tt, the one corner that
-runs the spread bench, the last run took 4.10, so the figure stands in the
-pending list. On the machine of the earliest CI runs the same command took
+The corners other than tt met it in the two runs of the first table and
+missed it in the two later runs, on slower machines. At tt, the one corner
+that runs the spread bench, every run since the spread bench took more
+than 4, so the figure stands in the pending list. On the machine of the earliest CI runs the same command took
 about 3.3 at tt with the spread bench of ten slots, and in the CI run before
 those two, on a machine about 2.6 times slower, 9.17. Both model benches
 cost what the whole-cell record costs per simulated nanosecond, and the step

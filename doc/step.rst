@@ -246,3 +246,113 @@ still read -0.031 to -0.036 % at tt, and with 0.67 fF it read -0.005 to
 thus reaches the held plates by a route that the direct couplings do not
 show. The runs are set so that the extraction reads about 0.67 fF, where
 the step testbench reads nearest zero.
+
+6. Present design
+=================
+
+The clean-clone CI run of the present design (``step`` at every corner,
+``step10`` at tt and ss_hot, extracted core) gave the figures below, each
+the worst position of its path, signed. The rows ``carry`` and
+``feedthrough`` at 80 MS/s and ``carry_10`` and ``feedthrough_10`` at
+10 MS/s take the worst path, as an absolute value, against 0.05 %.
+
+.. list-table:: Step figures of the present design, CI run
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - 80 MS/s tt
+     - 80 MS/s ss_hot
+     - 80 MS/s ss_cold
+     - 80 MS/s ff_cold
+     - 10 MS/s tt
+     - 10 MS/s ss_hot
+   * - carry, path A / B (%)
+     - +0.0055 / +0.0051
+     - +0.0268 / +0.0278
+     - +0.0035 / +0.0063
+     - +0.0032 / +0.0054
+     - +0.0008 / +0.0033
+     - +0.0108 / +0.0153
+   * - carry2, path A / B (%)
+     - +0.0011 / -0.0014
+     - +0.0004 / -0.0011
+     - +0.0013 / +0.0012
+     - +0.0017 / +0.0008
+     - +0.0005 / -0.0007
+     - +0.0009 / +0.0003
+   * - feedthrough, path A / B (%)
+     - -0.0121 / -0.0188
+     - -0.0130 / -0.0180
+     - -0.0118 / -0.0147
+     - -0.0140 / -0.0176
+     - -0.0123 / -0.0175
+     - -0.0123 / -0.0149
+   * - aperture, path A / B (%)
+     - -0.0561 / +0.0052
+     - -0.0678 / -0.0671
+     - -0.0569 / +0.0158
+     - -0.0151 / -0.0176
+     - -0.0539 / +0.0068
+     - -0.0676 / -0.0681
+   * - settle_ns (ns)
+     - 2.85
+     - 3.12
+     - 2.87
+     - 2.48
+     - 13.85
+     - 15.92
+   * - kick_mv (mV)
+     - 438
+     - 332
+     - 420
+     - 546
+     - 440
+     - 332
+   * - kick_steady_mv (mV)
+     - 160
+     - 103
+     - 112
+     - 185
+     - 159
+     - 103
+   * - residue_uv at the next edges (uV)
+     - 92
+     - 814
+     - 151
+     - 7
+     - 89
+     - 491
+   * - residue_steady_uv (uV)
+     - 0.23
+     - 0.28
+     - 0.20
+     - 0.20
+     - 0.01
+     - 0.02
+   * - invalid_samples
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Gain, settled output step over 1.8 V, path A / B
+     - 0.9427 / 0.9427
+     - 0.9421 / 0.9421
+     - 0.9417 / 0.9417
+     - 0.9428 / 0.9427
+     - 0.9440 / 0.9440
+     - 0.9442 / 0.9442
+
+Against the starting design (section 3), the carry fell from 4.12 to 4.86 %
+to at most 0.028 %, the second sample from 0.17 to 0.24 % to at most
+0.0017 %, the hold feedthrough from 0.37 to 0.43 % to at most 0.019 %, and
+the samples invalid after a change from two to none. The largest carry is
+that of a change 2 ns before the edge at ss_hot (0.027 to 0.028 %), where
+the input pins are still 0.8 mV from their sources at the edge; changes in
+mid-hold and just after the TGs open leave at most 0.0054 %. The aperture
+figure, a change 1.6 ns after the edge, is 0.054 to 0.068 % at tt, ss_hot
+and ss_cold, above half an LSB. It is not a row of the project: the
+datasheet states that a channel change must wait until mid-hold, and the
+step testbenches print it so that a later design can be held to it.
