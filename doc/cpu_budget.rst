@@ -465,3 +465,59 @@ staircase of the model nearer to the record in cost per nanosecond (the
 staircase took 0.27 of the record's CPU time, model document, section 7).
 The function bench of 32 samples was tried before and is not kept
 (section 3).
+
+The clean-clone ``.ci/run`` after it, of the same circuits and benches with
+only documents and a reader refactored, ran alone on the machine and gave
+every figure of the run above to the last digit printed. It used 310.2
+CPU-minutes (18,568 s user and 47 s system) and took 83 minutes. Its parts,
+sampled in the same way, are given below.
+
+.. list-table:: CPU time of the CI run of the present design, run alone
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Runs
+     - CPU-minutes
+   * - sfdr80 record
+     - 4 corners
+     - 83.4
+   * - sfdr80 block benches and model
+     - 4 corners
+     - 26.1
+   * - sfdr10
+     - 4 corners
+     - 54.9
+   * - function
+     - 4 corners
+     - 38.9
+   * - offset
+     - 30 seeds at tt
+     - 36.9
+   * - step
+     - 4 corners
+     - 26.3
+   * - step10
+     - tt and ss_hot
+     - 17.3
+   * - faults check: function and sfdr10 at tt in patched copies
+     - 2
+     - 23.5
+   * - noise, tests, layout, DRC, LVS, extraction, matching, installs
+     - once
+     - about 3
+   * - Whole run, user plus system
+     -
+     - 310.2
+
+Alone, the function bench cost 9.0 to 10.7 CPU-minutes against 12.3 to 14.3
+beside the other work, while the sfdr10 and step benches cost more than in
+the shared run (12.5 to 14.5 against 12.7 to 13.9, and 6.2 to 6.9 against
+5.3 to 5.9), so the machine's speed also drifted between the two runs. The
+step testbenches took 43.6 of the 310.2 CPU-minutes, 14 %. The run misses
+the plan's 220 CPU-minutes on this machine, and the figure stays in the
+pending list (cpu-budget). On two cores at the speed of this run the same
+work would take about 155 minutes, against CI's 120; at the speed of the
+126.7-minute run of section 6, where the record took 9.3 to 10.4
+CPU-minutes a corner, about 75.
+

@@ -403,7 +403,10 @@ it took 19.82 to 21.89 CPU-minutes, about 1.3 times the run above after the
      - 6.43
 
 The static staircase took 0.27 of the record's CPU time here, against 0.21
-in the first table; the cause of the change was not traced.
+in the first table; the cause of the change was not traced. The next
+clean-clone CI run of the same design, alone on the machine, gave
+``model_cpu_min`` 9.08 at tt and 5.45 to 5.96 elsewhere, with the record at
+20.14 to 21.84.
 
 The plan allows the block benches and the model 4 CPU-minutes a corner.
 The corners other than tt met it in the two runs of the first table and

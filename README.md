@@ -101,19 +101,19 @@ The test command runs the pytest cases of the measurement code, builds the layou
 
 ## 5. Run times
 
-CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run`, of the present design with the step testbenches, used 323.0 CPU-minutes (19,329 s user and 49 s system) and took 85 minutes on 8 cores with four sign-off simulations at a time, above the plan's 220 CPU-minutes; the figure stands in `signoff/pending` (cpu-budget). Two things besides the new work raised it. The machine was slow: the sfdr80 record, whose deck did not change, took 19.8 to 21.9 CPU-minutes a corner against 13.7 to 16.2 in the run before and 9.3 to 10.4 in the fastest run, of which the 12.5 % more devices account for a little. And one or two simulations of other work ran beside CI's four during its first hour: the function bench at tt took 13.8 CPU-minutes in the spec check and 8.6 in the faults check, where only two simulations ran. The table gives the CPU time of each bench in that run, sampled from each simulation's process.
+CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run`, of the present design with the step testbenches, run alone on 8 cores with four sign-off simulations at a time, used 310.2 CPU-minutes (18,568 s user and 47 s system) and took 83 minutes, above the plan's 220 CPU-minutes; the figure stands in `signoff/pending` (cpu-budget). The machine was slow: the sfdr80 record, whose deck did not change, took 20.1 to 21.8 CPU-minutes a corner against 13.7 to 16.2 in the run before the channel-change work and 9.3 to 10.4 in the fastest run, of which the 12.5 % more devices account for a little. The run before it, of the same circuits with one or two other simulations beside it for an hour, used 323.0 with every figure the same. The table gives the CPU time of each bench in the last run, sampled from each simulation's process.
 
 | Bench | Simulated time | CPU time a run | Runs in CI |
 |---|---|---|---|
-| sfdr80, record | 1732 ns | 19.8 to 21.9 min | 4 corners |
-| sfdr80, block benches and model | 390 ns staircase, DC, .noise; 252 ns spread at tt | 10.1 min at tt, 5.4 to 6.4 min elsewhere | 4 corners |
-| function | 932 ns | 12.3 to 14.3 min; 8.6 in the faults check | 4 corners, and once more for the mux fault |
-| sfdr10 | 6910 ns, steps of at most 500 ps | 12.7 to 13.9 min; 11.5 in the faults check | 4 corners, and once more for the speed fault |
-| step | 528 ns | 5.3 to 5.9 min | 4 corners |
-| step10 | 4003 ns, steps of at most 500 ps | 7.2 min | tt and ss_hot |
-| offset | 116 ns | 1.3 to 1.5 min a seed | 30 seeds at tt |
-| noise | .noise, two modes | 8 s | ss_hot |
-| tests, layout, DRC, LVS, extraction, layout fault, matching, installs | | about 7 min | once |
+| sfdr80, record | 1732 ns | 20.1 to 21.8 min | 4 corners |
+| sfdr80, block benches and model | 390 ns staircase, DC, .noise; 252 ns spread at tt | 9.1 min at tt, 5.4 to 6.0 min elsewhere | 4 corners |
+| function | 932 ns | 9.0 to 10.7 min | 4 corners, and once more for the mux fault (10.0) |
+| sfdr10 | 6910 ns, steps of at most 500 ps | 12.5 to 14.5 min | 4 corners, and once more for the speed fault (13.5) |
+| step | 528 ns | 6.2 to 6.9 min | 4 corners |
+| step10 | 4003 ns, steps of at most 500 ps | 8.5 to 8.8 min | tt and ss_hot |
+| offset | 116 ns | 1.1 to 1.4 min a seed, 36.9 in all | 30 seeds at tt |
+| noise | .noise, two modes | 16 s | ss_hot |
+| tests, layout, DRC, LVS, extraction, layout fault, matching, installs | | about 3 min | once |
 
 The CPU budget document gives the whole history of the run and the levers tried. The review benches are run once outside CI; their times are in the documents that give their results.
 
