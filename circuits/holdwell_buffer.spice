@@ -65,7 +65,7 @@ xcsn6 outn ibias vdd vdd sg13_hv_pmos w=25u l=1u
 xeqg gp eq gn vss sg13_hv_nmos w=4u l=0.45u           $ about 10 ps on the gate node by estimate, the outputs set the pace
 xeqn1 outp eq outn vss sg13_hv_nmos w=5u l=0.45u      $ helps only at the low end of the output range
 xeqn2 outp eq outn vss sg13_hv_nmos w=5u l=0.45u
-xeqp1 outp eqb outn vdd sg13_hv_pmos w=10u l=0.4u     $ 2 x 10u: outputs within 1 mV 0.8 ns into the gap at tt
+xeqp1 outp eqb outn vdd sg13_hv_pmos w=10u l=0.4u     $ 2 x 10u: outputs within 1 mV 1.15 ns after both mux gates are low, 1.1 ns before the next closes, step bench at tt
 xeqp2 outp eqb outn vdd sg13_hv_pmos w=10u l=0.4u
 
 * ---- estimated wire loads -----------------------------------------------------
