@@ -94,6 +94,10 @@ review:
 	$(SIM) input_cap --corner ss_hot
 	$(SIM) input_cap --corner ss_cold
 	$(SIM) input_cap --corner ff_cold
+	$(SIM) reset --corner tt
+	$(SIM) reset --corner ss_hot
+	$(SIM) reset --corner ss_cold
+	$(SIM) reset --corner ff_cold
 
 clean:
 	rm -rf build

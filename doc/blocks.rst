@@ -88,11 +88,14 @@ so the row ``bottom-plate-excursion`` stays open. The crossings of section
 
 ``bottom_leak`` forces path A's bottom plates to -0.23 V with every switch
 open and prints the current into one plate, junctions and M3/M4
-subthreshold together. On the extracted core at ss_hot it printed 9.3 uA,
-against 7.7 nA in the schematic run of the corner work. The difference has
-not been explained, so this bench closes nothing, and the junction charge
-lost while the plates sit below vss has not been shown to be under
-0.05 mV.
+subthreshold together. On the extracted core of the layout before the
+tape-out repairs it printed 9.3 uA at ss_hot, against 7.7 nA in the
+schematic run of the corner work. On the present extracted core it prints
+7.67 nA at ss_hot (``signoff sim``, outside CI), the schematic figure, and
+a loss bound of 0.058 mV (``bottom_loss_mv``) for the whole 7.5 ns window.
+The 9.3 uA was not traced on the earlier layout. The bound is loose, because
+the plates sit that low for well under a nanosecond, and the leakage is in
+every whole-cell figure.
 
 3. Pedestal against level
 =========================

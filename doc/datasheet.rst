@@ -107,7 +107,8 @@ The top cell ``holdwell`` has the pins below, in this order.
 3. Operating conditions
 =======================
 
-The block is specified and verified under the conditions below.
+The block is specified under the conditions below. Section 6 lists the
+items that are still open.
 
 .. list-table:: Operating conditions
    :header-rows: 1
@@ -370,9 +371,9 @@ The clock generator's delays do not follow the speed pin (the clkgen run at
 80 MS/s clkgen figure of the same corner. The step testbenches were run at
 tt and ss_hot in speed low, so ss_cold and ff_cold are not given there. The
 SAR converter must take its first decision after the window opens and may
-use the held value until the window closes. The output of each side
-sits between about 1.3 and 2.6 V, with the differential gain and carry of
-section 5.11.
+use the held value until the window closes. Each output sits between
+1.31 and 2.35 V at 80 MS/s and between 1.08 and 2.15 V at 10 MS/s, with the
+gain and common mode of section 5.12.
 
 4.3 Clock and channel changes
 -----------------------------
@@ -428,6 +429,36 @@ valid. On a 1 us supply ramp the followers are biased before vdd reaches
 supply step (10 ns) they need up to 115 ns (ss_hot, speed high). These
 figures come from the startup bench on the schematic bias and buffer, run
 with ``signoff sim`` at each corner (review bench document, section 9.1).
+
+4.5 Clock requirements
+----------------------
+
+The clock requirements below are those under which the block was benched.
+Conditions outside them were not simulated.
+
+.. list-table:: Clock requirements
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameter
+     - Value
+   * - Clock periods benched
+     - 12.5 ns (speed high) and 100 ns (speed low), nothing between
+   * - Edge rate
+     - 100 ps 0 to vdd, through 50 ohm, in every whole-cell bench
+   * - Duty cycle
+     - 50 % in every bench; the high time must exceed 2.8 ns (section 4.1)
+   * - Low time
+     - Not benched below half a period
+   * - Clock jitter
+     - 1 ps rms limits the SNR to 72 dB at 38 MHz input, from
+       -20 log10(2 pi fin sigma); this is an estimate, the clock path's own
+       jitter was not simulated
+
+The skew between the paths in sections 5.2 and 5.3 is systematic, from the
+nominal devices. No transistor run covers mismatch skew or gain, because
+the 30 offset seeds run at zero input and print only the offset. The model's
+spread bench gives them (section 5.5).
 
 5. Results
 ==========
@@ -578,7 +609,7 @@ its hold. Its figures at each corner are given below.
      - 1.98 / 1.97
      - 1.93 / 1.92
      - 2.86 / 2.85
-   * - Skew, A - B (ps)
+   * - Skew, A - B, systematic (ps)
      - 0.61
      - 0.72
      - 0.54
@@ -661,7 +692,7 @@ gave 0.69 ps against 1.24 ps at the 500 ps step cap.
      - 1.98 / 1.97
      - 1.94 / 1.92
      - 2.87 / 2.86
-   * - Skew, A - B (ps)
+   * - Skew, A - B, systematic (ps)
      - 2.10
      - 1.88
      - 1.44
@@ -697,6 +728,11 @@ mean of 0.058 mV and a sigma of 0.342 mV, so abs(mean) + 3 sigma is
 1.083 mV. The model's 200 seeds, with the spreads of each kind of matched
 device described in the model document, gave a mean of 0.017 mV and a sigma
 of 0.362 mV, an image at 3 sigma of -69.6 dBc and a worst SNDR of 61.0 dB.
+The same seeds give a sampling-delay sigma between the paths of 0.639 ps
+(``model_path_delay_sigma_ps``) and a gain sigma of 0.000029
+(``model_path_gain_sigma``). These are the model's figures only. No
+transistor run covers mismatch skew or gain, so the image row rests on the
+model's spread bench.
 
 .. image:: offset_histogram.png
    :alt: Histogram of the inter-path offset over 30 seeds, tt, extracted core
@@ -992,3 +1028,183 @@ gain. The kickback at the input pins after a full-scale change is up to
 546 mV (ff_cold) and up to 185 mV each period with a steady input; it has
 settled to under 1 uV at the sampling edge whenever the input has been
 steady for a period.
+
+5.12 Transfer and output range
+------------------------------
+
+Each held sample is shared with the buffer gates, which the equalise has
+left at zero differential, so the path keeps (1 - k) of it, and the
+followers then scale it by their own gain. The gain at DC is the model's
+product of the path gain, (1 - k) and the follower gain, fitted by the
+sfdr80 bench from its static staircase at each corner. The gain at the tone
+frequency is the output amplitude over the 1 V input peak. The common mode
+and each output's lowest and highest held level are read from the held
+samples of the full-scale records, 0.99 of the hold after each sampling
+edge. All figures below are from the CI run, extracted core.
+
+.. list-table:: Transfer, sfdr80 and sfdr10, extracted core
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - k, path A / B
+     - 0.0528 / 0.0531
+     - 0.0487 / 0.0487
+     - 0.0485 / 0.0488
+     - 0.0581 / 0.0583
+   * - Gain at DC, path A / B (model fit)
+     - 0.9416 / 0.9417
+     - 0.9406 / 0.9414
+     - 0.9406 / 0.9409
+     - 0.9434 / 0.9433
+   * - Gain at 19.375 MHz, 80 MS/s
+     - 0.9418
+     - 0.9405
+     - 0.9408
+     - 0.9425
+   * - Gain at 3.906 MHz, 10 MS/s
+     - 0.9441
+     - 0.9443
+     - 0.9436
+     - 0.9441
+   * - Output common mode, 80 MS/s (V)
+     - 1.796
+     - 1.803
+     - 1.879
+     - 1.788
+   * - voutp lowest / highest, 80 MS/s (V)
+     - 1.321 / 2.263
+     - 1.330 / 2.271
+     - 1.407 / 2.348
+     - 1.313 / 2.255
+   * - voutn lowest / highest, 80 MS/s (V)
+     - 1.319 / 2.261
+     - 1.329 / 2.269
+     - 1.405 / 2.346
+     - 1.310 / 2.252
+   * - Output common mode, 10 MS/s (V)
+     - 1.575
+     - 1.558
+     - 1.675
+     - 1.594
+   * - voutp lowest / highest, 10 MS/s (V)
+     - 1.100 / 2.044
+     - 1.083 / 2.028
+     - 1.202 / 2.146
+     - 1.117 / 2.061
+   * - voutn lowest / highest, 10 MS/s (V)
+     - 1.098 / 2.041
+     - 1.082 / 2.025
+     - 1.201 / 2.143
+     - 1.115 / 2.057
+
+The output common mode follows the followers' gate-source voltage, so it
+is about 0.2 V lower in speed low, where their current is an eighth. The
+differential gain changes by under 0.4 % over corners and modes, and the
+two paths agree to 0.0008 in gain. The first sample after a full-scale
+channel change is within 0.028 % of its level (section 5.11), so no sample
+after a change needs to be discarded.
+
+5.13 Source resistance
+----------------------
+
+The rows are benched with 50 ohm a side. A larger source resistance slows
+the tracking, whose differential time constant is the source and switch
+resistance times the load of the sfdr80 bench's tracking fit (model_load_pf,
+about 2 pF a side). A path tracks from the other path's TGs opening until
+its own sampling edge, one period less the clk-to-cut and cut-to-TG gaps of
+section 4.1, and must settle a 2 V step to half an LSB (0.98 mV), which
+takes 7.6 time constants. The largest source resistance below is estimated
+from that single pole with the worst switch resistance of the tracking fit
+over the input range. It has not been benched, and the SFDR rows hold only
+at 50 ohm.
+
+.. list-table:: Largest source resistance, estimate (ohm, each input)
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Track time, 80 MS/s (ns)
+     - 11.57
+     - 11.22
+     - 11.54
+     - 11.83
+   * - Load of the tracking fit (pF)
+     - 2.00
+     - 2.15
+     - 2.15
+     - 1.84
+   * - Worst switch resistance (ohm)
+     - 26
+     - 48
+     - 31
+     - 16
+   * - Largest source resistance, 80 MS/s
+     - 734
+     - 637
+     - 675
+     - 827
+   * - Largest source resistance, 10 MS/s
+     - 6,490
+     - 5,980
+     - 6,020
+     - 7,060
+
+The source must also take the kickback of section 5.11 at each change of
+path, up to 546 mV at the pins after a full-scale change with 50 ohm.
+
+6. Open items
+=============
+
+Every specification row is met at every corner it gates, in the CI run of
+section 5. The items below are still open. Each is printed by CI from the
+project's list of pending items, with the figure that keeps it open.
+
+.. list-table:: Open items
+   :header-rows: 1
+   :widths: 22 30 16 32
+
+   * - Item
+     - Figure (run)
+     - Target
+     - Reason it is open
+   * - headroom
+     - 0.245 V at ss_cold, 0.243 V at ss_hot (headroom, extracted core)
+     - 0.3 V (plan)
+     - The follower current sources stay in saturation, but with less
+       margin than the plan asks
+   * - bottom-plate-excursion
+     - -0.421 V at ff_cold (path_bottom, extracted core); -0.408 V in the
+       crossing of fast devices with slow passives
+     - -0.3 V (plan)
+     - The floating bottom plates dip below vss for under a nanosecond at
+       the cut. The leakage this causes is in every whole-cell figure
+   * - extraction-junctions
+     - 36.7 um2 and 467 um of source junction not drawn, on one shorted
+       dummy NMOS of each top plate (core extraction)
+     - none
+     - A fault of the extraction tool, the same on both paths. Offset moved
+       from 1.107 to 1.098 mV with it
+   * - model-cpu
+     - 9.08 CPU-minutes at tt (sfdr80, CI run)
+     - 4 (plan)
+     - The block benches and model cost more than the plan allows
+   * - cpu-budget
+     - 310 CPU-minutes (whole CI run)
+     - 220 (plan)
+     - The simulations of the CI run cost more than the plan allows
+
+The ``bottom_leak`` bench, which forces path A's bottom plates to -0.23 V,
+printed 9.3 uA on the layout before the tape-out repairs. On the present
+extracted core at ss_hot it prints 7.7 nA (``signoff sim``, outside CI),
+the figure of the schematic. The 9.3 uA was not traced on the earlier layout.
+Held for a whole 7.5 ns window, 7.7 nA would move a sample by 0.058 mV, a
+loose bound, because the plates sit that low for well under a nanosecond.

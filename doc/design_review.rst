@@ -64,8 +64,10 @@ fix.
      - M0 of about 20 um from repeated instances, keeping R_M0 Ch/2 under
        50 ps at ss_hot. The steering gate is placed last before M0's driver,
        and the skew budget is 2 ps plus 3 x 2 ps sigma.
-     - Per-path delay from separate sine fits in ``sfdr80`` and in each
-       ``offset`` seed. ``model_image``.
+     - The nominal skew from separate sine fits in ``sfdr80`` (systematic
+       only). Mismatch skew is covered by the model's spread bench and
+       ``model_image`` alone: the ``offset`` seeds run at zero input and
+       print only the offset, so no transistor run covers it.
    * - DR-4
      - At 0.8 V common mode and a 3.0 V supply the TG's PMOS barely conducts,
        so the resistance bow roughly triples from tt to ss_hot, and the TG
