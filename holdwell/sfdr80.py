@@ -234,12 +234,12 @@ def spread_deck(env):
     shifted.write_text(spread.shifted_netlist(env.netlist.read_text()))
     deck = compose(SPREAD, env.header, shifted)
     title, rest = deck.split("\n", 1)
-    return f"{title}\n{spread.slot_parameters(env.vdd)}{rest}"
+    return f"{title}\n{spread.slot_parameters(env.vdd, spread.read_bench())}{rest}"
 
 
 def spread_figures(env, parameters, tone):
     record = read_record(env.directory / "spread.txt", spread.SPREAD_COLUMNS)
-    spreads = spread.spreads(record, env.vdd, parameters.common, parameters.a.k)
+    spreads = spread.spreads(record, env.vdd, spread.read_bench(), parameters)
     drawn = spread.seeds(parameters, tone, spreads, SEEDS, SAMPLES, CYCLES, SEED)
     figures = {
         "model_sndr_worst_db":      drawn["sndr_worst_db"],

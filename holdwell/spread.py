@@ -5,6 +5,7 @@
 import math
 import re
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -164,21 +165,117 @@ def shifted_netlist(text, kinds=KINDS):
     return "\n".join(out) + "\n"
 
 
-def slot_parameters(vdd, period=12.5e-9, delay=2e-9, release=30e-9, kinds=KINDS):
-    """Each kind is shifted around its path's sample of its slot, from the
-    middle of the track before it to the middle of the next one. Path B's
-    sample comes one period after path A's."""
-    first = math.ceil((release - delay) / period) + RESET_SAMPLES
+# -----------------------------------------------------------------------------
+# Timing and input of the spread deck
+# -----------------------------------------------------------------------------
+
+SOURCE = re.compile(r"^\s*(vsigp|vsign)\s+\S+\s+0\s+dc\s+(\S+)\s*$", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Bench:
+    """Clock, reset and input of the spread deck."""
+    period:  float      # s
+    delay:   float      # s, first clock edge
+    release: float      # s, reset released
+    common:  float      # V, input common mode of both sides
+
+
+def read_bench(root=None, deck=None):
+    """Bench values from the spread deck and the files it includes, leaving
+    out the cell files, which signoff replaces."""
+    from holdwell import sfdr80
+    root = sfdr80.ROOT if root is None else Path(root)
+    deck = sfdr80.SPREAD if deck is None else deck
+    decks, pending = [], [deck]
+    while pending:
+        name = pending.pop(0)
+        decks.append(name)
+        for line in (root / name).read_text().splitlines():
+            match = sfdr80.INCLUDE.match(line)
+            if match and match.group(1) != sfdr80.BLOCKS:
+                pending.append(match.group(1))
+    values = sfdr80.deck_parameters(*decks, root=root)
+    missing = [name for name in ("period", "delay", "release") if name not in values]
+    if missing:
+        raise ModelError(f"{deck}: no numeric .param {', '.join(missing)}")
+
+    levels = {}
+    for name in decks:
+        for line in (root / name).read_text().splitlines():
+            match = SOURCE.match(line)
+            if match:
+                levels[match.group(1).lower()] = _level(match.group(2), values, name)
+    if set(levels) != {"vsigp", "vsign"}:
+        raise ModelError(f"{deck}: no dc sources vsigp and vsign on the input")
+    if levels["vsigp"] != levels["vsign"]:
+        raise ModelError(f"{deck}: input is not zero (vsigp {levels['vsigp']} V, "
+                         f"vsign {levels['vsign']} V)")
+    return Bench(period=values["period"], delay=values["delay"],
+                 release=values["release"], common=levels["vsigp"])
+
+
+def _level(text, values, deck):
+    name = text.strip("{}")
+    if text.startswith("{") and name in values:
+        return values[name]
+    try:
+        return float(text)
+    except ValueError:
+        raise ModelError(f"{deck}: input level {text!r} is not a number") from None
+
+
+def slot_windows(bench, kinds=KINDS):
+    """Sampling edge and shift window of each kind. Each kind is shifted
+    around its path's sample of its slot, from the middle of the track
+    before it to the middle of the next one. Path B's sample comes one
+    period after path A's."""
+    period = bench.period
+    first = math.ceil((bench.release - bench.delay) / period) + RESET_SAMPLES
+    windows = {}
+    for kind in kinds:
+        edge = bench.delay + (first + SLOT_PERIODS * slot_of(kind) + (kind.path == "B")) * period
+        windows[kind.name] = (edge, edge - period / 2, edge + 1.5 * period)
+    stop = bench.delay + (first + SLOT_PERIODS * len(SLOTS) + 1) * period
+    return windows, stop
+
+
+def slot_parameters(vdd, bench, kinds=KINDS):
+    windows, stop = slot_windows(bench, kinds)
     lines = []
     for kind in kinds:
-        slot = slot_of(kind)
-        edge = delay + (first + SLOT_PERIODS * slot + (kind.path == "B")) * period
+        _, on, off = windows[kind.name]
         lines.append(f".param shift_{kind.name} = {kind.sigma(vdd):.6g}")
-        lines.append(f".param on_{kind.name} = {edge - period / 2:.6g}")
-        lines.append(f".param off_{kind.name} = {edge + 1.5 * period:.6g}")
-    stop = delay + (first + SLOT_PERIODS * len(SLOTS) + 1) * period
+        lines.append(f".param on_{kind.name} = {on:.6g}")
+        lines.append(f".param off_{kind.name} = {off:.6g}")
     lines.append(f".param stop = {stop:.6g}")
     return "\n".join(lines) + "\n"
+
+
+def check_windows(starts, period, bench, kinds=KINDS):
+    """Every shifted reading must fall inside its kind's window, from the
+    sampling edge to the end reading, and no nominal sampling edge inside any."""
+    windows, _ = slot_windows(bench, kinds)
+    for kind in kinds:
+        sampled = starts[slot_of(kind)] + (kind.path == "B") * period
+        reading = sampled + END_READING * period
+        _, on, off = windows[kind.name]
+        if not on < sampled < reading < off:
+            raise SamplingError(
+                f"spread record: {kind.name} is read from {sampled * 1e9:.3f} to "
+                f"{reading * 1e9:.3f} ns, outside its shift from {on * 1e9:.3f} to "
+                f"{off * 1e9:.3f} ns (deck timing and record disagree)")
+    for index, slot in enumerate(SLOTS):
+        if slot != "nominal":
+            continue
+        for lag in (0, 1):
+            sampled = starts[index] + lag * period
+            for name, (_, on, off) in windows.items():
+                if on < sampled < off:
+                    raise SamplingError(
+                        f"spread record: nominal slot {index} is read from "
+                        f"{sampled * 1e9:.3f} ns, inside the shift of {name} "
+                        f"(deck timing and record disagree)")
 
 
 # -----------------------------------------------------------------------------
@@ -254,20 +351,26 @@ def edge_slopes(record, starts, vdd):
     return slopes, cut_slope
 
 
-def spreads(record, vdd, common_mode, k):
-    readings, top_common, starts, _ = slot_readings(record, vdd)
+def spreads(record, vdd, bench, parameters):
+    """Spreads at the hold node, where the model adds them, from the held
+    output of the spread record."""
+    readings, top_common, starts, period = slot_readings(record, vdd)
+    check_windows(starts, period, bench)
     nominal = [index for index, slot in enumerate(SLOTS) if slot == "nominal"]
     reference = {path: float(np.mean(values[nominal])) for path, values in readings.items()}
 
+    # A hold-node shift reaches the output through the mux sharing and the
+    # buffer, so each reading is divided by both before the sum.
     offsets = {}
     for kind in KINDS:
         effect = readings[kind.path][slot_of(kind)] - reference[kind.path]
-        offsets[kind.name] = abs(effect) * math.sqrt(kind.sides / kind.count)
+        through = parameters.buffer.gain * (1.0 - parameters.path(kind.path).k)
+        offsets[kind.name] = abs(effect) / through * math.sqrt(kind.sides / kind.count)
 
     # Ch units: the common-mode pedestal turns into an offset by the ratio of the sides
     unit = CAP_AREA / CH_SIDE
     ratio = unit * math.sqrt(2.0 / CH_UNITS)
-    offsets["ch"] = abs(top_common - common_mode) * ratio
+    offsets["ch"] = abs(top_common - bench.common) * ratio
 
     # sampling edge: each stage's input-referred shift over its input slope
     slopes, cut_slope = edge_slopes(record, starts, vdd)
@@ -280,7 +383,7 @@ def spreads(record, vdd, common_mode, k):
     delays["m0"] = m0.sigma(vdd) / math.sqrt(m0.count) / cut_slope
 
     # gain: the sharing coefficient follows the top-plate load of each path
-    gain = k * ratio
+    gain = parameters.a.k * ratio
 
     return Spreads(
         offset     = math.sqrt(sum(value**2 for value in offsets.values())),

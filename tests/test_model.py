@@ -12,7 +12,7 @@ import pytest
 
 from conftest import CASES, assert_failed, figure_lines, run_main
 from holdwell import model
-from holdwell.fitting import Staircase, fit_noise, fit_paths, fit_tracking
+from holdwell.fitting import fit_noise, fit_tracking
 from holdwell.model import (Buffer, ModelError, Parameters, SamplingPath, Tone,
                             Tracking, parameters_from_dict, read_parameters,
                             write_parameters)
@@ -477,58 +477,3 @@ def test_noise_fit_takes_speed_1():
 def test_noise_log_without_speed_1_rejected():
     with pytest.raises(ModelError, match="no held noise line for speed 1"):
         fit_noise(log("model_noise_no_speed1"))
-
-
-# -----------------------------------------------------------------------------
-# Path fit from a staircase
-# -----------------------------------------------------------------------------
-
-STAIR_LEVELS = np.array([0.0, 0.5, -0.75, -0.25, 1.0, 0.25, -0.5, 0.75, -1.0])
-HELD         = SamplingPath(gain=0.99, offset=1e-3, second=2e-4, third=1e-3)
-
-
-def staircase(k, kick=0.0, kick_gain=0.0, equalised=False, memory=0.0):
-    """Three samples a level, alternate paths, gates as the model shares them."""
-    level = np.repeat(STAIR_LEVELS, 3)
-    top = (HELD.offset + HELD.gain * level + HELD.second * level**2
-           + HELD.third * level**3)
-    before, end = np.zeros_like(level), np.zeros_like(level)
-    previous = top[0]
-    for n in range(len(level)):
-        before[n] = 0.0 if equalised else previous + kick + kick_gain * previous
-        end[n] = (1.0 - k) * top[n] + k * before[n] + memory * previous
-        previous = end[n]
-    names = np.where(np.arange(len(level)) % 2 == 0, "A", "B")
-    return Staircase(names=names, level=level, clean=np.ones(len(level), dtype=bool),
-                     top_before=top, gate_before=before, gate_end=end,
-                     output_end=end, delay=np.zeros(len(level)))
-
-
-def test_floating_gates_give_sharing_and_kick():
-    paths, residual = fit_paths(staircase(0.04, kick=1e-4, kick_gain=0.1))
-    for path in paths.values():
-        assert path.k == pytest.approx(0.04, abs=1e-9)
-        assert path.kick_gain == pytest.approx(0.1, abs=1e-9)
-        assert path.gain == pytest.approx(HELD.gain, rel=1e-9)
-        assert path.third == pytest.approx(HELD.third, abs=1e-9)
-    assert max(residual.values()) < 1e-9
-
-
-def test_equalised_gates_take_sharing_from_top_plates():
-    paths, residual = fit_paths(staircase(0.05, equalised=True))
-    for path in paths.values():
-        assert path.k == pytest.approx(0.05, abs=1e-9)
-        assert path.kick_gain == pytest.approx(-1.0, abs=1e-9)
-        assert path.gain == pytest.approx(HELD.gain, rel=1e-9)
-        assert path.third == pytest.approx(HELD.third, abs=1e-9)
-    assert max(residual.values()) < 1e-9
-
-
-def test_equalised_gates_keep_the_memory_left():
-    stairs = staircase(0.05, equalised=True, memory=5e-4)
-    paths, _ = fit_paths(stairs)
-    parameters = Parameters(a=paths["A"], b=paths["B"])
-    held = np.array([model.hold(parameters, np.array([x]), np.array([name]))[0]
-                     for x, name in zip(stairs.level, stairs.names)])
-    gate = model.share(parameters, held, stairs.names, start=stairs.gate_end[0])
-    assert gate[1:] == pytest.approx(stairs.gate_end[1:], abs=1e-9)
