@@ -209,9 +209,12 @@ At tt the command also runs ``model_spread``. Each kind of matched device is
 moved, in a slot of two periods around one of its path's samples, by its kit
 sigma: a threshold shift A / sqrt(WL) combined with the channel
 charge moved by a 3 nm length error, through a series source on the gates of
-that kind only. The change of the held output against the nominal slots,
-scaled by sqrt(sides / instances), is that kind's share of the per-path
-offset sigma. The hold capacitor's share is the common-mode pedestal times
+that kind only. A shift at the hold node reaches the held output through the
+mux sharing and the buffer, so the change of the held output against the
+nominal slots is divided by the buffer gain and by 1 - k of its path, then
+scaled by sqrt(sides / instances), to give that kind's share of the per-path
+offset sigma at the hold node, where the model adds it (the shares in the
+table below were taken before this division, at the output). The hold capacitor's share is the common-mode pedestal times
 the cap_cmim ratio sigma of four units. The sampling delay's sigma is each
 sampling-edge stage's input-referred shift over the slope of its input at
 the edge. The shares are summed in quadrature, and the gain sigma follows k
@@ -436,3 +439,66 @@ moved ``model_error_db`` from 1.07 to 1.99 dB (the model's HD3 from -66.98
 to -70.05 dBc), against a tenth of the margin, 0.19 dB, and at ss_hot path A
 kept only five undisturbed samples, so the fit stopped with its error. The
 staircase keeps nine levels.
+
+8. Tests of the fitting code
+============================
+
+The fits, the spreads and the sfdr80 command have known-answer tests that
+run without a simulator. The path and buffer fits are given a staircase
+built with the model's own hold and sharing, with floating and with
+equalised gates, and must return every parameter within 1e-9. The staircase
+reader is given a synthetic record of known edges, levels and delays. The
+spread tests check each kind's kit sigma by hand, build the spread record
+from a known hold-node shift of every kind and check that the model gives
+back that shift, and check the seeds against draws of the same generator.
+The command's exit status is checked with a stand-in simulator that fails
+a deck, prints an error line, leaves out an output file or leaves an empty
+record, and with a non-finite figure.
+
+Eight deliberate bugs were each applied to a copy of the tree, and the test
+suite was run there. The table below lists the tests that failed. The
+patches are kept in ``tests/mutations``.
+
+.. list-table:: Planted bugs and the tests that catch them
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - No.
+     - Change
+     - Failing tests
+   * - 1
+     - Held polynomial not divided by 1 - k
+     - fit_paths_recovers_the_model (floating, equalised),
+       fitted_paths_give_the_model_output, floating_gates_give_sharing_and_kick,
+       equalised_gates_take_sharing_from_top_plates,
+       equalised_gates_keep_the_memory_left
+   * - 2
+     - Sign of the gate change in the kick fit
+     - fit_paths_recovers_the_model (floating),
+       fitted_paths_give_the_model_output, floating_gates_give_sharing_and_kick
+   * - 3
+     - Share scaled by sqrt(instances / sides)
+     - each_kind_gives_its_hold_node_shift,
+       model_offset_matches_the_measured_one
+   * - 4
+     - Image at 3 sigma read at 1 sigma
+     - gain_spread_sets_the_image_at_three_sigma
+   * - 5
+     - model_error_db forced to 0
+     - model_error_is_the_sfdr_difference (40 and 90 dB)
+   * - 6
+     - Exit status 0 on a failed simulation
+     - failed_simulation_fails_the_command, error_line_in_a_log_fails_the_command,
+       failed_record_fails_the_command, missing_output_file_fails_the_command,
+       empty_record_fails_the_command, missing_power_figure_fails_the_command
+   * - 7
+     - Gain spread ten times too large
+     - gain_spread_follows_sharing
+   * - 8
+     - Length term of a kind's sigma doubled
+     - sigma_of_an_input_nmos, sigma_of_a_pmos_uses_the_channel_level,
+       sigma_of_m0_at_ground, sigma_overdrive_has_a_floor
+
+Every change is caught. Change 2 is caught only with floating gates, because
+with equalised gates the kick is taken from the top plates and the gate
+change is not used.
