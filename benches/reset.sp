@@ -62,19 +62,20 @@ xloadn  voutn 0 cap_cmim w=25.8u l=25.8u
 set num_threads=1
 save v(vdd) v(voutp) v(voutn) v(ibias) v(path) i(vdd)
 
-foreach mode high low
-  if $mode = low
+foreach high 1 0
+  let period = step
+  set mode = high
+  if $high = 0
+    set mode = low
+    let period = 100e-9
     alter espeed gain = 0
     alterparam period = 100n
     reset
   end
-  let period = step
-  if $mode = low
-    let period = 100e-9
-  end
   let edge0 = start + ceil((free - start) / period) * period
   let stop = edge0 + (samples + 1) * period
   tran 50p $&stop uic
+  let differential = v(voutp) - v(voutn)
 
   * ibias pin and supply current in reset, and after the release
   let in_reset = settle + 50e-9
@@ -92,7 +93,7 @@ foreach mode high low
   let index = 0
   while index < samples
     let at = edge0 + (index + 1) * period - 0.5e-9
-    meas tran sample find v(voutp,voutn) at=$&at > /dev/null
+    meas tran sample find differential at=$&at > /dev/null
     let held[index] = sample
     let index = index + 1
   end

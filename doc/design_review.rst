@@ -10,8 +10,7 @@ reported only faults that they could show, each with its failing case. The
 fixes for DR-1 to DR-10 are written into the architecture. The last column
 names the bench or run that covers each finding. Results of the review
 benches are in the document of review bench results, and the figures of the
-rows are in the README. The model and the two circuit faults do not exist yet, so the entries that
-name them are still open.
+rows are in the README.
 
 1. Findings
 ===========
@@ -400,3 +399,98 @@ findings on the drawn core are listed below.
      - A NoMetFiller box over each half's risers, track band and array,
        drawn mirror-symmetric.
      - DRC, and the layout picture.
+
+6. Review of the model and the datasheet
+========================================
+
+Reviewers read the model with its command bench and the documents as the SAR
+team would. One applied eight changes to the model's fitting code on a copy
+and ran the tests against each. Their findings are listed below with the run
+or test that covers each. DR-24 and the longer staircase of DR-21 are still
+open.
+
+.. list-table:: Review of the model and the datasheet
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - Nine undisturbed samples a path fit five unknowns, and a seven-level
+       staircase moved the model's HD3 by 3.07 dB and model_error_db from
+       1.07 to 1.99 dB.
+     - serious
+     - Refits leaving out one staircase level at a time give
+       ``model_sfdr_spread_db`` at every corner. More levels with steps of
+       both signs have not been added yet.
+     - ``model_sfdr_spread_db`` in each sfdr80 run, and its known-answer
+       test.
+   * - DR-22
+     - No test called the fitting functions, the spreads, the seeds or the
+       command bench, and eight changes of the fitting code left every test
+       passing.
+     - serious
+     - Known-answer tests of each, and of the command's exit status with a
+       stub simulator.
+     - pytest. Each of the eight changes fails at least one test (model
+       document, section 8).
+   * - DR-23
+     - Offset spreads measured at the output were added at the hold node,
+       so the inter-path offset came out 0.89 times the measured one.
+     - serious
+     - Each kind's effect is divided by the buffer gain and (1 - k) before
+       the quadrature sum.
+     - A known-answer test, and ``model_offset_sigma_mv`` against the 30
+       transistor seeds in the CI run.
+   * - DR-24
+     - The skew spread is a hand formula that leaves out the mobility and
+       drive terms and overstates M0's length term.
+     - serious
+     - Not built. The spread bench does not yet shift the edge-stage
+       devices.
+     - Open.
+   * - DR-25
+     - Slot timing and the common mode were Python defaults, so a changed
+       release gave wrong spreads without an error.
+     - minor
+     - Both are read from the spread deck, and each slot's window is
+       checked against the edge it reads.
+     - A test that changes the deck's release.
+   * - DR-30
+     - The datasheet gave no carry, gain, output common mode or range.
+     - serious
+     - A transfer table per corner and mode, and the step testbenches'
+       figures.
+     - Datasheet, sections 5.11 and 5.12.
+   * - DR-31
+     - No valid-output window, aperture delay, clock requirements or
+       measured kickback.
+     - serious
+     - Timing per corner and mode, clock requirements, the kickback of the
+       step testbenches and the largest source resistance.
+     - Datasheet, sections 4.1, 4.2, 4.5, 5.11 and 5.13.
+   * - DR-32
+     - The start-up figures came from a bench that holds the buffer gates,
+       the invalid samples after reset from scratch runs, and the speed pin
+       and ibias were not described.
+     - serious
+     - A whole-cell reset testbench from power-up, a reset and power-up
+       section with the speed-pin rule and the ibias voltage.
+     - ``reset`` at four corners, datasheet section 4.4.
+   * - DR-33
+     - The datasheet named none of the pending rows, and the bottom_leak
+       figure was unexplained.
+     - serious
+     - An open-items section. bottom_leak rerun on the present extracted
+       core.
+     - Datasheet, section 6, against the pending list.
+   * - DR-34
+     - Mismatch skew and gain were called covered, but no transistor run
+       simulates them.
+     - serious
+     - DR-3's coverage names the model's spread bench alone, the skew rows
+       say systematic, and the model's delay and gain sigma are given.
+     - This table (DR-3) and datasheet sections 4.5 and 5.5.
