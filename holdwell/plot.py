@@ -293,7 +293,7 @@ def build_parser():
 
 
 def sweep_main(args):
-    from holdwell.sfdr80 import record_tone
+    from holdwell.tone import record_tone
 
     runs = [read_sweep_run(folder) for folder in args.run]
     tone = record_tone()

@@ -15,8 +15,8 @@ from holdwell.sampling import COLUMNS, held_samples
 from holdwell.spectrum import (SpectrumError, analyse, check_plan, check_tone,
                                path_figures, path_offset, power_spectrum,
                                sine_fit)
+from holdwell.tone import RESET_SAMPLES
 
-RESET_SAMPLES = 2       # held samples after reset that carry the reset value
 RECORD_NAME   = "held.txt"
 MODES         = ("function", "spectrum", "offset")
 

@@ -18,10 +18,9 @@ from holdwell import fitting, model, post, spread
 from holdwell.record import RecordError, read_record
 from holdwell.sampling import SamplingError
 from holdwell.spectrum import SpectrumError, analyse
+from holdwell.tone import (FIXTURE, RECORD, ROOT, BenchError, deck_parameters,  # noqa: F401
+                           record_tone)
 
-ROOT       = Path(__file__).resolve().parents[1]
-RECORD     = "benches/sfdr80.sp"
-FIXTURE    = "benches/fixture.inc"
 BLOCKS     = "benches/blocks.inc"
 TOP_CELL   = "circuits/holdwell.spice"
 STATIC     = "benches/model_static.sp"
@@ -35,10 +34,6 @@ SAMPLES    = 128
 CYCLES     = 31
 NOISE_SEED = 80
 KIT_OSDI   = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-
-
-class BenchError(RuntimeError):
-    """A simulation of the command bench that failed or left no result."""
 
 
 # -----------------------------------------------------------------------------
@@ -113,39 +108,8 @@ def finish(job, directory, wanted=()):
 
 
 # -----------------------------------------------------------------------------
-# Stimulus of the record deck
+# Source of the fixture
 # -----------------------------------------------------------------------------
-
-PARAMETER = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)\s*$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-         "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def deck_parameters(*decks, root=ROOT):
-    values = {}
-    for deck in decks:
-        for line in (root / deck).read_text().splitlines():
-            match = PARAMETER.match(line)
-            if match:
-                number, unit = match.group(2), match.group(3).lower()
-                if unit not in SCALE:
-                    raise BenchError(f"{deck}: unit {unit!r} of {match.group(1)} not known")
-                values[match.group(1)] = float(number) * SCALE[unit]
-    return values
-
-
-def record_tone(root=ROOT):
-    """The record's tone, with the first kept sampling edge."""
-    values = deck_parameters(RECORD, FIXTURE, root=root)
-    for name in ("period", "fin", "swing", "release", "delay", "edge"):
-        if name not in values:
-            raise BenchError(f"{RECORD}: no numeric .param {name}")
-    period = values["period"]
-    first_after_release = math.ceil((values["release"] - values["delay"]) / period)
-    first = values["delay"] + 0.5 * values["edge"] + (first_after_release + post.RESET_SAMPLES) * period
-    return model.Tone(frequency=values["fin"], amplitude=values["swing"] / 2.0,
-                      rate=1.0 / period, first=first)
-
 
 def source_resistance(root=ROOT):
     for line in (root / FIXTURE).read_text().splitlines():
