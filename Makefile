@@ -5,12 +5,25 @@
 CONFIG  := signoff/holdwell.toml
 CORE    := signoff/core.toml
 CORNER  ?= tt
-PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 RUNS     = build/signoff/holdwell.sim.$(1)/spec/$(1)/$(CORNER)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS      = build/gds/holdwell_core.gds
+
+# ---- Python packages -------------------------------------------------------------------
+# The packages of requirements.txt go into a venv under build, and nothing is
+# written under HOME, which may be empty or read-only. signoff runs its bench
+# commands with the caller's PATH, so the venv's bin goes first to let their
+# python3 find the packages.
+BASE_PYTHON := $(shell command -v python3)
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python3
+INSTALLED   := $(VENV)/installed
+export PATH                         := $(abspath $(VENV))/bin:$(PATH)
+export MPLCONFIGDIR                 := $(abspath build/matplotlib)
+export PIP_NO_CACHE_DIR             := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 # Half the cores, two at least, for the sign-off simulations. A PSP run beside
 # six others took about 40 % more CPU time than beside three, and CPU time is
@@ -18,23 +31,34 @@ GDS      = build/gds/holdwell_core.gds
 CORES   := $(shell nproc 2>/dev/null || echo 2)
 JOBS    ?= $(shell echo $$(( $(CORES) > 4 ? $(CORES) / 2 : $(CORES) )))
 
-.PHONY: check test signoff matching layout plot area sfdr80 sweep function sfdr10 offset noise review clean
+.PHONY: setup check test signoff matching layout plot area sfdr80 sweep sweep-check function sfdr10 offset noise review clean
+
+# ---- set-up -------------------------------------------------------------------------
+setup: $(INSTALLED)
+
+# A change of requirements.txt builds the venv afresh.
+$(INSTALLED): requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p $(MPLCONFIGDIR)
+	touch $@
 
 # ---- test command ------------------------------------------------------------------
 check: test layout signoff matching
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run even when the first fails, so one CI run shows every verdict.
-signoff:
+signoff: setup
 	status=0; \
 	signoff run $(CORE) -j $(JOBS) || status=1; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; \
 	exit $$status
 
 # exits 1 when a figure of the extracted core is beyond its target
-matching:
+matching: setup
 	$(PYTHON) -m holdwell.extracted build/signoff/core/netlists/holdwell_core.spice
 
 # ---- drawn core ----------------------------------------------------------------------
@@ -51,34 +75,53 @@ area: layout
 	$(KLAYOUT) -rd gds=$(GDS) -r layout/area.py
 
 # ---- main job: 80 MS/s spectrum at one corner --------------------------------------
-sfdr80: layout
+sfdr80: setup layout
 	$(SIM) sfdr80 --corner $(CORNER)
 	$(PYTHON) -m holdwell.post spectrum --samples 128 --cycles 31 \
 	    --record $(call RUNS,sfdr80)/held.txt --plot doc/sfdr80_$(CORNER).png
 
 # ---- model SFDR against input frequency, every corner ------------------------------
 # signoff sim exits non-zero for a row it prints at a corner that the row does not
-# gate (power_80 at ff_cold), so the plot step is the check that each run left
-# its parameters and figures.
+# gate (power_80 at ff_cold), so its status is ignored. Each run must instead
+# leave the model's parameters and both SFDR figures, and sweep-check fails,
+# naming the corner, where one did not. It can also be run by itself on the
+# folders of an earlier sweep.
 SWEEP_CORNERS := tt ss_hot ss_cold ff_cold
-
-sweep: layout
+SWEEP_RUN      = build/signoff/sfdr80_$(1)/spec/sfdr80/$(1)
+SWEEP_CHECK    = failed=""; \
 	for corner in $(SWEEP_CORNERS); do \
-	    $(SIM) sfdr80 --corner $$corner --out build/signoff/sfdr80_$$corner; \
-	done; true
+	    run=build/signoff/sfdr80_$$corner/spec/sfdr80/$$corner; \
+	    if ! grep -qs "^sfdr_db = " $$run/command.log \
+	            || ! grep -qs "^model_sfdr_db = " $$run/command.log \
+	            || [ ! -s $$run/model_parameters.json ]; then \
+	        echo "error: sweep: the sfdr80 run at $$corner left no figures in $$run" >&2; \
+	        failed="$$failed $$corner"; \
+	    fi; \
+	done; \
+	[ -z "$$failed" ] || { echo "error: sweep: no sfdr80 figures at$$failed" >&2; exit 1; }
+
+sweep: setup layout
+	for corner in $(SWEEP_CORNERS); do \
+	    rm -rf build/signoff/sfdr80_$$corner; \
+	    $(SIM) sfdr80 --corner $$corner --out build/signoff/sfdr80_$$corner || true; \
+	done
+	$(SWEEP_CHECK)
 	$(PYTHON) -m holdwell.plot sweep --png doc/sfdr80_sweep.png \
-	    $(foreach corner,$(SWEEP_CORNERS),--run build/signoff/sfdr80_$(corner)/spec/sfdr80/$(corner))
+	    $(foreach corner,$(SWEEP_CORNERS),--run $(call SWEEP_RUN,$(corner)))
+
+sweep-check:
+	@$(SWEEP_CHECK)
 
 # ---- single benches ------------------------------------------------------------------
-function sfdr10 noise: layout
+function sfdr10 noise: setup layout
 	$(SIM) $@ --corner $(CORNER)
 
 # nominal devices only; the 30 mismatch seeds run in make signoff
-offset: layout
+offset: setup layout
 	signoff sim $(CORE) offset --corner tt --samples 0
 
 # ---- review benches, results recorded in doc/blocks.rst -------------------------------
-review:
+review: setup
 	$(SIM) clkgen --corner ss_hot
 	$(SIM) clkgen --corner ff_cold
 	$(SIM) tg_resistance --corner ss_hot
