@@ -36,7 +36,10 @@ JOBS    ?= $(shell echo $$(( $(CORES) > 4 ? $(CORES) / 2 : $(CORES) )))
 # ---- set-up -------------------------------------------------------------------------
 setup: $(INSTALLED)
 
-# A change of requirements.txt builds the venv afresh.
+# A change of requirements.txt builds the venv afresh. pip runs rustc --version
+# for its user agent, and a rustup proxy on PATH would then write its settings
+# under HOME, so rustup is given a home under build for these steps.
+$(INSTALLED): export RUSTUP_HOME := $(abspath build/rustup)
 $(INSTALLED): requirements.txt
 	rm -rf $(VENV)
 	$(BASE_PYTHON) -m venv $(VENV)
