@@ -85,7 +85,9 @@ The whole-cell configuration plants two circuit faults, each a patch in `tests/f
 
 ## 4. Use
 
-The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Python 3 with the packages in `requirements.txt`, and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Python 3 with its venv module, and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Both commands below set themselves up on a fresh machine. Their first step, `make setup`, installs the packages of `requirements.txt` into a venv in `build/venv`, which is built again when the file changes. The Makefile puts the venv's `bin` first on PATH, so the `python3` of the bench commands that `signoff` starts finds the packages too. Nothing is written under HOME, which may be empty or read-only, because pip keeps no cache and matplotlib keeps its settings in `build/matplotlib`.
 
 The main job builds the core's layout, runs the 80 MS/s bench at tt, prints its figures (SFDR among them) and writes the spectrum to `doc/sfdr80_tt.png`:
 
@@ -95,7 +97,7 @@ The test command runs the pytest cases of the measurement code, builds the layou
 
     make check
 
-`make sweep` runs sfdr80 at the four corners and draws the model's SFDR against input frequency with the transistor points (`doc/sfdr80_sweep.png`), and `make area` prints the drawn core's area and the estimate for the rest.
+`make sweep` runs sfdr80 at the four corners and fails, naming the corner, when a run leaves no SFDR figures or model parameters (`make sweep-check` repeats that check on the folders of an earlier sweep). Otherwise it draws the model's SFDR against input frequency with the transistor points (`doc/sfdr80_sweep.png`), and `make area` prints the drawn core's area and the estimate for the rest.
 
 `make review` runs the block benches that print what the design review asked to see. Their results are in the document of review bench results. `crossings/crossings.toml` holds the corner crossings, run once outside CI.
 
