@@ -16,7 +16,7 @@ GDS      = build/gds/holdwell_core.gds
 # written under HOME, which may be empty or read-only. signoff runs its bench
 # commands with the caller's PATH, so the venv's bin goes first to let their
 # python3 find the packages.
-BASE_PYTHON := $(shell command -v python3)
+BASE_PYTHON := $(or $(shell command -v python3),python3)
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python3
 INSTALLED   := $(VENV)/installed
