@@ -13,7 +13,9 @@ GDS      = build/gds/holdwell_core.gds
 
 # ---- Python packages -------------------------------------------------------------------
 # The packages of requirements.txt go into a venv under build, and nothing is
-# written under HOME, which may be empty or read-only. signoff runs its bench
+# written under HOME, which may be empty or read-only. The venv sees the
+# system's packages, so pip fetches only those missing or at another version,
+# and the venv stays small in the tree copies of the planted faults. signoff runs its bench
 # commands with the caller's PATH, so the venv's bin goes first to let their
 # python3 find the packages.
 BASE_PYTHON := $(or $(shell command -v python3),python3)
@@ -42,7 +44,7 @@ setup: $(INSTALLED)
 $(INSTALLED): export RUSTUP_HOME := $(abspath build/rustup)
 $(INSTALLED): requirements.txt
 	rm -rf $(VENV)
-	$(BASE_PYTHON) -m venv $(VENV)
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	mkdir -p $(MPLCONFIGDIR)
 	touch $@

@@ -8,10 +8,11 @@ holdwell reset testbench
 * The whole cell is powered up as a SAR converter would do it: vdd ramps from
 * 0 V in 1 us with the 20 uA reference sink present from the start, the clock
 * and rst_n swing with vdd, and rst_n is released 100 ns after vdd is at its
-* value. The input holds 0.9 V differential throughout. Each held sample is
-* read 0.5 ns before the next rising clk edge and compared with the last sample
-* of the same path, so a sample's error is its departure from the settled
-* value of its own path. Speed high is run first, then speed low.
+* value. The input holds 0.9 V differential throughout. Sample 0 is the one
+* path A takes first after the release. Each held sample is read 0.5 ns
+* before the next rising clk edge and compared with the last sample of the
+* same path, so a sample's error is its departure from the settled value of
+* its own path. Speed high is run first, then speed low.
 
 .include $ROOT/benches/blocks.inc
 
@@ -72,7 +73,10 @@ foreach high 1 0
     alterparam period = 100n
     reset
   end
-  let edge0 = start + ceil((free - start) / period) * period
+  * the release is taken on the next falling clk edge, and path A samples the
+  * rising edge after it
+  let fall = start + period / 2 + ceil((free - start - period / 2) / period) * period
+  let edge0 = fall + period / 2
   let stop = edge0 + (samples + 1) * period
   tran 50p $&stop uic
   let differential = v(voutp) - v(voutn)

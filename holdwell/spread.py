@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from holdwell import model
+from holdwell import model, tone
 from holdwell.model import ModelError
 from holdwell.sampling import (CLOCK, PATH, SamplingError, crossings,
                                logic_threshold, reset_release, rising_edges)
@@ -184,18 +184,17 @@ class Bench:
 def read_bench(root=None, deck=None):
     """Bench values from the spread deck and the files it includes, leaving
     out the cell files, which signoff replaces."""
-    from holdwell import sfdr80
-    root = sfdr80.ROOT if root is None else Path(root)
-    deck = sfdr80.SPREAD if deck is None else deck
+    root = tone.ROOT if root is None else Path(root)
+    deck = tone.SPREAD if deck is None else deck
     decks, pending = [], [deck]
     while pending:
         name = pending.pop(0)
         decks.append(name)
         for line in (root / name).read_text().splitlines():
-            match = sfdr80.INCLUDE.match(line)
-            if match and match.group(1) != sfdr80.BLOCKS:
+            match = tone.INCLUDE.match(line)
+            if match and match.group(1) != tone.BLOCKS:
                 pending.append(match.group(1))
-    values = sfdr80.deck_parameters(*decks, root=root)
+    values = tone.deck_parameters(*decks, root=root)
     missing = [name for name in ("period", "delay", "release") if name not in values]
     if missing:
         raise ModelError(f"{deck}: no numeric .param {', '.join(missing)}")

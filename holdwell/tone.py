@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# tone.py    Tone and parameters of the 80 MS/s record deck
+# tone.py    Tone and parameters read from the bench decks
 # -----------------------------------------------------------------------------
 
 import math
@@ -11,8 +11,11 @@ from holdwell import model
 ROOT          = Path(__file__).resolve().parents[1]
 RECORD        = "benches/sfdr80.sp"
 FIXTURE       = "benches/fixture.inc"
+BLOCKS        = "benches/blocks.inc"
+SPREAD        = "benches/model_spread.sp"
 RESET_SAMPLES = 2       # held samples after reset that carry the reset value
 
+INCLUDE   = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 PARAMETER = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)\s*$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
          "k": 1e3, "meg": 1e6, "g": 1e9}

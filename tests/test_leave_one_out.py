@@ -43,7 +43,7 @@ def staircase(parameters=TRUE, bent=None, bend=0.0):
 
 
 def full_fit(stairs):
-    return fitting.parameters_from(stairs, None, 0.0, common=sfdr80.COMMON, corner="tt")
+    return fitting.parameters_from(stairs, None, 0.0, common=sfdr80.common_mode(), corner="tt")
 
 
 def refits(stairs):

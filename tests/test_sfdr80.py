@@ -122,3 +122,12 @@ def test_non_finite_figure_fails_the_command(monkeypatch, capsys, value):
     monkeypatch.setattr(sfdr80, "environment", lambda: None)
     monkeypatch.setattr(sfdr80, "run_bench", lambda env: figures)
     assert_failed(*run(capsys), r"figures are not finite: model_error_db$")
+
+
+def test_common_mode_is_read_from_the_fixture(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / sfdr80.FIXTURE).write_text(".param common   = 0.75\n")
+    assert sfdr80.common_mode(tmp_path) == pytest.approx(0.75)
+    (tmp_path / sfdr80.FIXTURE).write_text(".param edge     = 100p\n")
+    with pytest.raises(sfdr80.BenchError, match="common"):
+        sfdr80.common_mode(tmp_path)
