@@ -10,8 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
+from holdwell.tone import BenchError
+
 FULL_SCALE_PEAK = 1.0      # V, differential peak of a 2 Vpp sine
 FLOOR_DBFS      = -160.0
+SFDR_LIMIT_DB   = 60.0     # dB, at 80 MS/s
 
 OFFSET_COLUMN   = "path_offset_mv"
 OFFSET_LIMIT_MV = 2.0      # mV, abs(mean) + 3 sigma
@@ -65,6 +68,13 @@ def plot_spectrum(spectrum, rate, path, title=None):
         axes.annotate(f"{text}\n{level[index]:.1f}", (frequency[index], level[index]),
                       textcoords="offset points", xytext=(0, 6), ha="center",
                       fontsize=7, color=colour)
+
+    # the SFDR limit, below the tone
+    tone_level = level[spectrum.bins["tone"]]
+    axes.axhline(tone_level - SFDR_LIMIT_DB, color="tab:red", linestyle="--", linewidth=0.8)
+    axes.annotate(f"limit, tone - {SFDR_LIMIT_DB:g} dB", (rate / 2e6, tone_level - SFDR_LIMIT_DB),
+                  textcoords="offset points", xytext=(-4, 3), ha="right", fontsize=7,
+                  color="tab:red")
 
     axes.set_xlim(0.0, rate / 2e6)
     axes.set_ylim(bottom, 25.0)
@@ -196,9 +206,9 @@ def plot_offset(values, path, title=None):
 # -----------------------------------------------------------------------------
 
 SWEEP_SAMPLES  = 128
-SFDR_LIMIT_DB  = 60.0      # dB, at 80 MS/s
 PARAMETER_FILE = "model_parameters.json"
 COMMAND_LOG    = "command.log"
+RECORD_DECK    = "record.sp"
 
 
 def read_sweep_run(folder):
@@ -216,6 +226,18 @@ def read_sweep_run(folder):
     return parameters, found["sfdr_db"], found["model_sfdr_db"]
 
 
+def read_point_run(folder):
+    """Corner, tone frequency, transistor and model SFDR of an sfdr80 run at
+    another tone."""
+    from holdwell.tone import deck_parameters
+
+    parameters, transistor, modelled = read_sweep_run(folder)
+    values = deck_parameters(RECORD_DECK, root=Path(folder))
+    if "fin" not in values:
+        raise PlotError(f"{folder}/{RECORD_DECK} has no numeric .param fin")
+    return parameters.corner, values["fin"], transistor, modelled
+
+
 def sweep_sfdr(parameters, tone, samples=SWEEP_SAMPLES):
     """Noise-free model SFDR at every odd coherent bin up to fs/2."""
     from dataclasses import replace
@@ -230,9 +252,10 @@ def sweep_sfdr(parameters, tone, samples=SWEEP_SAMPLES):
     return cycles * tone.rate / samples, np.asarray(sfdr)
 
 
-def plot_sweep(runs, tone, path, title=None):
+def plot_sweep(runs, tone, path, title=None, points=()):
     """Model SFDR against input frequency for each corner, with the transistor
-    point of the same run at the record's frequency."""
+    point of the same run at the record's frequency and those of runs at other
+    tones beside the model's prediction of each."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -249,6 +272,14 @@ def plot_sweep(runs, tone, path, title=None):
         axes.plot(tone.frequency / 1e6, transistor, "o", color=colour, markersize=5,
                   markerfacecolor="none", label=f"transistors, {parameters.corner}")
 
+    for corner, frequency, transistor, modelled in points:
+        index = list(curves).index(corner) if corner in curves else len(curves)
+        colour = colours[index % len(colours)]
+        axes.plot(frequency / 1e6, transistor, "o", color=colour, markersize=5,
+                  markerfacecolor="none")
+        axes.plot(frequency / 1e6, modelled, "x", color=colour, markersize=5,
+                  label=f"model run, {corner}")
+
     axes.axhline(SFDR_LIMIT_DB, color="0.3", linestyle="--", linewidth=0.8,
                  label=f"limit {SFDR_LIMIT_DB:g} dB")
     lowest = min(float(np.min(sfdr)) for _, sfdr in curves.values())
@@ -256,7 +287,8 @@ def plot_sweep(runs, tone, path, title=None):
     axes.set_xlim(0.0, tone.rate / 2e6)
     axes.set_xlabel("Input frequency (MHz)")
     axes.set_ylabel("SFDR (dB)")
-    axes.set_title(title or f"SFDR at {tone.rate / 1e6:g} MS/s, 2 Vpp differential", fontsize=9)
+    axes.set_title(title or f"Model SFDR (lines) and transistor points (circles) at "
+                            f"{tone.rate / 1e6:g} MS/s, 2 Vpp differential", fontsize=9)
     axes.legend(fontsize=6, ncol=2, loc="lower left", frameon=False)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -287,6 +319,9 @@ def build_parser():
     sweep.add_argument("--run", type=Path, action="append", required=True,
                        help="sfdr80 run folder holding model_parameters.json and "
                             "command.log (repeat for each corner)")
+    sweep.add_argument("--point", type=Path, action="append", default=[],
+                       help="sfdr80 run folder at another tone, drawn as a transistor "
+                            "point and the model's prediction (repeat for each run)")
     sweep.add_argument("--png", type=Path, required=True, help="PNG to write")
     sweep.add_argument("--title", help="plot title")
     return parser
@@ -296,13 +331,17 @@ def sweep_main(args):
     from holdwell.tone import record_tone
 
     runs = [read_sweep_run(folder) for folder in args.run]
+    points = [read_point_run(folder) for folder in args.point]
     tone = record_tone()
-    curves = plot_sweep(runs, tone, args.png, args.title)
+    curves = plot_sweep(runs, tone, args.png, args.title, points)
     for parameters, transistor, modelled in runs:
         frequency, sfdr = curves[parameters.corner]
         worst = int(np.argmin(sfdr))
         print(f"{parameters.corner}: sfdr_db = {transistor:.2f}, model_sfdr_db = {modelled:.2f}, "
               f"model_worst_db = {sfdr[worst]:.2f} at {frequency[worst] / 1e6:.3f} MHz")
+    for corner, frequency, transistor, modelled in points:
+        print(f"{corner} at {frequency / 1e6:.3f} MHz: sfdr_db = {transistor:.2f}, "
+              f"model_sfdr_db = {modelled:.2f}")
     return 0
 
 
@@ -313,7 +352,7 @@ def main(argv=None):
             return sweep_main(args)
         values = read_offsets(args.values, args.column)
         mean, sigma = plot_offset(values, args.png, args.title)
-    except (ValueError, OSError) as error:
+    except (ValueError, OSError, BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2 if isinstance(error, UsageError) else 1
 

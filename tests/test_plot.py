@@ -15,8 +15,8 @@ import pytest
 from conftest import CASES, ROOT, assert_failed, figure_lines, run_main
 from holdwell import model
 from holdwell.model import Buffer, Parameters, SamplingPath, Tone
-from holdwell.plot import (PlotError, main, offset_statistics, read_offsets, read_sweep_run,
-                           sweep_sfdr)
+from holdwell.plot import (PlotError, main, offset_statistics, read_offsets, read_point_run,
+                           read_sweep_run, sweep_sfdr)
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 PNG_LARGEST   = 60_000     # bytes
@@ -186,6 +186,30 @@ def test_sweep_run_without_parameters(tmp_path):
     (tmp_path / "tt" / "command.log").write_text("sfdr_db = 1\nmodel_sfdr_db = 1\n")
     with pytest.raises(model.ModelError):
         read_sweep_run(tmp_path / "tt")
+
+
+def test_point_run_read(tmp_path):
+    folder = write_sweep_run(tmp_path / "tt", "sfdr_db = 70.41\nmodel_sfdr_db = 67.91\n")
+    (folder / "record.sp").write_text("holdwell sfdr80 testbench\n.param fin         = 38.125meg\n")
+    assert read_point_run(folder) == ("tt", pytest.approx(38.125e6), 70.41, 67.91)
+
+
+def test_point_run_without_tone_rejected(tmp_path):
+    folder = write_sweep_run(tmp_path / "tt")
+    (folder / "record.sp").write_text("holdwell sfdr80 testbench\n")
+    with pytest.raises(PlotError, match="no numeric .param fin"):
+        read_point_run(folder)
+
+
+def test_sweep_with_points_drawn(capsys, tmp_path):
+    runs = [write_sweep_run(tmp_path / "tt")]
+    point = write_sweep_run(tmp_path / "nyquist" / "tt", "sfdr_db = 70.41\nmodel_sfdr_db = 67.91\n")
+    (point / "record.sp").write_text(".param fin         = 38.125meg\n")
+    picture = tmp_path / "sweep.png"
+    code, out, err = run(capsys, "sweep", "--run", runs[0], "--point", point, "--png", picture)
+    assert code == 0 and err == ""
+    assert "tt at 38.125 MHz: sfdr_db = 70.41, model_sfdr_db = 67.91" in out
+    assert picture.read_bytes()[:8] == PNG_SIGNATURE
 
 
 # -----------------------------------------------------------------------------
