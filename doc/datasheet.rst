@@ -543,6 +543,13 @@ figure at each corner where it is run.
      - 0.18
      - 2.44
      - dB
+   * - model_sfdr_spread_db, leave-one-out spread of the model SFDR (sfdr80, model), not a row
+     -
+     - SPREAD_TT
+     - SPREAD_SS_HOT
+     - SPREAD_SS_COLD
+     - SPREAD_FF_COLD
+     - dB
    * - model_sndr, worst of 200 seeds (sfdr80, model), stretch
      - at least 58
      - 61.05
@@ -714,7 +721,12 @@ bin up to fs/2, with the transistor figure of the same run at 19.375 MHz.
 The lowest model SFDR was 67.6 dB at tt, 61.6 dB at ss_hot, 64.6 dB at
 ss_cold and 74.0 dB at ff_cold, each at 39.4 MHz, the highest bin below
 fs/2. The curves are drawn by ``python3 -m holdwell.plot sweep`` from the
-four sfdr80 run folders of the CI run above.
+four sfdr80 run folders of the CI run above. The two points at 38.125 MHz
+come from sfdr80 runs at that tone (61 cycles in 128 samples), made once
+with ``signoff sim`` outside CI on the extracted core. The transistors gave
+70.41 dB at tt and 63.32 dB at ss_hot, and the model of the same runs 67.91
+and 62.09 dB, drawn as crosses. The curves are the model, and only the
+circles are transistor records.
 
 .. image:: sfdr80_sweep.png
    :alt: Model SFDR against input frequency at four corners, with transistor points

@@ -202,6 +202,24 @@ lowest model SFDR was 67.6 dB at tt, 61.6 dB at ss_hot, 64.6 dB at ss_cold
 and 74.0 dB at ff_cold, each at 39.4 MHz, where the tracking time constant
 at ss_hot leaves the least margin.
 
+Two sfdr80 runs at a tone near fs/2 (61 cycles in 128 samples, 38.125 MHz),
+made once with ``signoff sim`` outside CI on a copy whose record deck and
+command bench had that tone, check the curves there. The transistors gave
+70.41 dB at tt and 63.32 dB at ss_hot, and the model of the same runs
+67.91 and 62.09 dB, an error of 2.50 and 1.23 dB. Both are drawn as points
+on the plot of SFDR against input frequency in the datasheet.
+
+The agreement rests on a staircase of nine levels, and a seven-level trial
+once moved the model's HD3 by 3.07 dB. The command therefore refits the
+model leaving out one level at a time, from the same staircase and without
+more simulation, and prints the spread of ``model_sfdr_db`` over the full
+fit and the nine refits as ``model_sfdr_spread_db``. In the CI run it was
+SPREAD_TT dB at tt, SPREAD_SS_HOT dB at ss_hot, SPREAD_SS_COLD dB at
+ss_cold and SPREAD_FF_COLD dB at ff_cold. At ff_cold the spread is wider
+than the row's 3 dB, so the agreement there depends on which levels the
+staircase holds. A longer staircase with steps of both signs for each path
+has not been built, and the item ``model-spread`` stays on the pending list.
+
 4. Mismatch spreads
 ===================
 

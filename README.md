@@ -31,7 +31,7 @@ The top cell `holdwell` has the ports below, in this order.
 | Port | Direction | Function |
 |---|---|---|
 | vinp, vinn | in | Input, 0.8 V common mode, 2 Vpp differential |
-| voutp, voutn | out | Held output, about 1.3 to 2.6 V, each side for a 1 pF load |
+| voutp, voutn | out | Held output, each side for a 1 pF load, 1.31 to 2.35 V at 80 MS/s and 1.08 to 2.15 V at 10 MS/s (the datasheet's transfer section) |
 | clk | in | Sample clock. Every rising edge is a sampling instant, taken by paths A and B in turn |
 | rst_n | in | Low holds both paths in track. Release is taken on a falling clk edge inside the block, and path A takes the next sampling edge |
 | speed | in | Static. High selects 80 MS/s, low the 10 MS/s low-power mode |
@@ -41,7 +41,7 @@ The top cell `holdwell` has the ports below, in this order.
 
 ## 3. Results
 
-The table gives the figure of each row of the specification from the last whole run, a clean-clone `.ci/run` (CI's command) of the circuits, benches and layout as committed here, with the bench and corner that made it. Every whole-cell figure comes from the extracted `holdwell_core` inside the schematic clock generator, mux, buffer and bias. signoff's own table labels these figures "schematic", because four of the five blocks are, while each run's cell file holds the core as extracted. The offset row runs on the extracted core under `signoff/core.toml`. Rows and parts not met or not built are listed in `signoff/pending`, which CI prints; open now are the plan's follower current-source headroom and bottom-plate excursion, the false junction of the extraction (a tool item), the CPU time of the model's block benches, and the CPU time of the whole CI run.
+The table gives the figure of each row of the specification from the last whole run, a clean-clone `.ci/run` (CI's command) of the circuits, benches and layout as committed here, with the bench and corner that made it. Every whole-cell figure comes from the extracted `holdwell_core` inside the schematic clock generator, mux, buffer and bias. signoff's own table labels these figures "schematic", because four of the five blocks are, while each run's cell file holds the core as extracted. The offset row runs on the extracted core under `signoff/core.toml`. Rows and parts not met or not built are listed in `signoff/pending`, which CI prints; open now are the plan's follower current-source headroom and bottom-plate excursion, the false junction of the extraction (a tool item), the CPU time of the model's block benches and of the whole CI run, the model's leave-one-out spread at ff_cold with its longer staircase, the measured skew spread, and the model's carry terms.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The whole-cell configuration plants two circuit faults, each a patch in `tests/f
 
 The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Python 3 with its venv module, and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Both commands below set themselves up on a fresh machine. Their first step, `make setup`, installs the packages of `requirements.txt` into a venv in `build/venv`, which is built again when the file changes. The Makefile puts the venv's `bin` first on PATH, so the `python3` of the bench commands that `signoff` starts finds the packages too. Nothing is written under HOME, which may be empty or read-only, because pip keeps no cache and matplotlib keeps its settings in `build/matplotlib`.
+Both commands below set themselves up on a fresh machine. Their first step, `make setup`, installs the packages of `requirements.txt` into a venv in `build/venv`, which is built again when the file changes. The venv sees the system's packages, so pip fetches only those missing or at another version. The Makefile puts the venv's `bin` first on PATH, so the `python3` of the bench commands that `signoff` starts finds the packages too. Nothing is written under HOME, which may be empty or read-only, because pip keeps no cache and matplotlib keeps its settings in `build/matplotlib`.
 
 The main job builds the core's layout, runs the 80 MS/s bench at tt, prints its figures (SFDR among them) and writes the spectrum to `doc/sfdr80_tt.png`:
 
