@@ -506,9 +506,9 @@ patches are kept in ``tests/mutations``.
      - model_error_is_the_sfdr_difference (40 and 90 dB)
    * - 6
      - Exit status 0 on a failed simulation
-     - failed_simulation_fails_the_command, error_line_in_a_log_fails_the_command,
-       failed_record_fails_the_command, missing_output_file_fails_the_command,
-       empty_record_fails_the_command, missing_power_figure_fails_the_command
+     - failed_simulation_fails_the_command (a failed deck, an error line,
+       a failed record, a missing output file), empty_record_fails_the_command,
+       missing_power_figure_fails_the_command
    * - 7
      - Gain spread ten times too large
      - gain_spread_follows_sharing

@@ -85,24 +85,15 @@ def run(capsys):
     return run_main(sfdr80.main, capsys)
 
 
-def test_failed_simulation_fails_the_command(tmp_path, monkeypatch, capsys):
-    simulator(tmp_path, monkeypatch, fail="tracking.sp")
-    assert_failed(*run(capsys), r"tracking: simulation failed \(exit status 1\)")
-
-
-def test_error_line_in_a_log_fails_the_command(tmp_path, monkeypatch, capsys):
-    simulator(tmp_path, monkeypatch, error="noise.sp")
-    assert_failed(*run(capsys), r"noise: simulation failed \(Error: no such vector")
-
-
-def test_failed_record_fails_the_command(tmp_path, monkeypatch, capsys):
-    simulator(tmp_path, monkeypatch, fail="record.sp")
-    assert_failed(*run(capsys), r"record: simulation failed")
-
-
-def test_missing_output_file_fails_the_command(tmp_path, monkeypatch, capsys):
-    simulator(tmp_path, monkeypatch, leave_out="static.sp")
-    assert_failed(*run(capsys), r"static: simulation left no staircase.txt")
+@pytest.mark.parametrize("fault, message", [
+    ({"fail": "tracking.sp"},      r"tracking: simulation failed \(exit status 1\)"),
+    ({"error": "noise.sp"},        r"noise: simulation failed \(Error: no such vector"),
+    ({"fail": "record.sp"},        r"record: simulation failed"),
+    ({"leave_out": "static.sp"},   r"static: simulation left no staircase.txt"),
+])
+def test_failed_simulation_fails_the_command(tmp_path, monkeypatch, capsys, fault, message):
+    simulator(tmp_path, monkeypatch, **fault)
+    assert_failed(*run(capsys), message)
 
 
 def test_empty_record_fails_the_command(tmp_path, monkeypatch, capsys):
