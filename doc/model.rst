@@ -474,7 +474,8 @@ a deck, prints an error line, leaves out an output file or leaves an empty
 record, and with a non-finite figure.
 
 Eight deliberate bugs were each applied to a copy of the tree, and the test
-suite was run there. The table below lists the tests that failed. The
+suite was run there. The table below lists the tests that failed on the tree
+as committed with this document (308 tests). The
 patches are kept in ``tests/mutations``.
 
 .. list-table:: Planted bugs and the tests that catch them
@@ -489,11 +490,14 @@ patches are kept in ``tests/mutations``.
      - fit_paths_recovers_the_model (floating, equalised),
        fitted_paths_give_the_model_output, floating_gates_give_sharing_and_kick,
        equalised_gates_take_sharing_from_top_plates,
-       equalised_gates_keep_the_memory_left
+       equalised_gates_keep_the_memory_left, and the three leave-one-out tests
+       (exact_staircase_refits_to_the_same_model,
+       bent_level_left_out_gives_the_true_model, spread_of_a_bent_level)
    * - 2
      - Sign of the gate change in the kick fit
      - fit_paths_recovers_the_model (floating),
-       fitted_paths_give_the_model_output, floating_gates_give_sharing_and_kick
+       fitted_paths_give_the_model_output, floating_gates_give_sharing_and_kick,
+       bent_level_left_out_gives_the_true_model
    * - 3
      - Share scaled by sqrt(instances / sides)
      - each_kind_gives_its_hold_node_shift,
