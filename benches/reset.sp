@@ -57,7 +57,6 @@ xloadn  voutn 0 cap_cmim w=25.8u l=25.8u
 .csparam free={release}
 .csparam step={period}
 .csparam samples={count}
-.csparam settle={ramp}
 
 .control
 set num_threads=1
@@ -69,9 +68,10 @@ foreach high 1 0
   if $high = 0
     set mode = low
     let period = 100e-9
-    alter espeed gain = 0
     alterparam period = 100n
     reset
+    * after the reset, which would undo it
+    alter espeed gain = 0
   end
   * the release is taken on the next falling clk edge, and path A samples the
   * rising edge after it
@@ -81,16 +81,19 @@ foreach high 1 0
   tran 50p $&stop uic
   let differential = v(voutp) - v(voutn)
 
-  * ibias pin and supply current in reset, and after the release
-  let in_reset = settle + 50e-9
-  meas tran ibias_reset find v(ibias) at=$&in_reset > /dev/null
+  * ibias pin and supply current in the last 25 ns of reset, and running
+  let in_reset = free - 25e-9
+  meas tran ibias_reset avg v(ibias) from=$&in_reset to=$&free > /dev/null
+  meas tran draw_reset avg i(vdd) from=$&in_reset to=$&free > /dev/null
   let late = stop - 2 * period
   meas tran ibias_run avg v(ibias) from=$&late to=$&stop > /dev/null
-  meas tran draw_reset avg i(vdd) from=$&settle to=$&in_reset > /dev/null
+  meas tran draw_run avg i(vdd) from=$&late to=$&stop > /dev/null
   let draw_reset_ua = -1e6 * draw_reset
+  let draw_run_ua = -1e6 * draw_run
   echo "ibias_reset_{$mode}_v = $&ibias_reset"
   echo "ibias_{$mode}_v = $&ibias_run"
   echo "supply_reset_{$mode}_ua = $&draw_reset_ua"
+  echo "supply_{$mode}_ua = $&draw_run_ua"
 
   * held samples, each against the last of its own path
   let held = vector(samples)

@@ -857,3 +857,59 @@ Their mean is 0.058 mV and their sigma 0.342 mV, so abs(mean) + 3 sigma is
 
 .. image:: offset_histogram.png
    :alt: Histogram of the inter-path offset over 30 seeds, tt, extracted core
+
+9.4 Whole-cell reset
+--------------------
+
+``reset`` powers up the whole cell as the SAR converter would. vdd ramps from
+0 V in 1 us with the 20 uA reference sink present from the start, clk
+(12.5 or 100 ns, 50 % duty) and rst_n are scaled with vdd, and rst_n is
+released 100 ns after vdd reaches its value, with 0.9 V differential on the
+input. Sample 0 is the first that path A takes after the release. Each held
+sample is read 0.5 ns before the next rising clk edge and compared with the
+last sample of its own path. Speed high is run first, then speed low. The
+runs were made once with ``signoff sim`` at each corner on the extracted
+core, beside the clean-clone CI run, and took about 30 CPU-minutes each.
+
+.. list-table:: Whole-cell reset (reset, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Sample 0, high / low
+     - Samples 1 to 13, largest, high / low
+     - ibias pin, high / low
+     - Supply in reset / running, high
+     - Supply in reset / running, low
+   * - tt
+     - -5.55 / -5.13 mV
+     - 0.04 / 0.07 mV
+     - 2.145 / 2.496 V
+     - 1042 / 2089 uA
+     - 168 / 280 uA
+   * - ss_hot
+     - -5.18 / -3.48 mV
+     - 0.39 / 0.02 mV
+     - 1.792 / 2.195 V
+     - 691 / 1941 uA
+     - 168 / 262 uA
+   * - ss_cold
+     - -6.26 / -4.83 mV
+     - 0.16 / 0.02 mV
+     - 1.774 / 2.088 V
+     - 507 / 1910 uA
+     - 167 / 258 uA
+   * - ff_cold
+     - -7.46 / -7.06 mV
+     - 0.09 / 0.03 mV
+     - 2.502 / 2.801 V
+     - 1204 / 2264 uA
+     - 167 / 302 uA
+
+Only sample 0 is beyond half an LSB (0.98 mV), at every corner and in both
+modes (``invalid_samples_high`` and ``invalid_samples_low`` print 1). The
+ibias pin reads the same in the last 25 ns of reset and while running, to
+0.5 mV. In reset the supply current is 27 to 55 % of the running current in
+speed high, because the followers' gates float and their current falls. An
+earlier scratch run at tt of the design before the equalise, with the bench
+fixture's 200 uA start-up current on ibias, gave 48 mV and 2.2 mV for the
+first two samples. The reset bench replaces it.

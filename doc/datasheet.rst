@@ -414,21 +414,83 @@ mid-hold to 2 ns before the next sampling edge.
 4.4 Reset and power-up
 ----------------------
 
-While rst_n is low both paths track and both muxes are open, and eq holds
-the buffer equalised. The release is taken on the next falling clk edge,
-and path A takes the rising edge after it. The followers are not biased
-while both muxes are open, so the first two held samples after the release
-are invalid. In a scratch whole-cell run at tt of the design before the
-equalise (review bench document, section 9.1) the first was 48 mV off, the
-second 2.2 mV, and every later one within 0.2 mV; that run was not repeated
-on the present design.
+While rst_n is low both paths track, both muxes are open and eq holds the
+buffer equalised. The release is taken on the next falling clk edge, and
+path A takes the rising edge after it (sample 0). The sequence below was
+benched on the whole cell (``reset``, extracted core, review bench
+document, section 9.4) at every corner and in both modes: vdd ramps from
+0 V in 1 us with the 20 uA reference sink present from the start, clk and
+rst_n swing with vdd, rst_n is released 100 ns after vdd reaches its
+value, and the input holds 0.9 V differential.
 
-After power-up the follower bias must settle before the held samples are
-valid. On a 1 us supply ramp the followers are biased before vdd reaches
-90 % in speed high, and 101 to 103 ns after it in speed low. After a hard
-supply step (10 ns) they need up to 115 ns (ss_hot, speed high). These
-figures come from the startup bench on the schematic bias and buffer, run
-with ``signoff sim`` at each corner (review bench document, section 9.1).
+.. list-table:: First samples after reset release (reset, extracted core)
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Sample 0 error, speed high / low (mV)
+     - -5.55 / -5.13
+     - -5.18 / -3.48
+     - -6.26 / -4.83
+     - -7.46 / -7.06
+   * - Largest error of samples 1 to 13, high / low (mV)
+     - 0.04 / 0.07
+     - 0.39 / 0.02
+     - 0.16 / 0.02
+     - 0.09 / 0.03
+   * - Invalid samples (error above 0.98 mV), high / low
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - ibias pin in reset and running, high (V)
+     - 2.145
+     - 1.792
+     - 1.774
+     - 2.502
+   * - ibias pin in reset and running, low (V)
+     - 2.496
+     - 2.195
+     - 2.088
+     - 2.801
+   * - Supply current in reset / running, high (uA)
+     - 1042 / 2089
+     - 691 / 1941
+     - 507 / 1910
+     - 1204 / 2264
+   * - Supply current in reset / running, low (uA)
+     - 168 / 280
+     - 168 / 262
+     - 167 / 258
+     - 167 / 302
+
+Each error is the sample's departure from the last sample of its own path,
+read 0.5 ns before the next rising clk edge. Sample 0 after a release is
+invalid and must be discarded. Sample 1 and every later one are within half
+an LSB. In reset the followers' gates float, equalised to each other, and
+the followers carry only part of their current, as the supply current in
+reset shows. Sample 0 therefore starts from followers that are not fully
+biased.
+
+The sequence rules are:
+
+- rst_n must be low while vdd ramps and for at least 100 ns after vdd
+  reaches its value, the case benched. A shorter reset was not benched.
+- The speed pin may change only while rst_n is low, followed by the reset
+  time above. A change of speed while the block samples was not benched.
+- The first sample after every release is invalid.
+
+The ibias pin sits 1.10 to 1.23 V below vdd in speed high and 0.80 to
+0.91 V below vdd in speed low, 1.77 to 2.80 V above vss, which is the
+compliance the 20 uA reference sink must allow. The
+follower bias alone, on the schematic bias and buffer with the buffer gates
+held, starts within 102.5 ns of vdd reaching 90 % on a 1 us ramp in speed
+low, and before it in speed high, and within 115.3 ns of a 10 ns supply step
+(``startup``, review bench document, section 9.1).
 
 4.5 Clock requirements
 ----------------------
