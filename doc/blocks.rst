@@ -771,10 +771,9 @@ failure note on the slow start of the follower bias describes.
 These figures hold while a mux connects the buffer gates to a path. In
 reset both muxes are off, the gates float up with the follower outputs and
 the followers are not biased (failure note on unbiased followers in reset).
-In a scratch run of the whole cell, reset released after the ramp, the
-first held sample after release was 48 mV off at tt, the second 2.2 mV and
-every later one within 0.2 mV, so the first two held samples after reset
-are invalid.
+A scratch run of the whole cell before the equalise gave 48 mV and 2.2 mV
+for the first two held samples after release at tt. On the present design
+the whole-cell reset bench of section 9.4 finds only the first invalid.
 
 9.2 Input capacitance in track
 ------------------------------
@@ -908,7 +907,7 @@ core, beside the clean-clone CI run, and took about 30 CPU-minutes each.
 Only sample 0 is beyond half an LSB (0.98 mV), at every corner and in both
 modes (``invalid_samples_high`` and ``invalid_samples_low`` print 1). The
 ibias pin reads the same in the last 25 ns of reset and while running, to
-0.5 mV. In reset the supply current is 27 to 55 % of the running current in
+0.5 mV. In reset the supply current is 27 to 53 % of the running current in
 speed high, because the followers' gates float and their current falls. An
 earlier scratch run at tt of the design before the equalise, with the bench
 fixture's 200 uA start-up current on ibias, gave 48 mV and 2.2 mV for the
