@@ -83,7 +83,8 @@ area: layout
 sfdr80: setup layout
 	$(SIM) sfdr80 --corner $(CORNER)
 	$(PYTHON) -m holdwell.post spectrum --samples 128 --cycles 31 \
-	    --record $(call RUNS,sfdr80)/held.txt --plot doc/sfdr80_$(CORNER).png
+	    --record $(call RUNS,sfdr80)/held.txt --plot doc/sfdr80_$(CORNER).png \
+	    --title "sfdr80, $(CORNER), extracted core, make sfdr80"
 
 # ---- model SFDR against input frequency, every corner ------------------------------
 # signoff sim exits non-zero for a row it prints at a corner that the row does not

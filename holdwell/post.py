@@ -34,6 +34,7 @@ def build_parser():
     parser.add_argument("--vdd", type=float,
                         help="logic high (V), default: max of v(clk)")
     parser.add_argument("--plot", type=Path, help="spectrum PNG to write")
+    parser.add_argument("--title", help="title of the spectrum PNG")
     return parser
 
 
@@ -128,7 +129,8 @@ def measure(args):
 
     if args.plot is not None:
         from holdwell.plot import plot_spectrum
-        plot_spectrum(spectrum or analyse(held.end, args.cycles), held.rate, args.plot)
+        plot_spectrum(spectrum or analyse(held.end, args.cycles), held.rate, args.plot,
+                      args.title)
     return figures
 
 

@@ -83,10 +83,11 @@ def test_record_from_signoff_dir(capsys, case, tmp_path, monkeypatch):
     assert figures(out)["path_offset_mv"] == pytest.approx(1.2, abs=0.02)
 
 
-def test_plot_written(capsys, case, tmp_path):
+@pytest.mark.parametrize("title", [[], ["--title", "sfdr80, tt, extracted core, CI run"]])
+def test_plot_written(capsys, case, tmp_path, title):
     picture = tmp_path / "spectrum.png"
     code, _, _ = run(capsys, "spectrum", "--record", case("image_above"),
-                     "--samples", 64, "--cycles", 19, "--plot", picture)
+                     "--samples", 64, "--cycles", 19, "--plot", picture, *title)
     assert code == 0
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
