@@ -80,8 +80,8 @@ def plot_spectrum(spectrum, rate, path, title=None):
     axes.set_ylim(bottom, 25.0)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Power (dBFS)")
-    axes.set_title(title or f"SFDR {spectrum.sfdr_db:.1f} dB, SNDR {spectrum.sndr_db:.1f} dB",
-                   fontsize=9)
+    figures = f"SFDR {spectrum.sfdr_db:.1f} dB, SNDR {spectrum.sndr_db:.1f} dB"
+    axes.set_title(f"{title}: {figures}" if title else figures, fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     # the PNG names its generator, because it is committed
