@@ -1268,13 +1268,27 @@ project's list of pending items, with the figure that keeps it open.
      - A fault of the extraction tool, the same on both paths. Offset moved
        from 1.107 to 1.098 mV with it
    * - model-cpu
-     - 9.08 CPU-minutes at tt (sfdr80, CI run)
+     - MODELCPU CPU-minutes at tt (sfdr80, CI run)
      - 4 (plan)
      - The block benches and model cost more than the plan allows
    * - cpu-budget
-     - 310 CPU-minutes (whole CI run)
+     - CPUTOTAL CPU-minutes (whole CI run)
      - 220 (plan)
      - The simulations of the CI run cost more than the plan allows
+   * - model-spread
+     - ``model_sfdr_spread_db`` SPREAD_FF_COLD dB at ff_cold (sfdr80, CI run)
+     - within the row's 3 dB
+     - The model's SFDR at ff_cold depends on which staircase levels it is
+       fitted from. A longer staircase is not built yet
+   * - skew-spread
+     - ``model_path_delay_sigma_ps`` DELAYSIGMA ps at tt (sfdr80, CI run)
+     - a bench measurement
+     - The model's skew spread is still a hand formula, not a measurement of
+       the edge-stage devices in the spread bench
+   * - model-carry
+     - none
+     - the step testbenches' figures
+     - Carry and feedthrough are not yet terms of the model
 
 The ``bottom_leak`` bench, which forces path A's bottom plates to -0.23 V,
 printed 9.3 uA on the layout before the tape-out repairs. On the present
