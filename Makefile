@@ -24,6 +24,7 @@ PYTHON      := $(VENV)/bin/python3
 INSTALLED   := $(VENV)/installed
 export PATH                         := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR                 := $(abspath build/matplotlib)
+export KLAYOUT_HOME                 := $(abspath build/klayout)
 export PIP_NO_CACHE_DIR             := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 

@@ -87,7 +87,7 @@ The whole-cell configuration plants two circuit faults, each a patch in `tests/f
 
 The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Python 3 with its venv module, and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Both commands below set themselves up on a fresh machine. Their first step, `make setup`, installs the packages of `requirements.txt` into a venv in `build/venv`, which is built again when the file changes. The venv sees the system's packages, so pip fetches only those missing or at another version. The Makefile puts the venv's `bin` first on PATH, so the `python3` of the bench commands that `signoff` starts finds the packages too. Nothing is written under HOME, which may be empty or read-only, because pip keeps no cache and matplotlib keeps its settings in `build/matplotlib`.
+Both commands below set themselves up on a fresh machine. Their first step, `make setup`, installs the packages of `requirements.txt` into a venv in `build/venv`, which is built again when the file changes. The venv sees the system's packages, so pip fetches only those missing or at another version. The Makefile puts the venv's `bin` first on PATH, so the `python3` of the bench commands that `signoff` starts finds the packages too. Nothing is written under HOME, which may be empty or read-only, because pip keeps no cache, matplotlib keeps its settings in `build/matplotlib` and KLayout its own in `build/klayout`.
 
 The main job builds the core's layout, runs the 80 MS/s bench at tt, prints its figures (SFDR among them) and writes the spectrum to `doc/sfdr80_tt.png`:
 
