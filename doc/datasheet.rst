@@ -607,14 +607,14 @@ figure at each corner where it is run.
      - dB
    * - model_sfdr_spread_db, leave-one-out spread of the model SFDR (sfdr80, model), not a row
      -
-     - SPREAD_TT
-     - SPREAD_SS_HOT
-     - SPREAD_SS_COLD
-     - SPREAD_FF_COLD
+     - 1.21
+     - 0.68
+     - 0.59
+     - 3.91
      - dB
    * - model_sndr, worst of 200 seeds (sfdr80, model), stretch
      - at least 58
-     - 61.05
+     - 60.64
      -
      -
      -
@@ -800,8 +800,8 @@ The offset row takes the mean held output of path A minus path B at zero
 input over 30 mismatch seeds on the extracted core at tt. The seeds had a
 mean of 0.058 mV and a sigma of 0.342 mV, so abs(mean) + 3 sigma is
 1.083 mV. The model's 200 seeds, with the spreads of each kind of matched
-device described in the model document, gave a mean of 0.017 mV and a sigma
-of 0.362 mV, an image at 3 sigma of -69.6 dBc and a worst SNDR of 61.0 dB.
+device described in the model document, gave a mean of 0.018 mV and a sigma
+of 0.385 mV, an image at 3 sigma of -69.6 dBc and a worst SNDR of 60.6 dB.
 The same seeds give a sampling-delay sigma between the paths of 0.639 ps
 (``model_path_delay_sigma_ps``) and a gain sigma of 0.000029
 (``model_path_gain_sigma``). These are the model's figures only. No
@@ -1268,7 +1268,7 @@ project's list of pending items, with the figure that keeps it open.
      - A fault of the extraction tool, the same on both paths. Offset moved
        from 1.107 to 1.098 mV with it
    * - model-cpu
-     - MODELCPU CPU-minutes at tt (sfdr80, CI run)
+     - 10.50 CPU-minutes at tt (sfdr80, CI run)
      - 4 (plan)
      - The block benches and model cost more than the plan allows
    * - cpu-budget
@@ -1276,12 +1276,12 @@ project's list of pending items, with the figure that keeps it open.
      - 220 (plan)
      - The simulations of the CI run cost more than the plan allows
    * - model-spread
-     - ``model_sfdr_spread_db`` SPREAD_FF_COLD dB at ff_cold (sfdr80, CI run)
+     - ``model_sfdr_spread_db`` 3.91 dB at ff_cold (sfdr80, CI run)
      - within the row's 3 dB
      - The model's SFDR at ff_cold depends on which staircase levels it is
        fitted from. A longer staircase is not built yet
    * - skew-spread
-     - ``model_path_delay_sigma_ps`` DELAYSIGMA ps at tt (sfdr80, CI run)
+     - ``model_path_delay_sigma_ps`` 0.639 ps at tt (sfdr80, CI run)
      - a bench measurement
      - The model's skew spread is still a hand formula, not a measurement of
        the edge-stage devices in the spread bench

@@ -214,8 +214,8 @@ once moved the model's HD3 by 3.07 dB. The command therefore refits the
 model leaving out one level at a time, from the same staircase and without
 more simulation, and prints the spread of ``model_sfdr_db`` over the full
 fit and the nine refits as ``model_sfdr_spread_db``. In the CI run it was
-SPREAD_TT dB at tt, SPREAD_SS_HOT dB at ss_hot, SPREAD_SS_COLD dB at
-ss_cold and SPREAD_FF_COLD dB at ff_cold. At ff_cold the spread is wider
+1.21 dB at tt, 0.68 dB at ss_hot, 0.59 dB at
+ss_cold and 3.91 dB at ff_cold. At ff_cold the spread is wider
 than the row's 3 dB, so the agreement there depends on which levels the
 staircase holds. A longer staircase with steps of both signs for each path
 has not been built, and the item ``model-spread`` stays on the pending list.
@@ -231,8 +231,7 @@ that kind only. A shift at the hold node reaches the held output through the
 mux sharing and the buffer, so the change of the held output against the
 nominal slots is divided by the buffer gain and by 1 - k of its path, then
 scaled by sqrt(sides / instances), to give that kind's share of the per-path
-offset sigma at the hold node, where the model adds it (the shares in the
-table below were taken before this division, at the output). The hold capacitor's share is the common-mode pedestal times
+offset sigma at the hold node, where the model adds it. The hold capacitor's share is the common-mode pedestal times
 the cap_cmim ratio sigma of four units. The sampling delay's sigma is each
 sampling-edge stage's input-referred shift over the slope of its input at
 the edge. The shares are summed in quadrature, and the gain sigma follows k
@@ -260,39 +259,45 @@ a side and the buffer equalised.
      - Offset share (uV)
      - Delay share (ps)
    * - Dummy NMOS
-     - 168.7
+     - 179.6
      -
    * - Mux switch
-     - 145.4
+     - 154.8
      -
    * - M7 NMOS (on path B)
-     - 134.6
+     - 143.3
      -
    * - TG NMOS
-     - 77.2
+     - 82.1
      -
    * - Ch units
      - 65.5
      -
    * - TG PMOS, dummy PMOS, M7 PMOS, M0
-     - 0.6 to 5.2
+     - 0.6 to 5.5
      - 0.22 (M0)
    * - Sampling-edge gates, four stages
      -
      - 0.26, 0.36, 0.27, 0.30
    * - Total per path
-     - 279.3
+     - 296.4
      - 0.64
 
 The 200 seeds of the model draw offset, delay and gain of each path from
 these sigmas, with noise, at the record's tone. The model's inter-path
-offset came out at a mean of 0.017 mV and a sigma of 0.362 mV, against
+offset came out at a mean of 0.018 mV and a sigma of 0.385 mV, against
 0.058 and 0.342 mV of the 30 transistor seeds of the offset row (offset
 bench, extracted core, tt, same CI run). The worst SNDR of the 200 seeds
-was 61.0 dB (``model_sndr``, at least 58 dB) and the image at 3 sigma
+was 60.6 dB (``model_sndr``, at least 58 dB) and the image at 3 sigma
 -69.6 dBc (``model_image``, at most -66 dBc). Both rows are stretch rows
 and gate nothing. The resolution of the spread bench, the larger change of
 the two paths between its two nominal slots, was 2.0 uV.
+
+Before each share was divided by the buffer gain and 1 - k, the same bench
+gave 0.362 mV. The division raises every share but the hold capacitor's by
+about 1.06, so the model now lies 12 % above the transistor seeds instead
+of 6 %. The sigma of 30 seeds is itself known only to about 13 % (one
+sigma), so the two agree within the seeds' own spread.
 
 5. Under the mux fault
 ======================

@@ -53,7 +53,7 @@ The table gives the figure of each row of the specification from the last whole 
 | power_80 | at most 7.5 mW | 6.90 | | | | sfdr80 | extracted core |
 | power_10 | at most 1.0 mW | 0.92 | | | | sfdr10 | extracted core |
 | model_sfdr: model SFDR against transistors | at most 3 dB | 1.38 | 1.21 | 0.18 | 2.44 | sfdr80 | model |
-| model_sndr: worst of 200 seeds (stretch) | at least 58 dB | 61.05 | | | | sfdr80 | model |
+| model_sndr: worst of 200 seeds (stretch) | at least 58 dB | 60.64 | | | | sfdr80 | model |
 | model_image: image at 3 sigma of 200 seeds (stretch) | at most -66 dBc | -69.62 | | | | sfdr80 | model |
 | carry (project): first sample after a 1.8 V change, worst path | at most 0.05 % | 0.0055 | 0.0278 | 0.0063 | 0.0054 | step | extracted core |
 | feedthrough (project): held sample moved by a change in its hold | at most 0.05 % | 0.0188 | 0.0180 | 0.0147 | 0.0176 | step | extracted core |
@@ -62,7 +62,7 @@ The table gives the figure of each row of the specification from the last whole 
 
 The 30 offset seeds have a mean of 0.06 mV and a sigma of 0.34 mV. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. It is taken on the extracted core, the stricter case. The drawn core is 24,528 um2 (`holdwell_core.area_um2` of the core configuration), and the blocks not drawn are estimated at 23,149 um2 more (`make area`, PCell boxes scaled by the drawn core's ratio, an estimate). The rows marked project are the project's own, in `signoff/holdwell.toml` beside the locked limits: half an LSB of a full-scale step, on each path, for the converter behind an input multiplexer (the document on channel changes). The datasheet gives every corner of both modes, with the named spurs, power, start-up, input capacitance, area, the output valid window and the channel-change figures of each path.
 
-The model inside the sfdr80 bench is fitted at each corner from block benches of the same run (a DC staircase of the whole cell, the TG resistance and load, and the noise bench) and run on the record's stimulus. At tt it also shifts each kind of matched device by its kit sigma and draws 200 mismatch seeds. In the CI run its inter-path offset sigma at tt (sfdr80, model) was 0.36 mV, against 0.34 mV of the 30 transistor seeds (offset, extracted core).
+The model inside the sfdr80 bench is fitted at each corner from block benches of the same run (a DC staircase of the whole cell, the TG resistance and load, and the noise bench) and run on the record's stimulus. At tt it also shifts each kind of matched device by its kit sigma and draws 200 mismatch seeds. In the CI run its inter-path offset sigma at tt (sfdr80, model) was 0.38 mV, against 0.34 mV of the 30 transistor seeds (offset, extracted core). Refits that each leave one staircase level out move its SFDR by at most 1.21 dB at tt, 0.68 at ss_hot, 0.59 at ss_cold and 3.91 at ff_cold (`model_sfdr_spread_db`), so at ff_cold the agreement rests on which levels the staircase holds.
 
 The spectrum of the sfdr80 bench at tt, from the same CI run, is below, followed by the drawn core.
 
