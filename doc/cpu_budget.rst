@@ -521,3 +521,62 @@ work would take about 155 minutes, against CI's 120; at the speed of the
 126.7-minute run of section 6, where the record took 9.3 to 10.4
 CPU-minutes a corner, about 75.
 
+
+8. Model and datasheet work
+===========================
+
+The model work added pytest cases (308 in all, about 16 s), the
+leave-one-out refits of the sfdr80 command (2 to 3 CPU-seconds a corner)
+and a Python set-up step, and no simulation to CI. The whole-cell reset
+bench is a review bench, run once outside CI.
+
+The clean-clone ``.ci/run`` of this work used 369.3 CPU-minutes (22,096 s
+user and 64 s system) and took 101 minutes. For its first 40 minutes four
+runs of the reset bench, one ``make sfdr80`` in another clone and pytest
+runs of the planted bugs shared the 8 cores with its four sign-off
+simulations, up to ten processes at once. The table below gives the parts
+sampled from each simulation's process, beside those of the run alone on
+the machine of section 7.
+
+.. list-table:: CPU time of the last CI run against the run alone (CPU-minutes)
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Part
+     - Last run, shared
+     - Run alone
+   * - sfdr80 record, 4 corners
+     - 96.9 (22.9 to 26.3)
+     - 83.4 (20.1 to 21.8)
+   * - sfdr80 block benches and model, 4 corners
+     - 28.2
+     - 26.1
+   * - sfdr10, 4 corners
+     - 72.9 (17.6 to 18.7)
+     - 54.9 (12.5 to 14.5)
+   * - function, 4 corners
+     - 53.9 (12.4 to 14.2)
+     - 38.9 (9.0 to 10.7)
+   * - offset, 30 seeds
+     - 44.4
+     - 36.9
+   * - step, 4 corners
+     - 28.4 (6.8 to 7.6)
+     - 26.3 (6.2 to 6.9)
+   * - step10, tt and ss_hot
+     - 15.8
+     - 17.3
+   * - faults check
+     - 23.9
+     - 23.5
+   * - noise, tests, layout, DRC, LVS, extraction, matching, set-up
+     - about 3
+     - about 3
+   * - Whole run, user plus system
+     - 369.3
+     - 310.2
+
+The benches that ran after the other work had ended (step, step10 and the
+faults check) cost what they cost alone, so the difference is the sharing,
+not the new work. The run misses the plan's 220 CPU-minutes, and the item
+stays in the pending list (cpu-budget).

@@ -1272,7 +1272,7 @@ project's list of pending items, with the figure that keeps it open.
      - 4 (plan)
      - The block benches and model cost more than the plan allows
    * - cpu-budget
-     - CPUTOTAL CPU-minutes (whole CI run)
+     - 369.3 CPU-minutes (whole CI run)
      - 220 (plan)
      - The simulations of the CI run cost more than the plan allows
    * - model-spread

@@ -103,12 +103,12 @@ The test command runs the pytest cases of the measurement code, builds the layou
 
 ## 5. Run times
 
-CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run`, of the present design with the step testbenches, run alone on 8 cores with four sign-off simulations at a time, used 310.2 CPU-minutes (18,568 s user and 47 s system) and took 83 minutes, above the plan's 220 CPU-minutes; the figure stands in `signoff/pending` (cpu-budget). The machine was slow: the sfdr80 record, whose deck did not change, took 20.1 to 21.8 CPU-minutes a corner against 13.7 to 16.2 in the run before the channel-change work and 9.3 to 10.4 in the fastest run, of which the 12.5 % more devices account for a little. The run before it, of the same circuits with one or two other simulations beside it for an hour, used 323.0 with every figure the same. The table gives the CPU time of each bench in the last run, sampled from each simulation's process.
+CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run` used 369.3 CPU-minutes (22,096 s user and 64 s system) and took 101 minutes, with up to six other simulations beside it on the 8 cores for its first 40 minutes, which raised the CPU time of the function, sfdr10, offset and sfdr80 benches (CPU budget document, section 8). The run before it, of the same circuits and benches alone on the machine with four sign-off simulations at a time, used 310.2 CPU-minutes (18,568 s user and 47 s system) and took 83 minutes. Both are above the plan's 220 CPU-minutes, and the figure stands in `signoff/pending` (cpu-budget). The machine was slow: the sfdr80 record, whose deck did not change, took 20.1 to 21.8 CPU-minutes a corner against 13.7 to 16.2 in the run before the channel-change work and 9.3 to 10.4 in the fastest run, of which the 12.5 % more devices account for a little. The run before it, of the same circuits with one or two other simulations beside it for an hour, used 323.0 with every figure the same. The table gives the CPU time of each bench in the run alone on the machine, sampled from each simulation's process.
 
 | Bench | Simulated time | CPU time a run | Runs in CI |
 |---|---|---|---|
 | sfdr80, record | 1732 ns | 20.1 to 21.8 min | 4 corners |
-| sfdr80, block benches and model | 390 ns staircase, DC, .noise; 252 ns spread at tt | 9.1 min at tt, 5.4 to 6.0 min elsewhere | 4 corners |
+| sfdr80, block benches and model | 390 ns staircase, DC, .noise; 252 ns spread at tt | 9.1 min at tt, 5.4 to 6.0 min elsewhere (10.5 and 5.9 to 6.7 in the last run, with the leave-one-out refits) | 4 corners |
 | function | 932 ns | 9.0 to 10.7 min | 4 corners, and once more for the mux fault (10.0) |
 | sfdr10 | 6910 ns, steps of at most 500 ps | 12.5 to 14.5 min | 4 corners, and once more for the speed fault (13.5) |
 | step | 528 ns | 6.2 to 6.9 min | 4 corners |
