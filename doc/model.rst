@@ -433,6 +433,9 @@ in the first table; the cause of the change was not traced. The next
 clean-clone CI run of the same design, alone on the machine, gave
 ``model_cpu_min`` 9.08 at tt and 5.45 to 5.96 elsewhere, with the record at
 20.14 to 21.84.
+The CI run with the leave-one-out refits, which shared the machine with
+other simulations for its first 40 minutes, gave 10.50 at tt and 5.86 to
+6.67 elsewhere, with the record at 22.9 to 26.3.
 
 The plan allows the block benches and the model 4 CPU-minutes a corner.
 The corners other than tt met it in the two runs of the first table and
