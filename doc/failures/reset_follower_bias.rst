@@ -28,3 +28,11 @@ Fix
    same two invalid samples. The ``startup`` bench holds the gates through
    200 ohm as a closed mux would. Closing one mux during reset would keep
    the followers biased and belongs to the clock generator.
+
+   On the present design, with the equalise, the whole-cell ``reset`` bench
+   (extracted core, four corners, both modes, review bench document,
+   section 9.4) finds sample 0 after release 3.5 to 7.5 mV off and every
+   later sample within 0.39 mV, so one sample is invalid. The supply current
+   in reset is 27 to 53 % of the running current in speed high. The
+   datasheet gives the one invalid sample. The followers are still not
+   biased in reset.
