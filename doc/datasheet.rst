@@ -519,8 +519,11 @@ Conditions outside them were not simulated.
 
 The skew between the paths in sections 5.2 and 5.3 is systematic, from the
 nominal devices. No transistor run covers mismatch skew or gain, because
-the 30 offset seeds run at zero input and print only the offset. The model's
-spread bench gives them (section 5.5).
+the 30 offset seeds run at zero input and print only the offset.
+These are the model's figures only, and they are not the circuit's. The
+model's spreads leave out the mismatch of each path's own phase drivers,
+which sets most of the gain and delay difference between the paths, and
+with that mismatch the 80 MS/s SFDR fails 60 dB at tt.
 
 5. Results
 ==========
@@ -612,14 +615,14 @@ figure at each corner where it is run.
      - 0.59
      - 3.91
      - dB
-   * - model_sndr, worst of 200 seeds (sfdr80, model), stretch
+   * - model_sndr, worst of 200 seeds (sfdr80, model), stretch; model spreads without the phase drivers, not the circuit's
      - at least 58
      - 60.64
      -
      -
      -
      - dB
-   * - model_image, 3 sigma of 200 seeds (sfdr80, model), stretch
+   * - model_image, 3 sigma of 200 seeds (sfdr80, model), stretch; model spreads without the phase drivers, not the circuit's
      - at most -66
      - -69.62
      -
@@ -804,9 +807,11 @@ device described in the model document, gave a mean of 0.018 mV and a sigma
 of 0.385 mV, an image at 3 sigma of -69.6 dBc and a worst SNDR of 60.6 dB.
 The same seeds give a sampling-delay sigma between the paths of 0.639 ps
 (``model_path_delay_sigma_ps``) and a gain sigma of 0.000029
-(``model_path_gain_sigma``). These are the model's figures only. No
-transistor run covers mismatch skew or gain, so the image row rests on the
-model's spread bench.
+(``model_path_gain_sigma``).
+These are the model's figures only, and they are not the circuit's. The
+model's spreads leave out the mismatch of each path's own phase drivers,
+which sets most of the gain and delay difference between the paths, and
+with that mismatch the 80 MS/s SFDR fails 60 dB at tt.
 
 .. image:: offset_histogram.png
    :alt: Histogram of the inter-path offset over 30 seeds, tt, extracted core

@@ -494,3 +494,9 @@ open.
      - DR-3's coverage names the model's spread bench alone, the skew rows
        say systematic, and the model's delay and gain sigma are given.
      - This table (DR-3) and datasheet sections 4.5 and 5.5.
+   * - DR-35
+     - The model's delay and gain sigma were read as the paths' matching,
+       though they leave out each path's own phase drivers.
+     - serious
+     - The documents say the figures are not the circuit's.
+     - Datasheet sections 4.5, 5.1 and 5.5, and the README.

@@ -53,8 +53,8 @@ The table gives the figure of each row of the specification from the last whole 
 | power_80 | at most 7.5 mW | 6.90 | | | | sfdr80 | extracted core |
 | power_10 | at most 1.0 mW | 0.92 | | | | sfdr10 | extracted core |
 | model_sfdr: model SFDR against transistors | at most 3 dB | 1.38 | 1.21 | 0.18 | 2.44 | sfdr80 | model |
-| model_sndr: worst of 200 seeds (stretch) | at least 58 dB | 60.64 | | | | sfdr80 | model |
-| model_image: image at 3 sigma of 200 seeds (stretch) | at most -66 dBc | -69.62 | | | | sfdr80 | model |
+| model_sndr: worst of 200 seeds (stretch), model spreads without the phase drivers, not the circuit's | at least 58 dB | 60.64 | | | | sfdr80 | model |
+| model_image: image at 3 sigma of 200 seeds (stretch), model spreads without the phase drivers, not the circuit's | at most -66 dBc | -69.62 | | | | sfdr80 | model |
 | carry (project): first sample after a 1.8 V change, worst path | at most 0.05 % | 0.0055 | 0.0278 | 0.0063 | 0.0054 | step | extracted core |
 | feedthrough (project): held sample moved by a change in its hold | at most 0.05 % | 0.0188 | 0.0180 | 0.0147 | 0.0176 | step | extracted core |
 | carry_10 (project), 10 MS/s | at most 0.05 % | 0.0033 | 0.0153 | | | step10 | extracted core |
