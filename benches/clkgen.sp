@@ -81,9 +81,12 @@ save v(clk) v(path) i(vdd)
 + v(cut_a) v(tg_a) v(tgb_a) v(aux_a) v(auxb_a) v(bot_a) v(mux_a)
 + v(cut_b) v(tg_b) v(tgb_b) v(aux_b) v(auxb_b) v(bot_b) v(mux_b) v(eq) v(eqb)
 
+* From power-up, as in the whole-cell benches: with four inverters in
+* parallel in each tg and tgb stage the operating point failed at ff_cold
+* in every stepping method. Reset holds every latch until release.
 let samples = 10
 let tstop = (samples + 3)*period
-tran 5p $&tstop 0 20p
+tran 5p $&tstop 0 20p uic
 
 * thresholds: rail fractions, and the switch points of an NMOS with a 0.3 V
 * input and of a PMOS with a 1.3 V input

@@ -26,18 +26,21 @@
 .param cut_wn2=2u    cut_wp2=8u      $ fast rise, so cut falls sharply
 .param cut_wn3=8u    cut_wp3=10u     $ M0 gate, 36 fF, falls in about 50 ps
 
-* The tg chain has two stages and the tgb chain three, both from tgon. Their
-* ratios are set so that tg and tgb cross mid-supply within a few tens of ps
-* in both directions, because a TG whose PMOS opens late samples at an
-* instant that depends on the input level.
-.param tg_wn1=10u    tg_wp1=24u      $ fanout about 5 into the last stage
-.param tg_wn2=48u    tg_wp2=134u     $ TG NMOS and dummy PMOS gates, about 370 fF
+* The TG PMOS opens first. tgb takes two stages from tgoff and tg three, so
+* tgb rises about 125 ps before tg falls at tt. The charge of the PMOS and of
+* the NMOS dummies then settles through the NMOS before it opens, and the
+* held gain moves by about 0.01 % per ps of that lead, where gates crossing
+* together moved it by 0.05 % per ps and the chains' mismatch set the gain
+* difference between the paths. A shorter lead lost HD3 at ss_hot and a
+* longer one at ff_cold. Every stage of both chains but the first is
+* repeated instances, which average the length draws.
+.param tg_wn1=2.5u   tg_wp1=6u       $ four in parallel, fanout about 5 into the last stage
+.param tg_wn2=12u    tg_wp2=33.5u    $ four in parallel, TG NMOS and dummy PMOS gates, about 370 fF
 
-.param tgb_wn0=6u    tgb_wp0=12u     $ matching stage
-.param tgb_wn1=7u    tgb_wp1=20u     $ strong rise for the return edge
-.param tgb_wn2=36u   tgb_wp2=67u     $ TG PMOS and dummy NMOS gates, about 230 fF
+.param tgb_wn1=1.25u tgb_wp1=3.75u   $ four in parallel, sets the lead
+.param tgb_wn2=9u    tgb_wp2=16.75u  $ four in parallel, TG PMOS and dummy NMOS gates, about 230 fF
 
-* aux and auxb are matched in the same way, with two and three stages.
+* aux and auxb cross mid-supply together, with two and three stages.
 .param aux_wn1=1.6u  aux_wp1=3.2u    $ slowed to match the auxb chain
 .param aux_wn2=2u    aux_wp2=4u      $ M7 NMOS gates, about 28 fF
 .param auxb_wn0=4u   auxb_wp0=8u     $ matching stage
@@ -54,7 +57,7 @@
 * Each gap is one long-channel inverter of 0.6u and 1.2u, whose length sets
 * the delay. The lengths are balanced so that the four edge-to-edge gaps of
 * the sequence come out about equal at ss_hot and ff_cold.
-.param gap_tg=1.1u   gap_aux=1.3u   gap_bot=1.2u   gap_mux=1.5u
+.param gap_tg=1.0u   gap_aux=1.3u   gap_bot=1.2u   gap_mux=1.5u
 
 * ---- sampling edge -----------------------------------------------------------------
 xsteer    clk_buf    en         sample_n    vdd vss holdwell_nand2 wn=4u wp=2u   $ fast fall on the clk edge
@@ -69,12 +72,26 @@ cwire_cut     cut     vss 5f    $ wire estimate
 * ---- tg and tgb --------------------------------------------------------------------
 xgap1     cutoff     slow1      vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_tg} lengthp={gap_tg}
 xtgoff    slow1      tgoff      vdd vss holdwell_inverter wn=2u wp=4u
-xtgon     tgoff      tgon       vdd vss holdwell_inverter wn=3u wp=6u   $ 2u/4u matched tg and tgb closer but cost 2.6 dB of SFDR at tt
-xtg1      tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
-xtg2      tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2} ng=4
-xtgb0     tgon       tgb0       vdd vss holdwell_inverter wn={tgb_wn0} wp={tgb_wp0}
-xtgb1     tgb0       tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
-xtgb2     tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2} ng=4
+xtgona    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u   $ four in parallel, 3u/6u in all
+xtgonb    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u
+xtgonc    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u
+xtgond    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u
+xtg1a     tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
+xtg1b     tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
+xtg1c     tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
+xtg1d     tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
+xtg2a     tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2}
+xtg2b     tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2}
+xtg2c     tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2}
+xtg2d     tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2}
+xtgb1a    tgoff      tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
+xtgb1b    tgoff      tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
+xtgb1c    tgoff      tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
+xtgb1d    tgoff      tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
+xtgb2a    tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2}
+xtgb2b    tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2}
+xtgb2c    tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2}
+xtgb2d    tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2}
 cwire_tg      tg      vss 10f   $ wire estimate
 cwire_tgb     tgb     vss 10f   $ wire estimate
 

@@ -43,13 +43,18 @@ latch has closed on the same edge.
 Each step of the sequence after cut is delayed by one long-channel inverter
 of 0.6u and 1.2u, whose output drives the next gate directly. The four gap
 lengths (1.1u, 1.3u, 1.2u and 1.5u) are balanced so that the edge-to-edge gaps
-come out about equal at ss_hot and ff_cold. The true and complement gates of
-each transmission gate (tg and tgb, aux and auxb) are driven from the same
-node, through two stages for the true gate and three for the complement.
-The tg and tgb crossings at mid-supply differ by about 30 ps at every
-corner. A closer match at mid-supply cost SFDR (section 6), and with the
-present loads a tgb driver scaled like the tg driver gave 45 ps and less
-SFDR than the one kept.
+come out about equal at ss_hot and ff_cold. The gates of the charge-steering
+switch (aux and auxb) are driven from one node, through two stages for aux
+and three for auxb, and cross mid-supply within about 30 ps. The input
+transmission gates are opened PMOS first: tgb is driven from tgoff through
+two stages and tg from tgoff through tgon and two more, so tgb rises about
+125 ps before tg falls at tt. The charge of the TG PMOS and of the NMOS
+dummies then settles through the TG NMOS before it opens, and the held gain
+of a path moves by about 0.01 % per ps of that lead, where gates crossing
+together moved it by 0.05 % per ps and let the mismatch of each path's own
+chains set the gain difference between the paths (section 6). Every stage
+of both chains after tgoff is four inverters in parallel, whose length and
+threshold draws average.
 
 The sequence of each path, from the steering NAND to the mux driver, is one
 subcircuit, ``holdwell_phases``, placed once for path A and once for path B,
@@ -91,10 +96,13 @@ The cells below are placed, one subcircuit a file under ``circuits/cells``.
      - First half of the run flip-flop, select latch and arm latch (latch
        with clear, NOR output)
 
-The generator contains 216 MOS after flattening, against 320 in the earlier
+The generator contains 272 MOS after flattening, against 320 in the earlier
 generator with its six-NAND flip-flops (32 devices each) and four-inverter
 gap cells (8 devices each). The equalise gate and the NOR stage of the mux
-drivers added 16 to the 200 of the lean generator. The count of each group is given below.
+drivers added 16 to the 200 of the lean generator. Opening the TG PMOS
+first took out one stage of each tgb chain, and the four-way split of the
+tg and tgb stages added 30 MOS a path. The count of each group is given
+below.
 
 .. list-table:: MOS count after flattening
    :header-rows: 1
@@ -117,13 +125,13 @@ drivers added 16 to the 200 of the lean generator. The count of each group is gi
      - 28
    * - Driver chains, both paths
      - 72
-     - 76
+     - 132
    * - Equalise gate
      -
      - 12
    * - Total
      - 320
-     - 216
+     - 272
 
 2. Ports
 ========
@@ -224,7 +232,7 @@ with it.
 The hold latch must take over from the clock pulse before clk falls, and the
 returning path's tgoff must fall before clk falls, because it keeps that
 path's mux off. The clk high time must therefore exceed ``high_min_ps`` of
-section 4.2, which is 2.76 ns at ss_hot. At 80 MHz with a 50 % duty cycle it
+section 4.2, which is 2.82 ns at ss_hot. At 80 MHz with a 50 % duty cycle it
 is 6.25 ns. The select changes on the falling edge, half a period before the
 rising edge it steers, and the steering NAND sees the clock fall before the
 enable changes because the latches take their enables one and two inverters
@@ -253,11 +261,11 @@ subcircuit. A wire estimate is placed as a plain capacitor on each output.
      - 5 fF
    * - tg
      - NMOS 2 x 96u/0.45u, PMOS 2 x 20u/0.4u
-     - 48u / 134u
+     - 4 x 12u / 33.5u
      - 10 fF
    * - tgb
      - PMOS 2 x 40u/0.4u, NMOS 2 x 48u/0.45u
-     - 36u / 67u
+     - 4 x 9u / 16.75u
      - 10 fF
    * - aux
      - NMOS 16u/0.45u
@@ -358,16 +366,17 @@ The figures are defined as follows.
 The table below gives the main figures at each corner at 80 MS/s, from bench
 clkgen on the schematic netlist with the drivers and loads of section 3.3.
 first_path_a and reset_ok are 1 and glitches is 0 in every run. These runs
-were made on the present generator, with the equalise gate and the NOR stage
-of the mux drivers, one at a time beside the four simulations of a CI run.
-The NOR stage lengthens the gap from bot on to mux on from 284 to 613 ps at
-tt, and mux_on_ps from 2636 to 2989 ps, against the same bench on the
-generator before the equalise. The
+were made on the present generator, with the TG PMOS opened first and the
+tg and tgb stages split in four. tg_skew_ps, the larger mid-supply
+difference of the two edges, now comes from tgb switching before tg: 163 ps
+at tt, 215 ps at ss_hot and 127 ps at ff_cold. TG open is now set by tg, which falls after tgb, so
+the gap from cut to TG open is 448 ps at tt against 513 ps with the earlier
+chains, and the first gap is 1.0u long in place of 1.1u. The
 equalise switches turn on at least 316 ps after the old mux gate is below
 1.0 V and are off at least 238 ps before the new mux gate reaches it (tt).
 The 10 MS/s run (``--at period=100n``) at tt gave the same checks and the
-same sequence: delay_cut_ps 415, mux_on_ps 2989, eq_after_ps 316,
-eq_before_ps 237 and high_min_ps 1994, because no gap follows the speed
+same sequence: delay_cut_ps {d}, mux_on_ps {m}, eq_after_ps {a},
+eq_before_ps {b} and high_min_ps {h}, because no gap follows the speed
 pin.
 
 .. list-table:: Main figures, bench clkgen, schematic
@@ -380,25 +389,25 @@ pin.
      - ss_cold
      - ff_cold
    * - gap_ps
-     - 963
-     - 1339
-     - 1014
-     - 701
+     - 841
+     - 1157
+     - 867
+     - 619
    * - nonoverlap_ps
      - 370
      - 549
      - 324
      - 219
    * - skew_ps
-     - 0.08
-     - 0.10
-     - 0.01
+     - -0.00
+     - 0.02
+     - -0.05
      - -0.02
    * - tg_skew_ps
-     - 24
-     - 22
-     - 24
-     - 27
+     - 163
+     - 215
+     - 172
+     - 127
    * - aux_skew_ps
      - 28
      - 28
@@ -412,8 +421,8 @@ pin.
    * - power_mw
      - 2.86
      - 2.15
-     - 2.08
-     - 3.79
+     - 2.07
+     - 3.77
 
 The sequence and timing figures of the same runs are given below.
 
@@ -427,25 +436,25 @@ The sequence and timing figures of the same runs are given below.
      - ss_cold
      - ff_cold
    * - gap_tg_ps
-     - 963
-     - 1339
-     - 1014
-     - 701
+     - 956
+     - 1318
+     - 997
+     - 704
    * - gap_tgb_ps
-     - 1041
-     - 1452
-     - 1088
-     - 752
+     - 1016
+     - 1403
+     - 1056
+     - 743
    * - gap_cut_tg_ps
-     - 513
-     - 716
-     - 513
-     - 361
+     - 448
+     - 625
+     - 449
+     - 314
    * - gap_tg_aux_ps
-     - 523
-     - 734
-     - 504
-     - 370
+     - 554
+     - 765
+     - 543
+     - 407
    * - gap_aux_bot_ps
      - 370
      - 549
@@ -453,29 +462,29 @@ The sequence and timing figures of the same runs are given below.
      - 219
    * - gap_bot_mux_ps
      - 613
-     - 878
+     - 877
      - 613
      - 429
    * - gap_mux_mux_ps
-     - 2164
-     - 3030
-     - 2080
-     - 1511
+     - 2204
+     - 3096
+     - 2136
+     - 1534
    * - delay_cut_ps
-     - 415
-     - 563
-     - 449
-     - 311
+     - 413
+     - 561
+     - 447
+     - 310
    * - high_min_ps
-     - 1994
-     - 2763
-     - 2060
-     - 1444
+     - 2038
+     - 2822
+     - 2118
+     - 1478
    * - mux_on_ps
-     - 2989
-     - 4152
-     - 2973
-     - 2128
+     - 3029
+     - 4216
+     - 3024
+     - 2151
    * - eq_after_ps
      - 316
      - 442
@@ -487,10 +496,10 @@ The sequence and timing figures of the same runs are given below.
      - 273
      - 169
    * - eq_window_ps
-     - 1645
-     - 2302
-     - 1526
-     - 1148
+     - 1685
+     - 2367
+     - 1582
+     - 1171
 
 The slowest 10-90 % edges at the switch gates in the same runs are given
 below.
@@ -511,22 +520,22 @@ below.
      - 44
    * - edge_back_ps
      - 112
-     - 150
+     - 151
      - 119
      - 84
    * - edge_tg_ps
      - 122
-     - 149
-     - 114
-     - 95
+     - 152
+     - 116
+     - 92
    * - edge_tgb_ps
-     - 108
-     - 141
-     - 111
-     - 83
+     - 134
+     - 176
+     - 136
+     - 102
    * - edge_aux_ps
      - 166
-     - 226
+     - 225
      - 181
      - 121
    * - edge_auxb_ps
@@ -536,11 +545,11 @@ below.
      - 57
    * - edge_bot_ps
      - 126
-     - 163
+     - 164
      - 127
      - 102
    * - edge_mux_ps
-     - 123
+     - 124
      - 167
      - 132
      - 91
@@ -778,18 +787,29 @@ cause and fix.
        less (table of section 3.3). SFDR then read 68.1 dB at tt, 68.1 at
        ss_hot, 70.0 at ss_cold and 69.7 at ff_cold (sfdr80, extracted core).
        With tgb scaled like tg it read 67.8, 66.9, 68.3 and 68.1 dB.
+   * - With the kit's mismatch draws, the gain of path A over path B
+       differed with a sigma of 0.219 % over 30 seeds (mismatch, tt,
+       extracted core), and the 80 MS/s record missed 60 dB on three of
+       four seeds.
+     - With tg and tgb crossing together, the held gain moved by 0.05 % per
+       ps of the interval from tg falling to tgb rising, and the mismatch of
+       each path's own chains moved that interval by 3 ps sigma.
+     - tgb rises about 125 ps before tg falls, and each stage after tgoff is
+       four inverters in parallel (section 1, and the failure note on the
+       tg to tgb interval).
 
 7. Open items
 =============
 
 - The buffer gates still float between the two mux switches for
-  gap_mux_mux_ps (2.8 ns at ss_hot). With the present design the lowest
+  gap_mux_mux_ps (3.1 ns at ss_hot). With the present design the lowest
   gate level in bench mux_gate is +0.076 V at ss_hot and +0.082 V at
   ff_cold (extracted core). The -0.32 V seen with the sfdr80 tone at ss_hot
   in the first whole-cell run was not measured again with that tone.
 - Skew from mismatch is not simulated here, because this bench runs without
   mismatch samples and only shows that the systematic skew is near 0. The
-  same holds for k_a and k_b.
+  mismatch bench of the whole cell gives the skew and gain difference
+  between the paths over 30 mismatch seeds (datasheet, section 5.5).
 - The wire capacitors on the clock generator's outputs are estimates, because only the core is drawn.
 - The power at tt is 2.50 mW with the present loads.
 - The gaps are not scaled in the 10 MS/s mode, so the hold phase starts

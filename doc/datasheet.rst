@@ -246,20 +246,20 @@ its loads (clock generator document, section 4.2), are given below.
      - ss_cold
      - ff_cold
    * - clk to cut open (50 %), the aperture delay
-     - 415
-     - 563
-     - 449
-     - 311
+     - 413
+     - 561
+     - 447
+     - 310
    * - cut to TG open
-     - 513
-     - 716
-     - 513
-     - 361
+     - 448
+     - 625
+     - 449
+     - 314
    * - TG to aux open
-     - 523
-     - 734
-     - 504
-     - 370
+     - 554
+     - 765
+     - 543
+     - 407
    * - aux open to bot closed
      - 370
      - 549
@@ -267,14 +267,14 @@ its loads (clock generator document, section 4.2), are given below.
      - 219
    * - bot closed to mux closed
      - 613
-     - 878
+     - 877
      - 613
      - 429
    * - clk to mux closed (90 %)
-     - 2989
-     - 4152
-     - 2973
-     - 2128
+     - 3029
+     - 4216
+     - 3024
+     - 2151
    * - old mux open to eq on, least
      - 316
      - 442
@@ -286,20 +286,20 @@ its loads (clock generator document, section 4.2), are given below.
      - 273
      - 169
    * - eq on, least
-     - 1645
-     - 2302
-     - 1526
-     - 1148
+     - 1685
+     - 2367
+     - 1582
+     - 1171
    * - one path's TGs open to the other's closing
-     - 963
-     - 1339
-     - 1014
-     - 701
+     - 841
+     - 1157
+     - 867
+     - 619
    * - least clk high time
-     - 1994
-     - 2763
-     - 2060
-     - 1444
+     - 2038
+     - 2822
+     - 2118
+     - 1478
 
 4.2 Output valid window
 -----------------------
@@ -379,7 +379,7 @@ gain and common mode of section 5.12.
 -----------------------------
 
 The clk high time must exceed the least high time of the table in section
-4.1 (2.76 ns at ss_hot) so that the hold latch takes over from the clock
+4.1 (2.82 ns at ss_hot) so that the hold latch takes over from the clock
 pulse before clk falls. An input multiplexer in front of the block changes
 channel while one path holds and the other tracks. The step testbenches
 place changes at three times after a sampling edge, and section 5.11 gives
@@ -509,7 +509,7 @@ Conditions outside them were not simulated.
    * - Edge rate
      - 100 ps 0 to vdd, through 50 ohm, in every whole-cell bench
    * - Duty cycle
-     - 50 % in every bench; the high time must exceed 2.8 ns (section 4.1)
+     - 50 % in every bench; the high time must exceed 2.9 ns (section 4.1)
    * - Low time
      - Not benched below half a period
    * - Clock jitter

@@ -19,7 +19,7 @@ from holdwell.record import RecordError, read_record
 from holdwell.sampling import SamplingError
 from holdwell.spectrum import SpectrumError, analyse
 from holdwell.tone import (BLOCKS, FIXTURE, INCLUDE, RECORD, ROOT, SPREAD,  # noqa: F401
-                           BenchError, deck_parameters, record_tone)
+                           SPREAD_LEVEL, BenchError, deck_parameters, record_tone)
 
 TOP_CELL   = "circuits/holdwell.spice"
 STATIC     = "benches/model_static.sp"
@@ -33,6 +33,8 @@ CYCLES     = 31
 NOISE_SEED = 80
 LEVEL_GAP  = 0.01       # V, staircase samples closer than this share a level
 KIT_OSDI   = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+LEVEL_RUNS = {"spread_plus": 1, "spread_minus": -1}     # run and polarity of the level deck
+LEVEL_RECORD = "spread_level.txt"                       # record name in the level deck
 
 
 # -----------------------------------------------------------------------------
@@ -248,32 +250,61 @@ def model_figures(parameters, tone, transistor):
     }
 
 
-def spread_deck(env):
-    shifted = env.directory / "cells_spread.spice"
-    shifted.write_text(spread.shifted_netlist(env.netlist.read_text()))
-    deck = compose(SPREAD, env.header, shifted)
+def spread_deck(env, run="spread"):
+    """The zero-input spread deck, or the level deck of one of LEVEL_RUNS."""
+    text = env.netlist.read_text()
+    if run == "spread":
+        shifted = env.directory / "cells_spread.spice"
+        shifted.write_text(spread.shifted_netlist(text))
+        deck = compose(SPREAD, env.header, shifted)
+        title, rest = deck.split("\n", 1)
+        return f"{title}\n{spread.slot_parameters(env.vdd, spread.read_bench())}{rest}"
+
+    drivers = spread.driver_sizes(text)
+    shifted = env.directory / "cells_spread_level.spice"
+    shifted.write_text(spread.shifted_netlist(text, spread.LEVEL_KINDS, drivers))
+    deck, count = re.subn(rf"^wrdata {re.escape(LEVEL_RECORD)} ", f"wrdata {run}.txt ",
+                          compose(SPREAD_LEVEL, env.header, shifted), flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"{SPREAD_LEVEL}: the record {LEVEL_RECORD} is not written exactly once")
+    slots = spread.slot_parameters(env.vdd, spread.read_level_bench(),
+                                   spread.LEVEL_KINDS + drivers, spread.LEVEL_SLOTS)
     title, rest = deck.split("\n", 1)
-    return f"{title}\n{spread.slot_parameters(env.vdd, spread.read_bench())}{rest}"
+    return f"{title}\n.param polarity = {LEVEL_RUNS[run]}\n{slots}{rest}"
 
 
 def spread_figures(env, parameters, tone):
     record = read_record(env.directory / "spread.txt", spread.SPREAD_COLUMNS)
     spreads = spread.spreads(record, env.vdd, spread.read_bench(), parameters)
-    drawn = spread.seeds(parameters, tone, spreads, SEEDS, SAMPLES, CYCLES, SEED)
+    plus, minus = (read_record(env.directory / f"{run}.txt", spread.LEVEL_COLUMNS)
+                   for run in sorted(LEVEL_RUNS, key=LEVEL_RUNS.get, reverse=True))
+    shares = spread.level_shares(plus, minus, env.vdd, spread.read_level_bench(), parameters)
+    total = spread.measured(spreads, shares)
+    drawn = spread.seeds(parameters, tone, total, SEEDS, SAMPLES, CYCLES, SEED)
     figures = {
         "model_sndr_worst_db":      drawn["sndr_worst_db"],
         "model_image_3sigma_dbc":   drawn["image_3sigma_dbc"],
         "model_offset_mean_mv":     drawn["offset_mean_mv"],
         "model_offset_sigma_mv":    drawn["offset_sigma_mv"],
-        "model_path_offset_sigma_mv": 1e3 * spreads.offset,
-        "model_path_delay_sigma_ps":  1e12 * spreads.delay,
-        "model_path_gain_sigma":      spreads.gain,
-        "model_spread_resolution_uv": 1e6 * spreads.resolution,
+        "model_path_offset_sigma_mv": 1e3 * total.offset,
+        "model_path_delay_sigma_ps":  1e12 * total.delay,
+        "model_path_gain_sigma":      total.gain,
+        "model_spread_resolution_uv": 1e6 * total.resolution,
+        "model_gain_difference_sigma_pct": 100.0 * math.sqrt(2.0) * total.gain,
+        "model_cut_skew_sigma_ps":         1e12 * math.sqrt(2.0) * total.delay,
+        "model_path_delay_hand_sigma_ps":  1e12 * spreads.delay,
+        "model_gain_resolution_ppm":       1e6 * shares.gain_resolution,
+        "model_delay_resolution_ps":       1e12 * shares.delay_resolution,
     }
     for name, value in spreads.offsets.items():
         figures[f"model_sigma_{name}_uv"] = 1e6 * value
+    # hand formula of the edge stages, for comparison
     for name, value in spreads.delays.items():
         figures[f"model_sigma_{name}_ps"] = 1e12 * value
+    for name, value in total.gains.items():
+        figures[f"model_gain_{name}_ppm"] = 1e6 * value
+    for name, value in total.delays.items():
+        figures[f"model_delay_{name}_ps"] = 1e12 * value
     return figures
 
 
@@ -285,7 +316,8 @@ def run_bench(env):
               ("noise", compose(NOISE, env.header, env.netlist), [])]
     mismatch = env.corner == SPREAD_AT
     if mismatch:
-        blocks.insert(1, ("spread", spread_deck(env), ["spread.txt"]))
+        blocks[1:1] = [(run, spread_deck(env, run), [f"{run}.txt"])
+                       for run in ("spread", *LEVEL_RUNS)]
 
     # the record runs beside the block benches
     record = start("record", compose(RECORD, env.header, env.netlist), env.directory)

@@ -13,6 +13,7 @@ RECORD        = "benches/sfdr80.sp"
 FIXTURE       = "benches/fixture.inc"
 BLOCKS        = "benches/blocks.inc"
 SPREAD        = "benches/model_spread.sp"
+SPREAD_LEVEL  = "benches/model_spread_level.sp"
 RESET_SAMPLES = 2       # held samples after reset that carry the reset value
 
 INCLUDE   = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)

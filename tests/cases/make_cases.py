@@ -330,6 +330,173 @@ def write_step_case(case, directory=HERE):
 
 
 # -----------------------------------------------------------------------------
+# Mismatch records
+# -----------------------------------------------------------------------------
+
+MISMATCH_NAMES   = ("time", "v(clk)", "v(rst_n)", "v(path)", "v(voutp)", "v(voutn)",
+                    "v(xdut.cut_a)", "v(xdut.cut_b)", "v(xdut.tg_a)", "v(xdut.tg_b)",
+                    "v(xdut.tgb_a)", "v(xdut.tgb_b)")
+MISMATCH_POINTS  = 16           # uniform rows per clock period
+MISMATCH_DELAY   = 2e-9         # s, clock pulse start
+MISMATCH_EDGE    = 100e-12      # s, clock, reset, path, tg and tgb ramps
+MISMATCH_RELEASE = 30e-9        # s, rst_n ramp start
+MISMATCH_STOP    = 153.5e-9     # s
+MISMATCH_SAMPLES = 7            # kept held samples
+MISMATCH_CHANGE  = 2            # kept sample held across the input change
+MISMATCH_LEVEL   = 0.8          # V, differential source level
+MISMATCH_GAIN    = 0.93         # source to held output
+CUT_EDGE         = 50e-12       # s, cut fall
+PATH_DELAY       = 0.4e-9       # s from an edge to v(path)
+RETURN_DELAY     = 1.2e-9       # s from an edge to the other path's cut, tg and tgb
+OUTPUT_RAMP      = 1.0e-9       # s, held output moving to its new value after MUX_CLOSE
+INSIDE_RAMP      = 0.3          # of a measured ramp, position of its extra row
+
+# Held values of kept samples 2 to 4, in units of their path's level. They
+# are off both levels, so a reader that takes any of them misses the gain.
+TRANSITION = (0.992, -0.92, -0.996)
+
+# Per-edge departure from the mean delays, zero mean on each path. cut and tg
+# move by it and tgb against it, so a reader that takes one edge misses.
+SPREAD = {"a": (3e-12, -1e-12, -3e-12, 1e-12), "b": (2e-12, -4e-12, 2e-12)}
+
+
+@dataclass(frozen=True)
+class MismatchCase:
+    name:     str
+    gain_a:   float = MISMATCH_GAIN * 1.0015
+    gain_b:   float = MISMATCH_GAIN * 0.9985
+    offset_a: float = 2.0e-3        # V
+    offset_b: float = -1.0e-3       # V
+    cut_a:    float = 250e-12       # s from the path's own edge to mid-supply
+    cut_b:    float = 238e-12
+    tg_a:     float = 900e-12
+    tg_b:     float = 910e-12
+    tgb_a:    float = 930e-12
+    tgb_b:    float = 895e-12
+    sign:     float = 1.0           # of the level before the change
+    no_cut:   int   = None          # kept sample of path B whose cut stays high
+    drop:     str   = None          # column left out
+    corrupt:  tuple = None          # (row, column, text) written in place of a value
+
+
+MISMATCH_CASES = (
+    MismatchCase("mismatch_known"),
+    MismatchCase("mismatch_swapped", gain_a=MISMATCH_GAIN * 0.9985,
+                 gain_b=MISMATCH_GAIN * 1.0015, cut_a=238e-12, cut_b=250e-12,
+                 tg_a=910e-12, tg_b=900e-12, tgb_a=895e-12, tgb_b=930e-12),
+    MismatchCase("mismatch_offset",     offset_a=0.3, offset_b=0.3),
+    MismatchCase("mismatch_no_cut",     no_cut=3),
+    MismatchCase("mismatch_inverted",   sign=-1.0),
+    MismatchCase("mismatch_nonnumeric", corrupt=(20, 4, "1.80O0000e+00")),
+    MismatchCase("mismatch_no_tgb",     drop="v(xdut.tgb_b)"),
+)
+
+
+def _on_grid(times):
+    # Times are kept on a 0.1 ps grid, so no two rows print alike.
+    return np.round(np.asarray(times, dtype=float) * 1e13) / 1e13
+
+
+def _corners(start, ramps):
+    """Corner times and values of a wave from its (mid-point, width, value) ramps."""
+    times, values = [0.0], [start]
+    for middle, width, value in sorted(ramps):
+        if value != values[-1]:
+            times += [middle - width / 2, middle + width / 2]
+            values += [values[-1], value]
+    return _on_grid(times), np.array(values)
+
+
+def _mismatch_held(case, kept):
+    path = "a" if kept % 2 == 0 else "b"
+    gain = case.gain_a if path == "a" else case.gain_b
+    offset = case.offset_a if path == "a" else case.offset_b
+    if kept < MISMATCH_CHANGE:
+        share = 1.0
+    elif kept < MISMATCH_CHANGE + len(TRANSITION):
+        share = TRANSITION[kept - MISMATCH_CHANGE]
+    else:
+        share = -1.0
+    return case.sign * share * gain * MISMATCH_LEVEL + offset
+
+
+def mismatch_waveforms(case):
+    period = 1.0 / RATE
+    rising = MISMATCH_DELAY + MISMATCH_EDGE / 2 + period * np.arange(
+        int(MISMATCH_STOP / period) + 1)
+    release = MISMATCH_RELEASE + MISMATCH_EDGE / 2
+    edges = rising[rising > release][:RESET_SAMPLES + MISMATCH_SAMPLES]
+
+    # clock and reset
+    ramps = {name: [] for name in MISMATCH_NAMES[1:] if name not in ("v(voutp)", "v(voutn)")}
+    ramps["v(clk)"] += [(time, MISMATCH_EDGE, VDD) for time in rising]
+    ramps["v(clk)"] += [(time + period / 2, MISMATCH_EDGE, 0.0) for time in rising]
+    ramps["v(rst_n)"].append((release, MISMATCH_EDGE, VDD))
+    measured = [(time, MISMATCH_EDGE) for time in rising]
+
+    # switch gates and held output
+    differential = []
+    for number, edge in enumerate(edges):
+        path, other = ("a", "b") if number % 2 == 0 else ("b", "a")
+        kept = number - RESET_SAMPLES
+        spread = SPREAD[path][kept // 2] if kept >= 0 else 0.0
+        sampling = [(f"v(xdut.tg_{path})", case.tg_a if path == "a" else case.tg_b,
+                     spread, MISMATCH_EDGE, 0.0),
+                    (f"v(xdut.tgb_{path})", case.tgb_a if path == "a" else case.tgb_b,
+                     -spread, MISMATCH_EDGE, VDD)]
+        if not (path == "b" and kept == case.no_cut):
+            sampling.append((f"v(xdut.cut_{path})", case.cut_a if path == "a" else case.cut_b,
+                             spread, CUT_EDGE, 0.0))
+        for name, delay, departure, width, value in sampling:
+            ramps[name].append((edge + delay + departure, width, value))
+            measured.append((edge + delay + departure, width))
+        if number > 0:
+            for name, value in (("cut", VDD), ("tg", VDD), ("tgb", 0.0)):
+                ramps[f"v(xdut.{name}_{other})"].append(
+                    (edge + RETURN_DELAY, MISMATCH_EDGE, value))
+        ramps["v(path)"].append(
+            (edge + PATH_DELAY, MISMATCH_EDGE, VDD if path == "b" else 0.0))
+        held = _mismatch_held(case, kept) if kept >= 0 else 0.0
+        differential.append((edge + MUX_CLOSE + OUTPUT_RAMP / 2, OUTPUT_RAMP, held))
+
+    starts = {"v(xdut.cut_a)": VDD, "v(xdut.cut_b)": VDD,
+              "v(xdut.tg_a)": VDD, "v(xdut.tg_b)": VDD}
+    corners = {name: _corners(starts.get(name, 0.0), wave) for name, wave in ramps.items()}
+    corners["differential"] = _corners(0.0, differential)
+
+    # Rows are a uniform grid, every ramp corner and one row inside each
+    # measured ramp, so linear interpolation gives every crossing exactly. The
+    # inside row keeps a crossing off the middle of the two rows around it.
+    step = period / MISMATCH_POINTS
+    grid = [np.arange(0.0, MISMATCH_STOP, step), [MISMATCH_STOP]]
+    grid += [times for times, _ in corners.values()]
+    grid.append([middle + (INSIDE_RAMP - 0.5) * width for middle, width in measured])
+    time = np.unique(_on_grid(np.concatenate(grid)))
+    time = time[time <= MISMATCH_STOP]
+
+    wave = {name: np.interp(time, *corners[name]) for name in corners}
+    wave["v(voutp)"] = OUTPUT_COMMON + wave["differential"] / 2
+    wave["v(voutn)"] = OUTPUT_COMMON - wave["differential"] / 2
+    return np.column_stack([time] + [wave[name] for name in MISMATCH_NAMES[1:]])
+
+
+def write_mismatch_case(case, directory=HERE):
+    keep = [number for number, name in enumerate(MISMATCH_NAMES) if name != case.drop]
+    names = [MISMATCH_NAMES[number] for number in keep]
+    lines = [MARKER, " ".join(f"{name:<14}" for name in names).rstrip()]
+    lines += [" ".join(f"{value: .7e}" for value in row)
+              for row in mismatch_waveforms(case)[:, keep]]
+    if case.corrupt:
+        row, column, text = case.corrupt
+        fields = lines[row + 2].split()
+        fields[column] = text
+        lines[row + 2] = " ".join(f"{field:>14}" for field in fields)
+    path = Path(directory) / f"{case.name}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# -----------------------------------------------------------------------------
 # Model parameter files
 # -----------------------------------------------------------------------------
 
@@ -629,6 +796,9 @@ def main():
         print(f"{path.name:<28} {path.stat().st_size // 1024:4d} kB")
     for case in STEP_CASES:
         path = write_step_case(case)
+        print(f"{path.name:<28} {path.stat().st_size // 1024:4d} kB")
+    for case in MISMATCH_CASES:
+        path = write_mismatch_case(case)
         print(f"{path.name:<28} {path.stat().st_size // 1024:4d} kB")
     for path in write_parameter_cases() + write_log_cases() + write_extracted_cases():
         print(f"{path.name:<28} {path.stat().st_size:6d} B")
