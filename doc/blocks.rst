@@ -68,23 +68,27 @@ lowest voltage of the four bottom plates from 100 ns to 500 ns.
      - bottom_min_v
      - CPU time
    * - ss_hot
-     -
-     -
-     - -0.280 V
+     - -0.397 V
+     - -0.411 V
+     - -0.411 V
      -
    * - ff_cold
-     -
-     -
-     - -0.421 V
+     - -0.518 V
+     - -0.529 V
+     - -0.529 V
      -
 
-These are single runs of the present design, which print only the lowest
-plate. The sizes before the corner work gave -0.438 V at ss_hot, and the
-design before the buffer equalise -0.294 V at ss_hot (path A -0.292 V,
-2.3 CPU-minutes) and -0.424 V at ff_cold (path B -0.398 V, 2.5 CPU-minutes).
-The excursion meets the plan's -0.3 V at ss_hot and misses it at ff_cold,
-so the row ``bottom-plate-excursion`` stays open. The crossings of section
-7 reach -0.41 V with fast devices and slow passives.
+These are single runs of the present design, with the TG PMOS opened
+first; each path's figure is the lower of its two plates. The design before
+that reorder gave -0.280 V at ss_hot and -0.421 V at ff_cold, the sizes
+before the corner work -0.438 V at ss_hot, and the design before the buffer
+equalise -0.294 V at ss_hot (path A -0.292 V, 2.3 CPU-minutes) and
+-0.424 V at ff_cold (path B -0.398 V, 2.5 CPU-minutes). The plates dip
+about 0.12 V further since the TG PMOS opens about 125 ps before the NMOS;
+the mechanism was not traced. The excursion now misses the plan's -0.3 V at both
+corners, so the row ``bottom-plate-excursion`` stays open. The crossings of
+section 7, run on the design before the reorder, reached -0.41 V with fast
+devices and slow passives.
 
 ``bottom_leak`` forces path A's bottom plates to -0.23 V with every switch
 open and prints the current into one plate, junctions and M3/M4
@@ -109,21 +113,26 @@ plates with the input at each sampling edge.
    * - Figure
      - Value
    * - Differential gain
-     - 0.992
+     - 0.976
    * - Differential offset
-     - 1.22 mV
+     - 0.55 mV
    * - Largest residual from a straight line
-     - 0.77 mV
+     - 1.44 mV
    * - Common-mode pedestal
-     - +117 mV, spread 7.4 mV over the range
+     - -3.4 mV, spread 2.1 mV over the range
    * - Levels
      - 65
 
-The run took 8.4 CPU-minutes. The differential offset is common to both
-paths, because the inter-path offset of the ``offset`` row is the
-difference of the two paths' held values. The residual from a straight
-line is the injection residue against level, 0.78 mV with the original
-sizes and estimated loads.
+The run took about 20 CPU-minutes beside other review runs. The
+differential offset is common to both paths, because the inter-path offset
+of the ``offset`` row is the difference of the two paths' held values. The
+residual from a straight line is the injection residue against level,
+0.78 mV with the original sizes and estimated loads. With the TG PMOS
+opened first the common-mode pedestal fell from +117 mV to -3.4 mV, the
+differential gain from 0.992 to 0.976, the offset from 1.22 to 0.55 mV,
+and the residual rose from 0.77 to 1.44 mV; the held output of the whole
+cell, which the mux sharing and the followers follow, sits about 0.12 V
+lower (datasheet, section 5.12).
 
 4. Interlock gap and buffer gates
 =================================
@@ -143,23 +152,25 @@ path. The table below gives its results on the present design.
      - k_b
      - CPU time
    * - ss_hot
-     - +0.233 V
-     - 0.0485
-     - 0.0488
+     - +0.133 V
+     - 0.0487
+     - 0.0489
      -
    * - ff_cold
-     - +0.260 V
-     - 0.0575
+     - +0.099 V
      - 0.0577
+     - 0.0579
      -
 
 The gates are equalised while both muxes are open, so they no longer drift
-towards vss in the gap (the design before it read +0.076 V at ss_hot and
-+0.082 V at ff_cold, 1.2 and 1.5 CPU-minutes). k of the two paths agrees to
-within 0.5 %. The bench's carry figures rest on the differential gate
-level before each closing, which the equalise holds at zero, so they mean
-nothing now (-1.2 and -5.8 at ss_hot), and only the step testbench judges
-the carry.
+towards vss in the gap (the design before the equalise read +0.076 V at
+ss_hot and +0.082 V at ff_cold, 1.2 and 1.5 CPU-minutes). With the TG PMOS
+opened first the held levels, and with them the gates, sit about 0.1 V
+lower than before (+0.233 V at ss_hot and +0.260 V at ff_cold). k of the
+two paths agrees to within 0.5 %. The bench's carry figures rest on the
+differential gate level before each closing, which the equalise holds at
+zero, so they mean nothing now (under 1e-6 at both corners), and only the
+step testbench judges the carry.
 
 5. Follower current-source headroom
 ===================================
@@ -598,15 +609,16 @@ extracted core.
      - -40 C
      - wcs
 
-The results are given below, from a second run on the present design
-(buffer equalise, twelve input NMOS and five input PMOS a side), with the
-step testbench added. The first run, on the design before them, gave gap_ps
+The results are given below, from a second run on the design with the
+buffer equalise and twelve input NMOS and five input PMOS a side, before
+the clock generator's tg and tgb chains were reordered (not run again on
+the present design), with the step testbench added. The first run, on the design before them, gave gap_ps
 of 1112, 1343 and 702, bow of 4.1, 7.3 and 0.8 ohm, bottom_min_v of -0.333,
 -0.305 and -0.412 V and held_error_mv of 0.75, 0.42 and 0.46. The clkgen
 bench holds no passives, so its ss_bcs and ff_wcs runs repeat ss_hot and
 ff_cold.
 
-.. list-table:: Crossing results, present design
+.. list-table:: Crossing results, design before the tg and tgb reorder
    :header-rows: 1
 
    * - Bench, figure
@@ -687,11 +699,13 @@ extracted core located part of the loss, as listed below.
      - 72.1 tt, 61.8 ss_hot, 64.4 ss_cold
 
 Caux of 500 fF would recover most of the 10 MS/s figure but costs 6 dB of
-SFDR at 80 MS/s at ss_hot, so 250 fF is kept and the row
-``sfdr10-typical`` stays open. The figures above were run with the sfdr10
-record stepped at 50 ps at most; with the 500 ps step cap of the CPU budget
-document (section 5), the last CI run gave 64.85 dB at tt and 68.0 to
-75.1 dB at the other corners (sfdr10, extracted core).
+SFDR at 80 MS/s at ss_hot, so 250 fF is kept. The figures above were run
+with the sfdr10 record stepped at 50 ps at most; with the 500 ps step cap
+of the CPU budget document (section 5), a CI run of that time gave
+64.85 dB at tt and 68.0 to 75.1 dB at the other corners (sfdr10, extracted
+core). On the present design, with the buffer equalised and the TG PMOS
+opened first, the CI run gives 69.31 dB at tt, above the plan's 68 dB, and
+67.27 to 73.98 dB at the other corners (datasheet, section 5.3).
 
 
 9. Datasheet benches
@@ -850,8 +864,8 @@ more gmin and source stepping.
 The histogram below shows the 30 mismatch seeds of the ``offset`` row from
 the ``signoff run`` of the core configuration at tt on the extracted core in
 the clean-clone CI run of the present circuits, benches and layout script.
-Their mean is 0.058 mV and their sigma 0.342 mV, so abs(mean) + 3 sigma is
-1.083 mV against the 2 mV limit. The plot is drawn by
+Their mean is 0.036 mV and their sigma 0.278 mV, so abs(mean) + 3 sigma is
+0.870 mV against the 2 mV limit. The plot is drawn by
 ``python3 -m holdwell.plot offset`` from the run's sample folders.
 
 .. image:: offset_histogram.png
@@ -868,7 +882,8 @@ input. Sample 0 is the first that path A takes after the release. Each held
 sample is read 0.5 ns before the next rising clk edge and compared with the
 last sample of its own path. Speed high is run first, then speed low. The
 runs were made once with ``signoff sim`` at each corner on the extracted
-core, beside the clean-clone CI run, and took about 30 CPU-minutes each.
+core of the present design, beside other review runs after the clean-clone
+CI run, and took about 17 CPU-minutes each.
 
 .. list-table:: Whole-cell reset (reset, extracted core)
    :header-rows: 1
@@ -880,29 +895,29 @@ core, beside the clean-clone CI run, and took about 30 CPU-minutes each.
      - Supply in reset / running, high
      - Supply in reset / running, low
    * - tt
-     - -5.55 / -5.13 mV
-     - 0.04 / 0.07 mV
+     - -5.72 / -5.43 mV
+     - 0.22 / 0.17 mV
      - 2.145 / 2.496 V
-     - 1042 / 2089 uA
+     - 1042 / 2084 uA
      - 168 / 280 uA
    * - ss_hot
-     - -5.18 / -3.48 mV
-     - 0.39 / 0.02 mV
-     - 1.792 / 2.195 V
-     - 691 / 1941 uA
+     - -4.71 / -3.57 mV
+     - 0.30 / 0.03 mV
+     - 1.793 / 2.195 V
+     - 691 / 1938 uA
      - 168 / 262 uA
    * - ss_cold
-     - -6.26 / -4.83 mV
-     - 0.16 / 0.02 mV
+     - -5.54 / -4.78 mV
+     - 0.13 / 0.06 mV
      - 1.774 / 2.088 V
-     - 507 / 1910 uA
+     - 507 / 1906 uA
      - 167 / 258 uA
    * - ff_cold
-     - -7.46 / -7.06 mV
-     - 0.09 / 0.03 mV
+     - -8.85 / -8.69 mV
+     - 0.45 / 0.39 mV
      - 2.502 / 2.801 V
-     - 1204 / 2264 uA
-     - 167 / 302 uA
+     - 1204 / 2256 uA
+     - 167 / 301 uA
 
 Only sample 0 is beyond half an LSB (0.98 mV), at every corner and in both
 modes (``invalid_samples_high`` and ``invalid_samples_low`` print 1). The

@@ -375,8 +375,8 @@ chains, and the first gap is 1.0u long in place of 1.1u. The
 equalise switches turn on at least 316 ps after the old mux gate is below
 1.0 V and are off at least 238 ps before the new mux gate reaches it (tt).
 The 10 MS/s run (``--at period=100n``) at tt gave the same checks and the
-same sequence: delay_cut_ps {d}, mux_on_ps {m}, eq_after_ps {a},
-eq_before_ps {b} and high_min_ps {h}, because no gap follows the speed
+same sequence: delay_cut_ps 413, mux_on_ps 3029, eq_after_ps 316,
+eq_before_ps 237 and high_min_ps 2038, because no gap follows the speed
 pin.
 
 .. list-table:: Main figures, bench clkgen, schematic
@@ -558,31 +558,35 @@ below.
 ------------
 
 Each run uses one ngspice thread. The CPU times (user plus system) of the
-runs above are listed below. Each ran beside the four simulations of a CI
-run, which raises the CPU time of one simulation on this machine (CPU
-budget document, section 5); the generator before the equalise took 37.7 to
-45.7 s a corner with fewer simulations beside it, and the earlier generator
-of 320 MOS 66.8 s at tt.
+80 MS/s runs above are listed below, each from the same deck run again by
+itself with ``/usr/bin/time``, four at a time on the 8-core machine with
+two simulations of another bench beside them. The 10 MS/s run was not
+timed again; with the generator before the tg and tgb split it took
+456.4 s. The generator before the split took 121.3 to 141.9 s a corner at
+80 MS/s beside the four simulations of a CI run, which raises the CPU time
+of one simulation on this machine (CPU budget document, section 5), and
+the earlier generator of 320 MOS 66.8 s at tt.
 
-.. list-table:: Run time of bench clkgen
+.. list-table:: Run time of bench clkgen, 80 MS/s
    :header-rows: 1
    :widths: 40 30
 
    * - Run
      - CPU time
-   * - tt at 80 MS/s
-     - 139.4 s
-   * - ss_hot at 80 MS/s
-     - 121.3 s
-   * - ss_cold at 80 MS/s
-     - 141.9 s
-   * - ff_cold at 80 MS/s
-     - 130.9 s
-   * - tt at 10 MS/s
-     - 456.4 s
+   * - tt
+     - 66.0 s
+   * - ss_hot
+     - 59.9 s
+   * - ss_cold
+     - 68.1 s
+   * - ff_cold
+     - 72.3 s
 
-The operating point converged at every corner, at ff_cold through gmin
-stepping.
+The runs start from power-up (``uic``), because with the tg and tgb stages
+split the operating point failed at ff_cold in every stepping method. At
+tt, ss_hot and ss_cold, where the operating point still converges, the
+figures of the two starts differ by under 1 ps, except mux_on_ps at
+ss_cold, 3029.1 ps from the operating point and 3024.1 ps from power-up.
 
 4.4 Buffer gate testbench
 -------------------------
@@ -802,18 +806,18 @@ cause and fix.
 =============
 
 - The buffer gates still float between the two mux switches for
-  gap_mux_mux_ps (3.1 ns at ss_hot). With the present design the lowest
-  gate level in bench mux_gate is +0.076 V at ss_hot and +0.082 V at
-  ff_cold (extracted core). The -0.32 V seen with the sfdr80 tone at ss_hot
+  gap_mux_mux_ps (3.1 ns at ss_hot), equalised to each other. With the
+  present design the lowest gate level in bench mux_gate is +0.133 V at
+  ss_hot and +0.099 V at ff_cold (extracted core). The -0.32 V seen with the sfdr80 tone at ss_hot
   in the first whole-cell run was not measured again with that tone.
 - Skew from mismatch is not simulated here, because this bench runs without
   mismatch samples and only shows that the systematic skew is near 0. The
   mismatch bench of the whole cell gives the skew and gain difference
   between the paths over 30 mismatch seeds (datasheet, section 5.5).
 - The wire capacitors on the clock generator's outputs are estimates, because only the core is drawn.
-- The power at tt is 2.50 mW with the present loads.
+- The power at tt is 2.86 mW with the present loads (bench clkgen, section 4.2).
 - The gaps are not scaled in the 10 MS/s mode, so the hold phase starts
-  about 2.6 ns after the edge at tt in both modes.
+  about 3.0 ns after the edge at tt in both modes (mux_on_ps).
 - The keepers of the latches hold their node for the whole 100 ns period of
   the 10 MS/s mode in bench clkgen at tt only. The other corners were not
   run at 10 MS/s.

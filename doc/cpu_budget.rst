@@ -580,3 +580,59 @@ The benches that ran after the other work had ended (step, step10 and the
 faults check) cost what they cost alone, so the difference is the sharing,
 not the new work. The run misses the plan's 220 CPU-minutes, and the item
 stays in the pending list (cpu-budget).
+
+9. Matching work
+================
+
+The matching work added the mismatch bench (30 seeds at tt, reltol 1e-5),
+the 80 MS/s record on four mismatch seeds, and two level runs of the
+model's spread bench at tt (402 ns each, reltol 1e-5), and the clock
+generator grew from 216 to 272 MOS, so the whole cell has 498. Makefile
+now runs as many sign-off simulations at a time as there are cores, eight
+here.
+
+The clean-clone ``.ci/run`` of this work used 327.1 CPU-minutes (19,572 s
+user and 52 s system) and took 58 minutes. One review simulation of the
+clock generator ran beside it for its first minutes. The machine was faster
+than in the runs of section 8: the sfdr80 record, whose deck did not
+change, took 11.8 to 13.4 CPU-minutes a corner against 20.1 to 21.8 in the
+run alone of section 7. The parts below were read every 3 s from each
+simulation's process; the offset seeds were read for 14 of the 30.
+
+.. list-table:: CPU time of the CI run of the matching work (CPU-minutes)
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Part
+     - CPU-minutes
+   * - sfdr80 record, 4 corners
+     - 50.0 (11.8 to 13.4)
+   * - sfdr80 block benches and model, 4 corners
+     - 27.1 (18.1 at tt, of it 13.0 the level runs)
+   * - sfdr10, 4 corners
+     - 36.4 (8.8 to 9.4)
+   * - function, 4 corners
+     - 25.9 (6.1 to 6.9)
+   * - mismatch, 30 seeds
+     - 62.6 (1.9 to 2.3)
+   * - sfdr80_mismatch, 4 seeds
+     - 49.7 (12.2 to 12.9)
+   * - offset, 30 seeds
+     - about 23 (0.7 to 0.9 for the 14 read)
+   * - step, 4 corners
+     - 16.2 (3.6 to 4.8)
+   * - step10, tt and ss_hot
+     - 11.1
+   * - faults check
+     - 20.1
+   * - noise, tests, layout, DRC, LVS, extraction, matching, set-up
+     - about 3
+   * - Whole run, user plus system
+     - 327.1
+
+Without the new benches the run would have taken about 202 CPU-minutes on
+this machine, under the plan's 220, and with them it is above it, so the
+item stays in the pending list (cpu-budget). The mismatch bench takes
+reltol 1e-5 because the paths' gains differ by a few hundredths of a
+percent, about as much as the held values move between 1e-4 and 1e-5; the
+record with mismatch takes as long as the record without it.

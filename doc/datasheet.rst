@@ -82,7 +82,7 @@ The top cell ``holdwell`` has the pins below, in this order.
      - Analog input, 0.8 V common mode, 2 Vpp differential
    * - voutp, voutn
      - output
-     - Held output, each side for a 1 pF load, about 1.3 to 2.6 V
+     - Held output, each side for a 1 pF load, 1.15 to 2.27 V at 80 MS/s and 0.96 to 2.07 V at 10 MS/s (section 5.12)
    * - clk
      - input
      - Sample clock, vss to vdd. Every rising edge is a sampling instant
@@ -221,7 +221,8 @@ order, with the equalise that separates two holds.
    * - 3. Sample, at the rising clk edge
      - cut open, the sampling instant
    * - 4. One gap later
-     - TGs open
+     - TGs open: the TG PMOS first, as the NMOS dummies turn on, and the
+       TG NMOS about 125 ps later (tt), as the PMOS dummies turn on
    * - 5. Two gaps later
      - aux open, the TG charge now held on Caux; a gap later bot closes
    * - 6. After bot closes, once eq is low
@@ -326,38 +327,38 @@ the circuit does by the mux gate's rise between the two.
      - ss_cold
      - ff_cold
    * - clk to mux closed (clkgen, schematic)
-     - 2.99
-     - 4.15
-     - 2.97
-     - 2.13
+     - 3.03
+     - 4.22
+     - 3.02
+     - 2.15
    * - mux closed to within 1 mV, 80 MS/s (step, extracted core)
-     - 2.85
-     - 3.12
-     - 2.87
-     - 2.48
+     - 2.90
+     - 3.20
+     - 2.92
+     - 2.51
    * - Window opens, 80 MS/s
-     - 5.84
-     - 7.27
-     - 5.85
-     - 4.61
+     - 5.93
+     - 7.42
+     - 5.94
+     - 4.66
    * - Window closes, 80 MS/s (next clk edge)
      - 12.50
      - 12.50
      - 12.50
      - 12.50
    * - Window, 80 MS/s
-     - 6.66
-     - 5.23
-     - 6.65
-     - 7.89
+     - 6.57
+     - 5.08
+     - 6.56
+     - 7.84
    * - mux closed to within 1 mV, 10 MS/s (step10, extracted core)
-     - 13.85
-     - 15.92
+     - 14.11
+     - 16.21
      -
      -
    * - Window opens, 10 MS/s
-     - 16.84
-     - 20.07
+     - 17.14
+     - 20.42
      -
      -
    * - Window closes, 10 MS/s (next clk edge)
@@ -372,7 +373,7 @@ The clock generator's delays do not follow the speed pin (the clkgen run at
 tt and ss_hot in speed low, so ss_cold and ff_cold are not given there. The
 SAR converter must take its first decision after the window opens and may
 use the held value until the window closes. Each output sits between
-1.31 and 2.35 V at 80 MS/s and between 1.08 and 2.15 V at 10 MS/s, with the
+1.15 and 2.27 V at 80 MS/s and between 0.96 and 2.07 V at 10 MS/s, with the
 gain and common mode of section 5.12.
 
 4.3 Clock and channel changes
@@ -396,14 +397,14 @@ follows from them.
        of the edge at ss_hot)
      - Not allowed: the change reaches the sample being taken
    * - 1.6 ns after the edge, just after the TGs are off
-     - The sample just taken moves by up to 0.068 % (``aperture_pct`` at
-       ss_hot, where the TGs are off just as the change starts), more
-       than half an LSB
+     - The sample just taken moves by up to 0.072 % (``aperture_pct``,
+       step10 at tt; 0.070 % at 80 MS/s, and at ss_hot the TGs are off
+       just as the change starts), more than half an LSB
    * - From mid-hold (0.4 period after the edge) to 2 ns before the next
        edge
-     - The sample held during the change moves by at most 0.019 %
+     - The sample held during the change moves by at most 0.020 %
        (``feedthrough_pct``), and the first sample of the new channel is
-       short of its level by at most 0.028 % (``carry_pct``)
+       short of its level by at most 0.029 % (``carry_pct``)
    * - Between 1.6 ns after the edge and mid-hold, and later than 2 ns
        before the next edge
      - Not benched
@@ -433,15 +434,15 @@ value, and the input holds 0.9 V differential.
      - ss_cold
      - ff_cold
    * - Sample 0 error, speed high / low (mV)
-     - -5.55 / -5.13
-     - -5.18 / -3.48
-     - -6.26 / -4.83
-     - -7.46 / -7.06
+     - -5.72 / -5.43
+     - -4.71 / -3.57
+     - -5.54 / -4.78
+     - -8.85 / -8.69
    * - Largest error of samples 1 to 13, high / low (mV)
-     - 0.04 / 0.07
-     - 0.39 / 0.02
-     - 0.16 / 0.02
-     - 0.09 / 0.03
+     - 0.22 / 0.17
+     - 0.30 / 0.03
+     - 0.13 / 0.06
+     - 0.45 / 0.39
    * - Invalid samples (error above 0.98 mV), high / low
      - 1 / 1
      - 1 / 1
@@ -449,7 +450,7 @@ value, and the input holds 0.9 V differential.
      - 1 / 1
    * - ibias pin in reset and running, high (V)
      - 2.145
-     - 1.792
+     - 1.793
      - 1.774
      - 2.502
    * - ibias pin in reset and running, low (V)
@@ -458,15 +459,15 @@ value, and the input holds 0.9 V differential.
      - 2.088
      - 2.801
    * - Supply current in reset / running, high (uA)
-     - 1042 / 2089
-     - 691 / 1941
-     - 507 / 1910
-     - 1204 / 2264
+     - 1042 / 2084
+     - 691 / 1938
+     - 507 / 1906
+     - 1204 / 2256
    * - Supply current in reset / running, low (uA)
      - 168 / 280
      - 168 / 262
      - 167 / 258
-     - 167 / 302
+     - 167 / 301
 
 Each error is the sample's departure from the last sample of its own path,
 read 0.5 ns before the next rising clk edge. Sample 0 after a release is
@@ -518,12 +519,9 @@ Conditions outside them were not simulated.
        jitter was not simulated
 
 The skew between the paths in sections 5.2 and 5.3 is systematic, from the
-nominal devices. No transistor run covers mismatch skew or gain, because
-the 30 offset seeds run at zero input and print only the offset.
-These are the model's figures only, and they are not the circuit's. The
-model's spreads leave out the mismatch of each path's own phase drivers,
-which sets most of the gain and delay difference between the paths, and
-with that mismatch the 80 MS/s SFDR fails 60 dB at tt.
+nominal devices. The skew and gain difference from mismatch, and the
+80 MS/s SFDR with mismatch, are given in section 5.5 from 30 mismatch seeds
+of the whole cell.
 
 5. Results
 ==========
@@ -554,28 +552,28 @@ figure at each corner where it is run.
      - Unit
    * - Held-sample error, function_tt and function (function, extracted core)
      - at most 2
-     - 0.44
-     - 0.44
-     - 0.43
-     - 0.37
+     - 0.40
+     - 0.32
+     - 0.39
+     - 0.62
      - mV
    * - sfdr_80 (sfdr80, extracted core)
      - at least 60
-     - 69.85
-     - 66.47
-     - 67.97
-     - 73.58
+     - 70.53
+     - 65.10
+     - 67.33
+     - 67.42
      - dB
    * - sfdr_10 (sfdr10, extracted core)
      - at least 62
-     - 68.75
-     - 66.49
-     - 67.77
-     - 73.27
+     - 69.31
+     - 73.98
+     - 68.79
+     - 67.27
      - dB
    * - Inter-path offset, abs(mean) + 3 sigma of 30 seeds (offset, extracted core)
      - at most 2
-     - 1.08
+     - 0.87
      -
      -
      -
@@ -589,7 +587,7 @@ figure at each corner where it is run.
      - uV rms
    * - power_80 (sfdr80, extracted core)
      - at most 7.5
-     - 6.90
+     - 6.88
      -
      -
      -
@@ -603,32 +601,53 @@ figure at each corner where it is run.
      - mW
    * - model_sfdr, model against transistors (sfdr80, model)
      - at most 3
-     - 1.38
-     - 1.21
-     - 0.18
-     - 2.44
+     - 0.47
+     - 2.88
+     - 1.98
+     - 0.20
      - dB
    * - model_sfdr_spread_db, leave-one-out spread of the model SFDR (sfdr80, model), not a row
      -
-     - 1.21
-     - 0.68
-     - 0.59
-     - 3.91
+     - 1.71
+     - 1.59
+     - 0.70
+     - 1.24
      - dB
-   * - model_sndr, worst of 200 seeds (sfdr80, model), stretch; model spreads without the phase drivers, not the circuit's
+   * - model_sndr, worst of 200 seeds (sfdr80, model), stretch
      - at least 58
-     - 60.64
+     - 62.07
      -
      -
      -
      - dB
-   * - model_image, 3 sigma of 200 seeds (sfdr80, model), stretch; model spreads without the phase drivers, not the circuit's
+   * - model_image, 3 sigma of 200 seeds (sfdr80, model), stretch
      - at most -66
-     - -69.62
+     - -66.63
      -
      -
      -
      - dBc
+   * - gain_match (project), gain difference between the paths, abs(mean) + 3 sigma of 30 seeds (mismatch, extracted core)
+     - at most 0.1
+     - 0.0971
+     -
+     -
+     -
+     - %
+   * - skew_match (project), cut-edge delay difference between the paths, sigma of 30 seeds (mismatch, extracted core), stretch
+     - at most 2
+     - 1.62
+     -
+     -
+     -
+     - ps
+   * - sfdr_80_mismatch (project), SFDR at 80 MS/s with mismatch, worst of seeds 1 to 4 (sfdr80_mismatch, extracted core)
+     - at least 60
+     - 69.25
+     -
+     -
+     -
+     - dB
 
 5.2 Spectra at 80 MS/s
 ----------------------
@@ -647,64 +666,64 @@ its hold. Its figures at each corner are given below.
      - ss_cold
      - ff_cold
    * - SFDR (dB)
-     - 69.85
-     - 66.47
-     - 67.97
-     - 73.58
+     - 70.53
+     - 65.10
+     - 67.33
+     - 67.42
    * - SNDR (dB)
-     - 69.18
-     - 66.10
-     - 67.46
-     - 71.80
+     - 69.03
+     - 64.50
+     - 66.85
+     - 66.38
    * - HD2 (dBc)
-     - -93.8
-     - -89.5
-     - -90.3
-     - -93.2
+     - -105.0
+     - -88.7
+     - -87.1
+     - -83.2
    * - HD3 (dBc)
-     - -69.85
-     - -66.47
-     - -67.97
-     - -73.58
+     - -70.53
+     - -65.10
+     - -67.33
+     - -67.42
    * - Image at fs/2 - fin (dBc)
-     - -88.37
-     - -87.22
-     - -89.55
-     - -87.90
+     - -89.97
+     - -86.04
+     - -87.52
+     - -80.63
    * - Spur at fs/2 (dBc)
-     - -105.43
-     - -102.19
-     - -99.42
-     - -98.58
+     - -107.85
+     - -107.81
+     - -96.42
+     - -106.84
    * - Offset, path A / B (mV)
-     - 2.40 / 2.39
-     - 1.98 / 1.97
-     - 1.93 / 1.92
-     - 2.86 / 2.85
+     - 1.44 / 1.44
+     - 1.23 / 1.22
+     - 1.18 / 1.16
+     - 1.64 / 1.64
    * - Skew, A - B, systematic (ps)
-     - 0.61
+     - 0.49
      - 0.72
-     - 0.54
-     - 0.66
+     - 0.65
+     - 0.46
    * - Power (mW)
-     - 6.90
-     - 5.83
-     - 5.73
-     - 8.15
+     - 6.88
+     - 5.82
+     - 5.72
+     - 8.12
    * - Model SFDR (dB)
-     - 68.47
-     - 65.27
-     - 67.79
-     - 76.02
+     - 71.00
+     - 67.97
+     - 69.32
+     - 67.21
    * - Model SNDR, with noise (dB)
-     - 66.17
-     - 62.28
-     - 65.97
-     - 70.23
+     - 67.03
+     - 64.24
+     - 67.30
+     - 65.23
 
 The SNDR of the transistor record holds no noise, because ngspice devices
 are silent in transient, while the model's adds the held noise of the noise
-bench. power_80 gates tt alone. At ff_cold (3.6 V) the block takes 8.15 mW.
+bench. power_80 gates tt alone. At ff_cold (3.6 V) the block takes 8.12 mW.
 
 The spectrum at tt is shown below.
 
@@ -730,68 +749,67 @@ gave 0.69 ps against 1.24 ps at the 500 ps step cap.
      - ss_cold
      - ff_cold
    * - SFDR (dB)
-     - 68.75
-     - 66.49
-     - 67.77
-     - 73.27
+     - 69.31
+     - 73.98
+     - 68.79
+     - 67.27
    * - SNDR (dB)
-     - 68.14
-     - 66.18
-     - 67.40
-     - 72.31
+     - 67.90
+     - 71.95
+     - 68.01
+     - 66.41
    * - HD2 (dBc)
-     - -98.9
-     - -108.5
-     - -93.3
-     - -100.5
+     - -93.7
+     - -95.9
+     - -87.1
+     - -86.2
    * - HD3 (dBc)
-     - -68.75
-     - -66.49
-     - -67.77
-     - -73.27
+     - -69.31
+     - -77.46
+     - -68.79
+     - -67.27
    * - Image at fs/2 - fin (dBc)
-     - -90.86
-     - -92.50
-     - -88.86
-     - -87.50
+     - -86.47
+     - -91.36
+     - -97.31
+     - -85.69
    * - Spur at fs/2 (dBc)
-     - -101.31
-     - -102.88
-     - -97.95
-     - -98.45
+     - -95.24
+     - -110.23
+     - -101.16
+     - -96.69
    * - Offset, path A / B (mV)
-     - 2.41 / 2.40
-     - 1.98 / 1.97
-     - 1.94 / 1.92
-     - 2.87 / 2.86
+     - 1.46 / 1.44
+     - 1.23 / 1.23
+     - 1.18 / 1.17
+     - 1.65 / 1.63
    * - Skew, A - B, systematic (ps)
-     - 2.10
-     - 1.88
-     - 1.44
-     - 3.01
+     - 3.86
+     - 1.71
+     - 0.38
+     - 3.60
    * - Power (mW)
      - 0.92
-     - 0.79
+     - 0.78
      - 0.77
-     - 1.09
+     - 1.08
 
-HD3 sets the SFDR at every corner. power_10 gates tt alone, and at ff_cold
-(3.6 V) the mode takes 1.09 mW.
+HD3 sets the SFDR at every corner but ss_hot, where the largest spur is the
+fifth harmonic, folded to bin 3 at -73.98 dBc, with HD3 at -77.46 dBc.
+power_10 gates tt alone, and at ff_cold (3.6 V) the mode takes 1.08 mW.
 
 5.4 SFDR against input frequency
 --------------------------------
 
 The model of each corner's sfdr80 run gives the SFDR at every odd coherent
 bin up to fs/2, with the transistor figure of the same run at 19.375 MHz.
-The lowest model SFDR was 67.6 dB at tt, 61.6 dB at ss_hot, 64.6 dB at
-ss_cold and 74.0 dB at ff_cold, each at 39.4 MHz, the highest bin below
+The lowest model SFDR was 69.3 dB at tt, 62.2 dB at ss_hot, 65.1 dB at
+ss_cold and 67.4 dB at ff_cold, each at 39.4 MHz, the highest bin below
 fs/2. The curves are drawn by ``python3 -m holdwell.plot sweep`` from the
-four sfdr80 run folders of the CI run above. The two points at 38.125 MHz
-come from sfdr80 runs at that tone (61 cycles in 128 samples), made once
-with ``signoff sim`` outside CI on the extracted core. The transistors gave
-70.41 dB at tt and 63.32 dB at ss_hot, and the model of the same runs 67.91
-and 62.09 dB, drawn as crosses. The curves are the model, and only the
-circles are transistor records.
+four sfdr80 run folders of the CI run above. The curves are the model, and
+only the circles are transistor records. Transistor records at 38.125 MHz
+were run only on the design before the TG PMOS was opened first, and are
+not drawn.
 
 .. image:: sfdr80_sweep.png
    :alt: Model SFDR against input frequency at four corners, with transistor points
@@ -799,19 +817,118 @@ circles are transistor records.
 5.5 Matching between the paths
 ------------------------------
 
-The offset row takes the mean held output of path A minus path B at zero
-input over 30 mismatch seeds on the extracted core at tt. The seeds had a
-mean of 0.058 mV and a sigma of 0.342 mV, so abs(mean) + 3 sigma is
-1.083 mV. The model's 200 seeds, with the spreads of each kind of matched
-device described in the model document, gave a mean of 0.018 mV and a sigma
-of 0.385 mV, an image at 3 sigma of -69.6 dBc and a worst SNDR of 60.6 dB.
-The same seeds give a sampling-delay sigma between the paths of 0.639 ps
-(``model_path_delay_sigma_ps``) and a gain sigma of 0.000029
-(``model_path_gain_sigma``).
-These are the model's figures only, and they are not the circuit's. The
-model's spreads leave out the mismatch of each path's own phase drivers,
-which sets most of the gain and delay difference between the paths, and
-with that mismatch the 80 MS/s SFDR fails 60 dB at tt.
+Three benches of the CI run give the match of the paths at tt with the
+kit's mismatch draws on every device, each seed a draw of the whole cell
+(extracted core inside the schematic clock generator, mux, buffer and
+bias).
+
+- ``offset`` (core configuration): the mean held output of path A minus
+  path B at zero input, over 30 seeds.
+- ``mismatch``: the input held at +0.8 V differential for one sample of
+  each path and then at -0.8 V for one more of each, from 50 ohm a side,
+  over 30 seeds. The gain difference is path A's held swing between the two
+  levels less path B's, over their mean, and the skew is path A's delay
+  from its rising clk edges to its cut falling through the logic threshold,
+  less path B's.
+- ``sfdr80_mismatch``: the 80 MS/s record of section 5.2 on seeds 1 to 4.
+
+The model of the sfdr80 bench at tt (model document, section 4) shifts each
+kind of matched device, and each stage of the cut, tg and tgb drivers of
+one path, by its kit sigma, and gives the sigma of the same figures
+between the paths. The table below sets the two side by side.
+
+.. list-table:: Matching between the paths, tt, CI run
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Transistors, 30 seeds (extracted core)
+     - Model (sfdr80, model)
+     - Unit
+   * - Offset, mean
+     - 0.036
+     - -0.019
+     - mV
+   * - Offset, sigma
+     - 0.278
+     - 0.319
+     - mV
+   * - Gain difference, mean
+     - -0.0045
+     - -0.0272 (nominal fit)
+     - %
+   * - Gain difference, sigma
+     - 0.0308
+     - 0.0197
+     - %
+   * - Cut-edge skew, mean
+     - -0.61
+     - -0.05 (nominal fit)
+     - ps
+   * - Cut-edge skew, sigma
+     - 1.62
+     - 1.12
+     - ps
+
+The offset row reads abs(mean) + 3 sigma, 0.870 mV against 2 mV, and
+gain_match 0.0971 % against 0.1 %; a gain difference of 0.1 % alone
+puts the fs/2-fin image at -66 dBc. skew_match, a stretch row, reads 1.62 ps
+against the plan's 2 ps. The model's gain sigma is 0.64 of the
+transistors' and its skew sigma 0.69; its 200 seeds give an image
+at 3 sigma of -66.63 dBc and a worst SNDR of 62.07 dB. Without mismatch
+the model's image is already -72.79 dBc against -89.97 dBc of the
+transistor record, because its two fitted path gains differ by 0.027 %
+(model document, section 4), so its image row says more about the fit
+than about the paths' match.
+
+The 80 MS/s record with mismatch gave the figures below on seeds 1 to 4,
+against 70.53 dB without mismatch (section 5.2).
+
+.. list-table:: 80 MS/s, 19.375 MHz with mismatch, sfdr80_mismatch, tt, extracted core
+   :header-rows: 1
+   :widths: 12 20 17 17 17 17
+
+   * - Seed
+     - Gain difference (%, mismatch)
+     - SFDR (dB)
+     - HD3 (dBc)
+     - Image fs/2-fin (dBc)
+     - Spur at fs/2 (dBc)
+   * - 1
+     - +0.0202
+     - 70.53
+     - -70.53
+     - -77.71
+     - -73.06
+   * - 2
+     - -0.0170
+     - 70.69
+     - -70.69
+     - -81.60
+     - -77.08
+   * - 3
+     - +0.0119
+     - 70.20
+     - -70.20
+     - -74.16
+     - -80.37
+   * - 4
+     - +0.0013
+     - 69.25
+     - -70.03
+     - -82.48
+     - -69.25
+
+HD3 sets the SFDR of seeds 1 to 3 and the spur at fs/2, from the offset
+between the paths, that of seed 4. The four seeds are the row's; the
+largest gain differences of the 30 mismatch seeds are those of seed 27
+(+0.0604 %) and seed 9 (-0.0584 %), which the row does not run. The same
+record with those two draws, run once outside CI from the CI run's deck of
+seed 4 with only the seed changed (ngspice, extracted core, tt), gave
+69.44 dB for seed 27, set by the image at -69.44 dBc, and 70.08 dB for seed
+9, set by HD3, with the image at -72.60 dBc. Their records' path gains
+differ by +0.067 % and -0.047 %, beside the mismatch bench's +0.060 % and
+-0.058 %, so the two benches draw the same devices for a seed.
 
 .. image:: offset_histogram.png
    :alt: Histogram of the inter-path offset over 30 seeds, tt, extracted core
@@ -857,15 +974,15 @@ included, taken from the transient of the spectrum benches.
      - ss_cold
      - ff_cold
    * - 80 MS/s, speed high (sfdr80)
-     - 6.90
-     - 5.83
-     - 5.73
-     - 8.15
+     - 6.88
+     - 5.82
+     - 5.72
+     - 8.12
    * - 10 MS/s, speed low (sfdr10)
      - 0.92
-     - 0.79
+     - 0.78
      - 0.77
-     - 1.09
+     - 1.08
 
 5.8 Bias start-up
 -----------------
@@ -963,8 +1080,8 @@ MOS.
      - 24,528
      - drawn
    * - holdwell_clkgen
-     - 216
-     - 13,156
+     - 272
+     - 15,890
      - estimate
    * - holdwell_mux
      - 8
@@ -980,7 +1097,7 @@ MOS.
      - estimate
    * - Whole block
      -
-     - 47,677
+     - 50,411
      - drawn core plus estimates
 
 The drawn core is shown below.
@@ -1018,65 +1135,65 @@ worst path to 0.05 %.
      - 10 MS/s tt
      - 10 MS/s ss_hot
    * - carry, path A / B (%)
-     - +0.0055 / +0.0051
-     - +0.0268 / +0.0278
-     - +0.0035 / +0.0063
-     - +0.0032 / +0.0054
-     - +0.0008 / +0.0033
-     - +0.0108 / +0.0153
+     - +0.0069 / +0.0052
+     - +0.0240 / +0.0289
+     - -0.0047 / +0.0076
+     - +0.0110 / +0.0217
+     - -0.0023 / +0.0036
+     - +0.0099 / +0.0221
    * - carry2, path A / B (%)
-     - +0.0011 / -0.0014
-     - +0.0004 / -0.0011
-     - +0.0013 / +0.0012
-     - +0.0017 / +0.0008
-     - +0.0005 / -0.0007
-     - +0.0009 / +0.0003
+     - -0.0025 / -0.0073
+     - -0.0031 / -0.0011
+     - -0.0018 / -0.0025
+     - +0.0004 / +0.0219
+     - -0.0081 / +0.0022
+     - +0.0002 / +0.0002
    * - feedthrough, path A / B (%)
-     - -0.0121 / -0.0188
-     - -0.0130 / -0.0180
-     - -0.0118 / -0.0147
-     - -0.0140 / -0.0176
-     - -0.0123 / -0.0175
-     - -0.0123 / -0.0149
+     - -0.0125 / -0.0199
+     - -0.0130 / -0.0177
+     - -0.0152 / -0.0151
+     - -0.0137 / -0.0167
+     - -0.0121 / -0.0177
+     - -0.0115 / -0.0128
    * - aperture, path A / B (%)
-     - -0.0561 / +0.0052
-     - -0.0678 / -0.0671
-     - -0.0569 / +0.0158
-     - -0.0151 / -0.0176
-     - -0.0539 / +0.0068
-     - -0.0676 / -0.0681
+     - -0.0702 / -0.0188
+     - -0.0678 / -0.0612
+     - -0.0614 / -0.0197
+     - -0.0135 / -0.0169
+     - -0.0724 / -0.0189
+     - -0.0690 / -0.0647
    * - settle_ns (ns)
-     - 2.85
-     - 3.12
-     - 2.87
-     - 2.48
-     - 13.85
-     - 15.92
+     - 2.90
+     - 3.20
+     - 2.92
+     - 2.51
+     - 14.11
+     - 16.21
    * - kick_mv (mV)
-     - 438
+     - 400
      - 332
-     - 420
-     - 546
-     - 440
+     - 397
+     - 489
+     - 397
      - 332
    * - kick_steady_mv (mV)
-     - 160
-     - 103
-     - 112
-     - 185
-     - 159
-     - 103
+     - 179
+     - 124
+     - 118
+     - 266
+     - 179
+     - 125
    * - residue_uv at the next edges (uV)
      - 92
      - 814
      - 151
      - 7
-     - 89
+     - 80
      - 491
    * - residue_steady_uv (uV)
-     - 0.23
-     - 0.28
-     - 0.20
+     - 0.24
+     - 0.40
+     - 0.17
      - 0.20
      - 0.01
      - 0.02
@@ -1088,23 +1205,24 @@ worst path to 0.05 %.
      - 0
      - 0
    * - Gain, settled output step over 1.8 V, path A / B
-     - 0.9427 / 0.9427
-     - 0.9421 / 0.9421
-     - 0.9417 / 0.9417
-     - 0.9428 / 0.9427
-     - 0.9440 / 0.9440
-     - 0.9442 / 0.9442
+     - 0.9667 / 0.9666
+     - 0.9660 / 0.9660
+     - 0.9671 / 0.9671
+     - 0.9679 / 0.9680
+     - 0.9681 / 0.9682
+     - 0.9682 / 0.9682
 
-The first sample after a change is within 0.028 % of its level, so no
+The first sample after a change is within 0.029 % of its level, so no
 sample after a channel change is invalid (``invalid_samples``). The largest
 carry comes from changes 2 ns before the edge at ss_hot, where the input
 pins are still 0.8 mV from their sources at the edge (``residue_uv``); a
-change in mid-hold or 1.6 ns after the edge leaves at most 0.0054 %. The gain from the input step to
-the settled output step is 0.942 to 0.944 on both paths: the buffer gates
+change in mid-hold or 1.6 ns after the edge leaves at most 0.0106 %
+(ff_cold). The gain from the input step to
+the settled output step is 0.966 to 0.968 on both paths: the buffer gates
 share each sample with the hold capacitors, (1 - k) with k about 0.05
 (``model_k_a`` and ``model_k_b`` of the sfdr80 run), times the follower
 gain. The kickback at the input pins after a full-scale change is up to
-546 mV (ff_cold) and up to 185 mV each period with a steady input; it has
+489 mV (ff_cold) and up to 266 mV each period with a steady input; it has
 settled to under 1 uV at the sampling edge whenever the input has been
 steady for a period.
 
@@ -1131,61 +1249,61 @@ edge. All figures below are from the CI run, extracted core.
      - ss_cold
      - ff_cold
    * - k, path A / B
-     - 0.0528 / 0.0531
-     - 0.0487 / 0.0487
-     - 0.0485 / 0.0488
-     - 0.0581 / 0.0583
+     - 0.0530 / 0.0532
+     - 0.0488 / 0.0488
+     - 0.0486 / 0.0489
+     - 0.0582 / 0.0584
    * - Gain at DC, path A / B (model fit)
-     - 0.9416 / 0.9417
-     - 0.9406 / 0.9414
-     - 0.9406 / 0.9409
-     - 0.9434 / 0.9433
+     - 0.9658 / 0.9658
+     - 0.9655 / 0.9661
+     - 0.9663 / 0.9663
+     - 0.9665 / 0.9666
    * - Gain at 19.375 MHz, 80 MS/s
-     - 0.9418
-     - 0.9405
-     - 0.9408
-     - 0.9425
+     - 0.9656
+     - 0.9642
+     - 0.9660
+     - 0.9673
    * - Gain at 3.906 MHz, 10 MS/s
-     - 0.9441
-     - 0.9443
-     - 0.9436
-     - 0.9441
+     - 0.9682
+     - 0.9682
+     - 0.9690
+     - 0.9693
    * - Output common mode, 80 MS/s (V)
-     - 1.796
-     - 1.803
-     - 1.879
-     - 1.788
+     - 1.679
+     - 1.715
+     - 1.789
+     - 1.636
    * - voutp lowest / highest, 80 MS/s (V)
-     - 1.321 / 2.263
-     - 1.330 / 2.271
-     - 1.407 / 2.348
-     - 1.313 / 2.255
+     - 1.197 / 2.163
+     - 1.234 / 2.198
+     - 1.307 / 2.273
+     - 1.153 / 2.121
    * - voutn lowest / highest, 80 MS/s (V)
-     - 1.319 / 2.261
-     - 1.329 / 2.269
-     - 1.405 / 2.346
-     - 1.310 / 2.252
+     - 1.196 / 2.161
+     - 1.233 / 2.196
+     - 1.306 / 2.272
+     - 1.152 / 2.119
    * - Output common mode, 10 MS/s (V)
-     - 1.575
-     - 1.558
-     - 1.675
-     - 1.594
+     - 1.459
+     - 1.469
+     - 1.585
+     - 1.441
    * - voutp lowest / highest, 10 MS/s (V)
-     - 1.100 / 2.044
-     - 1.083 / 2.028
-     - 1.202 / 2.146
-     - 1.117 / 2.061
+     - 0.975 / 1.945
+     - 0.986 / 1.955
+     - 1.102 / 2.072
+     - 0.957 / 1.927
    * - voutn lowest / highest, 10 MS/s (V)
-     - 1.098 / 2.041
-     - 1.082 / 2.025
-     - 1.201 / 2.143
-     - 1.115 / 2.057
+     - 0.975 / 1.942
+     - 0.986 / 1.953
+     - 1.102 / 2.069
+     - 0.957 / 1.924
 
 The output common mode follows the followers' gate-source voltage, so it
 is about 0.2 V lower in speed low, where their current is an eighth. The
-differential gain changes by under 0.4 % over corners and modes, and the
-two paths agree to 0.0008 in gain. The first sample after a full-scale
-channel change is within 0.028 % of its level (section 5.11), so no sample
+differential gain changes by under 0.6 % over corners and modes, and the
+two paths agree to 0.0006 in gain. The first sample after a full-scale
+channel change is within 0.029 % of its level (section 5.11), so no sample
 after a change needs to be discarded.
 
 5.13 Source resistance
@@ -1238,7 +1356,7 @@ at 50 ohm.
      - 7,060
 
 The source must also take the kickback of section 5.11 at each change of
-path, up to 546 mV at the pins after a full-scale change with 50 ohm.
+path, up to 489 mV at the pins after a full-scale change with 50 ohm.
 
 6. Open items
 =============
@@ -1261,8 +1379,9 @@ project's list of pending items, with the figure that keeps it open.
      - The follower current sources stay in saturation, but with less
        margin than the plan asks
    * - bottom-plate-excursion
-     - -0.421 V at ff_cold (path_bottom, extracted core); -0.408 V in the
-       crossing of fast devices with slow passives
+     - -0.411 V at ss_hot and -0.529 V at ff_cold (path_bottom, extracted
+       core); -0.408 V in the crossing of fast devices with slow passives,
+       run on the design before the TG PMOS was opened first
      - -0.3 V (plan)
      - The floating bottom plates dip below vss for under a nanosecond at
        the cut. The leakage this causes is in every whole-cell figure
@@ -1273,23 +1392,26 @@ project's list of pending items, with the figure that keeps it open.
      - A fault of the extraction tool, the same on both paths. Offset moved
        from 1.107 to 1.098 mV with it
    * - model-cpu
-     - 10.50 CPU-minutes at tt (sfdr80, CI run)
+     - 18.11 CPU-minutes at tt (sfdr80, CI run)
      - 4 (plan)
      - The block benches and model cost more than the plan allows
    * - cpu-budget
-     - 369.3 CPU-minutes (whole CI run)
+     - 327.1 CPU-minutes (whole CI run)
      - 220 (plan)
      - The simulations of the CI run cost more than the plan allows
    * - model-spread
-     - ``model_sfdr_spread_db`` 3.91 dB at ff_cold (sfdr80, CI run)
-     - within the row's 3 dB
-     - The model's SFDR at ff_cold depends on which staircase levels it is
+     - ``model_sfdr_spread_db`` 1.59 dB at ss_hot, where
+       ``model_error_db`` is 2.88 dB (sfdr80, CI run)
+     - every refit within the row's 3 dB
+     - The model's SFDR at ss_hot depends on which staircase levels it is
        fitted from. A longer staircase is not built yet
-   * - skew-spread
-     - ``model_path_delay_sigma_ps`` 0.639 ps at tt (sfdr80, CI run)
-     - a bench measurement
-     - The model's skew spread is still a hand formula, not a measurement of
-       the edge-stage devices in the spread bench
+   * - model-match
+     - ``model_gain_difference_sigma_pct`` 0.0197 % against 0.0308 % of
+       the transistor seeds, ``model_cut_skew_sigma_ps`` 1.12 ps against
+       1.62 ps (sfdr80 and mismatch, CI run)
+     - the transistor seeds' sigma
+     - The model's spreads give about two thirds of the paths' gain and skew
+       sigma, and the cause of the rest is not traced
    * - model-carry
      - none
      - the step testbenches' figures

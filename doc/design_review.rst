@@ -406,8 +406,9 @@ findings on the drawn core are listed below.
 Reviewers read the model with its command bench and the documents as the SAR
 team would. One applied eight changes to the model's fitting code on a copy
 and ran the tests against each. Their findings are listed below with the run
-or test that covers each. DR-24 and the longer staircase of DR-21 are still
-open.
+or test that covers each. The longer staircase of DR-21 is still open. The
+last two rows are the faults of two issues met after the reviews, each
+named by its issue.
 
 .. list-table:: Review of the model and the datasheet
    :header-rows: 1
@@ -449,9 +450,11 @@ open.
      - The skew spread is a hand formula that leaves out the mobility and
        drive terms and overstates M0's length term.
      - serious
-     - Not built. The spread bench does not yet shift the edge-stage
-       devices.
-     - Open.
+     - The level benches shift each sampling-edge, tg and tgb stage of one
+       path and read its cut crossing. M0's delay share is still the
+       formula, because M0 does not move the cut crossing.
+     - ``model_cut_skew_sigma_ps`` beside ``skew_match`` in the CI run, and
+       the level-share tests in pytest.
    * - DR-25
      - Slot timing and the common mode were Python defaults, so a changed
        release gave wrong spreads without an error.
@@ -494,9 +497,18 @@ open.
      - DR-3's coverage names the model's spread bench alone, the skew rows
        say systematic, and the model's delay and gain sigma are given.
      - This table (DR-3) and datasheet sections 4.5 and 5.5.
-   * - DR-35
+   * - Issue 24
      - The model's delay and gain sigma were read as the paths' matching,
-       though they leave out each path's own phase drivers.
+       though they left out each path's own phase drivers.
      - serious
-     - The documents say the figures are not the circuit's.
+     - The documents said the figures were not the circuit's, until the
+       fix of issue 23.
      - Datasheet sections 4.5, 5.1 and 5.5, and the README.
+   * - Issue 23
+     - Each path's own tg and tgb chains set its gain, 0.22 % sigma apart
+       under mismatch.
+     - serious
+     - TG PMOS opened first, driver stages split in four; mismatch rows
+       and driver spreads added.
+     - ``gain_match``, ``skew_match`` and ``sfdr_80_mismatch`` in the CI
+       run.

@@ -45,56 +45,56 @@ table.
      - function_tt
      - function
      - held_error_mv
-     - 0.44
-     - 10.32
+     - 0.40
+     - 10.47
    * - mux_switch_b
      -
      - sfdr80
      - offset_a_mv
-     - 2.40
-     - 2.67
+     - 1.44
+     - 1.73
    * - mux_switch_b
      -
      - sfdr80
      - offset_b_mv
-     - 2.39
-     - -14.39
+     - 1.44
+     - -15.97
    * - mux_switch_b
      -
      - sfdr80
      - image_dbc
-     - -88.4
-     - -55.5
+     - -90.0
+     - -55.9
    * - mux_switch_b
      -
      - sfdr80
      - half_rate_dbc
-     - -105.4
-     - -37.9
+     - -107.9
+     - -37.8
    * - mux_switch_b
      - sfdr_80
      - sfdr80
      - sfdr_db
-     - 69.85
-     - 37.87
+     - 70.53
+     - 37.77
    * - mux_switch_b
      -
      - sfdr80 (model)
      - model_offset_a_mv
-     - 2.38
-     - 2.72
+     - 1.42
+     - 1.74
    * - mux_switch_b
      -
      - sfdr80 (model)
      - model_offset_b_mv
-     - 2.38
-     - -14.25
+     - 1.46
+     - -15.82
    * - mux_switch_b
      - model_sfdr
      - sfdr80 (model)
      - model_sfdr_db
-     - 68.47
-     - 37.94
+     - 71.00
+     - 37.86
    * - speed_switch
      - power_10
      - sfdr10
@@ -105,21 +105,21 @@ table.
      - sfdr_10
      - sfdr10
      - sfdr_db
-     - 68.75
-     - 69.54
+     - 69.31
+     - 69.13
 
-Under the mux fault the offsets of the two paths move apart by 16.8 mV, and
+Under the mux fault the offsets of the two paths move apart by 17.7 mV, and
 the half-rate spur sets the SFDR. The model of the same sfdr80 run, fitted
 from its block benches in the patched copy, moves its per-path offsets with
-the transistors (2.72 and -14.25 mV against 2.67 and -14.39 mV), and its
-SFDR stays within 0.07 dB of theirs. The speed fault raises the 10 MS/s
-power by a factor of 4.7 and leaves sfdr_10 met, 0.8 dB above its figure
-without the fault, because the followers then run at the 80 MS/s current.
+the transistors (1.74 and -15.82 mV against 1.73 and -15.97 mV), and its
+SFDR stays within 0.09 dB of theirs. The speed fault raises the 10 MS/s
+power by a factor of 4.7 and leaves sfdr_10 met, 0.18 dB below its figure
+without the fault, with the followers at the 80 MS/s current.
 
 The figures without a fault are those of the clean-clone CI run of the
 present design. The function and sfdr10 figures with a fault are from the
 faults check of that run, whose reruns in patched copies caught the mux
-fault by ``spec:function_tt`` at 10.32 mV and the speed fault by
+fault by ``spec:function_tt`` at 10.47 mV and the speed fault by
 ``spec:power_10`` at 4.32 mW. The sfdr80 figures with the mux fault are from
 one ``signoff sim`` run at tt in a patched copy of the same design, because
 the faults check reruns only the row it is aimed at.

@@ -116,198 +116,314 @@ committed with this document. ``model_sfdr`` limits ``model_error_db`` to 3 dB a
      - ss_cold
      - ff_cold
    * - sfdr_db, transistors
-     - 69.85
-     - 66.47
-     - 67.97
-     - 73.58
+     - 70.53
+     - 65.10
+     - 67.33
+     - 67.42
    * - model_sfdr_db
-     - 68.47
-     - 65.27
-     - 67.79
-     - 76.02
+     - 71.00
+     - 67.97
+     - 69.32
+     - 67.21
    * - model_error_db
-     - 1.38
-     - 1.21
-     - 0.18
-     - 2.44
-   * - hd3_dbc, transistors
-     - -69.85
-     - -66.47
-     - -67.97
-     - -73.58
-   * - model_hd3_dbc
-     - -68.47
-     - -65.27
-     - -67.79
-     - -76.02
-   * - image_dbc, transistors
-     - -88.37
-     - -87.22
-     - -89.55
-     - -87.90
-   * - model_image_dbc
-     - -75.34
-     - -68.60
-     - -75.05
-     - -79.82
-   * - half_rate_dbc, transistors
-     - -105.43
-     - -102.19
-     - -99.42
-     - -98.58
-   * - model_half_rate_dbc
-     - -95.30
-     - -104.76
-     - -91.38
-     - -89.18
-   * - offset_a_mv, transistors
-     - 2.40
+     - 0.47
+     - 2.88
      - 1.98
-     - 1.93
-     - 2.86
+     - 0.20
+   * - hd3_dbc, transistors
+     - -70.53
+     - -65.10
+     - -67.33
+     - -67.42
+   * - model_hd3_dbc
+     - -71.00
+     - -67.97
+     - -69.32
+     - -67.21
+   * - image_dbc, transistors
+     - -89.97
+     - -86.04
+     - -87.52
+     - -80.63
+   * - model_image_dbc
+     - -72.79
+     - -70.38
+     - -78.00
+     - -72.68
+   * - half_rate_dbc, transistors
+     - -107.85
+     - -107.81
+     - -96.42
+     - -106.84
+   * - model_half_rate_dbc
+     - -93.20
+     - -100.87
+     - -91.79
+     - -95.04
+   * - offset_a_mv, transistors
+     - 1.44
+     - 1.23
+     - 1.18
+     - 1.64
    * - model_offset_a_mv
-     - 2.38
-     - 1.97
-     - 1.91
-     - 2.84
+     - 1.42
+     - 1.19
+     - 1.14
+     - 1.60
    * - offset_b_mv, transistors
-     - 2.39
-     - 1.97
-     - 1.92
-     - 2.85
+     - 1.44
+     - 1.22
+     - 1.16
+     - 1.64
    * - model_offset_b_mv
-     - 2.38
-     - 1.94
-     - 1.88
-     - 2.82
+     - 1.46
+     - 1.18
+     - 1.12
+     - 1.58
    * - model_k_a, model_k_b
-     - 0.0528, 0.0531
-     - 0.0487, 0.0487
-     - 0.0485, 0.0488
-     - 0.0581, 0.0583
+     - 0.0530, 0.0532
+     - 0.0488, 0.0488
+     - 0.0486, 0.0489
+     - 0.0582, 0.0584
 
 HD3 sets the SFDR at every corner, in the transistors and in the model.
 The image is the weakest term, because the record's image is the small
-difference of two nearly equal paths: at ss_hot the model puts it 18.6 dB
-higher than the transistors, still 3.3 dB below the model's HD3. At ff_cold
-the model's HD3 is 2.4 dB lower than the transistors', the largest error of
-the four corners. k is about 0.05 at every corner and matches between the
-paths within 0.0003; with the buffer equalised it is a gain of 1 - k, the
+difference of two nearly equal paths: at tt the model puts it 17.2 dB
+higher than the transistors and at ss_hot 15.7 dB higher, there 2.4 dB
+below the model's HD3. At ss_hot the model's HD3 is 2.88 dB lower than the
+transistors', the largest error of the four corners and 0.12 dB inside
+the row's 3 dB. k is about 0.05 at every corner and matches between the
+paths within 0.0004; with the buffer equalised it is a gain of 1 - k, the
 same for both paths.
 
 The model then gives SFDR against input frequency up to fs/2, which no
 transistor record in CI covers. From the same four runs
 (``python3 -m holdwell.plot sweep`` on the CI run's sfdr80 folders), the
-lowest model SFDR was 67.6 dB at tt, 61.6 dB at ss_hot, 64.6 dB at ss_cold
-and 74.0 dB at ff_cold, each at 39.4 MHz, where the tracking time constant
+lowest model SFDR was 69.3 dB at tt, 62.2 dB at ss_hot, 65.1 dB at ss_cold
+and 67.4 dB at ff_cold, each at 39.4 MHz, where the tracking time constant
 at ss_hot leaves the least margin.
 
-Two sfdr80 runs at a tone near fs/2 (61 cycles in 128 samples, 38.125 MHz),
-made once with ``signoff sim`` outside CI on a copy whose record deck and
-command bench had that tone, check the curves there. The transistors gave
-70.41 dB at tt and 63.32 dB at ss_hot, and the model of the same runs
-67.91 and 62.09 dB, an error of 2.50 and 1.23 dB. Both are drawn as points
-on the plot of SFDR against input frequency in the datasheet.
+Two sfdr80 runs at a tone near fs/2 (61 cycles in 128 samples, 38.125 MHz)
+were made once with ``signoff sim`` outside CI, on the design before the TG
+PMOS was opened first. The transistors gave 70.41 dB at tt and 63.32 dB at
+ss_hot, and the model of the same runs 67.91 and 62.09 dB, an error of 2.50
+and 1.23 dB. They were not run again on the present design and are no
+longer drawn.
 
 The agreement rests on a staircase of nine levels, and a seven-level trial
 once moved the model's HD3 by 3.07 dB. The command therefore refits the
 model leaving out one level at a time, from the same staircase and without
 more simulation, and prints the spread of ``model_sfdr_db`` over the full
 fit and the nine refits as ``model_sfdr_spread_db``. In the CI run it was
-1.21 dB at tt, 0.68 dB at ss_hot, 0.59 dB at
-ss_cold and 3.91 dB at ff_cold. At ff_cold the spread is wider
-than the row's 3 dB, so the agreement there depends on which levels the
-staircase holds. A longer staircase with steps of both signs for each path
-has not been built, and the item ``model-spread`` stays on the pending list.
+1.71 dB at tt, 1.59 dB at ss_hot, 0.70 dB at ss_cold and 1.24 dB at
+ff_cold. At ss_hot, where ``model_error_db`` is 2.88 dB, a spread of
+1.59 dB leaves room for a refit beyond the row's 3 dB, so the agreement
+there depends on which levels the staircase holds. A longer staircase with
+steps of both signs for each path has not been built, and the item
+``model-spread`` stays on the pending list.
 
 4. Mismatch spreads
 ===================
 
-At tt the command also runs ``model_spread``. Each kind of matched device is
-moved, in a slot of two periods around one of its path's samples, by its kit
-sigma: a threshold shift A / sqrt(WL) combined with the channel
-charge moved by a 3 nm length error, through a series source on the gates of
-that kind only. A shift at the hold node reaches the held output through the
-mux sharing and the buffer, so the change of the held output against the
+At tt the command also runs three spread benches. Each shifts devices by
+their kit sigma, one slot of two periods at a time around one of its path's
+samples, through a series source on the gates of the shifted devices only.
+A device's kit sigma is a threshold shift A / sqrt(WL) combined with the
+shift that moves it as far as a 3 nm length error does: its channel charge
+for a switch, its square-law current at full overdrive for a logic gate.
+
+The offset bench (``model_spread``, zero input) moves each kind of matched
+device of the core and the mux. The change of the held output against the
 nominal slots is divided by the buffer gain and by 1 - k of its path, then
 scaled by sqrt(sides / instances), to give that kind's share of the per-path
-offset sigma at the hold node, where the model adds it. The hold capacitor's share is the common-mode pedestal times
-the cap_cmim ratio sigma of four units. The sampling delay's sigma is each
-sampling-edge stage's input-referred shift over the slope of its input at
-the edge. The shares are summed in quadrature, and the gain sigma follows k
-through the top-plate load ratio.
+offset sigma at the hold node, where the model adds it. The hold
+capacitor's offset share is the common-mode pedestal times the cap_cmim
+ratio sigma of four units. Five kinds are moved on path A (TG NMOS and PMOS,
+dummy NMOS and PMOS, mux switch) and three on path B (M7 NMOS and PMOS, M0),
+each B kind in the slot of an A kind and around path B's sample one period
+after path A's. The two paths are drawn alike, so a kind's effect on B
+stands for its effect on A. The mux switch has a slot of its own, the last
+before the closing nominal slot: its gate steps reach the buffer gates,
+which path B drives while they happen, so path B's readings of that slot
+and of the one before it are not used. The bench has seven slots of 25 ns,
+252 ns in all.
 
-Five kinds are moved on path A (TG NMOS and PMOS, dummy NMOS and PMOS, mux
-switch) and three on path B (M7 NMOS and PMOS, M0), each B kind in the slot
-of an A kind and around path B's sample one period after path A's. The two
-paths are drawn alike, so a kind's effect on B stands for its effect on A.
-The mux switch has a slot of its own, the last before the closing nominal
-slot: its gate steps reach the buffer gates, which path B drives while they
-happen, so path B's readings of that slot and of the one before it are not
-used. The bench has seven slots of 25 ns, 252 ns in all. Section 7 gives its
-A/B against the earlier bench of ten slots with every kind on path A.
+The level benches (``model_spread_level``) run the same way twice, with the
+input held at +0.8 V and at -0.8 V differential. Each path's held swing
+between the two runs, referred to the hold node, gives the gain share of
+each shifted device, and the delay from the clock edge to its cut falling
+gives the delay share. They shift the active device of each stage of one
+path's cut, tg and tgb drivers in that path's own copy of
+``holdwell_phases`` (the steering NAND, the cut-off NAND, the three cut
+stages, the first gap stage, tgoff, and the tgon, tg and tgb stages), and
+the TG NMOS, dummy NMOS and M0 kinds of the core. Where a stage is four
+inverters in parallel, one instance is shifted and its share is scaled by
+the root of four, because the instances draw apart. The hold capacitor's
+gain share follows k through the top-plate load ratio. The remaining kinds
+(M7 NMOS and PMOS, TG PMOS, dummy PMOS) moved the gain by 6.4 ppm and less
+in a trial run on an earlier order of the tg and tgb chains, and all
+together the per-path gain sigma by 0.4 %; in the same kind of run the last
+aux and auxb stages moved it by 5.1 and 1.5 ppm and the cut edge by 0.006
+and 0.012 ps, within the change between the two nominal slots. Three
+slots at the start let the held swing settle after the reset samples and
+are not read. Each level deck takes reltol 1e-5, because at 1e-4 the held
+output of path B moved by about 120 ppm of its swing from one slot to the
+next with nothing shifted.
 
-The table below gives the shares of the last clean-clone CI run at tt
-(sfdr80, model), on the present design with twelve input NMOS and five PMOS
-a side and the buffer equalised.
+The table below gives the shares of the CI run at tt (sfdr80, model).
 
-.. list-table:: Per-path sigma of each kind, tt
+.. list-table:: Per-path sigma of each device or kind, tt, CI run
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 20 20 20
 
-   * - Kind
+   * - Device or kind
      - Offset share (uV)
+     - Gain share (ppm)
      - Delay share (ps)
-   * - Dummy NMOS
-     - 179.6
-     -
-   * - Mux switch
-     - 154.8
-     -
-   * - M7 NMOS (on path B)
-     - 143.3
-     -
    * - TG NMOS
-     - 82.1
+     - 82.8
+     - 46.6
+     -
+   * - TG PMOS
+     - 1.2
+     -
+     -
+   * - Dummy NMOS
+     - 42.0
+     - 27.9
+     -
+   * - Dummy PMOS
+     - 2.5
+     -
+     -
+   * - M7 NMOS (offset on path B)
+     - 161.0
+     -
+     -
+   * - M7 PMOS (offset on path B)
+     - 1.0
+     -
+     -
+   * - M0 (offset on path B, level runs on path B)
+     - 1.2
+     - 18.6
+     - 0.224 (formula)
+   * - Mux switch
+     - 160.9
+     -
      -
    * - Ch units
-     - 65.5
+     - 2.6
+     - 29.1 (k ratio)
      -
-   * - TG PMOS, dummy PMOS, M7 PMOS, M0
-     - 0.6 to 5.5
-     - 0.22 (M0)
-   * - Sampling-edge gates, four stages
+   * - Steering NAND, NMOS
      -
-     - 0.26, 0.36, 0.27, 0.30
+     - 1.1
+     - 0.294
+   * - Cut-off NAND, PMOS (level runs on path B)
+     -
+     - 3.1
+     - 0.394
+   * - cut1 stage, NMOS
+     -
+     - 2.7
+     - 0.406
+   * - cut2 stage, PMOS (level runs on path B)
+     -
+     - 5.9
+     - 0.324
+   * - cut3 stage, NMOS
+     -
+     - 0.0
+     - 0.254
+   * - First gap stage, NMOS (level runs on path B)
+     -
+     - 2.5
+     - 0.017
+   * - tgoff stage, PMOS
+     -
+     - 25.2
+     - 0.005
+   * - tgon stage, NMOS, four (level runs on path B)
+     -
+     - 80.9
+     - 0.010
+   * - tg1 stage, PMOS, four
+     -
+     - 30.9
+     - 0.005
+   * - tg stage, NMOS, four (level runs on path B)
+     -
+     - 43.5
+     - 0.009
+   * - tgb1 stage, NMOS, four
+     -
+     - 57.2
+     - 0.005
+   * - tgb stage, PMOS, four (level runs on path B)
+     -
+     - 43.1
+     - 0.004
    * - Total per path
-     - 296.4
-     - 0.64
+     - 245.8
+     - 139
+     - 0.792
 
 The 200 seeds of the model draw offset, delay and gain of each path from
-these sigmas, with noise, at the record's tone. The model's inter-path
-offset came out at a mean of 0.018 mV and a sigma of 0.385 mV, against
-0.058 and 0.342 mV of the 30 transistor seeds of the offset row (offset
-bench, extracted core, tt, same CI run). The worst SNDR of the 200 seeds
-was 60.6 dB (``model_sndr``, at least 58 dB) and the image at 3 sigma
--69.6 dBc (``model_image``, at most -66 dBc). Both rows are stretch rows
-and gate nothing. The resolution of the spread bench, the larger change of
-the two paths between its two nominal slots, was 2.0 uV.
+these sigmas, with noise, at the record's tone. Between the paths the model
+gives the sigma of the gain difference and of the cut-edge skew, which the
+mismatch bench measures on 30 transistor seeds of the same CI run
+(datasheet, section 5.5):
 
-Before each share was divided by the buffer gain and 1 - k, the same bench
-gave 0.362 mV. The division raises every share but the hold capacitor's by
-about 1.06, so the model now lies 12 % above the transistor seeds instead
-of 6 %. The sigma of 30 seeds is itself known only to about 13 % (one
-sigma), so the two agree within the seeds' own spread.
+.. list-table:: Model against the transistor seeds, tt, CI run
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Between the paths
+     - Model (sfdr80, model)
+     - Transistors, 30 seeds (extracted core)
+     - Unit
+   * - Offset, sigma
+     - 0.319
+     - 0.278
+     - mV
+   * - Gain difference, sigma
+     - 0.0197
+     - 0.0308
+     - %
+   * - Cut-edge skew, sigma
+     - 1.12
+     - 1.62
+     - ps
+
+The model gives 0.64 of the transistors' gain-difference sigma and 0.69 of their skew sigma. The cause of the rest was not traced: the model shifts one switching device a stage by the kit's threshold and length sigma, while the kit draws every device of the whole cell, and the sum leaves out any correlation between the shares. The sigma of 30 seeds is itself known only to about 13 %
+(one sigma). The hand formula that the delay sigma came from before, each
+edge stage's input-referred shift over the slope of its input, gives
+0.633 ps a path (``model_path_delay_hand_sigma_ps``) against the
+measured 0.792 ps. The worst SNDR of the 200 seeds was
+62.07 dB (``model_sndr``, at least 58 dB) and the image at 3 sigma
+-66.63 dBc (``model_image``, at most -66 dBc); both rows are stretch
+rows and gate nothing. The resolution of the offset bench, the larger change
+of the two paths between its two nominal slots, was 3.6 uV, and that
+of the level benches 3.0 ppm of gain and 0.010 ps of delay.
+
+Without mismatch the model's image at tt is -72.79 dBc (``model_image_dbc``)
+against -89.97 dBc of the transistor record of the same run. Its fitted
+path gains differ by 0.027 % (``model_gain_a`` and ``model_gain_b``, and
+0.035 to 0.067 % at the other corners), where the record's differ by
+0.0024 %, so at tt the fit's own gain difference is about as large as the
+mismatch sigma of the transistor seeds, and ``model_image`` rests on it as
+much as on the spreads.
 
 5. Under the mux fault
 ======================
 
 With the planted fault that leaves out one of path B's B+ mux switches,
 the same command at tt (``signoff sim`` in a patched copy of the present
-design) gave a model per-path offset of 2.72 mV for path A and -14.25 mV for
-path B, against 2.38 and 2.38 mV without it (CI run), and the transistor
-record gave 2.67 and -14.39 mV. The model's SFDR was 37.94 dB against
-37.87 dB, both set by the half-rate spur.
+design) gave a model per-path offset of 1.74 mV for path A and -15.82 mV for
+path B, against 1.42 and 1.46 mV without it (CI run), and the transistor
+record gave 1.73 and -15.97 mV. The model's SFDR was 37.86 dB against
+37.77 dB, both set by the half-rate spur.
 
 6. Attempts
 ===========
@@ -465,6 +581,14 @@ moved ``model_error_db`` from 1.07 to 1.99 dB (the model's HD3 from -66.98
 to -70.05 dBc), against a tenth of the margin, 0.19 dB, and at ss_hot path A
 kept only five undisturbed samples, so the fit stopped with its error. The
 staircase keeps nine levels.
+
+The clean-clone CI run of the matching work, on a faster machine (the
+record took 11.8 to 13.4 CPU-minutes a corner), gave ``model_cpu_min``
+18.11 at tt and 2.89 to 3.20 elsewhere. At tt the two level runs of the
+spread bench took 6.30 and 6.73 of it, the offset spread bench 1.74 and the
+static staircase 2.89. The other corners meet the plan's 4 CPU-minutes; tt
+misses it by the level runs, and the item stays in the pending list
+(model-cpu).
 
 8. Tests of the fitting code
 ============================

@@ -268,65 +268,65 @@ the worst position of its path, signed. The rows ``carry`` and
      - 10 MS/s tt
      - 10 MS/s ss_hot
    * - carry, path A / B (%)
-     - +0.0055 / +0.0051
-     - +0.0268 / +0.0278
-     - +0.0035 / +0.0063
-     - +0.0032 / +0.0054
-     - +0.0008 / +0.0033
-     - +0.0108 / +0.0153
+     - +0.0069 / +0.0052
+     - +0.0240 / +0.0289
+     - -0.0047 / +0.0076
+     - +0.0110 / +0.0217
+     - -0.0023 / +0.0036
+     - +0.0099 / +0.0221
    * - carry2, path A / B (%)
-     - +0.0011 / -0.0014
-     - +0.0004 / -0.0011
-     - +0.0013 / +0.0012
-     - +0.0017 / +0.0008
-     - +0.0005 / -0.0007
-     - +0.0009 / +0.0003
+     - -0.0025 / -0.0073
+     - -0.0031 / -0.0011
+     - -0.0018 / -0.0025
+     - +0.0004 / +0.0219
+     - -0.0081 / +0.0022
+     - +0.0002 / +0.0002
    * - feedthrough, path A / B (%)
-     - -0.0121 / -0.0188
-     - -0.0130 / -0.0180
-     - -0.0118 / -0.0147
-     - -0.0140 / -0.0176
-     - -0.0123 / -0.0175
-     - -0.0123 / -0.0149
+     - -0.0125 / -0.0199
+     - -0.0130 / -0.0177
+     - -0.0152 / -0.0151
+     - -0.0137 / -0.0167
+     - -0.0121 / -0.0177
+     - -0.0115 / -0.0128
    * - aperture, path A / B (%)
-     - -0.0561 / +0.0052
-     - -0.0678 / -0.0671
-     - -0.0569 / +0.0158
-     - -0.0151 / -0.0176
-     - -0.0539 / +0.0068
-     - -0.0676 / -0.0681
+     - -0.0702 / -0.0188
+     - -0.0678 / -0.0612
+     - -0.0614 / -0.0197
+     - -0.0135 / -0.0169
+     - -0.0724 / -0.0189
+     - -0.0690 / -0.0647
    * - settle_ns (ns)
-     - 2.85
-     - 3.12
-     - 2.87
-     - 2.48
-     - 13.85
-     - 15.92
+     - 2.90
+     - 3.20
+     - 2.92
+     - 2.51
+     - 14.11
+     - 16.21
    * - kick_mv (mV)
-     - 438
+     - 400
      - 332
-     - 420
-     - 546
-     - 440
+     - 397
+     - 489
+     - 397
      - 332
    * - kick_steady_mv (mV)
-     - 160
-     - 103
-     - 112
-     - 185
-     - 159
-     - 103
+     - 179
+     - 124
+     - 118
+     - 266
+     - 179
+     - 125
    * - residue_uv at the next edges (uV)
      - 92
      - 814
      - 151
      - 7
-     - 89
+     - 80
      - 491
    * - residue_steady_uv (uV)
-     - 0.23
-     - 0.28
-     - 0.20
+     - 0.24
+     - 0.40
+     - 0.17
      - 0.20
      - 0.01
      - 0.02
@@ -338,21 +338,22 @@ the worst position of its path, signed. The rows ``carry`` and
      - 0
      - 0
    * - Gain, settled output step over 1.8 V, path A / B
-     - 0.9427 / 0.9427
-     - 0.9421 / 0.9421
-     - 0.9417 / 0.9417
-     - 0.9428 / 0.9427
-     - 0.9440 / 0.9440
-     - 0.9442 / 0.9442
+     - 0.9667 / 0.9666
+     - 0.9660 / 0.9660
+     - 0.9671 / 0.9671
+     - 0.9679 / 0.9680
+     - 0.9681 / 0.9682
+     - 0.9682 / 0.9682
 
 Against the starting design (section 3), the carry fell from 4.12 to 4.86 %
-to at most 0.028 %, the second sample from 0.17 to 0.24 % to at most
-0.0017 %, the hold feedthrough from 0.37 to 0.43 % to at most 0.019 %, and
-the samples invalid after a change from two to none. The largest carry is
-that of a change 2 ns before the edge at ss_hot (0.027 to 0.028 %), where
-the input pins are still 0.8 mV from their sources at the edge; changes in
-mid-hold and just after the TGs open leave at most 0.0054 %. The aperture
-figure, a change 1.6 ns after the edge, is 0.054 to 0.068 % at tt, ss_hot
-and ss_cold, above half an LSB. It is not a row of the project: the
-datasheet states that a channel change must wait until mid-hold, and the
+to at most 0.029 %, the second sample from 0.17 to 0.24 % to at most
+0.022 % (ff_cold, path B), the hold feedthrough from 0.37 to 0.43 % to at
+most 0.020 %, and the samples invalid after a change from two to none. The
+largest carry is that of a change 2 ns before the edge at ss_hot (0.024 to
+0.029 %), where the input pins are still 0.8 mV from their sources at the
+edge; changes in mid-hold and just after the TGs open leave at most
+0.011 %. The aperture figure, a change 1.6 ns after the edge, is 0.061 to
+0.072 % at tt, ss_hot and ss_cold, above half an LSB. It is not a row of
+the project: the datasheet states that a channel change must wait until
+mid-hold, and the
 step testbenches print it so that a later design can be held to it.

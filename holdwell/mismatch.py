@@ -3,19 +3,18 @@
 # -----------------------------------------------------------------------------
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from holdwell.command import Parser, UsageError
+from holdwell.command import Parser, UsageError, run_reader
+from holdwell.post import RECORD_NAME, format_figure, record_path
 from holdwell.record import read_record
 from holdwell.sampling import (COLUMNS, SamplingError, crossings,
                                held_samples, logic_threshold)
 from holdwell.tone import RESET_SAMPLES
 
-RECORD_NAME = "held.txt"
 SETTLE      = 3         # samples not read: the one held across the change and the first of each path after it
 EDGE_COLUMNS = {
     "cut": ("v(xdut.cut_a)", "v(xdut.cut_b)"),
@@ -37,15 +36,6 @@ def build_parser():
     parser.add_argument("--vdd", type=float,
                         help="logic high (V), default: max of v(clk)")
     return parser
-
-
-def record_path(args):
-    if args.record is not None:
-        return args.record
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        raise UsageError("no --record given and SIGNOFF_DIR is not set")
-    return Path(directory) / RECORD_NAME
 
 
 # -----------------------------------------------------------------------------
@@ -139,18 +129,7 @@ def measure(args):
 
 
 def main(argv=None):
-    try:
-        figures = measure(build_parser().parse_args(argv))
-    except (ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2 if isinstance(error, UsageError) else 1
-    except Exception as error:
-        print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
-    return 0
+    return run_reader(build_parser, measure, format_figure, argv)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from holdwell.command import Parser, UsageError
+from holdwell.command import Parser, UsageError, run_reader
 from holdwell.record import read_record
 from holdwell.sampling import COLUMNS, held_samples
 from holdwell.spectrum import (SpectrumError, analyse, check_plan, check_tone,
@@ -141,19 +141,7 @@ def format_figure(name, value):
 
 
 def main(argv=None):
-    try:
-        args = build_parser().parse_args(argv)
-        figures = measure(args)
-    except (ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2 if isinstance(error, UsageError) else 1
-    except Exception as error:
-        print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(format_figure(name, value))
-    return 0
+    return run_reader(build_parser, measure, format_figure, argv)
 
 
 if __name__ == "__main__":

@@ -206,6 +206,19 @@ def pwl(time, points):
     return np.interp(time, times, values)
 
 
+
+def output_columns(time, release, stop, path, differential):
+    """Clock, reset, path and output columns of a record, the output given
+    as a differential waveform about COMMON."""
+    return {
+        "time":     time,
+        "v(clk)":   pulses(time, EDGE, VDD, 0.0),
+        "v(rst_n)": pwl(time, [(0.0, 0.0), (release, 0.0), (release + EDGE, VDD), (stop, VDD)]),
+        "v(path)":  pwl(time, path),
+        "v(voutp)": COMMON + differential / 2,
+        "v(voutn)": COMMON - differential / 2,
+    }
+
 def pulses(time, rise, high, start, fall=None):
     """A rise of the given time at each clock edge, falling half a period later."""
     fall = rise if fall is None else fall
@@ -250,12 +263,7 @@ def spread_record(release=RELEASE):
     differential = pwl(time, output)
 
     columns = {
-        "time":     time,
-        "v(clk)":   pulses(time, EDGE, VDD, 0.0),
-        "v(rst_n)": pwl(time, [(0.0, 0.0), (release, 0.0), (release + EDGE, VDD), (stop, VDD)]),
-        "v(path)":  pwl(time, path),
-        "v(voutp)": COMMON + differential / 2,
-        "v(voutn)": COMMON - differential / 2,
+        **output_columns(time, release, stop, path, differential),
         "v(xdut.topap)": np.full_like(time, COMMON + PEDESTAL),
         "v(xdut.topan)": np.full_like(time, COMMON + PEDESTAL),
         spread.CUT: 1.4 - pulses(time, CUT_FALL, 1.4, 0.0),
@@ -729,12 +737,7 @@ def level_record(polarity, changes, release=RELEASE, drift=0.0):
     values = pwl(time, differential)
 
     return Record("memory", {
-        "time":          time,
-        "v(clk)":        pulses(time, EDGE, VDD, 0.0),
-        "v(rst_n)":      pwl(time, [(0.0, 0.0), (release, 0.0), (release + EDGE, VDD), (stop, VDD)]),
-        "v(path)":       pwl(time, path),
-        "v(voutp)":      COMMON + values / 2,
-        "v(voutn)":      COMMON - values / 2,
+        **output_columns(time, release, stop, path, values),
         "v(xdut.cut_a)": falls(time, cuts["A"]),
         "v(xdut.cut_b)": falls(time, cuts["B"]),
     })

@@ -23,3 +23,10 @@ Fix
    power-up (``tran ... uic``) with reset asserted for 28 ns, which sets every
    latch and flip-flop before release. The ``noise`` and ``tg_resistance``
    benches do not contain the clock generator and keep their operating point.
+
+   Once each tg and tgb stage was split into four inverters in parallel, the
+   clock generator's own bench failed its operating point at ff_cold as
+   well, in every stepping method, with NaN on every node. That bench now
+   also starts from power-up, with reset held until its release; at the
+   other corners its figures moved by under 1 ps, except one mux closing
+   time at ss_cold, by 5 ps (clock generator document, section 4.3).

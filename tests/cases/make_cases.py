@@ -153,19 +153,23 @@ def _held_values(case, edges, labels):
 # Files
 # -----------------------------------------------------------------------------
 
-def write_case(case, directory=HERE):
-    columns = waveforms(case)
-    lines = [MARKER, " ".join(f"{name:<14}" for name in NAMES).rstrip()]
-    for row in columns:
-        lines.append(" ".join(f"{value: .7e}" for value in row))
-    if case.corrupt:
-        row, column, text = case.corrupt
+def write_record(name, names, rows, corrupt, directory):
+    """A record as ngspice's wrdata writes it, with one field replaced where
+    corrupt gives (row, column, text)."""
+    lines = [MARKER, " ".join(f"{column:<14}" for column in names).rstrip()]
+    lines += [" ".join(f"{value: .7e}" for value in row) for row in rows]
+    if corrupt:
+        row, column, text = corrupt
         fields = lines[row + 2].split()
         fields[column] = text
         lines[row + 2] = " ".join(f"{field:>14}" for field in fields)
-    path = Path(directory) / f"{case.name}.txt"
+    path = Path(directory) / f"{name}.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def write_case(case, directory=HERE):
+    return write_record(case.name, NAMES, waveforms(case), case.corrupt, directory)
 
 
 # -----------------------------------------------------------------------------
@@ -483,17 +487,8 @@ def mismatch_waveforms(case):
 def write_mismatch_case(case, directory=HERE):
     keep = [number for number, name in enumerate(MISMATCH_NAMES) if name != case.drop]
     names = [MISMATCH_NAMES[number] for number in keep]
-    lines = [MARKER, " ".join(f"{name:<14}" for name in names).rstrip()]
-    lines += [" ".join(f"{value: .7e}" for value in row)
-              for row in mismatch_waveforms(case)[:, keep]]
-    if case.corrupt:
-        row, column, text = case.corrupt
-        fields = lines[row + 2].split()
-        fields[column] = text
-        lines[row + 2] = " ".join(f"{field:>14}" for field in fields)
-    path = Path(directory) / f"{case.name}.txt"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_record(case.name, names, mismatch_waveforms(case)[:, keep],
+                        case.corrupt, directory)
 
 
 # -----------------------------------------------------------------------------

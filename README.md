@@ -31,7 +31,7 @@ The top cell `holdwell` has the ports below, in this order.
 | Port | Direction | Function |
 |---|---|---|
 | vinp, vinn | in | Input, 0.8 V common mode, 2 Vpp differential |
-| voutp, voutn | out | Held output, each side for a 1 pF load, 1.31 to 2.35 V at 80 MS/s and 1.08 to 2.15 V at 10 MS/s (the datasheet's transfer section) |
+| voutp, voutn | out | Held output, each side for a 1 pF load, 1.15 to 2.27 V at 80 MS/s and 0.96 to 2.07 V at 10 MS/s (the datasheet's transfer section) |
 | clk | in | Sample clock. Every rising edge is a sampling instant, taken by paths A and B in turn |
 | rst_n | in | Low holds both paths in track. Release is taken on a falling clk edge inside the block, and path A takes the next sampling edge |
 | speed | in | Static. High selects 80 MS/s, low the 10 MS/s low-power mode |
@@ -41,28 +41,31 @@ The top cell `holdwell` has the ports below, in this order.
 
 ## 3. Results
 
-The table gives the figure of each row of the specification from the last whole run, a clean-clone `.ci/run` (CI's command) of the circuits, benches and layout as committed here, with the bench and corner that made it. Every whole-cell figure comes from the extracted `holdwell_core` inside the schematic clock generator, mux, buffer and bias. signoff's own table labels these figures "schematic", because four of the five blocks are, while each run's cell file holds the core as extracted. The offset row runs on the extracted core under `signoff/core.toml`. Rows and parts not met or not built are listed in `signoff/pending`, which CI prints; open now are the plan's follower current-source headroom and bottom-plate excursion, the false junction of the extraction (a tool item), the CPU time of the model's block benches and of the whole CI run, the model's leave-one-out spread at ff_cold with its longer staircase, the measured skew spread, and the model's carry terms.
+The table gives the figure of each row of the specification from the last whole run, a clean-clone `.ci/run` (CI's command) of the circuits, benches and layout as committed here, with the bench and corner that made it. Every whole-cell figure comes from the extracted `holdwell_core` inside the schematic clock generator, mux, buffer and bias. signoff's own table labels these figures "schematic", because four of the five blocks are, while each run's cell file holds the core as extracted. The offset row runs on the extracted core under `signoff/core.toml`. Rows and parts not met or not built are listed in `signoff/pending`, which CI prints; open now are the plan's follower current-source headroom and bottom-plate excursion, the false junction of the extraction (a tool item), the CPU time of the model's block benches and of the whole CI run, the model's leave-one-out spread at ss_hot with its longer staircase, the model's gain and skew sigma against the transistor seeds, and the model's carry terms.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt, function: held-sample error | at most 2 mV | 0.44 | 0.44 | 0.43 | 0.37 | function | extracted core |
-| sfdr_80: SFDR at 80 MS/s, 19.375 MHz | at least 60 dB | 69.85 | 66.47 | 67.97 | 73.58 | sfdr80 | extracted core |
-| sfdr_10: SFDR at 10 MS/s, 3.906 MHz | at least 62 dB | 68.75 | 66.49 | 67.77 | 73.27 | sfdr10 | extracted core |
-| offset: inter-path offset, abs(mean) + 3 sigma, 30 seeds | at most 2 mV | 1.08 | | | | offset | extracted core |
+| function_tt, function: held-sample error | at most 2 mV | 0.40 | 0.32 | 0.39 | 0.62 | function | extracted core |
+| sfdr_80: SFDR at 80 MS/s, 19.375 MHz | at least 60 dB | 70.53 | 65.10 | 67.33 | 67.42 | sfdr80 | extracted core |
+| sfdr_10: SFDR at 10 MS/s, 3.906 MHz | at least 62 dB | 69.31 | 73.98 | 68.79 | 67.27 | sfdr10 | extracted core |
+| offset: inter-path offset, abs(mean) + 3 sigma, 30 seeds | at most 2 mV | 0.87 | | | | offset | extracted core |
 | noise: held-output noise, estimate | at most 200 uV | | 176.1 | | | noise | extracted core |
-| power_80 | at most 7.5 mW | 6.90 | | | | sfdr80 | extracted core |
+| power_80 | at most 7.5 mW | 6.88 | | | | sfdr80 | extracted core |
 | power_10 | at most 1.0 mW | 0.92 | | | | sfdr10 | extracted core |
-| model_sfdr: model SFDR against transistors | at most 3 dB | 1.38 | 1.21 | 0.18 | 2.44 | sfdr80 | model |
-| model_sndr: worst of 200 seeds (stretch), model spreads without the phase drivers, not the circuit's | at least 58 dB | 60.64 | | | | sfdr80 | model |
-| model_image: image at 3 sigma of 200 seeds (stretch), model spreads without the phase drivers, not the circuit's | at most -66 dBc | -69.62 | | | | sfdr80 | model |
-| carry (project): first sample after a 1.8 V change, worst path | at most 0.05 % | 0.0055 | 0.0278 | 0.0063 | 0.0054 | step | extracted core |
-| feedthrough (project): held sample moved by a change in its hold | at most 0.05 % | 0.0188 | 0.0180 | 0.0147 | 0.0176 | step | extracted core |
-| carry_10 (project), 10 MS/s | at most 0.05 % | 0.0033 | 0.0153 | | | step10 | extracted core |
-| feedthrough_10 (project), 10 MS/s | at most 0.05 % | 0.0175 | 0.0149 | | | step10 | extracted core |
+| model_sfdr: model SFDR against transistors | at most 3 dB | 0.47 | 2.88 | 1.98 | 0.20 | sfdr80 | model |
+| model_sndr: worst of 200 seeds (stretch) | at least 58 dB | 62.07 | | | | sfdr80 | model |
+| model_image: image at 3 sigma of 200 seeds (stretch) | at most -66 dBc | -66.63 | | | | sfdr80 | model |
+| carry (project): first sample after a 1.8 V change, worst path | at most 0.05 % | 0.0069 | 0.0289 | 0.0076 | 0.0217 | step | extracted core |
+| feedthrough (project): held sample moved by a change in its hold | at most 0.05 % | 0.0199 | 0.0177 | 0.0152 | 0.0167 | step | extracted core |
+| carry_10 (project), 10 MS/s | at most 0.05 % | 0.0036 | 0.0221 | | | step10 | extracted core |
+| feedthrough_10 (project), 10 MS/s | at most 0.05 % | 0.0177 | 0.0128 | | | step10 | extracted core |
+| gain_match (project): gain difference between the paths, abs(mean) + 3 sigma, 30 seeds | at most 0.1 % | 0.0971 | | | | mismatch | extracted core |
+| skew_match (project, stretch): cut-edge skew between the paths, sigma, 30 seeds | at most 2 ps | 1.62 | | | | mismatch | extracted core |
+| sfdr_80_mismatch (project): SFDR at 80 MS/s with mismatch, worst of seeds 1 to 4 | at least 60 dB | 69.25 | | | | sfdr80_mismatch | extracted core |
 
-The 30 offset seeds have a mean of 0.06 mV and a sigma of 0.34 mV. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. It is taken on the extracted core, the stricter case. The drawn core is 24,528 um2 (`holdwell_core.area_um2` of the core configuration), and the blocks not drawn are estimated at 23,149 um2 more (`make area`, PCell boxes scaled by the drawn core's ratio, an estimate). The rows marked project are the project's own, in `signoff/holdwell.toml` beside the locked limits: half an LSB of a full-scale step, on each path, for the converter behind an input multiplexer (the document on channel changes). The datasheet gives every corner of both modes, with the named spurs, power, start-up, input capacitance, area, the output valid window and the channel-change figures of each path.
+The 30 offset seeds have a mean of 0.04 mV and a sigma of 0.28 mV. The noise figure is an estimate: 2kT/Ch for the sampled charge plus `.noise` of the hold state, because ngspice has no periodic noise analysis. It is taken on the extracted core, the stricter case. The drawn core is 24,528 um2 (`holdwell_core.area_um2` of the core configuration), and the blocks not drawn are estimated at 25,883 um2 more (`make area`, PCell boxes scaled by the drawn core's ratio, an estimate). The rows marked project are the project's own, in `signoff/holdwell.toml` beside the locked limits: half an LSB of a full-scale step, on each path, for the converter behind an input multiplexer (the document on channel changes). The datasheet gives every corner of both modes, with the named spurs, power, start-up, input capacitance, area, the output valid window and the channel-change figures of each path.
 
-The model inside the sfdr80 bench is fitted at each corner from block benches of the same run (a DC staircase of the whole cell, the TG resistance and load, and the noise bench) and run on the record's stimulus. At tt it also shifts each kind of matched device by its kit sigma and draws 200 mismatch seeds. In the CI run its inter-path offset sigma at tt (sfdr80, model) was 0.38 mV, against 0.34 mV of the 30 transistor seeds (offset, extracted core). Refits that each leave one staircase level out move its SFDR by at most 1.21 dB at tt, 0.68 at ss_hot, 0.59 at ss_cold and 3.91 at ff_cold (`model_sfdr_spread_db`), so at ff_cold the agreement rests on which levels the staircase holds.
+The model inside the sfdr80 bench is fitted at each corner from block benches of the same run (a DC staircase of the whole cell, the TG resistance and load, and the noise bench) and run on the record's stimulus. At tt it also shifts each kind of matched device, and each stage of one path's cut, tg and tgb drivers, by its kit sigma, and draws 200 mismatch seeds. In the CI run, between the paths at tt, its offset sigma was 0.319 mV against 0.278 mV of the 30 transistor seeds (offset, extracted core), its gain-difference sigma 0.0197 % against 0.0308 %, and its cut-edge skew sigma 1.12 ps against 1.62 ps (mismatch, extracted core); `make seeds` prints each transistor seed with the model's two sigmas beside. Refits that each leave one staircase level out move its SFDR by at most 1.71 dB at tt, 1.59 at ss_hot, 0.70 at ss_cold and 1.24 at ff_cold (`model_sfdr_spread_db`), so at ss_hot, where the model lies 2.88 dB from the transistors, the agreement rests on which levels the staircase holds.
 
 The spectrum of the sfdr80 bench at tt, from the same CI run, is below, followed by the drawn core.
 
@@ -72,16 +75,16 @@ The spectrum of the sfdr80 bench at tt, from the same CI run, is below, followed
 
 ### Planted faults
 
-The whole-cell configuration plants two circuit faults, each a patch in `tests/faults/` that signoff applies to a copy. Leaving out `xmbp2`, one of path B's B+ mux switches in `holdwell_mux`, is caught by `function_tt` at 10.32 mV in the CI run. It also moves the model's per-path offsets, fitted from the block benches of the patched copy, which the table below gives from the sfdr80 bench at tt with and without the fault. The first column is the CI run; the second is a `signoff sim` run on the extracted core in a copy with the patch applied. Drawing the speed ratio switch of `holdwell_bias` as an NMOS is caught by `power_10` at 4.32 mW. The fault document gives the rest of their figures.
+The whole-cell configuration plants two circuit faults, each a patch in `tests/faults/` that signoff applies to a copy. Leaving out `xmbp2`, one of path B's B+ mux switches in `holdwell_mux`, is caught by `function_tt` at 10.47 mV in the CI run. It also moves the model's per-path offsets, fitted from the block benches of the patched copy, which the table below gives from the sfdr80 bench at tt with and without the fault. The first column is the CI run; the second is a `signoff sim` run on the extracted core in a copy with the patch applied. Drawing the speed ratio switch of `holdwell_bias` as an NMOS is caught by `power_10` at 4.32 mW. The fault document gives the rest of their figures.
 
 | Figure (sfdr80, tt) | Without the fault | With the mux fault |
 |---|---|---|
-| offset_a_mv, transistors | 2.40 | 2.67 |
-| offset_b_mv, transistors | 2.39 | -14.39 |
-| model_offset_a_mv, model | 2.38 | 2.72 |
-| model_offset_b_mv, model | 2.38 | -14.25 |
-| sfdr_db, transistors | 69.85 | 37.87 |
-| model_sfdr_db, model | 68.47 | 37.94 |
+| offset_a_mv, transistors | 1.44 | 1.73 |
+| offset_b_mv, transistors | 1.44 | -15.97 |
+| model_offset_a_mv, model | 1.42 | 1.74 |
+| model_offset_b_mv, model | 1.46 | -15.82 |
+| sfdr_db, transistors | 70.53 | 37.77 |
+| model_sfdr_db, model | 71.00 | 37.86 |
 
 ## 4. Use
 
@@ -103,18 +106,20 @@ The test command runs the pytest cases of the measurement code, builds the layou
 
 ## 5. Run times
 
-CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run` used 369.3 CPU-minutes (22,096 s user and 64 s system) and took 101 minutes, with up to six other simulations beside it on the 8 cores for its first 40 minutes, which raised the CPU time of the function, sfdr10, offset and sfdr80 benches (CPU budget document, section 8). The run before it, of the same circuits and benches alone on the machine with four sign-off simulations at a time, used 310.2 CPU-minutes (18,568 s user and 47 s system) and took 83 minutes. Both are above the plan's 220 CPU-minutes, and the figure stands in `signoff/pending` (cpu-budget). The machine was slow: the sfdr80 record, whose deck did not change, took 20.1 to 21.8 CPU-minutes a corner against 13.7 to 16.2 in the run before the channel-change work and 9.3 to 10.4 in the fastest run, of which the 12.5 % more devices account for a little. The run before it, of the same circuits with one or two other simulations beside it for an hour, used 323.0 with every figure the same. The table gives the CPU time of each bench in the run alone on the machine, sampled from each simulation's process.
+CI's budget is CPU time, because it may run on a machine with only two cores. The last clean-clone `.ci/run` used 327.1 CPU-minutes (19,572 s user and 52 s system) and took 58 minutes on the 8 cores, at eight sign-off simulations at a time, with one review simulation beside it for its first minutes. Of that, the benches of the mismatch rows (30 runs of the mismatch bench and four 80 MS/s records with mismatch) took about 112 CPU-minutes and the level runs of the model's spread bench 13. It is above the plan's 220 CPU-minutes, and the figure stands in `signoff/pending` (cpu-budget). The machine was faster than in the run before: the sfdr80 record, whose deck did not change, took 11.8 to 13.4 CPU-minutes a corner against 20.1 to 21.8 there, when the whole run used 310.2 (CPU budget document, section 9). The table gives the CPU time of each bench in the last run, read every 3 s from each simulation's process.
 
 | Bench | Simulated time | CPU time a run | Runs in CI |
 |---|---|---|---|
-| sfdr80, record | 1732 ns | 20.1 to 21.8 min | 4 corners |
-| sfdr80, block benches and model | 390 ns staircase, DC, .noise; 252 ns spread at tt | 9.1 min at tt, 5.4 to 6.0 min elsewhere (10.5 and 5.9 to 6.7 in the last run, with the leave-one-out refits) | 4 corners |
-| function | 932 ns | 9.0 to 10.7 min | 4 corners, and once more for the mux fault (10.0) |
-| sfdr10 | 6910 ns, steps of at most 500 ps | 12.5 to 14.5 min | 4 corners, and once more for the speed fault (13.5) |
-| step | 528 ns | 6.2 to 6.9 min | 4 corners |
-| step10 | 4003 ns, steps of at most 500 ps | 8.5 to 8.8 min | tt and ss_hot |
-| offset | 116 ns | 1.1 to 1.4 min a seed, 36.9 in all | 30 seeds at tt |
-| noise | .noise, two modes | 16 s | ss_hot |
+| sfdr80, record | 1732 ns | 11.8 to 13.4 min | 4 corners |
+| sfdr80, block benches and model | 390 ns staircase, DC, .noise; at tt 252 ns spread and two 402 ns level runs | 18.1 min at tt (13.0 of it the level runs), 2.9 to 3.2 min elsewhere | 4 corners |
+| function | 932 ns | 6.1 to 6.9 min | 4 corners, and once more for the mux fault (8.7) |
+| sfdr10 | 6910 ns, steps of at most 500 ps | 8.8 to 9.4 min | 4 corners, and once more for the speed fault (11.4) |
+| step | 528 ns | 3.6 to 4.8 min | 4 corners |
+| step10 | 4003 ns, steps of at most 500 ps | 5.6 min | tt and ss_hot |
+| mismatch | 153.5 ns at reltol 1e-5 | 1.9 to 2.3 min a seed, 62.6 in all | 30 seeds at tt |
+| sfdr80_mismatch | 1732 ns | 12.2 to 12.9 min a seed, 49.7 in all | 4 seeds at tt |
+| offset | 116 ns | 0.7 to 0.9 min a seed (14 of the 30 seeds read) | 30 seeds at tt |
+| noise | .noise, two modes | 7 s | ss_hot |
 | tests, layout, DRC, LVS, extraction, layout fault, matching, installs | | about 3 min | once |
 
 The CPU budget document gives the whole history of the run and the levers tried. The review benches are run once outside CI; their times are in the documents that give their results.
