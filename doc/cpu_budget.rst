@@ -632,7 +632,11 @@ simulation's process; the offset seeds were read for 14 of the 30.
 
 Without the new benches the run would have taken about 202 CPU-minutes on
 this machine, under the plan's 220, and with them it is above it, so the
-item stays in the pending list (cpu-budget). The mismatch bench takes
+item stays in the pending list (cpu-budget). A second clean-clone run of
+the same circuits and benches, with the documents of this work, alone on
+the machine, used 405.9 CPU-minutes (24,283 s user and 71 s system) and
+took 69 minutes, with every figure the same; the record took 15.8 to 17.3
+CPU-minutes a corner there, so the machine was about 1.3 times slower. The mismatch bench takes
 reltol 1e-5 because the paths' gains differ by a few hundredths of a
 percent, about as much as the held values move between 1e-4 and 1e-5; the
 record with mismatch takes as long as the record without it.

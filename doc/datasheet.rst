@@ -519,9 +519,9 @@ Conditions outside them were not simulated.
        jitter was not simulated
 
 The skew between the paths in sections 5.2 and 5.3 is systematic, from the
-nominal devices. The skew and gain difference from mismatch, and the
-80 MS/s SFDR with mismatch, are given in section 5.5 from 30 mismatch seeds
-of the whole cell.
+nominal devices. Section 5.5 gives the skew and gain difference from
+mismatch over 30 mismatch seeds of the whole cell, and the 80 MS/s SFDR
+with mismatch on four of them.
 
 5. Results
 ==========
@@ -1392,11 +1392,11 @@ project's list of pending items, with the figure that keeps it open.
      - A fault of the extraction tool, the same on both paths. Offset moved
        from 1.107 to 1.098 mV with it
    * - model-cpu
-     - 18.11 CPU-minutes at tt (sfdr80, CI run)
+     - 18.11 and 22.31 CPU-minutes at tt (sfdr80, two CI runs)
      - 4 (plan)
      - The block benches and model cost more than the plan allows
    * - cpu-budget
-     - 327.1 CPU-minutes (whole CI run)
+     - 327.1 and 405.9 CPU-minutes (two whole CI runs)
      - 220 (plan)
      - The simulations of the CI run cost more than the plan allows
    * - model-spread

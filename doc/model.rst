@@ -586,8 +586,10 @@ The clean-clone CI run of the matching work, on a faster machine (the
 record took 11.8 to 13.4 CPU-minutes a corner), gave ``model_cpu_min``
 18.11 at tt and 2.89 to 3.20 elsewhere. At tt the two level runs of the
 spread bench took 6.30 and 6.73 of it, the offset spread bench 1.74 and the
-static staircase 2.89. The other corners meet the plan's 4 CPU-minutes; tt
-misses it by the level runs, and the item stays in the pending list
+static staircase 2.89. The other corners met the plan's 4 CPU-minutes
+there and tt missed it by the level runs. The second clean-clone run of
+the same design, on a machine about 1.3 times slower, gave 22.31 at tt and
+4.14 to 4.51 elsewhere, so the item stays in the pending list
 (model-cpu).
 
 8. Tests of the fitting code

@@ -37,8 +37,18 @@ Fix
    inverters in parallel, whose draws average, so the lead differs less
    between the paths. The gap before tgoff is 1.0u long in place of 1.1u,
    which brings the TG opening back to its earlier time after the edge.
-   On the same 30 seeds the gain_match row read 0.097 % (mismatch, tt,
-   extracted core).
+   On the same 30 seeds the gain_match row read 0.097 % (mean -0.005 %,
+   sigma 0.031 %), the gain difference followed the interval difference by
+   +0.009 % per ps, and sfdr_80_mismatch read 69.25 to 70.69 dB on seeds 1
+   to 4 (clean-clone CI run, tt, extracted core).
+
+   The reorder moved other figures too, each still within its row: the
+   common-mode pedestal fell from +117 to -3.4 mV (pedestal, tt), so the
+   held output sits about 0.12 V lower; the gain from input to output rose
+   from 0.943 to 0.967 (step); and the floating bottom plates dip to
+   -0.411 V at ss_hot and -0.529 V at ff_cold against -0.280 and -0.421 V
+   before (path_bottom, extracted core), which the pending item on the
+   bottom-plate excursion records.
 
 Attempts
    Each attempt below was run with the mismatch bench on 30 seeds and with
