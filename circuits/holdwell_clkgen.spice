@@ -32,8 +32,9 @@
 * held gain moves by about 0.01 % per ps of that lead, where gates crossing
 * together moved it by 0.05 % per ps and the chains' mismatch set the gain
 * difference between the paths. A shorter lead lost HD3 at ss_hot and a
-* longer one at ff_cold. Every stage of both chains but the first is
-* repeated instances, which average the length draws.
+* longer one at ff_cold. Every stage after tgoff is four inverters in
+* parallel, whose own length and threshold draws average, so the lead
+* differs less between the paths.
 .param tg_wn1=2.5u   tg_wp1=6u       $ four in parallel, fanout about 5 into the last stage
 .param tg_wn2=12u    tg_wp2=33.5u    $ four in parallel, TG NMOS and dummy PMOS gates, about 370 fF
 
@@ -56,7 +57,10 @@
 
 * Each gap is one long-channel inverter of 0.6u and 1.2u, whose length sets
 * the delay. The lengths are balanced so that the four edge-to-edge gaps of
-* the sequence come out about equal at ss_hot and ff_cold.
+* the sequence come out about equal at ss_hot and ff_cold. gap_tg was
+* shortened from 1.1u with the reorder of the tg and tgb chains, the length
+* of the attempts that met the rows at every corner; cut to TG open is now
+* 448 ps at tt and 625 ps at ss_hot (clkgen, schematic).
 .param gap_tg=1.0u   gap_aux=1.3u   gap_bot=1.2u   gap_mux=1.5u
 
 * ---- sampling edge -----------------------------------------------------------------
@@ -71,27 +75,27 @@ cwire_cut     cut     vss 5f    $ wire estimate
 
 * ---- tg and tgb --------------------------------------------------------------------
 xgap1     cutoff     slow1      vdd vss holdwell_inverter wn=0.6u wp=1.2u lengthn={gap_tg} lengthp={gap_tg}
-xtgoff    slow1      tgoff      vdd vss holdwell_inverter wn=2u wp=4u
-xtgona    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u   $ four in parallel, 3u/6u in all
-xtgonb    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u
-xtgonc    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u
-xtgond    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u
+xtgoff    slow1      tgoff      vdd vss holdwell_inverter wn=2u wp=4u   $ drives tgon, the first tgb stage and the mux NAND, about 30 um of gate
+xtgona    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u   $ four in parallel, 3u/6u in all, the earlier tgon; 2u/4u cost SFDR
+xtgonb    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u   $ as xtgona
+xtgonc    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u   $ as xtgona
+xtgond    tgoff      tgon       vdd vss holdwell_inverter wn=0.75u wp=1.5u   $ as xtgona
 xtg1a     tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
-xtg1b     tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
-xtg1c     tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
-xtg1d     tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}
+xtg1b     tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}   $ as xtg1a
+xtg1c     tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}   $ as xtg1a
+xtg1d     tgon       tg1        vdd vss holdwell_inverter wn={tg_wn1} wp={tg_wp1}   $ as xtg1a
 xtg2a     tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2}
-xtg2b     tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2}
-xtg2c     tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2}
-xtg2d     tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2}
+xtg2b     tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2}   $ as xtg2a
+xtg2c     tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2}   $ as xtg2a
+xtg2d     tg1        tg         vdd vss holdwell_inverter wn={tg_wn2} wp={tg_wp2}   $ as xtg2a
 xtgb1a    tgoff      tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
-xtgb1b    tgoff      tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
-xtgb1c    tgoff      tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
-xtgb1d    tgoff      tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}
+xtgb1b    tgoff      tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}   $ as xtgb1a
+xtgb1c    tgoff      tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}   $ as xtgb1a
+xtgb1d    tgoff      tgb1       vdd vss holdwell_inverter wn={tgb_wn1} wp={tgb_wp1}   $ as xtgb1a
 xtgb2a    tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2}
-xtgb2b    tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2}
-xtgb2c    tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2}
-xtgb2d    tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2}
+xtgb2b    tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2}   $ as xtgb2a
+xtgb2c    tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2}   $ as xtgb2a
+xtgb2d    tgb1       tgb        vdd vss holdwell_inverter wn={tgb_wn2} wp={tgb_wp2}   $ as xtgb2a
 cwire_tg      tg      vss 10f   $ wire estimate
 cwire_tgb     tgb     vss 10f   $ wire estimate
 

@@ -87,8 +87,7 @@ equalise -0.294 V at ss_hot (path A -0.292 V, 2.3 CPU-minutes) and
 about 0.12 V further since the TG PMOS opens about 125 ps before the NMOS;
 the mechanism was not traced. The excursion now misses the plan's -0.3 V at both
 corners, so the row ``bottom-plate-excursion`` stays open. The crossings of
-section 7, run on the design before the reorder, reached -0.41 V with fast
-devices and slow passives.
+section 7 reach -0.52 V with fast devices and slow passives.
 
 ``bottom_leak`` forces path A's bottom plates to -0.23 V with every switch
 open and prints the current into one plate, junctions and M3/M4
@@ -609,16 +608,17 @@ extracted core.
      - -40 C
      - wcs
 
-The results are given below, from a second run on the design with the
-buffer equalise and twelve input NMOS and five input PMOS a side, before
-the clock generator's tg and tgb chains were reordered (not run again on
-the present design), with the step testbench added. The first run, on the design before them, gave gap_ps
-of 1112, 1343 and 702, bow of 4.1, 7.3 and 0.8 ohm, bottom_min_v of -0.333,
--0.305 and -0.412 V and held_error_mv of 0.75, 0.42 and 0.46. The clkgen
-bench holds no passives, so its ss_bcs and ff_wcs runs repeat ss_hot and
-ff_cold.
+The results are given below, from a third run, on the present design
+(buffer equalise, twelve input NMOS and five input PMOS a side, TG PMOS
+opened first), with ``signoff sim`` outside CI. The second run, on the
+design before the tg and tgb reorder, gave the figures in brackets. The
+first run, on the design before the equalise and the wider switch, gave
+gap_ps of 1112, 1343 and 702, bow of 4.1, 7.3 and 0.8 ohm, bottom_min_v of
+-0.333, -0.305 and -0.412 V and held_error_mv of 0.75, 0.42 and 0.46. The
+clkgen bench holds no passives, so its ss_bcs and ff_wcs runs repeat ss_hot
+and ff_cold.
 
-.. list-table:: Crossing results, design before the tg and tgb reorder
+.. list-table:: Crossing results, present design (design before the tg and tgb reorder)
    :header-rows: 1
 
    * - Bench, figure
@@ -626,50 +626,51 @@ ff_cold.
      - ss_bcs
      - ff_wcs
    * - clkgen, gap_ps
-     - 1109
-     - 1339
-     - 701
+     - 972 (1109)
+     - 1157 (1339)
+     - 619 (701)
    * - clkgen, nonoverlap_ps
-     - 478
-     - 549
-     - 219
+     - 478 (478)
+     - 549 (549)
+     - 219 (219)
    * - clkgen, tg_skew_ps
-     - 23
-     - 22
-     - 27
+     - 176 (23)
+     - 215 (22)
+     - 127 (27)
    * - clkgen, eq_after_ps and eq_before_ps
-     - 358, 265
-     - 442, 340
-     - 217, 169
+     - 358, 265 (358, 265)
+     - 442, 340 (442, 340)
+     - 217, 169 (217, 169)
    * - tg_resistance, bow
-     - 3.2 ohm
-     - 6.1 ohm
-     - 0.6 ohm
+     - 3.2 ohm (3.2)
+     - 6.1 ohm (6.1)
+     - 0.6 ohm (0.6)
    * - path_bottom, bottom_min_v
-     - -0.320 V
-     - -0.291 V
-     - -0.408 V
+     - -0.418 V (-0.320)
+     - -0.422 V (-0.291)
+     - -0.523 V (-0.408)
    * - function, held_error_mv
-     - 0.68
-     - 0.53
-     - 0.19
+     - 0.57 (0.68)
+     - 0.35 (0.53)
+     - 0.58 (0.19)
    * - step, carry_pct
-     - 0.010
-     - 0.011
-     - 0.005
+     - 0.018 (0.010)
+     - 0.012 (0.011)
+     - 0.029 (0.005)
    * - step, feedthrough_pct
-     - 0.018
-     - 0.019
-     - 0.016
+     - 0.018 (0.018)
+     - 0.019 (0.019)
+     - 0.036 (0.016)
    * - step, aperture_pct
-     - 0.072
-     - 0.085
-     - 0.016
+     - 0.080 (0.072)
+     - 0.085 (0.085)
+     - 0.023 (0.016)
 
 Every clkgen run gave first_path_a 1, reset_ok 1 and no glitch. No block
 stopped working, the function row's 2 mV holds and carry and feedthrough
-stay under 0.05 % at every crossing. The bottom plates fall below the plan's
--0.3 V at ff_hot_low and ff_wcs, as at ff_cold, which the open row
+stay under 0.05 % at every crossing; feedthrough at ff_wcs rose to
+0.036 % with the reorder. The bottom plates fall below the plan's -0.3 V
+at all three crossings, as at ss_hot and ff_cold, which the open row
 ``bottom-plate-excursion`` covers, and the bow at ss_bcs is 6.1 ohm against
 the plan's 6 ohm.
 

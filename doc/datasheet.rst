@@ -1380,8 +1380,7 @@ project's list of pending items, with the figure that keeps it open.
        margin than the plan asks
    * - bottom-plate-excursion
      - -0.411 V at ss_hot and -0.529 V at ff_cold (path_bottom, extracted
-       core); -0.408 V in the crossing of fast devices with slow passives,
-       run on the design before the TG PMOS was opened first
+       core); -0.523 V in the crossing of fast devices with slow passives
      - -0.3 V (plan)
      - The floating bottom plates dip below vss for under a nanosecond at
        the cut. The leakage this causes is in every whole-cell figure

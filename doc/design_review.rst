@@ -407,8 +407,8 @@ Reviewers read the model with its command bench and the documents as the SAR
 team would. One applied eight changes to the model's fitting code on a copy
 and ran the tests against each. Their findings are listed below with the run
 or test that covers each. The longer staircase of DR-21 is still open. The
-last two rows are the faults of two issues met after the reviews, each
-named by its issue.
+last two rows, B-1 and B-2, are faults of the built design met after the
+reviews, numbered apart from the reviews' own findings.
 
 .. list-table:: Review of the model and the datasheet
    :header-rows: 1
@@ -496,15 +496,17 @@ named by its issue.
      - serious
      - DR-3's coverage names the model's spread bench alone, the skew rows
        say systematic, and the model's delay and gain sigma are given.
-     - This table (DR-3) and datasheet sections 4.5 and 5.5.
-   * - Issue 24
+       The mismatch bench now simulates both on transistors (B-2).
+     - This table (DR-3), datasheet sections 4.5 and 5.5, and
+       ``gain_match`` and ``skew_match``.
+   * - B-1
      - The model's delay and gain sigma were read as the paths' matching,
        though they left out each path's own phase drivers.
      - serious
      - The documents said the figures were not the circuit's, until the
-       fix of issue 23.
+       fix of B-2.
      - Datasheet sections 4.5, 5.1 and 5.5, and the README.
-   * - Issue 23
+   * - B-2
      - Each path's own tg and tgb chains set its gain, 0.22 % sigma apart
        under mismatch.
      - serious

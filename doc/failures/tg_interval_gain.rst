@@ -48,7 +48,10 @@ Fix
    from 0.943 to 0.967 (step); and the floating bottom plates dip to
    -0.411 V at ss_hot and -0.529 V at ff_cold against -0.280 and -0.421 V
    before (path_bottom, extracted core), which the pending item on the
-   bottom-plate excursion records.
+   bottom-plate excursion records. At the crossing of fast devices, 3.6 V
+   and -40 C with slow passives the hold feedthrough rose from 0.016 to
+   0.036 % and the carry from 0.005 to 0.029 % (step, extracted core,
+   outside CI), both under the 0.05 % of their rows.
 
 Attempts
    Each attempt below was run with the mismatch bench on 30 seeds and with

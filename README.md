@@ -106,7 +106,7 @@ The test command runs the pytest cases of the measurement code, builds the layou
 
 ## 5. Run times
 
-CI's budget is CPU time, because it may run on a machine with only two cores. The first clean-clone `.ci/run` of the present design used 327.1 CPU-minutes (19,572 s user and 52 s system) and took 58 minutes on the 8 cores, at eight sign-off simulations at a time, with one review simulation beside it for its first minutes. Of that, the benches of the mismatch rows (30 runs of the mismatch bench and four 80 MS/s records with mismatch) took about 112 CPU-minutes and the level runs of the model's spread bench 13. A second clean-clone run of the same circuits and benches, alone on the machine, used 405.9 CPU-minutes and took 69 minutes, with every figure the same and the record at 15.8 to 17.3 CPU-minutes a corner. Both are above the plan's 220 CPU-minutes, and the figure stands in `signoff/pending` (cpu-budget). In the first of the two the machine was faster than in the run before the matching work: the sfdr80 record, whose deck did not change, took 11.8 to 13.4 CPU-minutes a corner against 20.1 to 21.8 there, when the whole run used 310.2 (CPU budget document, section 9). The table gives the CPU time of each bench in the first run, read every 3 s from each simulation's process.
+CI's budget is CPU time, because it may run on a machine with only two cores. The first clean-clone `.ci/run` of the present design used 327.1 CPU-minutes (19,572 s user and 52 s system) and took 58 minutes on the 8 cores, at eight sign-off simulations at a time, with one review simulation beside it for its first minutes. Of that, the benches of the mismatch rows (30 runs of the mismatch bench and four 80 MS/s records with mismatch) took about 112 CPU-minutes and the level runs of the model's spread bench 13. A second clean-clone run of the same circuits and benches, alone on the machine, used 405.9 CPU-minutes and took 69 minutes, with every figure the same and the record at 15.8 to 17.3 CPU-minutes a corner. Both are above the plan's 220 CPU-minutes, and the figure stands in `signoff/pending` (cpu-budget). The speed reference of the plan's section 4, a fixed deck that `.ci/run` would time first, is not built yet, so neither run is counted in its units; counted in the run's own 80 MS/s record at tt (12.48 and 16.66 CPU-minutes), they cost 26.2 and 24.4 records. In the first of the two the machine was faster than in the run before the matching work: the sfdr80 record, whose deck did not change, took 11.8 to 13.4 CPU-minutes a corner against 20.1 to 21.8 there, when the whole run used 310.2 (CPU budget document, section 9). The table gives the CPU time of each bench in the first run, read every 3 s from each simulation's process.
 
 | Bench | Simulated time | CPU time a run | Runs in CI |
 |---|---|---|---|
