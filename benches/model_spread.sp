@@ -50,11 +50,15 @@ xloadn  voutn 0 cap_cmim w=25.8u l=25.8u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Time steps come closer than eight digits of time can tell apart.
+option numdgt=12
 save v(clk) v(rst_n) v(path) v(voutp) v(voutn) v(xdut.topap) v(xdut.topan) v(xdut.cut_a)
 + v(xdut.xclkgen.sample_n_a) v(xdut.xclkgen.xphases_a.cutoff) v(xdut.xclkgen.xphases_a.cut1)
 + v(xdut.xclkgen.xphases_a.cut2)
-tran 50p $&finish uic
+* Steps of at most 12.5 ps, checked by halving (CPU budget document,
+* section 10); the edges set most steps, so this costs little more than
+* the 50 ps cap that tstep gives.
+tran 50p $&finish 0 12.5p uic
 wrdata spread.txt v(clk) v(rst_n) v(path) v(voutp) v(voutn) v(xdut.topap) v(xdut.topan)
 + v(xdut.cut_a) v(xdut.xclkgen.sample_n_a) v(xdut.xclkgen.xphases_a.cutoff)
 + v(xdut.xclkgen.xphases_a.cut1) v(xdut.xclkgen.xphases_a.cut2)

@@ -57,11 +57,14 @@ xloadn  voutn 0 cap_cmim w=25.8u l=25.8u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Time steps come closer than eight digits of time can tell apart.
+option numdgt=12
 save v(clk) v(rst_n) v(path) v(vinp) v(vinn) v(voutp) v(voutn)
 + v(xdut.gp) v(xdut.gn) v(xdut.topap) v(xdut.topan) v(xdut.topbp) v(xdut.topbn)
 + v(xdut.mux_a) v(xdut.mux_b) v(xdut.cut_a) v(xdut.cut_b)
-tran 50p 390n uic
+* Steps of at most 10 ps, as in the 80 MS/s record (CPU budget document,
+* section 10).
+tran 50p 390n 0 10p uic
 wrdata staircase.txt v(clk) v(rst_n) v(path) v(vinp) v(vinn) v(voutp) v(voutn)
 + v(xdut.gp) v(xdut.gn) v(xdut.topap) v(xdut.topan) v(xdut.topbp) v(xdut.topbn)
 + v(xdut.mux_a) v(xdut.mux_b) v(xdut.cut_a) v(xdut.cut_b)

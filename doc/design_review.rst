@@ -407,7 +407,7 @@ Reviewers read the model with its command bench and the documents as the SAR
 team would. One applied eight changes to the model's fitting code on a copy
 and ran the tests against each. Their findings are listed below with the run
 or test that covers each. The longer staircase of DR-21 is still open. The
-last two rows, B-1 and B-2, are faults of the built design met after the
+last three rows, B-1 to B-3, are faults of the built design met after the
 reviews, numbered apart from the reviews' own findings.
 
 .. list-table:: Review of the model and the datasheet
@@ -514,3 +514,10 @@ reviews, numbered apart from the reviews' own findings.
        and driver spreads added.
      - ``gain_match``, ``skew_match`` and ``sfdr_80_mismatch`` in the CI
        run.
+   * - B-3
+     - The 80 MS/s record and model benches ran at 50 ps steps, 2.3 dB off;
+       converged, the model missed the slope-dependent HD3 at ss_hot.
+     - minor
+     - Steps of at most 10 ps; the model takes each path's sampling instant
+       against level from a triangle bench.
+     - ``model_sfdr`` in the CI run; CPU budget document, section 10.

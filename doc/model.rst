@@ -22,8 +22,11 @@ The effects are applied as follows, for sample n taken by path p.
      - Equation
      - Parameters
    * - Sampling instant
-     - t[n] = n / fs + delay_p
-     - delay of each path, from the clock edge to the cut gate crossing 0.7 V
+     - t[n] = n / fs + delay_p + aperture0_p + aperture1_p x + aperture2_p x^2,
+       x the input at n / fs + delay_p
+     - delay of each path, from the clock edge to the cut gate crossing 0.7 V;
+       the aperture terms, how much later the held value stops following
+       the input, against level
    * - Tracking
      - dv/dt = (vin - v) / tau(v) on each side, tau(v) = (Rsource + Ron(v)) Cload(v),
        the held value x[n] is the difference of the sides at t[n]
@@ -68,6 +71,12 @@ generator on its first line.
      - Hold polynomial, k, gate drift and delay of each path, from the
        samples whose input was steady for 6 ns before the edge, and the
        buffer polynomial
+   * - model_ramp
+     - Whole cell at 80 MS/s on a differential triangle from -1 to 1 V,
+       94 V/us, 34 samples at 17 phases of the triangle. Each held sample
+       is read at the end of its hold, and those with the slope steady from
+       2 ns before their edge to 1.5 ns after it are kept.
+     - The aperture terms of each path (below)
    * - model_track
      - Path A in track, 10 mV forced across the positive TG at five levels
        from 0.3 to 1.3 V, and an antiphase AC drive of the top plates with
@@ -96,6 +105,18 @@ sense, and fits the rest of gate_end - k gate_before on the level and the
 previous held value, which becomes kick_gain with kick 0. With equalised
 gates kick_gain comes out near -1, so the gates start every sample from a
 fixed level, as the circuit does.
+
+After the cut the top plates still follow the input until the TGs are
+off, while the bottom plates float, so a held sample takes in some of the
+input's movement after the cut, and how much depends on the level. On a
+ramp of slope s a sample reads the level at its instant, so each path's
+samples of the triangle are fitted as c0 + c1 x + c2 x^2 + c3 x^3 +
+s (e0 + e1 x + e2 x^2) over both slopes. The same fit on the model's own
+samples of the triangle, without the aperture terms, gives what its delay
+and tracking already account for. The difference of the slope terms over
+the local gain, c1 + 2 c2 x + 3 c3 x^2, refitted as a quadratic over the
+levels sampled, gives the aperture terms. ``model_ramp_residual_mv`` prints
+the largest residual of the fit on the transistor samples.
 
 3. Agreement with the transistors
 =================================

@@ -3,12 +3,13 @@
 # -----------------------------------------------------------------------------
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
+from holdwell import model
 from holdwell.model import Buffer, ModelError, Parameters, SamplingPath, Tracking
-from holdwell.sampling import (CLOCK, PATH, SamplingError, crossings,
+from holdwell.sampling import (CLOCK, PATH, SamplingError, crossings, held_samples,
                                logic_threshold, reset_release, rising_edges)
 
 RESET_SAMPLES = 2
@@ -18,6 +19,9 @@ CUT_LEVEL     = 0.7       # V, falling cut gate: M0 stops conducting near its th
 SETTLED       = 1e-4      # V, input change that still counts as a DC level
 TRACK_BEFORE  = 6e-9      # s, input steady this long before a clean sample
 EQUALISED     = 1e-3      # of the level span, gate spread below which the gates were reset
+RAMP_BEFORE   = 2e-9      # s, triangle slope held this long before a ramp sample's edge
+RAMP_AFTER    = 1.5e-9    # s, and this long after it, past the TGs opening
+RAMP_SAMPLES  = 34        # held samples of the ramp bench after the reset samples
 
 INPUTS   = ("v(vinp)", "v(vinn)")
 OUTPUTS  = ("v(voutp)", "v(voutn)")
@@ -220,6 +224,65 @@ def fit_noise(log, speed=1):
         if match and int(match.group(1)) == speed:
             return _number(match.group(2), "noise") * 1e-6
     raise ModelError(f"noise: no held noise line for speed {speed} in the noise log")
+
+
+# -----------------------------------------------------------------------------
+# Sampling instant against level, from the triangle
+# -----------------------------------------------------------------------------
+
+APERTURE_TERMS = ("aperture0", "aperture1", "aperture2")
+
+
+def _slope_fit(level, slope, values):
+    """values = c0 + c1 x + c2 x^2 + c3 x^3 + slope (e0 + e1 x + e2 x^2)."""
+    basis = np.column_stack([np.ones_like(level), level, level**2, level**3,
+                             slope, slope * level, slope * level**2])
+    solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return solution, float(np.max(np.abs(values - basis @ solution)))
+
+
+def fit_aperture(record, parameters, triangle, vdd=None, samples=RAMP_SAMPLES):
+    """Each path's sampling instant beyond the model's delay and tracking, as
+    a0 + a1 x + a2 x^2. A held sample on a ramp of slope s reads the level at
+    its instant, so the slope terms of a fit on both slopes, over the gain,
+    give the instant against level. The same fit on the model's own samples
+    of the triangle, without the terms, takes out what its delay and tracking
+    already give."""
+    held = held_samples(record, samples + RESET_SAMPLES, vdd).drop(RESET_SAMPLES)
+    zero = dict.fromkeys(APERTURE_TERMS, 0.0)
+    plain = with_aperture(parameters, {"A": zero, "B": zero})
+    names = held.labels
+    instants = model.sampling_instants(plain, held.times, names)
+    level = triangle.differential(instants)
+    slope = triangle.slope(instants)
+    steady = triangle.steady(held.times, RAMP_BEFORE, RAMP_AFTER)
+    modelled = model.run_at(plain, triangle, held.times, names)
+
+    terms, residuals = {}, {}
+    for name in ("A", "B"):
+        chosen = steady & (names == name)
+        rising = np.count_nonzero(chosen & (slope > 0))
+        falling = np.count_nonzero(chosen & (slope < 0))
+        if rising < 3 or falling < 3 or rising + falling < 9:
+            raise ModelError(f"ramp: path {name} has {rising} rising and {falling} falling "
+                             f"steady samples, at least 3 of each and 9 in all are needed")
+        measured, residual = _slope_fit(level[chosen], slope[chosen], held.end[chosen])
+        own, _ = _slope_fit(level[chosen], slope[chosen], modelled[chosen])
+        # the slope terms over the local gain, from the lowest to the highest level
+        grid = np.linspace(np.min(level[chosen]), np.max(level[chosen]), 41)
+        gain = np.polyval(np.polyder(measured[3::-1]), grid)
+        if not np.all(gain > 0):
+            raise ModelError(f"ramp: path {name} has no positive gain on the triangle")
+        late = np.polyval((measured[4:] - own[4:])[::-1], grid) / gain
+        terms[name] = dict(zip(APERTURE_TERMS, np.polyfit(grid, late, 2)[::-1]))
+        residuals[name] = residual
+    return terms, residuals
+
+
+def with_aperture(parameters, terms):
+    """The parameters with each path's sampling instant against level."""
+    return replace(parameters, a=replace(parameters.a, **terms["A"]),
+                   b=replace(parameters.b, **terms["B"]))
 
 
 def parameters_from(stairs, tracking, noise, common, corner=""):

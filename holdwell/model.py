@@ -34,6 +34,9 @@ class SamplingPath:
     second:    float = 0.0      # 1/V, pedestal against level, x^2 term
     third:     float = 0.0      # 1/V^2, pedestal against level, x^3 term
     delay:     float = 0.0      # s, sampling instant after the clock edge
+    aperture0: float = 0.0      # s, held input's instant after the cut, at zero level
+    aperture1: float = 0.0      # s/V, its change with level
+    aperture2: float = 0.0      # s/V^2, its curvature with level
     k:         float = 0.0      # mux sharing coefficient
     kick:      float = 0.0      # V, gate change while the gates float
     kick_gain: float = 0.0      # gate change per volt of the previous gate level
@@ -208,6 +211,47 @@ class Tone:
         return self.amplitude * omega * np.cos(omega * time + self.phase)
 
 
+@dataclass(frozen=True)
+class Triangle:
+    """Differential triangle about the common mode: from -amplitude up to
+    amplitude in ramp seconds from start, flat for top, and down again."""
+    amplitude: float            # V, differential peak
+    start:     float            # s, first rise; -amplitude before it
+    ramp:      float            # s, one rise or fall
+    top:       float = 0.0      # s, flat at each turn
+
+    @property
+    def period(self):
+        return 2.0 * self.ramp + self.top
+
+    def _phase(self, time):
+        return np.mod(np.asarray(time, dtype=float) - self.start, self.period)
+
+    def differential(self, time):
+        time = np.asarray(time, dtype=float)
+        phase = self._phase(time)
+        rise = -1.0 + 2.0 * phase / self.ramp
+        fall = 1.0 - 2.0 * (phase - self.ramp - self.top) / self.ramp
+        shape = np.where(phase <= self.ramp, rise,
+                         np.where(phase <= self.ramp + self.top, 1.0, fall))
+        return self.amplitude * np.where(time < self.start, -1.0, shape)
+
+    def slope(self, time):
+        time = np.asarray(time, dtype=float)
+        phase = self._phase(time)
+        rate = 2.0 * self.amplitude / self.ramp
+        value = np.where(phase <= self.ramp, rate,
+                         np.where(phase <= self.ramp + self.top, 0.0, -rate))
+        return np.where(time < self.start, 0.0, value)
+
+    def steady(self, time, before, after):
+        """True where the slope holds from before ahead of time to after it."""
+        phase = self._phase(time)
+        rising = (phase >= before) & (phase <= self.ramp - after)
+        falling = (phase >= self.ramp + self.top + before) & (phase <= self.period - after)
+        return (np.asarray(time) - before >= self.start) & (rising | falling)
+
+
 def edges(tone, count):
     return tone.first + np.arange(count) / tone.rate
 
@@ -221,10 +265,22 @@ def labels(count):
 # Effects, in the order the circuit applies them
 # -----------------------------------------------------------------------------
 
-def sampling_instants(parameters, times, names):
-    """Each path samples its delay after the clock edge."""
+def sampling_instants(parameters, times, names, stimulus=None):
+    """Each path samples its delay after the clock edge, and then takes in the
+    input a little longer, while its top plates still follow the input after
+    the cut: t = edge + delay + a0 + a1 x + a2 x^2, x the input at edge + delay."""
     delay = np.where(names == "A", parameters.a.delay, parameters.b.delay)
-    return times + delay
+    instants = times + delay
+    if stimulus is None:
+        return instants
+    x = stimulus.differential(instants)
+    late = np.empty_like(instants)
+    for name in PATHS:
+        chosen = names == name
+        path = parameters.path(name)
+        level = x[chosen]
+        late[chosen] = path.aperture0 + path.aperture1 * level + path.aperture2 * level**2
+    return instants + late
 
 
 def track(parameters, tone, instants):
@@ -312,17 +368,20 @@ def run(parameters, tone, count, seed=None, warm_up=WARM_UP):
         raise ModelError("warm_up must be even, so that path A keeps the first edge")
     total = count + warm_up
     early = replace(tone, first=tone.first - warm_up / tone.rate)
-    times = edges(early, total)
-    names = labels(total)
-
-    instants = sampling_instants(parameters, times, names)
-    tracked = track(parameters, early, instants)
-    held = hold(parameters, tracked, names)
-    gate = share(parameters, held, names)
-    output = buffer(parameters, gate)
+    output = run_at(parameters, early, edges(early, total), labels(total))
     if seed is not None:
         output = output + noise(parameters, total, seed)
     return output[warm_up:]
+
+
+def run_at(parameters, stimulus, times, names):
+    """Held output samples of any stimulus with differential(time), taken at
+    the given clock edges by the named paths, without noise."""
+    instants = sampling_instants(parameters, times, names, stimulus)
+    tracked = track(parameters, stimulus, instants)
+    held = hold(parameters, tracked, names)
+    gate = share(parameters, held, names)
+    return buffer(parameters, gate)
 
 
 def dc_output(parameters, name, level=0.0):

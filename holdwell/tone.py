@@ -14,6 +14,7 @@ FIXTURE       = "benches/fixture.inc"
 BLOCKS        = "benches/blocks.inc"
 SPREAD        = "benches/model_spread.sp"
 SPREAD_LEVEL  = "benches/model_spread_level.sp"
+RAMP          = "benches/model_ramp.sp"
 RESET_SAMPLES = 2       # held samples after reset that carry the reset value
 
 INCLUDE   = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
@@ -50,3 +51,13 @@ def record_tone(root=ROOT):
     first = values["delay"] + 0.5 * values["edge"] + (first_after_release + RESET_SAMPLES) * period
     return model.Tone(frequency=values["fin"], amplitude=values["swing"] / 2.0,
                       rate=1.0 / period, first=first)
+
+
+def ramp_triangle(root=ROOT):
+    """The triangle of the ramp bench."""
+    values = deck_parameters(RAMP, root=root)
+    for name in ("swing", "ramp_start", "ramp_time", "ramp_top"):
+        if name not in values:
+            raise BenchError(f"{RAMP}: no numeric .param {name}")
+    return model.Triangle(amplitude=values["swing"] / 2.0, start=values["ramp_start"],
+                          ramp=values["ramp_time"], top=values["ramp_top"])

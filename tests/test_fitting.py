@@ -287,3 +287,92 @@ def test_staircase_paths_must_alternate():
 def test_staircase_needs_one_mux_closing_a_sample():
     with pytest.raises(SamplingError, match="0 mux closings and 1 cut edges of path"):
         staircase_samples(staircase_record(drop_closing=FIRST_KEPT + 4), VDD)
+
+
+# -----------------------------------------------------------------------------
+# Sampling instant against level, from a synthetic triangle record
+# -----------------------------------------------------------------------------
+
+TRIANGLE   = model.Triangle(amplitude=1.0, start=40e-9, ramp=21.25e-9, top=1e-12)
+RAMP_EDGES = fitting.RAMP_SAMPLES + fitting.RESET_SAMPLES + FIRST_KEPT + 1
+PLAIN = Parameters(
+    a        = SamplingPath(gain=0.985, offset=1e-3, third=1e-3, delay=590e-12,
+                            k=0.05, kick_gain=-1.0),
+    b        = SamplingPath(gain=0.990, offset=-1e-3, third=1e-3, delay=600e-12,
+                            k=0.05, kick_gain=-1.0),
+    buffer   = Buffer(gain=0.94),
+    tracking = model.Tracking((0.2, 0.5, 0.8, 1.1, 1.4),
+                              (150e-12, 160e-12, 170e-12, 185e-12, 200e-12)),
+)
+PLANTED = {"A": {"aperture0": 220e-12, "aperture1": 0.5e-12, "aperture2": -3e-12},
+           "B": {"aperture0": 218e-12, "aperture1": -0.4e-12, "aperture2": -4e-12}}
+
+
+def ramp_record(parameters, edges=RAMP_EDGES):
+    """Clock, reset, path and an output that holds the model's sample of the
+    triangle from 1 ns after each edge to 1 ns after the next."""
+    stop = clock_edge(edges) + 2e-9
+    time = np.arange(0.0, stop, STEP)
+    clock = [(0.0, 0.0)]
+    for index in range(edges + 1):
+        rise = DELAY + index * PERIOD
+        clock += [(rise, 0.0), (rise + EDGE, VDD),
+                  (rise + PERIOD / 2, VDD), (rise + PERIOD / 2 + EDGE, 0.0)]
+    indices = np.arange(FIRST_KEPT, edges)
+    names = np.array([path_of(index) for index in indices])
+    held = model.run_at(parameters, TRIANGLE, clock_edge(indices), names)
+    path = [(0.0, 0.0)]
+    output = np.zeros_like(time)
+    for index, name, value in zip(indices, names, held):
+        edge = clock_edge(index)
+        path += [(edge - EDGE / 2, path[-1][1]), (edge + EDGE / 2, VDD if name == "B" else 0.0)]
+        output[time >= edge + 1e-9] = value
+    return Record("memory", {
+        "time":     time,
+        "v(clk)":   pwl(time, clock),
+        "v(rst_n)": pwl(time, [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + EDGE, VDD), (stop, VDD)]),
+        "v(path)":  pwl(time, path + [(stop, path[-1][1])]),
+        "v(voutp)": COMMON + output / 2,
+        "v(voutn)": COMMON - output / 2,
+    })
+
+
+def test_triangle_shape():
+    times = TRIANGLE.start + np.array([-1e-9, 0.0, 10.625e-9, 21.25e-9, 31.876e-9, 42.501e-9])
+    assert TRIANGLE.differential(times) == pytest.approx([-1.0, -1.0, 0.0, 1.0, 0.0, -1.0],
+                                                          abs=1e-9)
+    rate = 2.0 / 21.25e-9
+    assert TRIANGLE.slope(times[1:5] + 1e-12) == pytest.approx([rate, rate, 0.0, -rate])
+    steady = TRIANGLE.steady(TRIANGLE.start + np.array([1e-9, 2.5e-9, 19.5e-9, 20e-9, 24e-9]),
+                             2e-9, 1.5e-9)
+    assert list(steady) == [False, True, True, False, True]
+
+
+def test_fit_aperture_recovers_the_planted_instant():
+    planted = fitting.with_aperture(PLAIN, PLANTED)
+    terms, residual = fitting.fit_aperture(ramp_record(planted), PLAIN, TRIANGLE, VDD)
+    for name in model.PATHS:
+        assert terms[name]["aperture0"] == pytest.approx(PLANTED[name]["aperture0"], abs=0.5e-12)
+        assert terms[name]["aperture1"] == pytest.approx(PLANTED[name]["aperture1"], abs=0.3e-12)
+        assert terms[name]["aperture2"] == pytest.approx(PLANTED[name]["aperture2"], abs=0.3e-12)
+    assert max(residual.values()) < 5e-5
+
+
+def test_fit_aperture_of_the_model_itself_is_zero():
+    terms, _ = fitting.fit_aperture(ramp_record(PLAIN), PLAIN, TRIANGLE, VDD)
+    for name in model.PATHS:
+        for value in terms[name].values():
+            assert abs(value) < 1e-15
+
+
+def test_fit_aperture_ignores_the_planted_terms_of_its_parameters():
+    planted = fitting.with_aperture(PLAIN, PLANTED)
+    from_plain, _ = fitting.fit_aperture(ramp_record(planted), PLAIN, TRIANGLE, VDD)
+    from_planted, _ = fitting.fit_aperture(ramp_record(planted), planted, TRIANGLE, VDD)
+    assert from_plain == from_planted
+
+
+def test_fit_aperture_needs_both_slopes():
+    flat = model.Triangle(amplitude=1.0, start=40e-9, ramp=600e-9, top=1e-12)
+    with pytest.raises(ModelError, match="0 falling steady samples"):
+        fitting.fit_aperture(ramp_record(PLAIN), PLAIN, flat, VDD)

@@ -46,8 +46,11 @@ def full_fit(stairs):
     return fitting.parameters_from(stairs, None, 0.0, common=sfdr80.common_mode(), corner="tt")
 
 
-def refits(stairs):
-    return sfdr80.leave_one_out(stairs, None, 0.0, "tt")
+NO_APERTURE = {name: dict.fromkeys(fitting.APERTURE_TERMS, 0.0) for name in model.PATHS}
+
+
+def refits(stairs, aperture=NO_APERTURE):
+    return sfdr80.leave_one_out(stairs, None, 0.0, "tt", aperture)
 
 
 def sfdr(parameters):
@@ -124,3 +127,13 @@ def test_refit_that_cannot_fit_names_the_level():
     stairs = Staircase(**{name: value[few] for name, value in stairs.__dict__.items()})
     with pytest.raises(ModelError, match=r"refit without the [+-]\d\.\d{3} V level"):
         refits(stairs)
+
+
+def test_refits_keep_the_sampling_instant_of_the_full_fit():
+    aperture = {"A": {"aperture0": 2.2e-10, "aperture1": 5e-13, "aperture2": -3e-12},
+                "B": {"aperture0": 2.1e-10, "aperture1": -4e-13, "aperture2": -2e-12}}
+    for refit in refits(staircase(), aperture):
+        for name in model.PATHS:
+            path = refit.path(name)
+            assert [getattr(path, term) for term in fitting.APERTURE_TERMS] == \
+                [aperture[name][term] for term in fitting.APERTURE_TERMS]

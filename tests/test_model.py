@@ -341,6 +341,47 @@ def test_hd3_of_tracking_grows_12_db_when_slope_doubles():
 
 
 # -----------------------------------------------------------------------------
+# Sampling instant against level
+# -----------------------------------------------------------------------------
+
+def test_common_aperture_is_a_delay():
+    late = run(ideal(a={"aperture0": 200e-12}, b={"aperture0": 200e-12}))
+    delayed = run(ideal(a={"delay": 200e-12}, b={"delay": 200e-12}))
+    assert late == pytest.approx(delayed, abs=1e-12)
+
+
+@pytest.mark.parametrize("curve", [-4e-12, 3e-12])
+def test_aperture_curve_makes_hd3(curve):
+    # The instant moves by a2 x^2, so the sample moves by the slope times
+    # that: A w cos(t) a2 A^2 sin(t)^2, whose third harmonic is A^3 w a2 / 4.
+    result = spectrum(ideal(a={"aperture2": curve}, b={"aperture2": curve}))
+    assert result.hd3_dbc == pytest.approx(db(AMPLITUDE**2 * OMEGA * abs(curve) / 4), abs=0.05)
+    assert result.hd2_dbc < NONE_DBC
+
+
+def test_aperture_curve_is_in_quadrature_with_the_tone():
+    output = run(ideal(a={"aperture2": -4e-12}, b={"aperture2": -4e-12}))
+    third = 3 * ANGLE
+    quadrature = projection(output, np.cos(third))
+    in_phase = projection(output, np.sin(third))
+    assert quadrature == pytest.approx(-AMPLITUDE**3 * OMEGA * -4e-12 / 4, rel=1e-3)
+    assert abs(in_phase) < 1e-3 * abs(quadrature)
+
+
+@pytest.mark.parametrize("slope", [-1e-12, 2e-12])
+def test_aperture_slope_makes_hd2(slope):
+    # A w cos(t) a1 A sin(t) = A^2 w a1 sin(2t) / 2
+    result = spectrum(ideal(a={"aperture1": slope}, b={"aperture1": slope}))
+    assert result.hd2_dbc == pytest.approx(db(AMPLITUDE * OMEGA * abs(slope) / 2), abs=0.05)
+
+
+def test_aperture_difference_is_a_skew():
+    late = run(ideal(a={"aperture0": 3e-12}))
+    skewed = run(ideal(a={"delay": 3e-12}))
+    assert late == pytest.approx(skewed, abs=1e-12)
+
+
+# -----------------------------------------------------------------------------
 # Parameter files
 # -----------------------------------------------------------------------------
 

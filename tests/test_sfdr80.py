@@ -52,14 +52,15 @@ def test_model_figures_of_the_paths():
 # -----------------------------------------------------------------------------
 
 ERROR_LINE = "Error: no such vector v(xdut.gp)"
-WRITES     = {"static.sp": "staircase.txt", "spread.sp": "spread.txt", "record.sp": "held.txt"}
+WRITES     = {"static.sp": "staircase.txt", "spread.sp": "spread.txt", "record.sp": "held.txt",
+              "ramp.sp": "ramp.txt"}
 
 
 def simulator(tmp_path, monkeypatch, fail=None, error=None, leave_out=None):
     """A stand-in ngspice that writes each deck's empty output file, exits 1
     on the deck fail or prints the line error for it."""
     lines = ["#!/bin/sh", 'case "$2" in']
-    for deck in ("static.sp", "spread.sp", "tracking.sp", "noise.sp", "record.sp"):
+    for deck in ("static.sp", "ramp.sp", "spread.sp", "tracking.sp", "noise.sp", "record.sp"):
         action = f"touch {WRITES[deck]}" if deck in WRITES and deck != leave_out else "true"
         if deck == fail:
             action = "exit 1"
@@ -90,6 +91,8 @@ def run(capsys):
     ({"error": "noise.sp"},        r"noise: simulation failed \(Error: no such vector"),
     ({"fail": "record.sp"},        r"record: simulation failed"),
     ({"leave_out": "static.sp"},   r"static: simulation left no staircase.txt"),
+    ({"leave_out": "ramp.sp"},     r"ramp: simulation left no ramp.txt"),
+    ({"fail": "ramp.sp"},          r"ramp: simulation failed \(exit status 1\)"),
 ])
 def test_failed_simulation_fails_the_command(tmp_path, monkeypatch, capsys, fault, message):
     simulator(tmp_path, monkeypatch, **fault)

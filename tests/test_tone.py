@@ -116,3 +116,25 @@ def test_no_import_circle(name):
 
 def test_tone_module_imports_no_reader():
     assert not reached("tone") & set(READERS)
+
+
+# -----------------------------------------------------------------------------
+# Triangle of the ramp bench
+# -----------------------------------------------------------------------------
+
+def test_triangle_of_the_ramp_deck():
+    found = tone.ramp_triangle()
+    assert found.amplitude == pytest.approx(1.0)
+    assert found.start == pytest.approx(40e-9)
+    assert found.ramp == pytest.approx(21.25e-9)
+    # the pulse sources' period is written as an expression of the same values
+    text = (ROOT / tone.RAMP).read_text()
+    assert text.count("{2*ramp_time+ramp_top}") == 2
+    assert found.period == pytest.approx(2 * 21.25e-9 + 1e-12)
+
+
+def test_triangle_needs_its_parameters(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / tone.RAMP).write_text(".param swing = 2.0\n.param ramp_start = 40n\n")
+    with pytest.raises(BenchError, match="no numeric .param ramp_time"):
+        tone.ramp_triangle(root=tmp_path)

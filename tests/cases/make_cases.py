@@ -499,9 +499,11 @@ def write_mismatch_case(case, directory=HERE):
 
 GOOD_PARAMETERS = {
     "a": {"gain": 0.9985, "offset": 1.2e-3, "second": 4.0e-3, "third": -1.1e-2,
-          "delay": 2.10e-10, "k": 0.1010, "kick": -3.0e-4, "kick_gain": 2.0e-3},
+          "delay": 2.10e-10, "aperture0": 2.2e-10, "aperture1": 6.0e-13, "aperture2": -1.5e-12,
+          "k": 0.1010, "kick": -3.0e-4, "kick_gain": 2.0e-3},
     "b": {"gain": 0.9975, "offset": 0.7e-3, "second": 3.5e-3, "third": -1.2e-2,
-          "delay": 2.14e-10, "k": 0.1005, "kick": -2.5e-4, "kick_gain": 2.5e-3},
+          "delay": 2.14e-10, "aperture0": 2.19e-10, "aperture1": -4.0e-13, "aperture2": -4.0e-12,
+          "k": 0.1005, "kick": -2.5e-4, "kick_gain": 2.5e-3},
     "buffer": {"offset": 2.0e-3, "gain": 0.93, "second": 1.0e-3, "third": -2.0e-2},
     "tracking": {"levels": [0.3, 0.55, 0.8, 1.05, 1.3],
                  "tau": [9.6e-11, 9.1e-11, 9.0e-11, 9.4e-11, 1.02e-10]},
