@@ -55,9 +55,9 @@ option numdgt=12
 save v(clk) v(rst_n) v(path) v(voutp) v(voutn) v(xdut.topap) v(xdut.topan) v(xdut.cut_a)
 + v(xdut.xclkgen.sample_n_a) v(xdut.xclkgen.xphases_a.cutoff) v(xdut.xclkgen.xphases_a.cut1)
 + v(xdut.xclkgen.xphases_a.cut2)
-* Steps of at most 12.5 ps, checked by halving (CPU budget document,
-* section 10); the edges set most steps, so this costs little more than
-* the 50 ps cap that tstep gives.
+* Steps of at most 12.5 ps, where halving moves the model by less than a
+* tenth of the margin (CPU budget document, section 10). The edges set most
+* steps, so this costs little more than the 50 ps cap that tstep gives.
 tran 50p $&finish 0 12.5p uic
 wrdata spread.txt v(clk) v(rst_n) v(path) v(voutp) v(voutn) v(xdut.topap) v(xdut.topan)
 + v(xdut.cut_a) v(xdut.xclkgen.sample_n_a) v(xdut.xclkgen.xphases_a.cutoff)

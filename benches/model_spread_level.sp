@@ -58,9 +58,9 @@ set wr_vecnames
 * Time steps come closer than eight digits of time can tell apart.
 option numdgt=12
 save v(clk) v(rst_n) v(path) v(voutp) v(voutn) v(xdut.cut_a) v(xdut.cut_b)
-* Steps of at most 12.5 ps, checked by halving (CPU budget document,
-* section 10); the edges set most steps, so this costs little more than
-* the 50 ps cap that tstep gives.
+* Steps of at most 12.5 ps, where halving moves the model by less than a
+* tenth of the margin (CPU budget document, section 10). The edges set most
+* steps, so this costs little more than the 50 ps cap that tstep gives.
 tran 50p $&finish 0 12.5p uic
 wrdata spread_level.txt v(clk) v(rst_n) v(path) v(voutp) v(voutn) v(xdut.cut_a)
 + v(xdut.cut_b)

@@ -62,8 +62,9 @@ option numdgt=12
 save v(clk) v(rst_n) v(path) v(vinp) v(vinn) v(voutp) v(voutn)
 + v(xdut.gp) v(xdut.gn) v(xdut.topap) v(xdut.topan) v(xdut.topbp) v(xdut.topbn)
 + v(xdut.mux_a) v(xdut.mux_b) v(xdut.cut_a) v(xdut.cut_b)
-* Steps of at most 5 ps: from 10 ps, halving moved the model's SFDR by up
-* to 2.3 dB, from 5 ps by none at ss_hot (CPU budget document, section 10).
+* Steps of at most 5 ps: halving 10 ps moved the model's SFDR by up to
+* 2.3 dB, halving 5 ps by at most 0.6 dB, under a tenth of the sfdr_80
+* margin (CPU budget document, section 10).
 tran 50p 390n 0 5p uic
 wrdata staircase.txt v(clk) v(rst_n) v(path) v(vinp) v(vinn) v(voutp) v(voutn)
 + v(xdut.gp) v(xdut.gn) v(xdut.topap) v(xdut.topan) v(xdut.topbp) v(xdut.topbn)

@@ -640,3 +640,163 @@ CPU-minutes a corner there, so the machine was about 1.3 times slower. The misma
 reltol 1e-5 because the paths' gains differ by a few hundredths of a
 percent, about as much as the held values move between 1e-4 and 1e-5; the
 record with mismatch takes as long as the record without it.
+
+10. Step caps of the 80 MS/s record and the model's benches
+============================================================
+
+The sfdr80 record ran with ``tran 50p 1732n uic`` and no ``tmax``, so every
+step was capped at 50 ps. Its held samples take in the input for a few
+hundred picoseconds after the cut, while the TGs close, and those edges
+need finer steps than the truncation error asked for. A cap is kept only
+where halving it moves the figure by less than a tenth of the row's
+margin at the corner; for the model's benches the figure is the model's
+SFDR, and the margin the same one of ``sfdr_80``. Every run below was made
+with ``signoff sim`` outside CI on the extracted core, or by hand from the
+deck that ``signoff sim`` wrote with only the ``tran`` line changed. The
+record at 5 ps ran as the record deck alone (``sfdr80_mismatch`` with
+``--samples 0``), which is the same deck.
+
+.. list-table:: Step cap of the record, sfdr80, sfdr_db
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner
+     - 50 ps (before)
+     - 10 ps (kept)
+     - 5 ps
+     - Halving 10 ps moves
+     - Move allowed
+   * - tt
+     - 70.53
+     - 72.78
+     - 73.10
+     - 0.32
+     - 1.28
+   * - ss_hot
+     - 65.10
+     - 64.36
+     - 64.38
+     - 0.02
+     - 0.44
+   * - ss_cold
+     - 67.33
+     - 67.92
+     -
+     -
+     - 0.79
+   * - ff_cold
+     - 67.42
+     - 69.25
+     -
+     -
+     - 0.93
+
+The 50 ps figures are those of the last CI run before this work. HD3 sets
+every figure. The 10 ps record took 22.5 to 23.3 CPU-minutes a corner beside
+about twelve other simulations, against 14.1 for the 50 ps record at
+ss_hot beside the same load; the 5 ps record took more than 35.
+
+The model's figure depends on its staircase bench (``model_static``) and on
+the triangle bench (``model_ramp``) that now gives each path's sampling
+instant against level (model document, section 2). The table gives the
+model's SFDR of fits of the same block benches with only the cap of one of
+them changed, with the triangle at 10 ps.
+
+.. list-table:: Step cap of the staircase, model_sfdr_db
+   :header-rows: 1
+   :widths: 14 14 14 14 14 15 15
+
+   * - Corner
+     - 50 ps
+     - 10 ps
+     - 5 ps (kept)
+     - 2.5 ps
+     - Halving 5 ps moves
+     - Move allowed
+   * - tt
+     - 71.39
+     - 73.50
+     - 74.51
+     - 74.60
+     - 0.09
+     - 1.28
+   * - ss_hot
+     - 67.02
+     - 66.62
+     - 66.98
+     - 66.98
+     - 0.00
+     - 0.44
+   * - ss_cold
+     - 68.27
+     - 69.12
+     - 69.19
+     -
+     -
+     - 0.79
+   * - ff_cold
+     - 67.16
+     - 67.81
+     - 70.06
+     - 69.47
+     - 0.59
+     - 0.93
+
+The 50 ps column fits the staircase of the sfdr80 runs of the step study,
+which kept the 50 ps cap. Halving 10 ps moved the model by 1.01 dB at tt and
+2.25 dB at ff_cold, more than a tenth of the margin, so the staircase runs
+at 5 ps, where halving moved it by less than a tenth at the three corners
+tried. At 2.5 ps with the deck's ``tstep`` of 50 ps, ngspice stops on
+"timestep too small" at 31 fs at tt and ff_cold, in the first steps from
+power-up; the 2.5 ps runs at those corners therefore take a ``tstep`` of
+10 ps, which sets only the first step and the output grid. The staircase
+took 4.8 to 5.0 CPU-minutes a corner at 10 ps, 9.2 to 9.5 at 5 ps and 17.6
+to 19.7 at 2.5 ps, against 3.5 to 3.9 at 50 ps.
+
+With the staircase at 5 ps, halving the triangle's 10 ps cap moved the
+model by 0.28 dB at tt (74.51 to 74.23 dB) and 0.14 dB at ss_hot (66.98 to
+66.84 dB), so the triangle keeps 10 ps.
+
+The spread benches run at tt only, and feed ``model_sndr`` and
+``model_image``. Their figures below come from the same nominal fit, with
+only the spread benches' cap changed.
+
+.. list-table:: Step cap of the spread benches, tt
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - 50 ps
+     - 25 ps
+     - 12.5 ps (kept)
+     - 6.25 ps
+     - Move allowed
+   * - model_image_3sigma_dbc
+     - -70.92
+     - -71.62
+     - -70.93
+     - -70.77
+     - 0.49
+   * - model_sndr_worst_db
+     - 62.50
+     - 62.53
+     - 62.48
+     - 62.46
+     - 0.45
+   * - model_gain_difference_sigma_pct
+     - 0.0197
+     - 0.0172
+     - 0.0196
+     - 0.0202
+     -
+
+The nominal fit of this table is that of the staircase at 10 ps, so its
+``model_image`` is not the CI run's. The 25 ps run moved ``model_image`` by
+0.70 dB from both its neighbours, while 50 and 12.5 ps agree within
+0.02 dB; the level runs resolve a few parts per million of gain, and that
+is what moves, not a trend with the step. Halving 12.5 ps moved
+``model_image`` by 0.17 dB and ``model_sndr`` by 0.02 dB, so the spread
+benches keep 12.5 ps. They cost about the same at every cap, because their
+edges set the steps: the offset bench and the two level runs took 2.4, 7.1
+and 5.8 CPU-minutes at 50 ps, 2.6, 7.8 and 7.7 at 12.5 ps and 4.7, 9.7 and
+9.3 at 6.25 ps, each beside other simulations.

@@ -450,7 +450,9 @@ record gave 1.73 and -15.97 mV. The model's SFDR was 37.86 dB against
 ===========
 
 Two fits were tried before the one of section 2, both on the four corners of
-the same design.
+the same design. The last two rows are the work on the converged records
+(failure note on the 80 MS/s step), compared with records at steps of at
+most 10 ps.
 
 .. list-table:: Fits tried
    :header-rows: 1
@@ -470,8 +472,16 @@ the same design.
        spur came out 11.9 dB below the transistors'
    * - Section 2 fit, levels ordered so that each path meets steps of both
        signs
-     - 1.07 (tt)
-     - Kept
+     - 1.07 (tt), against records at 50 ps steps
+     - Kept until the records converged
+   * - The same fit, its staircase at 10 ps steps
+     - 4.08 (ss_hot)
+     - The model sampled every level at the cut and missed the record's
+       HD3 in quadrature with the tone
+   * - Sampling instant against level from the triangle bench, staircase
+       at 10 ps
+     - 2.26 (ss_hot)
+     - Kept, with the staircase at 5 ps (CPU budget document, section 10)
 
 7. Cost
 =======

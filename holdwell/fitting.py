@@ -233,21 +233,27 @@ def fit_noise(log, speed=1):
 APERTURE_TERMS = ("aperture0", "aperture1", "aperture2")
 
 
-def _slope_fit(level, slope, values):
-    """values = c0 + c1 x + c2 x^2 + c3 x^3 + slope (e0 + e1 x + e2 x^2)."""
-    basis = np.column_stack([np.ones_like(level), level, level**2, level**3,
+def _slope_fit(level, slope, first, values):
+    """values = c0 + c1 x + c2 x^2 + c3 x^3, c of each path, plus
+    slope (e0 + e1 x + e2 x^2) shared by the paths; first marks path A."""
+    powers = np.column_stack([level**n for n in range(4)])
+    basis = np.column_stack([powers * first[:, None], powers * ~first[:, None],
                              slope, slope * level, slope * level**2])
     solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
     return solution, float(np.max(np.abs(values - basis @ solution)))
 
 
 def fit_aperture(record, parameters, triangle, vdd=None, samples=RAMP_SAMPLES):
-    """Each path's sampling instant beyond the model's delay and tracking, as
-    a0 + a1 x + a2 x^2. A held sample on a ramp of slope s reads the level at
-    its instant, so the slope terms of a fit on both slopes, over the gain,
-    give the instant against level. The same fit on the model's own samples
-    of the triangle, without the terms, takes out what its delay and tracking
-    already give."""
+    """The paths' sampling instant beyond the model's delay and tracking, as
+    aperture0 + aperture1 x + aperture2 x^2. A held sample on a ramp of slope
+    s reads the level at its instant, so the slope terms of a fit on both
+    slopes, over the gain, give the instant against level. The same fit on
+    the model's own samples of the triangle, without the terms, takes out
+    what its delay and tracking already give. The paths are drawn alike and
+    their skew is the cut edges' (delay), so the terms are fitted on the
+    samples of both paths together, each path with its own held polynomial:
+    a constant apart between the paths would only follow the order in which
+    they meet the triangle's phases."""
     held = held_samples(record, samples + RESET_SAMPLES, vdd).drop(RESET_SAMPLES)
     zero = dict.fromkeys(APERTURE_TERMS, 0.0)
     plain = with_aperture(parameters, {"A": zero, "B": zero})
@@ -258,7 +264,6 @@ def fit_aperture(record, parameters, triangle, vdd=None, samples=RAMP_SAMPLES):
     steady = triangle.steady(held.times, RAMP_BEFORE, RAMP_AFTER)
     modelled = model.run_at(plain, triangle, held.times, names)
 
-    terms, residuals = {}, {}
     for name in ("A", "B"):
         chosen = steady & (names == name)
         rising = np.count_nonzero(chosen & (slope > 0))
@@ -266,17 +271,19 @@ def fit_aperture(record, parameters, triangle, vdd=None, samples=RAMP_SAMPLES):
         if rising < 3 or falling < 3 or rising + falling < 9:
             raise ModelError(f"ramp: path {name} has {rising} rising and {falling} falling "
                              f"steady samples, at least 3 of each and 9 in all are needed")
-        measured, residual = _slope_fit(level[chosen], slope[chosen], held.end[chosen])
-        own, _ = _slope_fit(level[chosen], slope[chosen], modelled[chosen])
-        # the slope terms over the local gain, from the lowest to the highest level
-        grid = np.linspace(np.min(level[chosen]), np.max(level[chosen]), 41)
-        gain = np.polyval(np.polyder(measured[3::-1]), grid)
-        if not np.all(gain > 0):
-            raise ModelError(f"ramp: path {name} has no positive gain on the triangle")
-        late = np.polyval((measured[4:] - own[4:])[::-1], grid) / gain
-        terms[name] = dict(zip(APERTURE_TERMS, np.polyfit(grid, late, 2)[::-1]))
-        residuals[name] = residual
-    return terms, residuals
+    first = names[steady] == "A"
+    measured, residual = _slope_fit(level[steady], slope[steady], first, held.end[steady])
+    own, _ = _slope_fit(level[steady], slope[steady], first, modelled[steady])
+    # the slope terms over the paths' mean local gain, from the lowest to the
+    # highest level sampled
+    grid = np.linspace(np.min(level[steady]), np.max(level[steady]), 41)
+    gain = 0.5 * (np.polyval(np.polyder(measured[3::-1]), grid)
+                  + np.polyval(np.polyder(measured[7:3:-1]), grid))
+    if not np.all(gain > 0):
+        raise ModelError("ramp: the paths have no positive gain on the triangle")
+    late = np.polyval((measured[8:] - own[8:])[::-1], grid) / gain
+    terms = dict(zip(APERTURE_TERMS, (float(value) for value in np.polyfit(grid, late, 2)[::-1])))
+    return {"A": dict(terms), "B": dict(terms)}, residual
 
 
 def with_aperture(parameters, terms):

@@ -34,9 +34,9 @@ class SamplingPath:
     second:    float = 0.0      # 1/V, pedestal against level, x^2 term
     third:     float = 0.0      # 1/V^2, pedestal against level, x^3 term
     delay:     float = 0.0      # s, sampling instant after the clock edge
-    aperture0: float = 0.0      # s, held input's instant after the cut, at zero level
-    aperture1: float = 0.0      # s/V, its change with level
-    aperture2: float = 0.0      # s/V^2, its curvature with level
+    aperture0: float = 0.0      # s, held value follows the input this much past delay, at 0 V
+    aperture1: float = 0.0      # s/V, change of that with level
+    aperture2: float = 0.0      # s/V^2, curvature of that with level
     k:         float = 0.0      # mux sharing coefficient
     kick:      float = 0.0      # V, gate change while the gates float
     kick_gain: float = 0.0      # gate change per volt of the previous gate level
@@ -266,9 +266,10 @@ def labels(count):
 # -----------------------------------------------------------------------------
 
 def sampling_instants(parameters, times, names, stimulus=None):
-    """Each path samples its delay after the clock edge, and then takes in the
+    """Each path samples its delay after the clock edge, and takes in the
     input a little longer, while its top plates still follow the input after
-    the cut: t = edge + delay + a0 + a1 x + a2 x^2, x the input at edge + delay."""
+    the cut: t = edge + delay + aperture0 + aperture1 x + aperture2 x^2, with
+    x the input at edge + delay. Without a stimulus, the delay alone."""
     delay = np.where(names == "A", parameters.a.delay, parameters.b.delay)
     instants = times + delay
     if stimulus is None:

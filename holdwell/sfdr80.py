@@ -177,14 +177,14 @@ def fit(env, tracking_log, noise_log):
     _, residual = fitting.fit_paths(stairs)
     details = {
         "model_hold_residual_mv": 1e3 * max(residual.values()),
-        "model_ramp_residual_mv": 1e3 * max(ramp_residual.values()),
+        "model_ramp_residual_mv": 1e3 * ramp_residual,
         "model_load_pf":          1e12 * float(np.interp(common, tracking.levels, load)),
         "model_ron_mid_ohm":      float(np.interp(common, tracking.levels, resistance)),
     }
-    for name, terms in aperture.items():
-        details[f"model_aperture_{name.lower()}_ps"] = 1e12 * terms["aperture0"]
-        details[f"model_aperture_slope_{name.lower()}_ps_per_v"] = 1e12 * terms["aperture1"]
-        details[f"model_aperture_curve_{name.lower()}_ps_per_v2"] = 1e12 * terms["aperture2"]
+    # the paths share the terms
+    details["model_aperture_ps"] = 1e12 * aperture["A"]["aperture0"]
+    details["model_aperture_slope_ps_per_v"] = 1e12 * aperture["A"]["aperture1"]
+    details["model_aperture_curve_ps_per_v2"] = 1e12 * aperture["A"]["aperture2"]
     refits = leave_one_out(stairs, tracking, noise, env.corner, aperture)
     return parameters, details, refits
 

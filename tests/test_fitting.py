@@ -304,8 +304,8 @@ PLAIN = Parameters(
     tracking = model.Tracking((0.2, 0.5, 0.8, 1.1, 1.4),
                               (150e-12, 160e-12, 170e-12, 185e-12, 200e-12)),
 )
-PLANTED = {"A": {"aperture0": 220e-12, "aperture1": 0.5e-12, "aperture2": -3e-12},
-           "B": {"aperture0": 218e-12, "aperture1": -0.4e-12, "aperture2": -4e-12}}
+SHARED  = {"aperture0": 220e-12, "aperture1": 0.5e-12, "aperture2": -3e-12}
+PLANTED = {"A": SHARED, "B": SHARED}
 
 
 def ramp_record(parameters, edges=RAMP_EDGES):
@@ -355,7 +355,16 @@ def test_fit_aperture_recovers_the_planted_instant():
         assert terms[name]["aperture0"] == pytest.approx(PLANTED[name]["aperture0"], abs=0.5e-12)
         assert terms[name]["aperture1"] == pytest.approx(PLANTED[name]["aperture1"], abs=0.3e-12)
         assert terms[name]["aperture2"] == pytest.approx(PLANTED[name]["aperture2"], abs=0.3e-12)
-    assert max(residual.values()) < 5e-5
+    assert residual < 5e-5
+
+
+def test_fit_aperture_shares_the_terms_between_the_paths():
+    # a path's own constant shows as the mean of the two
+    apart = {"A": SHARED, "B": dict(SHARED, aperture0=SHARED["aperture0"] - 4e-12)}
+    planted = fitting.with_aperture(PLAIN, apart)
+    terms, _ = fitting.fit_aperture(ramp_record(planted), PLAIN, TRIANGLE, VDD)
+    assert terms["A"] == terms["B"]
+    assert terms["A"]["aperture0"] == pytest.approx(SHARED["aperture0"] - 2e-12, abs=0.5e-12)
 
 
 def test_fit_aperture_of_the_model_itself_is_zero():

@@ -44,7 +44,10 @@ Attempts
       document, section 3.
 
 Fix
-   The record, the staircase and the triangle run with steps of at most
-   10 ps, and the model takes each path's instant a0 + a1 x + a2 x^2 after
-   the cut from the triangle bench of the same corner. The instant after
-   the cut is some 160 to 220 ps, and its curvature a few ps/V^2.
+   The record and the triangle run with steps of at most 10 ps, the
+   staircase with 5 ps, where halving 10 ps had moved the model by up to
+   2.3 dB, and the spread benches with 12.5 ps. The model takes each
+   path's instant, aperture0 + aperture1 x + aperture2 x^2 after the cut,
+   from the triangle bench of the same corner. In the fits of attempt 2 the
+   instant after the cut was 160 to 220 ps, and its curvature between
+   -4.3 and +1.5 ps/V^2.
