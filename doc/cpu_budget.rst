@@ -697,7 +697,7 @@ about twelve other simulations, against 14.1 for the 50 ps record at
 ss_hot beside the same load; the 5 ps record took more than 35.
 
 The model's figure depends on its staircase bench (``model_static``) and on
-the triangle bench (``model_ramp``) that now gives each path's sampling
+the triangle bench (``model_ramp``) that now gives the paths' sampling
 instant against level (model document, section 2). The table gives the
 model's SFDR of fits of the same block benches with only the cap of one of
 them changed, with the triangle at 10 ps.
@@ -757,6 +757,16 @@ With the staircase at 5 ps, halving the triangle's 10 ps cap moved the
 model by 0.28 dB at tt (74.51 to 74.23 dB) and 0.14 dB at ss_hot (66.98 to
 66.84 dB), so the triangle keeps 10 ps.
 
+The rule takes the same allowance for the model's SFDR as for the
+record's, a tenth of the ``sfdr_80`` margin. The model's own row,
+``model_sfdr``, has a smaller margin, 3 dB less ``model_error_db``: 1.27 dB
+at tt, 0.38 dB at ss_hot and 2.19 dB at ff_cold in the CI run. Against a
+tenth of that, the moves of halving the triangle's cap at tt and ss_hot and
+the staircase's at ff_cold are too large, and the item stands in the
+pending list (model-step). The triangle's fit leaves a residual of 0.1 to
+0.2 mV (``model_ramp_residual_mv``), which bounds how closely it pins the
+sampling instant, whatever the step.
+
 The spread benches run at tt only, and feed ``model_sndr`` and
 ``model_image``. Their figures below come from the same nominal fit, with
 only the spread benches' cap changed.
@@ -800,3 +810,51 @@ benches keep 12.5 ps. They cost about the same at every cap, because their
 edges set the steps: the offset bench and the two level runs took 2.4, 7.1
 and 5.8 CPU-minutes at 50 ps, 2.6, 7.8 and 7.7 at 12.5 ps and 4.7, 9.7 and
 9.3 at 6.25 ps, each beside other simulations.
+
+The clean-clone ``.ci/run`` of this work used 541.5 CPU-minutes (32,399 s
+user and 93 s system) and took 96 minutes, with one sfdr80 run of the
+mux fault at tt beside it for its first 50 minutes. The parts below were
+read every 3 s from each simulation's process. In a first clean-clone run
+of the same benches, with the model's sampling instant fitted a path at a
+time and stopped after its sfdr80 runs, the record took 22.0 to 22.6
+CPU-minutes a corner against 28.3 to 29.3 here, so the machine was about
+1.3 times slower in this run.
+
+.. list-table:: CPU time of the CI run with converged steps (CPU-minutes)
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Part
+     - CPU-minutes
+   * - sfdr80 record, 4 corners
+     - 115.0 (28.2 to 29.3)
+   * - sfdr80 block benches, 4 corners
+     - 104.0 (staircase 48.1, triangle 33.0, spread benches at tt 22.3,
+       tracking and noise 0.6)
+   * - sfdr10, 4 corners
+     - 51.0 (12.6 to 13.1)
+   * - function, 4 corners
+     - 35.7 (8.4 to 9.5)
+   * - mismatch, 30 seeds
+     - 66.6 (2.1 to 2.4)
+   * - sfdr80_mismatch, 4 seeds
+     - 93.3 (23.0 to 23.7)
+   * - offset, 30 seeds
+     - 23.2 (0.7 to 0.9)
+   * - step, 4 corners
+     - 19.4 (4.7 to 5.1)
+   * - step10, tt and ss_hot
+     - 11.0
+   * - faults check
+     - 16.1 (6.8 the mux fault's function run, 9.3 the speed fault's
+       sfdr10 run)
+   * - noise, tests, layout, DRC, LVS, extraction, matching, set-up and
+       the sfdr80 command's Python
+     - about 6
+   * - Whole run, user plus system
+     - 541.5
+
+The eight records took 208.3 CPU-minutes of the run and the model's block
+benches 104.0, against 99.7 and 27.1 in the first run of section 9, on a
+faster machine; the rest of the run took 229.2 against 200.3. The item
+stays in the pending list (cpu-budget).

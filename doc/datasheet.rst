@@ -557,12 +557,12 @@ figure at each corner where it is run.
      - 0.39
      - 0.62
      - mV
-   * - sfdr_80 (sfdr80, extracted core)
+   * - sfdr_80 (sfdr80, extracted core, steps of at most 10 ps)
      - at least 60
-     - 70.53
-     - 65.10
-     - 67.33
-     - 67.42
+     - 72.78
+     - 64.36
+     - 67.92
+     - 69.25
      - dB
    * - sfdr_10 (sfdr10, extracted core)
      - at least 62
@@ -601,28 +601,28 @@ figure at each corner where it is run.
      - mW
    * - model_sfdr, model against transistors (sfdr80, model)
      - at most 3
-     - 0.47
-     - 2.88
-     - 1.98
-     - 0.20
+     - 1.73
+     - 2.62
+     - 1.27
+     - 0.81
      - dB
    * - model_sfdr_spread_db, leave-one-out spread of the model SFDR (sfdr80, model), not a row
      -
-     - 1.71
-     - 1.59
-     - 0.70
-     - 1.24
+     - 1.52
+     - 0.10
+     - 0.39
+     - 0.96
      - dB
    * - model_sndr, worst of 200 seeds (sfdr80, model), stretch
      - at least 58
-     - 62.07
+     - 62.53
      -
      -
      -
      - dB
    * - model_image, 3 sigma of 200 seeds (sfdr80, model), stretch
      - at most -66
-     - -66.63
+     - -68.24
      -
      -
      -
@@ -643,7 +643,7 @@ figure at each corner where it is run.
      - ps
    * - sfdr_80_mismatch (project), SFDR at 80 MS/s with mismatch, worst of seeds 1 to 4 (sfdr80_mismatch, extracted core)
      - at least 60
-     - 69.25
+     - 69.53
      -
      -
      -
@@ -654,9 +654,11 @@ figure at each corner where it is run.
 
 The sfdr80 bench samples a full-scale 19.375 MHz tone (31 cycles in 128
 samples) at 80 MS/s, speed high, and reads each held sample at the end of
-its hold. Its figures at each corner are given below.
+its hold. It is simulated with steps of at most 10 ps, where halving the
+cap moved the SFDR by 0.32 dB at tt and 0.02 dB at ss_hot (CPU budget
+document, section 10). Its figures at each corner are given below.
 
-.. list-table:: 80 MS/s, 19.375 MHz, sfdr80, extracted core
+.. list-table:: 80 MS/s, 19.375 MHz, sfdr80, extracted core, steps of at most 10 ps
    :header-rows: 1
    :widths: 32 17 17 17 17
 
@@ -666,60 +668,60 @@ its hold. Its figures at each corner are given below.
      - ss_cold
      - ff_cold
    * - SFDR (dB)
-     - 70.53
-     - 65.10
-     - 67.33
-     - 67.42
+     - 72.78
+     - 64.36
+     - 67.92
+     - 69.25
    * - SNDR (dB)
-     - 69.03
-     - 64.50
-     - 66.85
-     - 66.38
+     - 71.64
+     - 64.02
+     - 67.59
+     - 68.47
    * - HD2 (dBc)
-     - -105.0
-     - -88.7
-     - -87.1
-     - -83.2
+     - -94.1
+     - -89.3
+     - -85.1
+     - -86.0
    * - HD3 (dBc)
-     - -70.53
-     - -65.10
-     - -67.33
-     - -67.42
+     - -72.78
+     - -64.36
+     - -67.92
+     - -69.25
    * - Image at fs/2 - fin (dBc)
-     - -89.97
-     - -86.04
-     - -87.52
-     - -80.63
+     - -87.86
+     - -87.70
+     - -86.84
+     - -82.19
    * - Spur at fs/2 (dBc)
-     - -107.85
-     - -107.81
-     - -96.42
-     - -106.84
+     - -101.32
+     - -109.14
+     - -102.79
+     - -92.56
    * - Offset, path A / B (mV)
-     - 1.44 / 1.44
-     - 1.23 / 1.22
-     - 1.18 / 1.16
-     - 1.64 / 1.64
+     - 1.46 / 1.44
+     - 1.23 / 1.23
+     - 1.18 / 1.17
+     - 1.65 / 1.61
    * - Skew, A - B, systematic (ps)
-     - 0.49
-     - 0.72
-     - 0.65
-     - 0.46
+     - 0.66
+     - 0.62
+     - 0.64
+     - 0.43
    * - Power (mW)
      - 6.88
      - 5.82
      - 5.72
      - 8.12
    * - Model SFDR (dB)
-     - 71.00
-     - 67.97
-     - 69.32
-     - 67.21
+     - 74.51
+     - 66.98
+     - 69.19
+     - 70.06
    * - Model SNDR, with noise (dB)
-     - 67.03
-     - 64.24
-     - 67.30
-     - 65.23
+     - 68.98
+     - 64.43
+     - 67.38
+     - 67.70
 
 The SNDR of the transistor record holds no noise, because ngspice devices
 are silent in transient, while the model's adds the held noise of the noise
@@ -802,9 +804,13 @@ power_10 gates tt alone, and at ff_cold (3.6 V) the mode takes 1.08 mW.
 --------------------------------
 
 The model of each corner's sfdr80 run gives the SFDR at every odd coherent
-bin up to fs/2, with the transistor figure of the same run at 19.375 MHz.
-The lowest model SFDR was 69.3 dB at tt, 62.2 dB at ss_hot, 65.1 dB at
-ss_cold and 67.4 dB at ff_cold, each at 39.4 MHz, the highest bin below
+bin up to fs/2, without its noise, with the transistor figure of the same
+run at 19.375 MHz. Without noise the curves at 19.375 MHz lie up to
+0.36 dB from the model figures of section 5.2, which hold the noise of the
+noise bench (74.51, 66.62, 68.92 and 70.34 dB against 74.51, 66.98, 69.19
+and 70.06 dB).
+The lowest model SFDR was 71.6 dB at tt, 60.7 dB at ss_hot, 63.5 dB at
+ss_cold and 70.3 dB at ff_cold, each at 39.4 MHz, the highest bin below
 fs/2. The curves are drawn by ``python3 -m holdwell.plot sweep`` from the
 four sfdr80 run folders of the CI run above. The curves are the model, and
 only the circles are transistor records. Transistor records at 38.125 MHz
@@ -847,42 +853,43 @@ between the paths. The table below sets the two side by side.
      - Unit
    * - Offset, mean
      - 0.036
-     - -0.019
+     - 0.026
      - mV
    * - Offset, sigma
      - 0.278
-     - 0.319
+     - 0.320
      - mV
    * - Gain difference, mean
      - -0.0045
-     - -0.0272 (nominal fit)
+     - -0.0385 (nominal fit)
      - %
    * - Gain difference, sigma
      - 0.0308
-     - 0.0197
+     - 0.0196
      - %
    * - Cut-edge skew, mean
      - -0.61
-     - -0.05 (nominal fit)
+     - -0.02 (nominal fit)
      - ps
    * - Cut-edge skew, sigma
      - 1.62
-     - 1.12
+     - 1.13
      - ps
 
 The offset row reads abs(mean) + 3 sigma, 0.870 mV against 2 mV, and
 gain_match 0.0971 % against 0.1 %; a gain difference of 0.1 % alone
 puts the fs/2-fin image at -66 dBc. skew_match, a stretch row, reads 1.62 ps
 against the plan's 2 ps. The model's gain sigma is 0.64 of the
-transistors' and its skew sigma 0.69; its 200 seeds give an image
-at 3 sigma of -66.63 dBc and a worst SNDR of 62.07 dB. Without mismatch
-the model's image is already -72.79 dBc against -89.97 dBc of the
-transistor record, because its two fitted path gains differ by 0.027 %
+transistors' and its skew sigma 0.70; its 200 seeds give an image
+at 3 sigma of -68.24 dBc and a worst SNDR of 62.53 dB. Without mismatch
+the model's image is already -76.16 dBc against -87.86 dBc of the
+transistor record, because its two fitted path gains differ by 0.038 %
 (model document, section 4), so its image row says more about the fit
 than about the paths' match.
 
 The 80 MS/s record with mismatch gave the figures below on seeds 1 to 4,
-against 70.53 dB without mismatch (section 5.2).
+against 72.78 dB without mismatch (section 5.2), both with steps of at most
+10 ps.
 
 .. list-table:: 80 MS/s, 19.375 MHz with mismatch, sfdr80_mismatch, tt, extracted core
    :header-rows: 1
@@ -896,37 +903,38 @@ against 70.53 dB without mismatch (section 5.2).
      - Spur at fs/2 (dBc)
    * - 1
      - +0.0202
-     - 70.53
-     - -70.53
-     - -77.71
-     - -73.06
+     - 72.85
+     - -72.85
+     - -78.19
+     - -73.16
    * - 2
      - -0.0170
-     - 70.69
-     - -70.69
-     - -81.60
-     - -77.08
+     - 72.52
+     - -72.52
+     - -80.21
+     - -76.98
    * - 3
      - +0.0119
-     - 70.20
-     - -70.20
-     - -74.16
-     - -80.37
+     - 72.69
+     - -72.69
+     - -74.43
+     - -81.00
    * - 4
      - +0.0013
-     - 69.25
-     - -70.03
-     - -82.48
-     - -69.25
+     - 69.53
+     - -72.60
+     - -82.49
+     - -69.53
 
 HD3 sets the SFDR of seeds 1 to 3 and the spur at fs/2, from the offset
 between the paths, that of seed 4. The four seeds are the row's; the
 largest gain differences of the 30 mismatch seeds are those of seed 27
 (+0.0604 %) and seed 9 (-0.0584 %), which the row does not run. The same
-record with those two draws, run once outside CI from the CI run's deck of
-seed 4 with only the seed changed (ngspice, extracted core, tt), gave
-69.44 dB for seed 27, set by the image at -69.44 dBc, and 70.08 dB for seed
-9, set by HD3, with the image at -72.60 dBc. Their records' path gains
+record with those two draws, run once outside CI from an earlier CI run's
+deck of seed 4 with only the seed changed (ngspice, extracted core, tt),
+when the record's steps were still capped at 50 ps, gave 69.44 dB for seed
+27, set by the image at -69.44 dBc, and 70.08 dB for seed 9, set by HD3,
+with the image at -72.60 dBc. Their records' path gains
 differ by +0.067 % and -0.047 %, beside the mismatch bench's +0.060 % and
 -0.058 %, so the two benches draw the same devices for a seed.
 
@@ -1382,8 +1390,10 @@ project's list of pending items, with the figure that keeps it open.
      - -0.411 V at ss_hot and -0.529 V at ff_cold (path_bottom, extracted
        core); -0.523 V in the crossing of fast devices with slow passives
      - -0.3 V (plan)
-     - The floating bottom plates dip below vss for under a nanosecond at
-       the cut. The leakage this causes is in every whole-cell figure
+     - The floating bottom plates dip below vss around the cut; in a run
+       at steps of at most 10 ps (path_bottom, ss_hot, outside CI) one
+       plate stayed below -0.3 V for up to 1.55 ns. The leakage this causes
+       is in every whole-cell figure
    * - extraction-junctions
      - 36.7 um2 and 467 um of source junction not drawn, on one shorted
        dummy NMOS of each top plate (core extraction)
@@ -1391,22 +1401,29 @@ project's list of pending items, with the figure that keeps it open.
      - A fault of the extraction tool, the same on both paths. Offset moved
        from 1.107 to 1.098 mV with it
    * - model-cpu
-     - 18.11 and 22.31 CPU-minutes at tt (sfdr80, two CI runs)
+     - 41.43 CPU-minutes at tt, 20.78 to 21.50 elsewhere (sfdr80, CI run)
      - 4 (plan)
      - The block benches and model cost more than the plan allows
    * - cpu-budget
-     - 327.1 and 405.9 CPU-minutes (two whole CI runs)
+     - 541.5 CPU-minutes (whole CI run)
      - 220 (plan)
      - The simulations of the CI run cost more than the plan allows
    * - model-spread
-     - ``model_sfdr_spread_db`` 1.59 dB at ss_hot, where
-       ``model_error_db`` is 2.88 dB (sfdr80, CI run)
+     - ``model_sfdr_spread_db`` 1.52 dB at tt, where
+       ``model_error_db`` is 1.73 dB (sfdr80, CI run)
      - every refit within the row's 3 dB
-     - The model's SFDR at ss_hot depends on which staircase levels it is
+     - The model's SFDR at tt depends on which staircase levels it is
        fitted from. A longer staircase is not built yet
+   * - model-step
+     - Halving the triangle's 10 ps moved the model by 0.28 dB at tt and
+       0.14 dB at ss_hot, the staircase's 5 ps by 0.59 dB at ff_cold
+       (sfdr80 block benches, outside CI)
+     - a tenth of the model_sfdr margin (0.13, 0.04 and 0.22 dB)
+     - The step caps meet a tenth of the sfdr_80 margin, as the record's
+       do, but not of the model row's own, smaller margin
    * - model-match
-     - ``model_gain_difference_sigma_pct`` 0.0197 % against 0.0308 % of
-       the transistor seeds, ``model_cut_skew_sigma_ps`` 1.12 ps against
+     - ``model_gain_difference_sigma_pct`` 0.0196 % against 0.0308 % of
+       the transistor seeds, ``model_cut_skew_sigma_ps`` 1.13 ps against
        1.62 ps (sfdr80 and mismatch, CI run)
      - the transistor seeds' sigma
      - The model's spreads give about two thirds of the paths' gain and skew

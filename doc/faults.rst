@@ -51,50 +51,50 @@ table.
      -
      - sfdr80
      - offset_a_mv
-     - 1.44
-     - 1.73
+     - 1.46
+     - 1.74
    * - mux_switch_b
      -
      - sfdr80
      - offset_b_mv
      - 1.44
-     - -15.97
+     - -15.96
    * - mux_switch_b
      -
      - sfdr80
      - image_dbc
-     - -90.0
+     - -87.9
      - -55.9
    * - mux_switch_b
      -
      - sfdr80
      - half_rate_dbc
-     - -107.9
+     - -101.3
      - -37.8
    * - mux_switch_b
      - sfdr_80
      - sfdr80
      - sfdr_db
-     - 70.53
+     - 72.78
      - 37.77
    * - mux_switch_b
      -
      - sfdr80 (model)
      - model_offset_a_mv
-     - 1.42
-     - 1.74
+     - 1.43
+     - 1.77
    * - mux_switch_b
      -
      - sfdr80 (model)
      - model_offset_b_mv
-     - 1.46
-     - -15.82
+     - 1.42
+     - -15.83
    * - mux_switch_b
      - model_sfdr
      - sfdr80 (model)
      - model_sfdr_db
-     - 71.00
-     - 37.86
+     - 74.51
+     - 37.85
    * - speed_switch
      - power_10
      - sfdr10
@@ -111,8 +111,8 @@ table.
 Under the mux fault the offsets of the two paths move apart by 17.7 mV, and
 the half-rate spur sets the SFDR. The model of the same sfdr80 run, fitted
 from its block benches in the patched copy, moves its per-path offsets with
-the transistors (1.74 and -15.82 mV against 1.73 and -15.97 mV), and its
-SFDR stays within 0.09 dB of theirs. The speed fault raises the 10 MS/s
+the transistors (1.77 and -15.83 mV against 1.74 and -15.96 mV), and its
+SFDR stays within 0.08 dB of theirs. The speed fault raises the 10 MS/s
 power by a factor of 4.7 and leaves sfdr_10 met, 0.18 dB below its figure
 without the fault, with the followers at the 80 MS/s current.
 

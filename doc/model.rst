@@ -95,7 +95,8 @@ generator on its first line.
 The hold and sharing terms are fitted together, as the regression
 gate_end = a0 + a1 x + a2 x^2 + a3 x^3 + k gate_before, and the held
 polynomial is a / (1 - k). The fit residual (``model_hold_residual_mv``) was
-0.13 mV at tt and 0.02 to 0.12 mV at the other corners.
+0.12 mV at tt and 0.01 to 0.11 mV at the other corners in the CI run, with
+the staircase at steps of at most 5 ps.
 
 Since the buffer gates are equalised before every closing, gate_before is
 the same for every sample and that regression is singular. The fit then
@@ -115,8 +116,16 @@ s (e0 + e1 x + e2 x^2) over both slopes. The same fit on the model's own
 samples of the triangle, without the aperture terms, gives what its delay
 and tracking already account for. The difference of the slope terms over
 the local gain, c1 + 2 c2 x + 3 c3 x^2, refitted as a quadratic over the
-levels sampled, gives the aperture terms. ``model_ramp_residual_mv`` prints
-the largest residual of the fit on the transistor samples.
+levels sampled, gives the aperture terms. The two paths share them: each
+path has its own c terms, and the e terms are fitted on both paths'
+samples together. Fitted a path at a time, aperture0 came out up to 2.2 ps
+apart between the paths at ss_cold and ff_cold, more than the records'
+skew of 0.4 to 0.7 ps, and set the model's image; the paths are drawn alike
+and meet the triangle's phases in a different order, and their skew is the
+cut edges' (the delay). ``model_ramp_residual_mv`` prints the largest
+residual of the fit on the transistor samples, 0.1 to 0.2 mV. Its source
+is not traced: in a trial fit at ss_hot, terms in the input's movement
+during each hold took it only from 0.12 to 0.10 mV on path A.
 
 3. Agreement with the transistors
 =================================
@@ -125,7 +134,8 @@ The table below compares the model with the transistor record of the same
 run at each corner. Every figure is from the sfdr80 bench of the clean-clone CI run
 (``signoff run signoff/holdwell.toml``) on the extracted core inside the
 schematic clock generator, mux, buffer and bias, run on the design as
-committed with this document. ``model_sfdr`` limits ``model_error_db`` to 3 dB at every corner.
+committed with this document, the record with steps of at most 10 ps.
+``model_sfdr`` limits ``model_error_db`` to 3 dB at every corner.
 
 .. list-table:: Model against transistors at 80 MS/s, 19.375 MHz
    :header-rows: 1
@@ -137,92 +147,101 @@ committed with this document. ``model_sfdr`` limits ``model_error_db`` to 3 dB a
      - ss_cold
      - ff_cold
    * - sfdr_db, transistors
-     - 70.53
-     - 65.10
-     - 67.33
-     - 67.42
+     - 72.78
+     - 64.36
+     - 67.92
+     - 69.25
    * - model_sfdr_db
-     - 71.00
-     - 67.97
-     - 69.32
-     - 67.21
+     - 74.51
+     - 66.98
+     - 69.19
+     - 70.06
    * - model_error_db
-     - 0.47
-     - 2.88
-     - 1.98
-     - 0.20
+     - 1.73
+     - 2.62
+     - 1.27
+     - 0.81
    * - hd3_dbc, transistors
-     - -70.53
-     - -65.10
-     - -67.33
-     - -67.42
+     - -72.78
+     - -64.36
+     - -67.92
+     - -69.25
    * - model_hd3_dbc
-     - -71.00
-     - -67.97
-     - -69.32
-     - -67.21
+     - -74.51
+     - -66.98
+     - -69.19
+     - -70.06
    * - image_dbc, transistors
-     - -89.97
-     - -86.04
-     - -87.52
-     - -80.63
+     - -87.86
+     - -87.70
+     - -86.84
+     - -82.19
    * - model_image_dbc
-     - -72.79
-     - -70.38
-     - -78.00
-     - -72.68
+     - -76.16
+     - -72.52
+     - -80.19
+     - -78.55
    * - half_rate_dbc, transistors
-     - -107.85
-     - -107.81
-     - -96.42
-     - -106.84
+     - -101.32
+     - -109.14
+     - -102.79
+     - -92.56
    * - model_half_rate_dbc
-     - -93.20
-     - -100.87
-     - -91.79
-     - -95.04
+     - -94.66
+     - -112.24
+     - -96.74
+     - -88.35
    * - offset_a_mv, transistors
-     - 1.44
+     - 1.46
      - 1.23
      - 1.18
-     - 1.64
+     - 1.65
    * - model_offset_a_mv
-     - 1.42
-     - 1.19
-     - 1.14
-     - 1.60
+     - 1.43
+     - 1.21
+     - 1.13
+     - 1.58
    * - offset_b_mv, transistors
      - 1.44
-     - 1.22
-     - 1.16
-     - 1.64
+     - 1.23
+     - 1.17
+     - 1.61
    * - model_offset_b_mv
-     - 1.46
-     - 1.18
+     - 1.42
+     - 1.19
      - 1.12
-     - 1.58
+     - 1.54
    * - model_k_a, model_k_b
      - 0.0530, 0.0532
      - 0.0488, 0.0488
      - 0.0486, 0.0489
      - 0.0582, 0.0584
+   * - model_aperture_ps, model_aperture_curve_ps_per_v2
+     - 181.6, 0.48
+     - 219.5, -2.38
+     - 166.9, -2.13
+     - 159.8, 0.20
 
 HD3 sets the SFDR at every corner, in the transistors and in the model.
-The image is the weakest term, because the record's image is the small
-difference of two nearly equal paths: at tt the model puts it 17.2 dB
-higher than the transistors and at ss_hot 15.7 dB higher, there 2.4 dB
-below the model's HD3. At ss_hot the model's HD3 is 2.88 dB lower than the
-transistors', the largest error of the four corners and 0.12 dB inside
-the row's 3 dB. k is about 0.05 at every corner and matches between the
-paths within 0.0004; with the buffer equalised it is a gain of 1 - k, the
-same for both paths.
+The model's HD3 is lower than the transistors' at every corner, by
+1.73 dB at tt, 2.62 at ss_hot, 1.27 at ss_cold and 0.81 at ff_cold; the
+ss_hot error is the largest, 0.38 dB inside the row's 3 dB. Without the
+sampling instant against level, fits of the staircase at 10 ps steps were
+up to 4.08 dB off, at ss_hot (section 6). The instant after the cut,
+beyond the model's delay and tracking, is 160 to 220 ps, longest at ss_hot
+where the TGs open slowest, and its curvature with level is a few ps/V^2
+of either sign. The image is the weakest term, because the record's image
+is the small difference of two nearly equal paths: the model puts it 3.6
+to 15.2 dB higher than the transistors. k is about 0.05 at every corner and matches
+between the paths within 0.0004; with the buffer equalised it is a gain of
+1 - k, the same for both paths.
 
 The model then gives SFDR against input frequency up to fs/2, which no
 transistor record in CI covers. From the same four runs
 (``python3 -m holdwell.plot sweep`` on the CI run's sfdr80 folders), the
-lowest model SFDR was 69.3 dB at tt, 62.2 dB at ss_hot, 65.1 dB at ss_cold
-and 67.4 dB at ff_cold, each at 39.4 MHz, where the tracking time constant
-at ss_hot leaves the least margin.
+lowest model SFDR was 71.6 dB at tt, 60.7 dB at ss_hot, 63.5 dB at ss_cold
+and 70.3 dB at ff_cold, each at 39.4 MHz, where the tracking time constant
+and the sampling instant against level at ss_hot leave the least margin.
 
 Two sfdr80 runs at a tone near fs/2 (61 cycles in 128 samples, 38.125 MHz)
 were made once with ``signoff sim`` outside CI, on the design before the TG
@@ -236,9 +255,10 @@ once moved the model's HD3 by 3.07 dB. The command therefore refits the
 model leaving out one level at a time, from the same staircase and without
 more simulation, and prints the spread of ``model_sfdr_db`` over the full
 fit and the nine refits as ``model_sfdr_spread_db``. In the CI run it was
-1.71 dB at tt, 1.59 dB at ss_hot, 0.70 dB at ss_cold and 1.24 dB at
-ff_cold. At ss_hot, where ``model_error_db`` is 2.88 dB, a spread of
-1.59 dB leaves room for a refit beyond the row's 3 dB, so the agreement
+1.52 dB at tt, 0.10 dB at ss_hot, 0.39 dB at ss_cold and 0.96 dB at
+ff_cold; with the staircase at 50 ps steps it had been 1.71, 1.59, 0.70
+and 1.24 dB. At tt, where ``model_error_db`` is 1.73 dB, a spread of
+1.52 dB leaves room for a refit beyond the row's 3 dB, so the agreement
 there depends on which levels the staircase holds. A longer staircase with
 steps of both signs for each path has not been built, and the item
 ``model-spread`` stays on the pending list.
@@ -302,93 +322,93 @@ The table below gives the shares of the CI run at tt (sfdr80, model).
      - Gain share (ppm)
      - Delay share (ps)
    * - TG NMOS
-     - 82.8
-     - 46.6
+     - 87.3
+     - 47.9
      -
    * - TG PMOS
-     - 1.2
+     - 1.9
      -
      -
    * - Dummy NMOS
-     - 42.0
-     - 27.9
+     - 42.1
+     - 24.1
      -
    * - Dummy PMOS
-     - 2.5
+     - 3.0
      -
      -
    * - M7 NMOS (offset on path B)
-     - 161.0
+     - 160.0
      -
      -
    * - M7 PMOS (offset on path B)
-     - 1.0
+     - 0.6
      -
      -
    * - M0 (offset on path B, level runs on path B)
-     - 1.2
-     - 18.6
-     - 0.224 (formula)
+     - 0.2
+     - 12.3
+     - 0.223 (formula)
    * - Mux switch
-     - 160.9
+     - 160.7
      -
      -
    * - Ch units
-     - 2.6
+     - 2.5
      - 29.1 (k ratio)
      -
    * - Steering NAND, NMOS
      -
-     - 1.1
-     - 0.294
+     - 4.7
+     - 0.303
    * - Cut-off NAND, PMOS (level runs on path B)
      -
-     - 3.1
-     - 0.394
+     - 2.7
+     - 0.398
    * - cut1 stage, NMOS
      -
-     - 2.7
-     - 0.406
+     - 5.0
+     - 0.410
    * - cut2 stage, PMOS (level runs on path B)
      -
-     - 5.9
-     - 0.324
+     - 3.4
+     - 0.315
    * - cut3 stage, NMOS
      -
-     - 0.0
-     - 0.254
+     - 3.4
+     - 0.264
    * - First gap stage, NMOS (level runs on path B)
      -
-     - 2.5
-     - 0.017
+     - 12.6
+     - 0.014
    * - tgoff stage, PMOS
      -
-     - 25.2
-     - 0.005
+     - 13.8
+     - 0.003
    * - tgon stage, NMOS, four (level runs on path B)
      -
-     - 80.9
-     - 0.010
+     - 69.3
+     - 0.001
    * - tg1 stage, PMOS, four
      -
-     - 30.9
-     - 0.005
+     - 53.0
+     - 0.006
    * - tg stage, NMOS, four (level runs on path B)
      -
-     - 43.5
-     - 0.009
+     - 29.5
+     - 0.008
    * - tgb1 stage, NMOS, four
      -
-     - 57.2
-     - 0.005
+     - 79.1
+     - 0.008
    * - tgb stage, PMOS, four (level runs on path B)
      -
-     - 43.1
-     - 0.004
+     - 9.0
+     - 0.003
    * - Total per path
-     - 245.8
-     - 139
-     - 0.792
+     - 246.7
+     - 138
+     - 0.798
 
 The 200 seeds of the model draw offset, delay and gain of each path from
 these sigmas, with noise, at the record's tone. Between the paths the model
@@ -405,34 +425,34 @@ mismatch bench measures on 30 transistor seeds of the same CI run
      - Transistors, 30 seeds (extracted core)
      - Unit
    * - Offset, sigma
-     - 0.319
+     - 0.320
      - 0.278
      - mV
    * - Gain difference, sigma
-     - 0.0197
+     - 0.0196
      - 0.0308
      - %
    * - Cut-edge skew, sigma
-     - 1.12
+     - 1.13
      - 1.62
      - ps
 
-The model gives 0.64 of the transistors' gain-difference sigma and 0.69 of their skew sigma. The cause of the rest was not traced: the model shifts one switching device a stage by the kit's threshold and length sigma, while the kit draws every device of the whole cell, and the sum leaves out any correlation between the shares. The sigma of 30 seeds is itself known only to about 13 %
+The model gives 0.64 of the transistors' gain-difference sigma and 0.70 of their skew sigma. The cause of the rest was not traced: the model shifts one switching device a stage by the kit's threshold and length sigma, while the kit draws every device of the whole cell, and the sum leaves out any correlation between the shares. The sigma of 30 seeds is itself known only to about 13 %
 (one sigma). The hand formula that the delay sigma came from before, each
 edge stage's input-referred shift over the slope of its input, gives
-0.633 ps a path (``model_path_delay_hand_sigma_ps``) against the
-measured 0.792 ps. The worst SNDR of the 200 seeds was
-62.07 dB (``model_sndr``, at least 58 dB) and the image at 3 sigma
--66.63 dBc (``model_image``, at most -66 dBc); both rows are stretch
+0.632 ps a path (``model_path_delay_hand_sigma_ps``) against the
+measured 0.798 ps. The worst SNDR of the 200 seeds was
+62.53 dB (``model_sndr``, at least 58 dB) and the image at 3 sigma
+-68.24 dBc (``model_image``, at most -66 dBc); both rows are stretch
 rows and gate nothing. The resolution of the offset bench, the larger change
-of the two paths between its two nominal slots, was 3.6 uV, and that
-of the level benches 3.0 ppm of gain and 0.010 ps of delay.
+of the two paths between its two nominal slots, was 5.2 uV, and that
+of the level benches 1.4 ppm of gain and 0.005 ps of delay.
 
-Without mismatch the model's image at tt is -72.79 dBc (``model_image_dbc``)
-against -89.97 dBc of the transistor record of the same run. Its fitted
-path gains differ by 0.027 % (``model_gain_a`` and ``model_gain_b``, and
-0.035 to 0.067 % at the other corners), where the record's differ by
-0.0024 %, so at tt the fit's own gain difference is about as large as the
+Without mismatch the model's image at tt is -76.16 dBc (``model_image_dbc``)
+against -87.86 dBc of the transistor record of the same run. Its fitted
+path gains differ by 0.038 % (``model_gain_a`` and ``model_gain_b``, and
+0.037 to 0.048 % at the other corners), where the record's differ by
+0.0006 %, so at tt the fit's own gain difference is about as large as the
 mismatch sigma of the transistor seeds, and ``model_image`` rests on it as
 much as on the spreads.
 
@@ -441,9 +461,9 @@ much as on the spreads.
 
 With the planted fault that leaves out one of path B's B+ mux switches,
 the same command at tt (``signoff sim`` in a patched copy of the present
-design) gave a model per-path offset of 1.74 mV for path A and -15.82 mV for
-path B, against 1.42 and 1.46 mV without it (CI run), and the transistor
-record gave 1.73 and -15.97 mV. The model's SFDR was 37.86 dB against
+design) gave a model per-path offset of 1.77 mV for path A and -15.83 mV for
+path B, against 1.43 and 1.42 mV without it (CI run), and the transistor
+record gave 1.74 and -15.96 mV. The model's SFDR was 37.85 dB against
 37.77 dB, both set by the half-rate spur.
 
 6. Attempts
@@ -623,6 +643,16 @@ the same design, on a machine about 1.3 times slower, gave 22.31 at tt and
 4.14 to 4.51 elsewhere, so the item stays in the pending list
 (model-cpu).
 
+With the benches at converged steps (CPU budget document, section 10) and
+the triangle bench added, the clean-clone CI run of the present design
+gave ``model_cpu_min`` 41.43 at tt and 20.78 to 21.50 elsewhere, with the
+record at 28.25 to 29.29 CPU-minutes a corner. The staircase at 5 ps took
+11.70 to 12.47 of it, the triangle at 10 ps 6.67 to 8.82, and at tt the
+offset spread bench and the two level runs at 12.5 ps 3.75, 10.10 and
+8.48. The block benches run one after another beside the record, so the
+command's wall time is about the record's at the corners other than tt,
+and about 1.5 times it at tt.
+
 8. Tests of the fitting code
 ============================
 
@@ -636,9 +666,12 @@ from a known hold-node shift of every kind and check that the model gives
 back that shift, and check the seeds against draws of the same generator.
 The command's exit status is checked with a stand-in simulator that fails
 a deck, prints an error line, leaves out an output file or leaves an empty
-record, and with a non-finite figure.
+record, and with a non-finite figure. The triangle fit is given a record
+built with the model's own samples of the triangle, with and without known
+aperture terms, and must return them within 0.5 ps; the model's aperture
+terms have known-answer tests of the HD2, HD3 and skew they give.
 
-Eight deliberate bugs were each applied to a copy of the tree, and the test
+Ten deliberate bugs were each applied to a copy of the tree, and the test
 suite was run there. The table below lists the tests that failed on the tree
 as committed with this document (308 tests). The
 patches are kept in ``tests/mutations``.
@@ -685,7 +718,19 @@ patches are kept in ``tests/mutations``.
      - Length term of a kind's sigma doubled
      - sigma_of_an_input_nmos, sigma_of_a_pmos_uses_the_channel_level,
        sigma_of_m0_at_ground, sigma_overdrive_has_a_floor
+   * - 9
+     - Aperture terms from the model's slope terms less the transistors'
+     - fit_aperture_recovers_the_planted_instant,
+       fit_aperture_shares_the_terms_between_the_paths
+   * - 10
+     - Sampling instant without the aperture terms
+     - fit_aperture_recovers_the_planted_instant,
+       fit_aperture_shares_the_terms_between_the_paths,
+       common_aperture_is_a_delay, aperture_curve_makes_hd3 (both),
+       aperture_curve_is_in_quadrature_with_the_tone,
+       aperture_slope_makes_hd2 (both), aperture_difference_is_a_skew
 
+Changes 9 and 10 were run on the tree with the triangle bench (405 tests).
 Every change is caught. Change 2 is caught only with floating gates, because
 with equalised gates the kick is taken from the top plates and the gate
 change is not used.

@@ -48,6 +48,9 @@ Fix
    staircase with 5 ps, where halving 10 ps had moved the model by up to
    2.3 dB, and the spread benches with 12.5 ps. The model takes each
    path's instant, aperture0 + aperture1 x + aperture2 x^2 after the cut,
-   from the triangle bench of the same corner. In the fits of attempt 2 the
-   instant after the cut was 160 to 220 ps, and its curvature between
-   -4.3 and +1.5 ps/V^2.
+   from the triangle bench of the same corner. Fitted a path at a time,
+   aperture0 came out up to 2.2 ps apart between the paths, more than the
+   records' skew, and set the model's image, so the paths share the terms,
+   fitted on the samples of both (model document, section 2). In the
+   clean-clone CI run aperture0 was 159.8 to 219.5 ps and aperture2 -2.38 to
+   +0.48 ps/V^2, and the model lay 0.81 to 2.62 dB from the records.
