@@ -204,19 +204,24 @@ def gates(time):
     return 0.1 * np.sin(2 * np.pi * time / 150e-9)
 
 
-def staircase_record(swap_paths=False, drop_closing=None):
-    stop = clock_edge(EDGES) + 1e-9
-    time = np.arange(0.0, stop, STEP)
+def clock_and_reset(time, edges, stop):
+    """Clock of edges + 1 rising edges and the reset release, on time."""
     clock = [(0.0, 0.0)]
-    for index in range(EDGES + 1):
+    for index in range(edges + 1):
         rise = DELAY + index * PERIOD
         clock += [(rise, 0.0), (rise + EDGE, VDD),
                   (rise + PERIOD / 2, VDD), (rise + PERIOD / 2 + EDGE, 0.0)]
-    columns = {
+    return {
         "time":     time,
         "v(clk)":   pwl(time, clock),
         "v(rst_n)": pwl(time, [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + EDGE, VDD), (stop, VDD)]),
     }
+
+
+def staircase_record(swap_paths=False, drop_closing=None):
+    stop = clock_edge(EDGES) + 1e-9
+    time = np.arange(0.0, stop, STEP)
+    columns = clock_and_reset(time, EDGES, stop)
 
     path = [(0.0, 0.0)]
     muxes = {"A": [(0.0, 0.0)], "B": [(0.0, 0.0)]}
@@ -313,11 +318,6 @@ def ramp_record(parameters, edges=RAMP_EDGES):
     triangle from 1 ns after each edge to 1 ns after the next."""
     stop = clock_edge(edges) + 2e-9
     time = np.arange(0.0, stop, STEP)
-    clock = [(0.0, 0.0)]
-    for index in range(edges + 1):
-        rise = DELAY + index * PERIOD
-        clock += [(rise, 0.0), (rise + EDGE, VDD),
-                  (rise + PERIOD / 2, VDD), (rise + PERIOD / 2 + EDGE, 0.0)]
     indices = np.arange(FIRST_KEPT, edges)
     names = np.array([path_of(index) for index in indices])
     held = model.run_at(parameters, TRIANGLE, clock_edge(indices), names)
@@ -327,14 +327,11 @@ def ramp_record(parameters, edges=RAMP_EDGES):
         edge = clock_edge(index)
         path += [(edge - EDGE / 2, path[-1][1]), (edge + EDGE / 2, VDD if name == "B" else 0.0)]
         output[time >= edge + 1e-9] = value
-    return Record("memory", {
-        "time":     time,
-        "v(clk)":   pwl(time, clock),
-        "v(rst_n)": pwl(time, [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + EDGE, VDD), (stop, VDD)]),
-        "v(path)":  pwl(time, path + [(stop, path[-1][1])]),
-        "v(voutp)": COMMON + output / 2,
-        "v(voutn)": COMMON - output / 2,
-    })
+    columns = clock_and_reset(time, edges, stop)
+    columns["v(path)"] = pwl(time, path + [(stop, path[-1][1])])
+    columns["v(voutp)"] = COMMON + output / 2
+    columns["v(voutn)"] = COMMON - output / 2
+    return Record("memory", columns)
 
 
 def test_triangle_shape():

@@ -54,3 +54,12 @@ Fix
    fitted on the samples of both (model document, section 2). In the
    clean-clone CI run aperture0 was 159.8 to 219.5 ps and aperture2 -2.38 to
    +0.48 ps/V^2, and the model lay 0.81 to 2.62 dB from the records.
+
+Also met
+   With its cap at 10 ps the staircase deck, which writes ngspice's own
+   time points, printed two points with the same time at 8 digits, and the
+   record reader stopped on "time is not increasing"; the deck now prints
+   12 digits, as the level deck already did. At 2.5 ps with a ``tstep`` of
+   50 ps, ngspice stopped on "timestep too small" at 31 fs from power-up at
+   tt and ff_cold; the check runs at 2.5 ps took a ``tstep`` of 10 ps
+   (CPU budget document, section 10), and no deck runs at 2.5 ps.
