@@ -10,6 +10,7 @@ RUNS     = build/signoff/holdwell.sim.$(1)/spec/$(1)/$(CORNER)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS      = build/gds/holdwell_core.gds
+RULES    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 
 # ---- Python packages -------------------------------------------------------------------
 # The packages of requirements.txt go into a venv under build, and nothing is
@@ -34,7 +35,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CORES   := $(shell nproc 2>/dev/null || echo 2)
 JOBS    ?= $(CORES)
 
-.PHONY: setup check test signoff matching seeds layout plot area sfdr80 sweep sweep-check function sfdr10 offset noise review clean
+.PHONY: setup check test signoff matching seeds layout wide-space plot area sfdr80 sweep sweep-check function sfdr10 offset noise review clean
 
 # ---- set-up -------------------------------------------------------------------------
 setup: $(INSTALLED)
@@ -51,7 +52,7 @@ $(INSTALLED): requirements.txt
 	touch $@
 
 # ---- test command ------------------------------------------------------------------
-check: test layout signoff matching seeds
+check: test layout wide-space signoff matching seeds
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -85,6 +86,10 @@ seeds: setup
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) -rd output=$(GDS) -r layout/holdwell_core.py
+
+# metal space beside wide lines, which the kit's deck misses (signoff/pending, drc-wide-space)
+wide-space: layout
+	$(KLAYOUT) -rd gds=$(GDS) -rd rules=$(RULES) -r layout/wide_space.py
 
 plot: layout
 	$(KLAYOUT) -rd gds=$(GDS) -rd png=doc/holdwell_core.png -r layout/plot.py

@@ -41,7 +41,9 @@ GATES = {
 # alike. The A- units see four B+ and four B- neighbours, the A+ units two B+,
 # four B- and the two CB units, whose top plate is on auxp. Each Caux unit is
 # moved AUX_SHIFT from its site toward its Ch neighbour, which keeps the
-# pair's centroid and makes it couple as strongly as a Ch unit.
+# pair's centroid and strengthens its coupling to that neighbour. The shift
+# is held to what M5.f allows, because both Metal5 plates are over 10 um wide
+# and must stay 0.6 um apart.
 
 ARRAY = [
     "CA B+ A- B- A+ B+ A- B- A+ CB".split(),
@@ -49,7 +51,7 @@ ARRAY = [
 ]
 UNIT      = "12.86u"
 UNIT_AUX  = "9.09u"
-AUX_SHIFT = 2.5         # Caux units toward the array centre
+AUX_SHIFT = 2.2         # Caux units toward the array centre, plates 0.625 um apart
 
 GROUPS = {
     #  group   path  top     bottom
