@@ -1400,6 +1400,12 @@ project's list of pending items, with the figure that keeps it open.
      - none
      - A fault of the extraction tool, the same on both paths. Offset moved
        from 1.107 to 1.098 mV with it
+   * - drc-wide-space
+     - none on the core (``make wide-space``, every metal)
+     - M1.e, M1.f, Mn.e and Mn.f of the kit's rules
+     - A fault of the kit's DRC deck, which the drc check runs: with
+       shielding on it reports no space beside wide lines, so the
+       project's own check stands in
    * - model-cpu
      - 41.43 CPU-minutes at tt, 20.78 to 21.50 elsewhere (sfdr80, CI run)
      - 4 (plan)

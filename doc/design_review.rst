@@ -407,7 +407,7 @@ Reviewers read the model with its command bench and the documents as the SAR
 team would. One applied eight changes to the model's fitting code on a copy
 and ran the tests against each. Their findings are listed below with the run
 or test that covers each. The longer staircase of DR-21 is still open. The
-last three rows, B-1 to B-3, are faults of the built design met after the
+last four rows, B-1 to B-4, are faults of the built design met after the
 reviews, numbered apart from the reviews' own findings.
 
 .. list-table:: Review of the model and the datasheet
@@ -521,3 +521,12 @@ reviews, numbered apart from the reviews' own findings.
      - Steps of at most 10 ps; the model takes each path's sampling instant
        against level from a triangle bench.
      - ``model_sfdr`` in the CI run; CPU budget document, section 10.
+   * - B-4
+     - Each Caux unit's Metal5 plate lay 0.325 um from its Ch neighbour's,
+       both over 10 um wide, below M5.f. The kit's deck, with shielding on,
+       reports no space beside wide lines.
+     - serious
+     - Caux units moved 2.2 um, plates 0.625 um apart; the four rules
+       checked with shielding off.
+     - ``make wide-space`` in ``make check``, and the faults check of
+       ``signoff/core.toml`` (``layout_aux_shift``).

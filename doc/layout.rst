@@ -67,10 +67,12 @@ ten with the constraints above gives every top plate the same count of
 plus, minus and Caux neighbours. In the assignment used here, each A- group
 sees four B+ and four B- units, and each A+ group sees two B+, four B- and
 the two CB units, whose top plates are on auxp. Each Caux unit is moved
-2.5 um from its site toward its Ch neighbour, which keeps its pair's
-centroid at the centre and makes its top plate couple to that neighbour
-about as strongly as a Ch unit. Path B is the mirror image, with the roles
-of A and B exchanged.
+2.2 um from its site toward its Ch neighbour, which keeps its pair's
+centroid at the centre and strengthens its top plate's coupling to that
+neighbour. The shift is the largest that M5.f allows, because the Caux and
+Ch Metal5 plates are 10.29 and 14.06 um wide and must stay 0.6 um apart
+along their 10.29 um run. They are 0.625 um apart. Path B is the mirror
+image, with the roles of A and B exchanged.
 
 3. Switch rows
 ==============
@@ -116,9 +118,10 @@ switch rows, counted from the gate edge inward, is listed below.
 The run length was calibrated in the output domain. With the drive of the
 extraction balanced to within 0.01 fF, the step testbench still moved the
 held sample by about -0.03 % of a mid-hold input change, so the runs are set
-where the extraction reads a drive of about 0.66 fF and the step testbench
-reads nearest zero (failure note "Balanced couplings leave a feedthrough
-residue").
+where the step testbench read nearest zero, at a drive of about 0.67 fF in
+the extraction (failure note "Balanced couplings leave a feedthrough
+residue"). With the Caux units at their present shift, the same runs give
+0.54 fF.
 
 4. Checks
 =========
@@ -128,8 +131,22 @@ deck on one thread, compares it with ``circuits/holdwell_core.spice`` by
 LVS, extracts its capacitance, and runs the offset row over 30 mismatch
 seeds on the extraction. The planted fault ``tests/faults/layout_ch_unit.patch``
 wires the bottom plate of one B+ Ch unit to path A's track, and LVS must
-refuse it. The area is printed as ``holdwell_core.area_um2``. The last run
-passed DRC, LVS and the offset row, and LVS refused the fault.
+refuse it. The area is printed as ``holdwell_core.area_um2``.
+
+The kit's deck checks M1.e, M1.f, Mn.e and Mn.f, the space beside wide
+lines, as the space between a metal and its own wide part, with KLayout's
+shielding on. The wide part's edges lie on the metal's own edges and shield
+every pair, so the deck reports none of these spaces. ``make wide-space``
+runs the same four rules on every metal with shielding off, with the values
+of the kit's rule file, and exits 1 on any pair. ``make check`` runs it
+after the layout, and the gap is listed in ``signoff/pending``
+(drc-wide-space). The planted fault ``tests/faults/layout_aux_shift.patch``
+moves the Caux units 2.5 um, which leaves their plates 0.325 um from their
+neighbours', and ``make wide-space`` must report M5.f.
+
+The last run of ``signoff run signoff/core.toml`` passed DRC, LVS and the
+offset row, LVS refused the first fault, and ``make wide-space`` found no
+pair on the core and reported the second fault's four M5.f spaces.
 
 ``make matching`` prints the matching figures from the extracted netlist
 and exits 1 when one of them is beyond its target. The targets are 0.5 fF
@@ -155,16 +172,16 @@ matching``, extracted core).
      - Path B
      - Difference
    * - Top plate, positive side
-     - 100.58 fF
-     - 100.55 fF
+     - 100.38 fF
+     - 100.35 fF
      - 0.03 fF
    * - Top plate, negative side
      - 106.72 fF
      - 106.63 fF
      - 0.09 fF
    * - Bottom plate, positive side
-     - 70.01 fF
-     - 70.05 fF
+     - 68.52 fF
+     - 68.56 fF
      - 0.04 fF
    * - Bottom plate, negative side
      - 61.54 fF
@@ -187,16 +204,16 @@ matching``, extracted core).
      - 0.74 fF
      - 0.00 fF
    * - Feedthrough drive, positive top plate
-     - 0.464 fF
-     - 0.448 fF
+     - 0.343 fF
+     - 0.328 fF
      -
    * - Feedthrough drive, negative top plate
      - -0.199 fF
      - -0.203 fF
      -
    * - Feedthrough figure (positive less negative)
-     - 0.663 fF
-     - 0.652 fF
+     - 0.542 fF
+     - 0.532 fF
      -
    * - NMOS junctions on each top plate
      - 98.93 um2, 918.5 um
@@ -232,8 +249,8 @@ The couplings behind the feedthrough figures of path A are given below
    * - topap
      - 9.14 / 8.45 fF
      - 2.05 / 3.35 fF
-     - 1.62 / 0.55 fF
-     - 0.46 fF
+     - 1.46 / 0.51 fF
+     - 0.34 fF
      - 5.17 fF
    * - topan
      - 8.74 / 8.57 fF

@@ -244,8 +244,10 @@ With the drive balanced to 0.005 fF in the extraction, the step testbench
 still read -0.031 to -0.036 % at tt, and with 0.67 fF it read -0.005 to
 -0.014 % (step, tt, extracted core, twelve input NMOS and three PMOS a side). About 0.9 fF of drive
 thus reaches the held plates by a route that the direct couplings do not
-show. The runs are set so that the extraction reads about 0.67 fF, where
-the step testbench reads nearest zero.
+show. The runs are set where the step testbench read nearest zero, at
+about 0.67 fF in the extraction. With the Caux units at their present
+shift, which M5.f limits, the same runs give 0.54 and 0.53 fF (``make
+matching``, extracted core).
 
 6. Present design
 =================

@@ -23,6 +23,7 @@ Cause
 Fix
    The runs were calibrated in the output domain. With the drive at 0.67 fF
    the step testbench read -0.005 to -0.014 % (step, tt, extracted core,
-   twelve input NMOS a side), so the length of the runs is set to give about 0.67 fF in
-   the extraction, with the five-PMOS TG as well. The matching check
-   keeps its 1.1 fF target on the drive.
+   twelve input NMOS a side), so the length of the runs was set to give
+   about 0.67 fF in the extraction, with the five-PMOS TG as well. The
+   same runs give 0.54 fF with the Caux units at their present shift. The
+   matching check keeps its 1.1 fF target on the drive.

@@ -41,7 +41,7 @@ The top cell `holdwell` has the ports below, in this order.
 
 ## 3. Results
 
-The table gives the figure of each row of the specification from the last whole run, a clean-clone `.ci/run` (CI's command) of the circuits, benches and layout as committed here, with the bench and corner that made it. Every whole-cell figure comes from the extracted `holdwell_core` inside the schematic clock generator, mux, buffer and bias. signoff's own table labels these figures "schematic", because four of the five blocks are, while each run's cell file holds the core as extracted. The offset row runs on the extracted core under `signoff/core.toml`. Rows and parts not met or not built are listed in `signoff/pending`, which CI prints; open now are the plan's follower current-source headroom and bottom-plate excursion, the false junction of the extraction (a tool item), the CPU time of the model's block benches and of the whole CI run, the model's leave-one-out spread at tt with its longer staircase, the step caps of the model's benches against the model row's own margin, the model's gain and skew sigma against the transistor seeds, and the model's carry terms.
+The table gives the figure of each row of the specification from the last whole run, a clean-clone `.ci/run` (CI's command) of the circuits, benches and layout as committed here, with the bench and corner that made it. Every whole-cell figure comes from the extracted `holdwell_core` inside the schematic clock generator, mux, buffer and bias. signoff's own table labels these figures "schematic", because four of the five blocks are, while each run's cell file holds the core as extracted. The offset row runs on the extracted core under `signoff/core.toml`. Rows and parts not met or not built are listed in `signoff/pending`, which CI prints; open now are the plan's follower current-source headroom and bottom-plate excursion, the false junction of the extraction and the kit DRC deck's space beside wide lines (tool items), the CPU time of the model's block benches and of the whole CI run, the model's leave-one-out spread at tt with its longer staircase, the step caps of the model's benches against the model row's own margin, the model's gain and skew sigma against the transistor seeds, and the model's carry terms.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The main job builds the core's layout, runs the 80 MS/s bench at tt, prints its 
 
     make sfdr80
 
-The test command runs the pytest cases of the measurement code, builds the layout, runs `signoff run` whole on `signoff/core.toml` (DRC, LVS, extraction, the offset row and the layout fault) and on `signoff/holdwell.toml` (every other row), and prints the core's matching figures from the extracted netlist:
+The test command runs the pytest cases of the measurement code, builds the layout, checks the metal space beside wide lines that the kit's DRC deck does not report (`make wide-space`, listed in `signoff/pending`), runs `signoff run` whole on `signoff/core.toml` (DRC, LVS, extraction, the offset row and the two layout faults) and on `signoff/holdwell.toml` (every other row), and prints the core's matching figures from the extracted netlist:
 
     make check
 
@@ -120,7 +120,7 @@ CI's budget is CPU time, because it may run on a machine with only two cores. Th
 | sfdr80_mismatch | 1732 ns, steps of at most 10 ps | 23.0 to 23.7 min a seed, 93.3 in all | 4 seeds at tt |
 | offset | 116 ns | 0.7 to 0.9 min a seed, 23.2 in all | 30 seeds at tt |
 | noise | .noise, two modes | about 6 s | ss_hot |
-| tests, layout, DRC, LVS, extraction, layout fault, matching, installs | | about 3 min | once |
+| tests, layout, wide-space, DRC, LVS, extraction, layout faults, matching, installs | | about 3 min | once |
 
 The CPU budget document gives the whole history of the run and the levers tried. The review benches are run once outside CI; their times are in the documents that give their results.
 
