@@ -13,6 +13,10 @@ datasheet.
 Sections 1 to 5 give the figures of the present design from single
 ``signoff sim`` runs of the sign-off configuration, which simulates the
 extracted core inside the schematic clock generator, mux, buffer and bias.
+The runs of this document were made before the Caux units were moved from
+2.5 to 2.2 um off their sites for M5.f (layout document, section 2), which
+changed the extracted plates by under 1.5 fF, and were not repeated after
+it.
 Section 6 records the corner work that set the present sizes. Its figures
 were made on the schematic, with the wire loads of the drawn core added to
 ``holdwell_path`` as lumped capacitors (76 fF on each top plate, 60 fF on
@@ -705,8 +709,8 @@ with the sfdr10 record stepped at 50 ps at most; with the 500 ps step cap
 of the CPU budget document (section 5), a CI run of that time gave
 64.85 dB at tt and 68.0 to 75.1 dB at the other corners (sfdr10, extracted
 core). On the present design, with the buffer equalised and the TG PMOS
-opened first, the CI run gives 69.31 dB at tt, above the plan's 68 dB, and
-67.27 to 73.98 dB at the other corners (datasheet, section 5.3).
+opened first, the CI run gives 69.27 dB at tt, above the plan's 68 dB, and
+67.05 to 73.80 dB at the other corners (datasheet, section 5.3).
 
 
 9. Datasheet benches
@@ -865,8 +869,8 @@ more gmin and source stepping.
 The histogram below shows the 30 mismatch seeds of the ``offset`` row from
 the ``signoff run`` of the core configuration at tt on the extracted core in
 the clean-clone CI run of the present circuits, benches and layout script.
-Their mean is 0.036 mV and their sigma 0.278 mV, so abs(mean) + 3 sigma is
-0.870 mV against the 2 mV limit. The plot is drawn by
+Their mean is 0.056 mV and their sigma 0.257 mV, so abs(mean) + 3 sigma is
+0.826 mV against the 2 mV limit. The plot is drawn by
 ``python3 -m holdwell.plot offset`` from the run's sample folders.
 
 .. image:: offset_histogram.png

@@ -808,7 +808,8 @@ cause and fix.
 - The buffer gates still float between the two mux switches for
   gap_mux_mux_ps (3.1 ns at ss_hot), equalised to each other. With the
   present design the lowest gate level in bench mux_gate is +0.133 V at
-  ss_hot and +0.099 V at ff_cold (extracted core). The -0.32 V seen with the sfdr80 tone at ss_hot
+  ss_hot and +0.099 V at ff_cold (extracted core, run before the Caux units
+  were moved for M5.f). The -0.32 V seen with the sfdr80 tone at ss_hot
   in the first whole-cell run was not measured again with that tone.
 - Skew from mismatch is not simulated here, because this bench runs without
   mismatch samples and only shows that the systematic skew is near 0. The

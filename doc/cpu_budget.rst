@@ -651,9 +651,10 @@ need finer steps than the truncation error asked for. A cap is kept only
 where halving it moves the figure by less than a tenth of the row's
 margin at the corner; for the model's benches the figure is the model's
 SFDR, and the margin the same one of ``sfdr_80``. Every run below was made
-with ``signoff sim`` outside CI on the extracted core, or by hand from the
-deck that ``signoff sim`` wrote with only the ``tran`` line changed. The
-record at 5 ps ran as the record deck alone (``sfdr80_mismatch`` with
+with ``signoff sim`` outside CI on the extracted core, with the Caux units
+2.5 um from their sites (section 11), or by hand from the deck that
+``signoff sim`` wrote with only the ``tran`` line changed. The record at
+5 ps ran as the record deck alone (``sfdr80_mismatch`` with
 ``--samples 0``), which is the same deck.
 
 .. list-table:: Step cap of the record, sfdr80, sfdr_db
@@ -858,3 +859,56 @@ The eight records took 208.3 CPU-minutes of the run and the model's block
 benches 104.0, against 99.7 and 27.1 in the first run of section 9, on a
 faster machine; the rest of the run took 229.2 against 200.3. The item
 stays in the pending list (cpu-budget).
+
+11. Caux move for M5.f
+======================
+
+The Caux units were moved 2.2 um in place of 2.5 um from their sites, which
+changed no bench. The clean-clone ``.ci/run`` after the move used 661.7
+CPU-minutes (39,585 s user and 118 s system) and took 113.5 minutes. In its
+last 15 minutes, when only the two fault runs were left, six simulations of
+another mismatch run shared the machine. The parts below were read every
+3 s from each simulation's process.
+
+.. list-table:: CPU time of the CI run after the Caux move (CPU-minutes)
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Part
+     - CPU-minutes
+   * - sfdr80 record, 4 corners
+     - 124.1 (30.5 to 31.6)
+   * - sfdr80 block benches, 4 corners
+     - 114.7 (staircase 51.5, triangle 35.9, spread benches at tt 25.9,
+       tracking and noise 1.0)
+   * - sfdr10, 4 corners
+     - 52.6 (12.4 to 13.6)
+   * - function, 4 corners
+     - 37.0 (8.5 to 10.0)
+   * - mismatch, 30 seeds
+     - 92.5 (2.8 to 3.4)
+   * - sfdr80_mismatch, 4 seeds
+     - 138.6 (33.3 to 36.0)
+   * - offset, 30 seeds
+     - 30.8 (0.9 to 1.3)
+   * - step, 4 corners
+     - 23.3 (5.3 to 6.4)
+   * - step10, tt and ss_hot
+     - 15.4
+   * - faults check
+     - 26.2 (10.8 the mux fault's function run, 15.4 the speed fault's
+       sfdr10 run)
+   * - noise, tests, layout, DRC, LVS, extraction, matching, set-up and
+       the sfdr80 command's Python
+     - about 7
+   * - Whole run, user plus system
+     - 661.7
+
+The record took 1.08 times its CPU time of section 10 and the block
+benches 1.10 times, but the mismatch seeds 1.4 and the sfdr80_mismatch
+seeds 1.5 times; the cause of the larger factors was not traced. The eight
+records took 262.7 CPU-minutes and the model's block benches 114.7; the
+rest of the run took 284.3 against 229.2. The spec phase of signoff took
+92 minutes of the wall time and the faults check 15.5 more, in which two
+simulations ran on the 8 cores. The item stays in the pending list
+(cpu-budget).

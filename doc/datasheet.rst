@@ -397,14 +397,14 @@ follows from them.
        of the edge at ss_hot)
      - Not allowed: the change reaches the sample being taken
    * - 1.6 ns after the edge, just after the TGs are off
-     - The sample just taken moves by up to 0.072 % (``aperture_pct``,
-       step10 at tt; 0.070 % at 80 MS/s, and at ss_hot the TGs are off
+     - The sample just taken moves by up to 0.075 % (``aperture_pct``,
+       step at tt; 0.074 % at 10 MS/s, and at ss_hot the TGs are off
        just as the change starts), more than half an LSB
    * - From mid-hold (0.4 period after the edge) to 2 ns before the next
        edge
-     - The sample held during the change moves by at most 0.020 %
+     - The sample held during the change moves by at most 0.022 %
        (``feedthrough_pct``), and the first sample of the new channel is
-       short of its level by at most 0.029 % (``carry_pct``)
+       short of its level by at most 0.031 % (``carry_pct``)
    * - Between 1.6 ns after the edge and mid-hold, and later than 2 ns
        before the next edge
      - Not benched
@@ -552,28 +552,28 @@ figure at each corner where it is run.
      - Unit
    * - Held-sample error, function_tt and function (function, extracted core)
      - at most 2
+     - 0.43
+     - 0.33
      - 0.40
-     - 0.32
-     - 0.39
-     - 0.62
+     - 0.64
      - mV
    * - sfdr_80 (sfdr80, extracted core, steps of at most 10 ps)
      - at least 60
-     - 72.78
-     - 64.36
-     - 67.92
-     - 69.25
+     - 72.82
+     - 64.37
+     - 67.91
+     - 69.18
      - dB
    * - sfdr_10 (sfdr10, extracted core)
      - at least 62
-     - 69.31
-     - 73.98
-     - 68.79
-     - 67.27
+     - 69.27
+     - 73.80
+     - 68.84
+     - 67.05
      - dB
    * - Inter-path offset, abs(mean) + 3 sigma of 30 seeds (offset, extracted core)
      - at most 2
-     - 0.87
+     - 0.83
      -
      -
      -
@@ -601,49 +601,49 @@ figure at each corner where it is run.
      - mW
    * - model_sfdr, model against transistors (sfdr80, model)
      - at most 3
-     - 1.73
-     - 2.62
-     - 1.27
-     - 0.81
+     - 1.99
+     - 2.89
+     - 1.57
+     - 0.94
      - dB
    * - model_sfdr_spread_db, leave-one-out spread of the model SFDR (sfdr80, model), not a row
      -
-     - 1.52
-     - 0.10
-     - 0.39
-     - 0.96
+     - 1.59
+     - 0.12
+     - 0.43
+     - 0.85
      - dB
    * - model_sndr, worst of 200 seeds (sfdr80, model), stretch
      - at least 58
-     - 62.53
+     - 62.47
      -
      -
      -
      - dB
    * - model_image, 3 sigma of 200 seeds (sfdr80, model), stretch
      - at most -66
-     - -68.24
+     - -67.92
      -
      -
      -
      - dBc
    * - gain_match (project), gain difference between the paths, abs(mean) + 3 sigma of 30 seeds (mismatch, extracted core)
      - at most 0.1
-     - 0.0971
+     - -0.1055, not met
      -
      -
      -
      - %
    * - skew_match (project), cut-edge delay difference between the paths, sigma of 30 seeds (mismatch, extracted core), stretch
      - at most 2
-     - 1.62
+     - 1.65
      -
      -
      -
      - ps
    * - sfdr_80_mismatch (project), SFDR at 80 MS/s with mismatch, worst of seeds 1 to 4 (sfdr80_mismatch, extracted core)
      - at least 60
-     - 69.53
+     - 72.62
      -
      -
      -
@@ -656,7 +656,8 @@ The sfdr80 bench samples a full-scale 19.375 MHz tone (31 cycles in 128
 samples) at 80 MS/s, speed high, and reads each held sample at the end of
 its hold. It is simulated with steps of at most 10 ps, where halving the
 cap moved the SFDR by 0.32 dB at tt and 0.02 dB at ss_hot (CPU budget
-document, section 10). Its figures at each corner are given below.
+document, section 10, on the core with the Caux units 2.5 um from their
+sites). Its figures at each corner are given below.
 
 .. list-table:: 80 MS/s, 19.375 MHz, sfdr80, extracted core, steps of at most 10 ps
    :header-rows: 1
@@ -668,60 +669,60 @@ document, section 10). Its figures at each corner are given below.
      - ss_cold
      - ff_cold
    * - SFDR (dB)
-     - 72.78
-     - 64.36
-     - 67.92
-     - 69.25
+     - 72.82
+     - 64.37
+     - 67.91
+     - 69.18
    * - SNDR (dB)
-     - 71.64
-     - 64.02
-     - 67.59
-     - 68.47
+     - 71.70
+     - 64.03
+     - 67.61
+     - 68.42
    * - HD2 (dBc)
-     - -94.1
-     - -89.3
-     - -85.1
-     - -86.0
+     - -101.8
+     - -90.4
+     - -87.1
+     - -85.7
    * - HD3 (dBc)
-     - -72.78
-     - -64.36
-     - -67.92
-     - -69.25
+     - -72.82
+     - -64.37
+     - -67.91
+     - -69.18
    * - Image at fs/2 - fin (dBc)
-     - -87.86
-     - -87.70
-     - -86.84
-     - -82.19
+     - -88.34
+     - -87.90
+     - -87.51
+     - -82.89
    * - Spur at fs/2 (dBc)
-     - -101.32
-     - -109.14
-     - -102.79
-     - -92.56
+     - -97.68
+     - -104.63
+     - -100.61
+     - -90.63
    * - Offset, path A / B (mV)
-     - 1.46 / 1.44
-     - 1.23 / 1.23
-     - 1.18 / 1.17
-     - 1.65 / 1.61
+     - 1.67 / 1.66
+     - 1.40 / 1.39
+     - 1.35 / 1.33
+     - 1.91 / 1.87
    * - Skew, A - B, systematic (ps)
-     - 0.66
-     - 0.62
-     - 0.64
-     - 0.43
+     - 0.63
+     - 0.61
+     - 0.61
+     - 0.50
    * - Power (mW)
      - 6.88
      - 5.82
      - 5.72
      - 8.12
    * - Model SFDR (dB)
-     - 74.51
-     - 66.98
-     - 69.19
-     - 70.06
+     - 74.81
+     - 67.26
+     - 69.48
+     - 70.12
    * - Model SNDR, with noise (dB)
-     - 68.98
-     - 64.43
-     - 67.38
-     - 67.70
+     - 69.09
+     - 64.57
+     - 67.60
+     - 67.79
 
 The SNDR of the transistor record holds no noise, because ngspice devices
 are silent in transient, while the model's adds the held noise of the noise
@@ -751,45 +752,45 @@ gave 0.69 ps against 1.24 ps at the 500 ps step cap.
      - ss_cold
      - ff_cold
    * - SFDR (dB)
-     - 69.31
-     - 73.98
-     - 68.79
-     - 67.27
+     - 69.27
+     - 73.80
+     - 68.84
+     - 67.05
    * - SNDR (dB)
-     - 67.90
-     - 71.95
-     - 68.01
-     - 66.41
+     - 67.81
+     - 72.02
+     - 68.08
+     - 66.21
    * - HD2 (dBc)
-     - -93.7
-     - -95.9
-     - -87.1
-     - -86.2
+     - -97.3
+     - -99.4
+     - -88.2
+     - -85.7
    * - HD3 (dBc)
-     - -69.31
-     - -77.46
-     - -68.79
-     - -67.27
+     - -69.27
+     - -77.75
+     - -68.84
+     - -67.05
    * - Image at fs/2 - fin (dBc)
-     - -86.47
-     - -91.36
-     - -97.31
-     - -85.69
+     - -85.98
+     - -93.06
+     - -107.01
+     - -88.93
    * - Spur at fs/2 (dBc)
-     - -95.24
-     - -110.23
-     - -101.16
-     - -96.69
+     - -100.12
+     - -99.52
+     - -102.32
+     - -105.02
    * - Offset, path A / B (mV)
-     - 1.46 / 1.44
-     - 1.23 / 1.23
-     - 1.18 / 1.17
-     - 1.65 / 1.63
+     - 1.67 / 1.66
+     - 1.40 / 1.39
+     - 1.35 / 1.34
+     - 1.90 / 1.89
    * - Skew, A - B, systematic (ps)
-     - 3.86
-     - 1.71
-     - 0.38
-     - 3.60
+     - 4.09
+     - 1.62
+     - 0.30
+     - 2.41
    * - Power (mW)
      - 0.92
      - 0.78
@@ -797,7 +798,7 @@ gave 0.69 ps against 1.24 ps at the 500 ps step cap.
      - 1.08
 
 HD3 sets the SFDR at every corner but ss_hot, where the largest spur is the
-fifth harmonic, folded to bin 3 at -73.98 dBc, with HD3 at -77.46 dBc.
+fifth harmonic, folded to bin 3 at -73.80 dBc, with HD3 at -77.75 dBc.
 power_10 gates tt alone, and at ff_cold (3.6 V) the mode takes 1.08 mW.
 
 5.4 SFDR against input frequency
@@ -806,12 +807,12 @@ power_10 gates tt alone, and at ff_cold (3.6 V) the mode takes 1.08 mW.
 The model of each corner's sfdr80 run gives the SFDR at every odd coherent
 bin up to fs/2, without its noise, with the transistor figure of the same
 run at 19.375 MHz. Without noise the curves at 19.375 MHz lie up to
-0.36 dB from the model figures of section 5.2, which hold the noise of the
-noise bench (74.51, 66.62, 68.92 and 70.34 dB against 74.51, 66.98, 69.19
-and 70.06 dB).
-The lowest model SFDR was 71.6 dB at tt, 60.7 dB at ss_hot, 63.5 dB at
-ss_cold and 70.3 dB at ff_cold, each at 39.4 MHz, the highest bin below
-fs/2. The curves are drawn by ``python3 -m holdwell.plot sweep`` from the
+0.38 dB from the model figures of section 5.2, which hold the noise of the
+noise bench (74.89, 66.89, 69.21 and 70.43 dB against 74.81, 67.26, 69.48
+and 70.12 dB).
+The lowest model SFDR was 72.5 dB at tt, 60.9 dB at ss_hot and 63.9 dB at
+ss_cold, each at 39.4 MHz, the highest bin below fs/2. At ff_cold the
+curve stays between 70.4 and 70.5 dB over the whole band. The curves are drawn by ``python3 -m holdwell.plot sweep`` from the
 four sfdr80 run folders of the CI run above. The curves are the model, and
 only the circles are transistor records. Transistor records at 38.125 MHz
 were run only on the design before the TG PMOS was opened first, and are
@@ -852,43 +853,45 @@ between the paths. The table below sets the two side by side.
      - Model (sfdr80, model)
      - Unit
    * - Offset, mean
-     - 0.036
-     - 0.026
+     - 0.056
+     - 0.029
      - mV
    * - Offset, sigma
-     - 0.278
-     - 0.320
+     - 0.257
+     - 0.321
      - mV
    * - Gain difference, mean
-     - -0.0045
-     - -0.0385 (nominal fit)
+     - -0.0055
+     - -0.0313 (nominal fit)
      - %
    * - Gain difference, sigma
-     - 0.0308
-     - 0.0196
+     - 0.0333
+     - 0.0221
      - %
    * - Cut-edge skew, mean
-     - -0.61
+     - -0.59
      - -0.02 (nominal fit)
      - ps
    * - Cut-edge skew, sigma
-     - 1.62
-     - 1.13
+     - 1.65
+     - 1.14
      - ps
 
-The offset row reads abs(mean) + 3 sigma, 0.870 mV against 2 mV, and
-gain_match 0.0971 % against 0.1 %; a gain difference of 0.1 % alone
-puts the fs/2-fin image at -66 dBc. skew_match, a stretch row, reads 1.62 ps
-against the plan's 2 ps. The model's gain sigma is 0.64 of the
-transistors' and its skew sigma 0.70; its 200 seeds give an image
-at 3 sigma of -68.24 dBc and a worst SNDR of 62.53 dB. Without mismatch
-the model's image is already -76.16 dBc against -87.86 dBc of the
-transistor record, because its two fitted path gains differ by 0.038 %
+The offset row reads abs(mean) + 3 sigma, 0.826 mV against 2 mV.
+gain_match reads -0.1055 % against 0.1 % and is not met; it is listed in
+``signoff/pending`` (failure note "Gain match over its limit on a new
+device order"). A gain difference of 0.1 % alone puts the fs/2-fin image
+at -66 dBc. skew_match, a stretch row, reads 1.65 ps against the plan's
+2 ps. The model's gain sigma is 0.66 of the transistors' and its skew
+sigma 0.69; its 200 seeds give an image at 3 sigma of -67.92 dBc and a
+worst SNDR of 62.47 dB. Without mismatch the model's image is already
+-76.18 dBc against -88.34 dBc of the transistor record, because its two
+fitted path gains differ by 0.031 %
 (model document, section 4), so its image row says more about the fit
 than about the paths' match.
 
 The 80 MS/s record with mismatch gave the figures below on seeds 1 to 4,
-against 72.78 dB without mismatch (section 5.2), both with steps of at most
+against 72.82 dB without mismatch (section 5.2), both with steps of at most
 10 ps.
 
 .. list-table:: 80 MS/s, 19.375 MHz with mismatch, sfdr80_mismatch, tt, extracted core
@@ -902,41 +905,42 @@ against 72.78 dB without mismatch (section 5.2), both with steps of at most
      - Image fs/2-fin (dBc)
      - Spur at fs/2 (dBc)
    * - 1
-     - +0.0202
-     - 72.85
-     - -72.85
-     - -78.19
-     - -73.16
+     - +0.0257
+     - 72.77
+     - -72.77
+     - -76.25
+     - -80.84
    * - 2
-     - -0.0170
-     - 72.52
-     - -72.52
-     - -80.21
-     - -76.98
+     - -0.0297
+     - 72.62
+     - -72.62
+     - -77.54
+     - -78.10
    * - 3
-     - +0.0119
-     - 72.69
-     - -72.69
-     - -74.43
-     - -81.00
+     - +0.0128
+     - 72.75
+     - -72.75
+     - -74.87
+     - -77.07
    * - 4
-     - +0.0013
-     - 69.53
-     - -72.60
-     - -82.49
-     - -69.53
+     - +0.0096
+     - 72.62
+     - -72.62
+     - -81.35
+     - -73.96
 
-HD3 sets the SFDR of seeds 1 to 3 and the spur at fs/2, from the offset
-between the paths, that of seed 4. The four seeds are the row's; the
-largest gain differences of the 30 mismatch seeds are those of seed 27
-(+0.0604 %) and seed 9 (-0.0584 %), which the row does not run. The same
-record with those two draws, run once outside CI from an earlier CI run's
-deck of seed 4 with only the seed changed (ngspice, extracted core, tt),
-when the record's steps were still capped at 50 ps, gave 69.44 dB for seed
+HD3 sets the SFDR of every seed. The four seeds are the row's; the
+largest gain differences of the 30 mismatch seeds are those of seed 7
+(-0.0664 %) and seed 15 (+0.0574 %), which the row does not run. On the
+core with the Caux units 2.5 um from their sites, whose draws differ seed
+by seed, the record was run once outside CI with its two largest draws,
+seed 27 (+0.060 %) and seed 9 (-0.058 %), from an earlier CI run's deck
+of seed 4 with only the seed changed (ngspice, extracted core, tt), when
+the record's steps were still capped at 50 ps. It gave 69.44 dB for seed
 27, set by the image at -69.44 dBc, and 70.08 dB for seed 9, set by HD3,
-with the image at -72.60 dBc. Their records' path gains
-differ by +0.067 % and -0.047 %, beside the mismatch bench's +0.060 % and
--0.058 %, so the two benches draw the same devices for a seed.
+with the image at -72.60 dBc. Their records' path gains differed by
++0.067 % and -0.047 %, beside the mismatch bench's +0.060 % and -0.058 %,
+so the two benches draw the same devices for a seed.
 
 .. image:: offset_histogram.png
    :alt: Histogram of the inter-path offset over 30 seeds, tt, extracted core
@@ -1143,65 +1147,65 @@ worst path to 0.05 %.
      - 10 MS/s tt
      - 10 MS/s ss_hot
    * - carry, path A / B (%)
-     - +0.0069 / +0.0052
-     - +0.0240 / +0.0289
-     - -0.0047 / +0.0076
-     - +0.0110 / +0.0217
-     - -0.0023 / +0.0036
-     - +0.0099 / +0.0221
+     - +0.0079 / +0.0092
+     - +0.0288 / +0.0305
+     - +0.0055 / +0.0094
+     - -0.0204 / +0.0166
+     - +0.0043 / +0.0056
+     - +0.0090 / +0.0228
    * - carry2, path A / B (%)
-     - -0.0025 / -0.0073
-     - -0.0031 / -0.0011
-     - -0.0018 / -0.0025
-     - +0.0004 / +0.0219
-     - -0.0081 / +0.0022
-     - +0.0002 / +0.0002
+     - +0.0069 / -0.0039
+     - +0.0012 / -0.0012
+     - +0.0021 / -0.0044
+     - +0.0133 / -0.0017
+     - +0.0010 / -0.0065
+     - +0.0007 / -0.0030
    * - feedthrough, path A / B (%)
-     - -0.0125 / -0.0199
-     - -0.0130 / -0.0177
-     - -0.0152 / -0.0151
-     - -0.0137 / -0.0167
-     - -0.0121 / -0.0177
-     - -0.0115 / -0.0128
+     - -0.0179 / -0.0221
+     - -0.0154 / -0.0200
+     - -0.0183 / -0.0188
+     - -0.0165 / -0.0215
+     - -0.0156 / -0.0187
+     - -0.0145 / -0.0185
    * - aperture, path A / B (%)
-     - -0.0702 / -0.0188
-     - -0.0678 / -0.0612
-     - -0.0614 / -0.0197
-     - -0.0135 / -0.0169
-     - -0.0724 / -0.0189
-     - -0.0690 / -0.0647
+     - -0.0745 / -0.0203
+     - -0.0692 / -0.0631
+     - -0.0677 / -0.0231
+     - -0.0165 / -0.0217
+     - -0.0741 / -0.0184
+     - -0.0704 / -0.0676
    * - settle_ns (ns)
-     - 2.90
-     - 3.20
+     - 2.86
+     - 3.19
      - 2.92
      - 2.51
      - 14.11
-     - 16.21
+     - 16.16
    * - kick_mv (mV)
      - 400
      - 332
-     - 397
+     - 394
      - 489
-     - 397
+     - 396
      - 332
    * - kick_steady_mv (mV)
      - 179
      - 124
      - 118
      - 266
-     - 179
+     - 180
      - 125
    * - residue_uv at the next edges (uV)
-     - 92
-     - 814
-     - 151
+     - 91
+     - 811
+     - 150
      - 7
-     - 80
-     - 491
+     - 88
+     - 498
    * - residue_steady_uv (uV)
-     - 0.24
+     - 0.23
      - 0.40
-     - 0.17
+     - 0.20
      - 0.20
      - 0.01
      - 0.02
@@ -1216,16 +1220,16 @@ worst path to 0.05 %.
      - 0.9667 / 0.9666
      - 0.9660 / 0.9660
      - 0.9671 / 0.9671
-     - 0.9679 / 0.9680
-     - 0.9681 / 0.9682
+     - 0.9678 / 0.9680
+     - 0.9682 / 0.9682
      - 0.9682 / 0.9682
 
-The first sample after a change is within 0.029 % of its level, so no
+The first sample after a change is within 0.031 % of its level, so no
 sample after a channel change is invalid (``invalid_samples``). The largest
 carry comes from changes 2 ns before the edge at ss_hot, where the input
 pins are still 0.8 mV from their sources at the edge (``residue_uv``); a
-change in mid-hold or 1.6 ns after the edge leaves at most 0.0106 %
-(ff_cold). The gain from the input step to
+change in mid-hold or 1.6 ns after the edge leaves at most 0.0071 %
+(ss_hot). The gain from the input step to
 the settled output step is 0.966 to 0.968 on both paths: the buffer gates
 share each sample with the hold capacitors, (1 - k) with k about 0.05
 (``model_k_a`` and ``model_k_b`` of the sfdr80 run), times the follower
@@ -1245,7 +1249,7 @@ sfdr80 bench from its static staircase at each corner. The gain at the tone
 frequency is the output amplitude over the 1 V input peak. The common mode
 and each output's lowest and highest held level are read from the held
 samples of the full-scale records, 0.99 of the hold after each sampling
-edge. All figures below are from the CI run, extracted core.
+edge, leaving out the first sample of each path after reset. All figures below are from the CI run, extracted core.
 
 .. list-table:: Transfer, sfdr80 and sfdr10, extracted core
    :header-rows: 1
@@ -1257,17 +1261,17 @@ edge. All figures below are from the CI run, extracted core.
      - ss_cold
      - ff_cold
    * - k, path A / B
-     - 0.0530 / 0.0532
-     - 0.0488 / 0.0488
-     - 0.0486 / 0.0489
-     - 0.0582 / 0.0584
+     - 0.0531 / 0.0532
+     - 0.0488 / 0.0489
+     - 0.0487 / 0.0489
+     - 0.0583 / 0.0584
    * - Gain at DC, path A / B (model fit)
-     - 0.9658 / 0.9658
-     - 0.9655 / 0.9661
-     - 0.9663 / 0.9663
-     - 0.9665 / 0.9666
+     - 0.9660 / 0.9662
+     - 0.9658 / 0.9663
+     - 0.9665 / 0.9665
+     - 0.9668 / 0.9670
    * - Gain at 19.375 MHz, 80 MS/s
-     - 0.9656
+     - 0.9657
      - 0.9642
      - 0.9660
      - 0.9673
@@ -1275,12 +1279,12 @@ edge. All figures below are from the CI run, extracted core.
      - 0.9682
      - 0.9682
      - 0.9690
-     - 0.9693
+     - 0.9694
    * - Output common mode, 80 MS/s (V)
      - 1.679
      - 1.715
      - 1.789
-     - 1.636
+     - 1.635
    * - voutp lowest / highest, 80 MS/s (V)
      - 1.197 / 2.163
      - 1.234 / 2.198
@@ -1297,8 +1301,8 @@ edge. All figures below are from the CI run, extracted core.
      - 1.585
      - 1.441
    * - voutp lowest / highest, 10 MS/s (V)
-     - 0.975 / 1.945
-     - 0.986 / 1.955
+     - 0.976 / 1.944
+     - 0.987 / 1.955
      - 1.102 / 2.072
      - 0.957 / 1.927
    * - voutn lowest / highest, 10 MS/s (V)
@@ -1310,8 +1314,8 @@ edge. All figures below are from the CI run, extracted core.
 The output common mode follows the followers' gate-source voltage, so it
 is about 0.2 V lower in speed low, where their current is an eighth. The
 differential gain changes by under 0.6 % over corners and modes, and the
-two paths agree to 0.0006 in gain. The first sample after a full-scale
-channel change is within 0.029 % of its level (section 5.11), so no sample
+two paths agree to 0.0005 in gain. The first sample after a full-scale
+channel change is within 0.031 % of its level (section 5.11), so no sample
 after a change needs to be discarded.
 
 5.13 Source resistance
@@ -1369,8 +1373,9 @@ path, up to 489 mV at the pins after a full-scale change with 50 ohm.
 6. Open items
 =============
 
-Every specification row is met at every corner it gates, in the CI run of
-section 5. The items below are still open. Each is printed by CI from the
+Every row of the specification is met at every corner it gates, in the CI
+run of section 5. The project's own gain_match row is not met, and it and
+the items below are still open. Each is printed by CI from the
 project's list of pending items, with the figure that keeps it open.
 
 .. list-table:: Open items
@@ -1407,30 +1412,32 @@ project's list of pending items, with the figure that keeps it open.
        shielding on it reports no space beside wide lines, so the
        project's own check stands in
    * - model-cpu
-     - 41.43 CPU-minutes at tt, 20.78 to 21.50 elsewhere (sfdr80, CI run)
+     - 48.66 CPU-minutes at tt, 21.75 to 22.48 elsewhere (sfdr80, CI run)
      - 4 (plan)
      - The block benches and model cost more than the plan allows
    * - cpu-budget
-     - 541.5 CPU-minutes (whole CI run)
+     - 661.7 CPU-minutes (whole CI run)
      - 220 (plan)
      - The simulations of the CI run cost more than the plan allows
    * - model-spread
-     - ``model_sfdr_spread_db`` 1.52 dB at tt, where
-       ``model_error_db`` is 1.73 dB (sfdr80, CI run)
+     - ``model_sfdr_spread_db`` 1.59 dB at tt and 0.12 dB at ss_hot,
+       where ``model_error_db`` is 1.99 and 2.89 dB (sfdr80, CI run)
      - every refit within the row's 3 dB
-     - The model's SFDR at tt depends on which staircase levels it is
-       fitted from. A longer staircase is not built yet
+     - The model's SFDR at tt and ss_hot depends on which staircase levels
+       it is fitted from. A longer staircase is not built yet
    * - model-step
      - Halving the triangle's 10 ps moved the model by 0.28 dB at tt and
        0.14 dB at ss_hot, the staircase's 5 ps by 0.59 dB at ff_cold
-       (sfdr80 block benches, outside CI)
-     - a tenth of the model_sfdr margin (0.13, 0.04 and 0.22 dB)
+       (sfdr80 block benches, outside CI, on the core with the Caux units
+       2.5 um from their sites)
+     - a tenth of the model_sfdr margin (0.10, 0.01 and 0.21 dB)
      - The step caps meet a tenth of the sfdr_80 margin, as the record's
-       do, but not of the model row's own, smaller margin
+       do, but not of the model row's own, smaller margin. At ss_hot the
+       triangle's move is larger than the whole margin
    * - model-match
-     - ``model_gain_difference_sigma_pct`` 0.0196 % against 0.0308 % of
-       the transistor seeds, ``model_cut_skew_sigma_ps`` 1.13 ps against
-       1.62 ps (sfdr80 and mismatch, CI run)
+     - ``model_gain_difference_sigma_pct`` 0.0221 % against 0.0333 % of
+       the transistor seeds, ``model_cut_skew_sigma_ps`` 1.14 ps against
+       1.65 ps (sfdr80 and mismatch, CI run)
      - the transistor seeds' sigma
      - The model's spreads give about two thirds of the paths' gain and skew
        sigma, and the cause of the rest is not traced
@@ -1438,6 +1445,12 @@ project's list of pending items, with the figure that keeps it open.
      - none
      - the step testbenches' figures
      - Carry and feedthrough are not yet terms of the model
+   * - gain_match
+     - -0.1055 %, abs(mean) + 3 sigma of 30 seeds (mismatch, tt, CI run)
+     - 0.1 % (project row)
+     - The paths' gain-difference sigma, 0.0333 %, sits at the limit. A
+       new device order of the extraction gave the seeds partly new draws,
+       on which the row is missed
 
 The ``bottom_leak`` bench, which forces path A's bottom plates to -0.23 V,
 printed 9.3 uA on the layout before the tape-out repairs. On the present

@@ -407,7 +407,7 @@ Reviewers read the model with its command bench and the documents as the SAR
 team would. One applied eight changes to the model's fitting code on a copy
 and ran the tests against each. Their findings are listed below with the run
 or test that covers each. The longer staircase of DR-21 is still open. The
-last four rows, B-1 to B-4, are faults of the built design met after the
+last five rows, B-1 to B-5, are faults of the built design met after the
 reviews, numbered apart from the reviews' own findings.
 
 .. list-table:: Review of the model and the datasheet
@@ -530,3 +530,12 @@ reviews, numbered apart from the reviews' own findings.
        checked with shielding off.
      - ``make wide-space`` in ``make check``, and the faults check of
        ``signoff/core.toml`` (``layout_aux_shift``).
+   * - B-5
+     - After the Caux move of B-4 the extraction's device order changed,
+       the 30 mismatch seeds drew partly anew, and gain_match read
+       -0.1055 % against 0.1 %; the paths' gain-difference sigma sits at
+       the limit.
+     - serious
+     - Not fixed; listed in ``signoff/pending``.
+     - ``gain_match`` in the CI run; failure note "Gain match over its
+       limit on a new device order".

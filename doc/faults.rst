@@ -45,55 +45,55 @@ table.
      - function_tt
      - function
      - held_error_mv
-     - 0.40
-     - 10.47
+     - 0.43
+     - 10.51
    * - mux_switch_b
      -
      - sfdr80
      - offset_a_mv
-     - 1.46
+     - 1.67
      - 1.74
    * - mux_switch_b
      -
      - sfdr80
      - offset_b_mv
-     - 1.44
+     - 1.66
      - -15.96
    * - mux_switch_b
      -
      - sfdr80
      - image_dbc
-     - -87.9
+     - -88.3
      - -55.9
    * - mux_switch_b
      -
      - sfdr80
      - half_rate_dbc
-     - -101.3
+     - -97.7
      - -37.8
    * - mux_switch_b
      - sfdr_80
      - sfdr80
      - sfdr_db
-     - 72.78
+     - 72.82
      - 37.77
    * - mux_switch_b
      -
      - sfdr80 (model)
      - model_offset_a_mv
-     - 1.43
+     - 1.65
      - 1.77
    * - mux_switch_b
      -
      - sfdr80 (model)
      - model_offset_b_mv
-     - 1.42
+     - 1.64
      - -15.83
    * - mux_switch_b
      - model_sfdr
      - sfdr80 (model)
      - model_sfdr_db
-     - 74.51
+     - 74.81
      - 37.85
    * - speed_switch
      - power_10
@@ -105,8 +105,8 @@ table.
      - sfdr_10
      - sfdr10
      - sfdr_db
-     - 69.31
-     - 69.13
+     - 69.27
+     - 69.09
 
 Under the mux fault the offsets of the two paths move apart by 17.7 mV, and
 the half-rate spur sets the SFDR. The model of the same sfdr80 run, fitted
@@ -119,10 +119,12 @@ without the fault, with the followers at the 80 MS/s current.
 The figures without a fault are those of the clean-clone CI run of the
 present design. The function and sfdr10 figures with a fault are from the
 faults check of that run, whose reruns in patched copies caught the mux
-fault by ``spec:function_tt`` at 10.47 mV and the speed fault by
+fault by ``spec:function_tt`` at 10.51 mV and the speed fault by
 ``spec:power_10`` at 4.32 mW. The sfdr80 figures with the mux fault are from
-one ``signoff sim`` run at tt in a patched copy of the same design, because
-the faults check reruns only the row it is aimed at.
+one ``signoff sim`` run at tt in a patched copy of the design with the Caux
+units 2.5 um from their sites, because the faults check reruns only the row
+it is aimed at; they were not run again after the Caux units were moved for
+M5.f.
 
 The faults check compares each rerun row with the spec check of the same
 run. Run alone (``--only faults``), it repeats the whole spec check at every

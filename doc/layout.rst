@@ -307,12 +307,14 @@ The results are given below.
      - 0.298 mV
 
 The CI run before these changes gave 1.31 mV (mean 0.31 mV, sigma 0.33 mV).
-The clean-clone CI run of the present layout, with twelve NMOS and five PMOS
-a side, gave 1.083 mV (mean 0.058 mV, sigma 0.342 mV, signoff run of the
-core configuration, extracted core) with the clock generator before its tg
-and tgb chains were reordered, and 0.870 mV (mean 0.036 mV, sigma
-0.278 mV) with the present one, with the drawn core at 24,528 um2 in
-both. The false junction is now the same on
+The clean-clone CI runs of the layout with twelve NMOS and five PMOS a
+side gave 1.083 mV (mean 0.058 mV, sigma 0.342 mV, signoff run of the core
+configuration, extracted core) with the clock generator before its tg and
+tgb chains were reordered, and 0.870 mV (mean 0.036 mV, sigma 0.278 mV)
+with the present one. With the Caux units moved for M5.f, which changed
+the extraction's device order and so the seeds' draws, the present layout
+gave 0.826 mV (mean 0.056 mV, sigma 0.257 mV). The drawn core is
+24,528 um2 in all three. The false junction is now the same on
 both paths, so putting the drawn areas back moved the offset by less than
 0.01 mV. The rc run took 44 CPU-minutes of user time against 31 for the
 whole sign-off run on the same machine. Its extraction puts 31 to 33 ohm of

@@ -147,101 +147,102 @@ committed with this document, the record with steps of at most 10 ps.
      - ss_cold
      - ff_cold
    * - sfdr_db, transistors
-     - 72.78
-     - 64.36
-     - 67.92
-     - 69.25
+     - 72.82
+     - 64.37
+     - 67.91
+     - 69.18
    * - model_sfdr_db
-     - 74.51
-     - 66.98
-     - 69.19
-     - 70.06
+     - 74.81
+     - 67.26
+     - 69.48
+     - 70.12
    * - model_error_db
-     - 1.73
-     - 2.62
-     - 1.27
-     - 0.81
+     - 1.99
+     - 2.89
+     - 1.57
+     - 0.94
    * - hd3_dbc, transistors
-     - -72.78
-     - -64.36
-     - -67.92
-     - -69.25
+     - -72.82
+     - -64.37
+     - -67.91
+     - -69.18
    * - model_hd3_dbc
-     - -74.51
-     - -66.98
-     - -69.19
-     - -70.06
+     - -74.81
+     - -67.26
+     - -69.48
+     - -70.12
    * - image_dbc, transistors
-     - -87.86
-     - -87.70
-     - -86.84
-     - -82.19
+     - -88.34
+     - -87.90
+     - -87.51
+     - -82.89
    * - model_image_dbc
-     - -76.16
-     - -72.52
-     - -80.19
-     - -78.55
+     - -76.18
+     - -72.47
+     - -80.24
+     - -79.10
    * - half_rate_dbc, transistors
-     - -101.32
-     - -109.14
-     - -102.79
-     - -92.56
+     - -97.68
+     - -104.63
+     - -100.61
+     - -90.63
    * - model_half_rate_dbc
-     - -94.66
-     - -112.24
-     - -96.74
-     - -88.35
+     - -93.76
+     - -105.75
+     - -95.65
+     - -88.21
    * - offset_a_mv, transistors
-     - 1.46
-     - 1.23
-     - 1.18
-     - 1.65
+     - 1.67
+     - 1.40
+     - 1.35
+     - 1.91
    * - model_offset_a_mv
-     - 1.43
-     - 1.21
-     - 1.13
-     - 1.58
+     - 1.65
+     - 1.38
+     - 1.30
+     - 1.85
    * - offset_b_mv, transistors
-     - 1.44
-     - 1.23
-     - 1.17
-     - 1.61
+     - 1.66
+     - 1.39
+     - 1.33
+     - 1.87
    * - model_offset_b_mv
-     - 1.42
-     - 1.19
-     - 1.12
-     - 1.54
+     - 1.64
+     - 1.36
+     - 1.29
+     - 1.81
    * - model_k_a, model_k_b
-     - 0.0530, 0.0532
-     - 0.0488, 0.0488
-     - 0.0486, 0.0489
-     - 0.0582, 0.0584
+     - 0.0531, 0.0532
+     - 0.0488, 0.0489
+     - 0.0487, 0.0489
+     - 0.0583, 0.0584
    * - model_aperture_ps, model_aperture_curve_ps_per_v2
-     - 181.6, 0.48
-     - 219.5, -2.38
-     - 166.9, -2.13
-     - 159.8, 0.20
+     - 181.3, 0.95
+     - 219.0, -1.91
+     - 166.5, -1.70
+     - 159.9, 0.60
 
 HD3 sets the SFDR at every corner, in the transistors and in the model.
 The model's HD3 is lower than the transistors' at every corner, by
-1.73 dB at tt, 2.62 at ss_hot, 1.27 at ss_cold and 0.81 at ff_cold; the
-ss_hot error is the largest, 0.38 dB inside the row's 3 dB. Without the
+1.99 dB at tt, 2.89 at ss_hot, 1.57 at ss_cold and 0.94 at ff_cold; the
+ss_hot error is the largest, 0.11 dB inside the row's 3 dB. Without the
 sampling instant against level, fits of the staircase at 10 ps steps were
 up to 4.08 dB off, at ss_hot (section 6). The instant after the cut,
 beyond the model's delay and tracking, is 160 to 220 ps, longest at ss_hot
 where the TGs open slowest, and its curvature with level is a few ps/V^2
 of either sign. The image is the weakest term, because the record's image
-is the small difference of two nearly equal paths: the model puts it 3.6
-to 15.2 dB higher than the transistors. k is about 0.05 at every corner and matches
-between the paths within 0.0004; with the buffer equalised it is a gain of
+is the small difference of two nearly equal paths: the model puts it 3.8
+to 15.4 dB higher than the transistors. k is about 0.05 at every corner and matches
+between the paths within 0.0002; with the buffer equalised it is a gain of
 1 - k, the same for both paths.
 
 The model then gives SFDR against input frequency up to fs/2, which no
 transistor record in CI covers. From the same four runs
 (``python3 -m holdwell.plot sweep`` on the CI run's sfdr80 folders), the
-lowest model SFDR was 71.6 dB at tt, 60.7 dB at ss_hot, 63.5 dB at ss_cold
-and 70.3 dB at ff_cold, each at 39.4 MHz, where the tracking time constant
-and the sampling instant against level at ss_hot leave the least margin.
+lowest model SFDR was 72.5 dB at tt, 60.9 dB at ss_hot and 63.9 dB at
+ss_cold, each at 39.4 MHz, where the tracking time constant and the
+sampling instant against level at ss_hot leave the least margin. At ff_cold
+the curve stays between 70.4 and 70.5 dB over the whole band.
 
 Two sfdr80 runs at a tone near fs/2 (61 cycles in 128 samples, 38.125 MHz)
 were made once with ``signoff sim`` outside CI, on the design before the TG
@@ -255,11 +256,12 @@ once moved the model's HD3 by 3.07 dB. The command therefore refits the
 model leaving out one level at a time, from the same staircase and without
 more simulation, and prints the spread of ``model_sfdr_db`` over the full
 fit and the nine refits as ``model_sfdr_spread_db``. In the CI run it was
-1.52 dB at tt, 0.10 dB at ss_hot, 0.39 dB at ss_cold and 0.96 dB at
+1.59 dB at tt, 0.12 dB at ss_hot, 0.43 dB at ss_cold and 0.85 dB at
 ff_cold; with the staircase at 50 ps steps it had been 1.71, 1.59, 0.70
-and 1.24 dB. At tt, where ``model_error_db`` is 1.73 dB, a spread of
-1.52 dB leaves room for a refit beyond the row's 3 dB, so the agreement
-there depends on which levels the staircase holds. A longer staircase with
+and 1.24 dB. At tt, where ``model_error_db`` is 1.99 dB, a spread of
+1.59 dB leaves room for a refit beyond the row's 3 dB, and at ss_hot, where
+it is 2.89 dB, a spread of 0.12 dB does, so the agreement there depends on
+which levels the staircase holds. A longer staircase with
 steps of both signs for each path has not been built, and the item
 ``model-spread`` stays on the pending list.
 
@@ -322,93 +324,93 @@ The table below gives the shares of the CI run at tt (sfdr80, model).
      - Gain share (ppm)
      - Delay share (ps)
    * - TG NMOS
-     - 87.3
-     - 47.9
+     - 86.6
+     - 45.5
      -
    * - TG PMOS
-     - 1.9
+     - 1.6
      -
      -
    * - Dummy NMOS
-     - 42.1
-     - 24.1
+     - 42.3
+     - 24.4
      -
    * - Dummy PMOS
-     - 3.0
+     - 2.7
      -
      -
    * - M7 NMOS (offset on path B)
-     - 160.0
+     - 160.5
      -
      -
    * - M7 PMOS (offset on path B)
-     - 0.6
+     - 0.7
      -
      -
    * - M0 (offset on path B, level runs on path B)
-     - 0.2
-     - 12.3
+     - 0.5
+     - 17.2
      - 0.223 (formula)
    * - Mux switch
-     - 160.7
+     - 161.3
      -
      -
    * - Ch units
      - 2.5
-     - 29.1 (k ratio)
+     - 29.2 (k ratio)
      -
    * - Steering NAND, NMOS
      -
-     - 4.7
-     - 0.303
+     - 0.2
+     - 0.299
    * - Cut-off NAND, PMOS (level runs on path B)
      -
-     - 2.7
-     - 0.398
+     - 6.3
+     - 0.402
    * - cut1 stage, NMOS
      -
-     - 5.0
-     - 0.410
+     - 6.2
+     - 0.414
    * - cut2 stage, PMOS (level runs on path B)
      -
-     - 3.4
-     - 0.315
+     - 4.5
+     - 0.324
    * - cut3 stage, NMOS
      -
-     - 3.4
-     - 0.264
+     - 1.7
+     - 0.260
    * - First gap stage, NMOS (level runs on path B)
      -
-     - 12.6
-     - 0.014
+     - 4.8
+     - 0.020
    * - tgoff stage, PMOS
      -
-     - 13.8
-     - 0.003
+     - 0.8
+     - 0.002
    * - tgon stage, NMOS, four (level runs on path B)
      -
-     - 69.3
-     - 0.001
+     - 86.1
+     - 0.012
    * - tg1 stage, PMOS, four
      -
-     - 53.0
-     - 0.006
+     - 52.8
+     - 0.007
    * - tg stage, NMOS, four (level runs on path B)
      -
-     - 29.5
+     - 39.8
      - 0.008
    * - tgb1 stage, NMOS, four
      -
-     - 79.1
-     - 0.008
+     - 85.5
+     - 0.010
    * - tgb stage, PMOS, four (level runs on path B)
      -
-     - 9.0
-     - 0.003
+     - 37.1
+     - 0.015
    * - Total per path
-     - 246.7
-     - 138
-     - 0.798
+     - 247.2
+     - 156
+     - 0.803
 
 The 200 seeds of the model draw offset, delay and gain of each path from
 these sigmas, with noise, at the record's tone. Between the paths the model
@@ -425,34 +427,34 @@ mismatch bench measures on 30 transistor seeds of the same CI run
      - Transistors, 30 seeds (extracted core)
      - Unit
    * - Offset, sigma
-     - 0.320
-     - 0.278
+     - 0.321
+     - 0.257
      - mV
    * - Gain difference, sigma
-     - 0.0196
-     - 0.0308
+     - 0.0221
+     - 0.0333
      - %
    * - Cut-edge skew, sigma
-     - 1.13
-     - 1.62
+     - 1.14
+     - 1.65
      - ps
 
-The model gives 0.64 of the transistors' gain-difference sigma and 0.70 of their skew sigma. The cause of the rest was not traced: the model shifts one switching device a stage by the kit's threshold and length sigma, while the kit draws every device of the whole cell, and the sum leaves out any correlation between the shares. The sigma of 30 seeds is itself known only to about 13 %
+The model gives 0.66 of the transistors' gain-difference sigma and 0.69 of their skew sigma. The cause of the rest was not traced: the model shifts one switching device a stage by the kit's threshold and length sigma, while the kit draws every device of the whole cell, and the sum leaves out any correlation between the shares. The sigma of 30 seeds is itself known only to about 13 %
 (one sigma). The hand formula that the delay sigma came from before, each
 edge stage's input-referred shift over the slope of its input, gives
 0.632 ps a path (``model_path_delay_hand_sigma_ps``) against the
-measured 0.798 ps. The worst SNDR of the 200 seeds was
-62.53 dB (``model_sndr``, at least 58 dB) and the image at 3 sigma
--68.24 dBc (``model_image``, at most -66 dBc); both rows are stretch
+measured 0.803 ps. The worst SNDR of the 200 seeds was
+62.47 dB (``model_sndr``, at least 58 dB) and the image at 3 sigma
+-67.92 dBc (``model_image``, at most -66 dBc); both rows are stretch
 rows and gate nothing. The resolution of the offset bench, the larger change
-of the two paths between its two nominal slots, was 5.2 uV, and that
-of the level benches 1.4 ppm of gain and 0.005 ps of delay.
+of the two paths between its two nominal slots, was 4.2 uV, and that
+of the level benches 2.7 ppm of gain and 0.006 ps of delay.
 
-Without mismatch the model's image at tt is -76.16 dBc (``model_image_dbc``)
-against -87.86 dBc of the transistor record of the same run. Its fitted
-path gains differ by 0.038 % (``model_gain_a`` and ``model_gain_b``, and
-0.037 to 0.048 % at the other corners), where the record's differ by
-0.0006 %, so at tt the fit's own gain difference is about as large as the
+Without mismatch the model's image at tt is -76.18 dBc (``model_image_dbc``)
+against -88.34 dBc of the transistor record of the same run. Its fitted
+path gains differ by 0.031 % (``model_gain_a`` and ``model_gain_b``, and
+0.029 to 0.048 % at the other corners), where the record's differ by
+0.0002 %, so at tt the fit's own gain difference is about as large as the
 mismatch sigma of the transistor seeds, and ``model_image`` rests on it as
 much as on the spreads.
 
@@ -460,10 +462,11 @@ much as on the spreads.
 ======================
 
 With the planted fault that leaves out one of path B's B+ mux switches,
-the same command at tt (``signoff sim`` in a patched copy of the present
-design) gave a model per-path offset of 1.77 mV for path A and -15.83 mV for
-path B, against 1.43 and 1.42 mV without it (CI run), and the transistor
-record gave 1.74 and -15.96 mV. The model's SFDR was 37.85 dB against
+the same command at tt (``signoff sim`` in a patched copy of the design
+with the Caux units 2.5 um from their sites) gave a model per-path offset
+of 1.77 mV for path A and -15.83 mV for path B, against 1.43 and 1.42 mV
+without it (CI run on that design), and the transistor record gave 1.74
+and -15.96 mV. The model's SFDR was 37.85 dB against
 37.77 dB, both set by the half-rate spur.
 
 6. Attempts
@@ -554,13 +557,14 @@ In the clean-clone CI run after it, with every figure the same, the machine
 was slower: the record took 13.73 to 16.22 CPU-minutes and
 ``model_cpu_min`` was 6.00 at tt and 3.35 to 3.93 elsewhere.
 
-The clean-clone CI run of the present design, whose whole cell has 442 MOS
-against 393 (the buffer equalise and the wider input switch), on a slower
-machine again, gave the figures below. The record deck did not change, and
-it took 19.82 to 21.89 CPU-minutes, about 1.3 times the run above after the
-12.5 % more devices are counted.
+The clean-clone CI run of the design whose whole cell first had 442 MOS
+against 393 (the buffer equalise and the wider input switch), with the
+record at steps of 50 ps, on a slower machine again, gave the figures
+below. The record deck did not change, and it took 19.82 to 21.89
+CPU-minutes, about 1.3 times the run above after the 12.5 % more devices
+are counted.
 
-.. list-table:: CPU time of the sfdr80 command, CI run of the present design
+.. list-table:: CPU time of the sfdr80 command, CI run of the 442-MOS design
    :header-rows: 1
    :widths: 32 17 17 17 17
 
@@ -644,12 +648,14 @@ the same design, on a machine about 1.3 times slower, gave 22.31 at tt and
 (model-cpu).
 
 With the benches at converged steps (CPU budget document, section 10) and
-the triangle bench added, the clean-clone CI run of the present design
-gave ``model_cpu_min`` 41.43 at tt and 20.78 to 21.50 elsewhere, with the
-record at 28.25 to 29.29 CPU-minutes a corner. The staircase at 5 ps took
-11.70 to 12.47 of it, the triangle at 10 ps 6.67 to 8.82, and at tt the
-offset spread bench and the two level runs at 12.5 ps 3.75, 10.10 and
-8.48. The block benches run one after another beside the record, so the
+the triangle bench added, the clean-clone CI run of the design before the
+Caux move gave ``model_cpu_min`` 41.43 at tt and 20.78 to 21.50 elsewhere,
+with the record at 28.25 to 29.29 CPU-minutes a corner. The clean-clone CI
+run of the present design, on a slower machine, gave 48.66 at tt and 21.75
+to 22.48 elsewhere, with the record at 30.51 to 31.58. The staircase at
+5 ps took 12.50 to 13.47 of it, the triangle at 10 ps 8.76 to 9.39, and at
+tt the offset spread bench and the two level runs at 12.5 ps 3.89, 11.54
+and 10.48. The block benches run one after another beside the record, so the
 command's wall time is about the record's at the corners other than tt,
 and about 1.5 times it at tt.
 

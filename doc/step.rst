@@ -270,65 +270,65 @@ the worst position of its path, signed. The rows ``carry`` and
      - 10 MS/s tt
      - 10 MS/s ss_hot
    * - carry, path A / B (%)
-     - +0.0069 / +0.0052
-     - +0.0240 / +0.0289
-     - -0.0047 / +0.0076
-     - +0.0110 / +0.0217
-     - -0.0023 / +0.0036
-     - +0.0099 / +0.0221
+     - +0.0079 / +0.0092
+     - +0.0288 / +0.0305
+     - +0.0055 / +0.0094
+     - -0.0204 / +0.0166
+     - +0.0043 / +0.0056
+     - +0.0090 / +0.0228
    * - carry2, path A / B (%)
-     - -0.0025 / -0.0073
-     - -0.0031 / -0.0011
-     - -0.0018 / -0.0025
-     - +0.0004 / +0.0219
-     - -0.0081 / +0.0022
-     - +0.0002 / +0.0002
+     - +0.0069 / -0.0039
+     - +0.0012 / -0.0012
+     - +0.0021 / -0.0044
+     - +0.0133 / -0.0017
+     - +0.0010 / -0.0065
+     - +0.0007 / -0.0030
    * - feedthrough, path A / B (%)
-     - -0.0125 / -0.0199
-     - -0.0130 / -0.0177
-     - -0.0152 / -0.0151
-     - -0.0137 / -0.0167
-     - -0.0121 / -0.0177
-     - -0.0115 / -0.0128
+     - -0.0179 / -0.0221
+     - -0.0154 / -0.0200
+     - -0.0183 / -0.0188
+     - -0.0165 / -0.0215
+     - -0.0156 / -0.0187
+     - -0.0145 / -0.0185
    * - aperture, path A / B (%)
-     - -0.0702 / -0.0188
-     - -0.0678 / -0.0612
-     - -0.0614 / -0.0197
-     - -0.0135 / -0.0169
-     - -0.0724 / -0.0189
-     - -0.0690 / -0.0647
+     - -0.0745 / -0.0203
+     - -0.0692 / -0.0631
+     - -0.0677 / -0.0231
+     - -0.0165 / -0.0217
+     - -0.0741 / -0.0184
+     - -0.0704 / -0.0676
    * - settle_ns (ns)
-     - 2.90
-     - 3.20
+     - 2.86
+     - 3.19
      - 2.92
      - 2.51
      - 14.11
-     - 16.21
+     - 16.16
    * - kick_mv (mV)
      - 400
      - 332
-     - 397
+     - 394
      - 489
-     - 397
+     - 396
      - 332
    * - kick_steady_mv (mV)
      - 179
      - 124
      - 118
      - 266
-     - 179
+     - 180
      - 125
    * - residue_uv at the next edges (uV)
-     - 92
-     - 814
-     - 151
+     - 91
+     - 811
+     - 150
      - 7
-     - 80
-     - 491
+     - 88
+     - 498
    * - residue_steady_uv (uV)
-     - 0.24
+     - 0.23
      - 0.40
-     - 0.17
+     - 0.20
      - 0.20
      - 0.01
      - 0.02
@@ -343,19 +343,19 @@ the worst position of its path, signed. The rows ``carry`` and
      - 0.9667 / 0.9666
      - 0.9660 / 0.9660
      - 0.9671 / 0.9671
-     - 0.9679 / 0.9680
-     - 0.9681 / 0.9682
+     - 0.9678 / 0.9680
+     - 0.9682 / 0.9682
      - 0.9682 / 0.9682
 
 Against the starting design (section 3), the carry fell from 4.12 to 4.86 %
-to at most 0.029 %, the second sample from 0.17 to 0.24 % to at most
-0.022 % (ff_cold, path B), the hold feedthrough from 0.37 to 0.43 % to at
-most 0.020 %, and the samples invalid after a change from two to none. The
-largest carry is that of a change 2 ns before the edge at ss_hot (0.024 to
-0.029 %), where the input pins are still 0.8 mV from their sources at the
+to at most 0.031 %, the second sample from 0.17 to 0.24 % to at most
+0.013 % (ff_cold, path A), the hold feedthrough from 0.37 to 0.43 % to at
+most 0.022 %, and the samples invalid after a change from two to none. The
+largest carry is that of a change 2 ns before the edge at ss_hot (0.029 to
+0.031 %), where the input pins are still 0.8 mV from their sources at the
 edge; changes in mid-hold and just after the TGs open leave at most
-0.011 %. The aperture figure, a change 1.6 ns after the edge, is 0.061 to
-0.072 % at tt, ss_hot and ss_cold, above half an LSB. It is not a row of
+0.007 %. The aperture figure, a change 1.6 ns after the edge, is 0.063 to
+0.075 % at tt, ss_hot and ss_cold, above half an LSB. It is not a row of
 the project: the datasheet states that a channel change must wait until
 mid-hold, and the
 step testbenches print it so that a later design can be held to it.
